@@ -1,0 +1,59 @@
+* jacur whole circuit: supply ramp, start-up and calibration
+.include $ROOT/spice/jacur.spice
+.include $ROOT/build/spice/jacur_core.spice
+
+* SUPPLY AND CONTROLS
+vsupply vdd 0 pwl(0 0 10u {vdd})
+vclk clk_src 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u)
+vrst rst_src 0 pwl(0 0 10u 0 10.02u {vdd})
+vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
+rclk clk_src clk 1k
+rrst rst_src rst_n 1k
+rreq req_src cal_req 1k
+ehalf half 0 vdd 0 0.5
+
+* REFERENCE
+* Norton model of a cascoded PMIC mirror output
+iref 0 iref 2u
+rref iref 0 200meg
+cref iref 0 1p
+
+* LOAD
+vload iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+
+* SETTLING PROBE
+* a copy of the 128 trim units on the output gate line, so the current that the MSB trial sees can be read
+eprobe probe_gate 0 xdut.vgo 0 1
+eprobe_cas probe_cas 0 xdut.vco 0 1
+xprobe probe_mid probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 m=128
+xprobe_cas probe_out probe_cas probe_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 m=128
+vprobe probe_out 0 0.8
+
+.tran 50n 150u
+
+.control
+run
+meas tran lock_s when v(cal_done)=v(half) rise=1
+meas tran iout_end avg i(vload) from=140u to=150u
+meas tran probe_msb find i(vprobe) at=52.4u
+meas tran probe_end avg i(vprobe) from=140u to=150u
+meas tran t5 find v(trim5) at=148u
+meas tran t4 find v(trim4) at=148u
+meas tran t3 find v(trim3) at=148u
+meas tran t2 find v(trim2) at=148u
+meas tran t1 find v(trim1) at=148u
+meas tran t0 find v(trim0) at=148u
+meas tran sat find v(cal_sat) at=148u
+meas tran vdd_end find v(vdd) at=148u
+let lock_us = lock_s*1e6
+let error_pct = (iout_end - 2u)/2u*100
+let msb_settle_pct = (probe_msb - probe_end)/probe_end*100
+let half = vdd_end/2
+let code = 32*(t5 > half) + 16*(t4 > half) + 8*(t3 > half) + 4*(t2 > half) + 2*(t1 > half) + (t0 > half)
+let saturated = sat > half
+print lock_us error_pct msb_settle_pct code saturated
+.endc
+.end

@@ -1,0 +1,105 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {TAIL AND BIAS COPIES} -40 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mtail W=1 L=4 nf=1 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 -270 0 1 {name=p1 lab=vdd}
+C {lab_pin.sym} -20 -240 0 0 {name=p2 lab=vgp}
+C {lab_pin.sym} 20 -210 0 1 {name=p3 lab=tail}
+C {lab_pin.sym} 20 -240 0 1 {name=p4 lab=vdd}
+T {10 core units, 0.5 uA tail} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbias W=1 L=4 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -270 0 1 {name=p5 lab=vdd}
+C {lab_pin.sym} 280 -240 0 0 {name=p6 lab=vgp}
+C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=vbc}
+C {lab_pin.sym} 320 -240 0 1 {name=p8 lab=vdd}
+T {6 core units, 0.3 uA for the bias stack} 340 -260 0 0 0.2 0.2 {}
+T {INPUT PAIR} -40 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=Minp W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -90 0 1 {name=p9 lab=tail}
+C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=inp}
+C {lab_pin.sym} 20 -30 0 1 {name=p11 lab=fold1}
+C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=vdd}
+T {long L, low gm/ID: the loop needs only a few uS, and 80 um2 keeps the offset near 1 mV} 40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=Minn W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 -90 0 1 {name=p13 lab=tail}
+C {lab_pin.sym} 280 -60 0 0 {name=p14 lab=inn}
+C {lab_pin.sym} 320 -30 0 1 {name=p15 lab=fold2}
+C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=vdd}
+T {matches Minp} 340 -80 0 0 0.2 0.2 {}
+T {SINKS AND BIAS STACK} -40 60 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Msink1 W=2 L=8 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=p17 lab=fold1}
+C {lab_pin.sym} -20 160 0 0 {name=p18 lab=vbn}
+C {lab_pin.sym} 20 190 0 1 {name=p19 lab=vss}
+C {lab_pin.sym} 20 160 0 1 {name=p20 lab=vss}
+T {5 units of 0.1 uA, long L for matching} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=Msink2 W=2 L=8 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 130 0 1 {name=p21 lab=fold2}
+C {lab_pin.sym} 280 160 0 0 {name=p22 lab=vbn}
+C {lab_pin.sym} 320 190 0 1 {name=p23 lab=vss}
+C {lab_pin.sym} 320 160 0 1 {name=p24 lab=vss}
+T {matches Msink1} 340 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mbiasn W=2 L=8 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 130 0 1 {name=p25 lab=vbn}
+C {lab_pin.sym} 580 160 0 0 {name=p26 lab=vbn}
+C {lab_pin.sym} 620 190 0 1 {name=p27 lab=vss}
+C {lab_pin.sym} 620 160 0 1 {name=p28 lab=vss}
+T {3 sink units at 0.3 uA} 640 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=Mbiasc W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -90 0 1 {name=p29 lab=vbc}
+C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vbc}
+C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vbn}
+C {lab_pin.sym} 620 -60 0 1 {name=p32 lab=vss}
+T {weak long device: lifts vbc so the sinks stay saturated} 640 -80 0 0 0.2 0.2 {}
+T {FOLDING CASCODES} 860 -140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mcas1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -90 0 1 {name=p33 lab=mirror}
+C {lab_pin.sym} 880 -60 0 0 {name=p34 lab=vbc}
+C {lab_pin.sym} 920 -30 0 1 {name=p35 lab=fold1}
+C {lab_pin.sym} 920 -60 0 1 {name=p36 lab=vss}
+T {wide for a low VGS at 0.25 uA} 940 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -60 0 0 {name=Mcas2 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -90 0 1 {name=p37 lab=out}
+C {lab_pin.sym} 1180 -60 0 0 {name=p38 lab=vbc}
+C {lab_pin.sym} 1220 -30 0 1 {name=p39 lab=fold2}
+C {lab_pin.sym} 1220 -60 0 1 {name=p40 lab=vss}
+T {matches Mcas1} 1240 -80 0 0 0.2 0.2 {}
+T {LOAD MIRROR} 860 -340 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -240 0 0 {name=Mload1 W=1 L=4 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -270 0 1 {name=p41 lab=vdd}
+C {lab_pin.sym} 880 -240 0 0 {name=p42 lab=mirror}
+C {lab_pin.sym} 920 -210 0 1 {name=p43 lab=mirror}
+C {lab_pin.sym} 920 -240 0 1 {name=p44 lab=vdd}
+T {core unit density: the diode sits at the core gate voltage, so the output rests at the same VSD and the offset stays near zero over temperature} 940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -240 0 0 {name=Mload2 W=1 L=4 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 -270 0 1 {name=p45 lab=vdd}
+C {lab_pin.sym} 1180 -240 0 0 {name=p46 lab=mirror}
+C {lab_pin.sym} 1220 -210 0 1 {name=p47 lab=out}
+C {lab_pin.sym} 1220 -240 0 1 {name=p48 lab=vdd}
+T {matches Mload1} 1240 -220 0 0 0.2 0.2 {}
+T {WIRE ESTIMATES} 860 80 0 0 0.3 0.3 {}
+C {capa.sym} 900 160 0 0 {name=Cw1 value=3f}
+C {lab_pin.sym} 900 130 0 1 {name=p49 lab=tail}
+C {lab_pin.sym} 900 190 0 1 {name=p50 lab=vss}
+C {capa.sym} 1000 160 0 0 {name=Cw2 value=3f}
+C {lab_pin.sym} 1000 130 0 1 {name=p51 lab=fold1}
+C {lab_pin.sym} 1000 190 0 1 {name=p52 lab=vss}
+C {capa.sym} 1100 160 0 0 {name=Cw3 value=3f}
+C {lab_pin.sym} 1100 130 0 1 {name=p53 lab=fold2}
+C {lab_pin.sym} 1100 190 0 1 {name=p54 lab=vss}
+C {capa.sym} 1200 160 0 0 {name=Cw4 value=3f}
+C {lab_pin.sym} 1200 130 0 1 {name=p55 lab=mirror}
+C {lab_pin.sym} 1200 190 0 1 {name=p56 lab=vss}
+C {capa.sym} 1300 160 0 0 {name=Cw5 value=5f}
+C {lab_pin.sym} 1300 130 0 1 {name=p57 lab=out}
+C {lab_pin.sym} 1300 190 0 1 {name=p58 lab=vss}
+C {iopin.sym} -300 -300 0 0 {name=p59 lab=vdd}
+C {iopin.sym} -300 -270 0 0 {name=p60 lab=vss}
+C {ipin.sym} -300 -240 0 0 {name=p61 lab=inp}
+C {ipin.sym} -300 -210 0 0 {name=p62 lab=inn}
+C {opin.sym} -300 -180 0 0 {name=p63 lab=out}
+C {ipin.sym} -300 -150 0 0 {name=p64 lab=vgp}

@@ -1,0 +1,16 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -60 -60 60 60 {}
+B 5 -2.5 -62.5 2.5 -57.5 {name=vdd dir=inout}
+B 5 -2.5 57.5 2.5 62.5 {name=vss dir=inout}
+B 5 57.5 -2.5 62.5 2.5 {name=vgp dir=inout}
+B 5 -62.5 -2.5 -57.5 2.5 {name=va dir=in}
+T {@symname} -40 -80 0 0 0.2 0.2 {}
+T {@name} -40 70 0 0 0.2 0.2 {}
