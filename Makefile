@@ -17,3 +17,5 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@rm -f $@
 	-@$(XSCHEM) -o build/spice $< >build/spice/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no netlist for $*"; exit 1; }
+
+include mk/logic.mk

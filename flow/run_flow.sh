@@ -1,0 +1,25 @@
+#!/usr/bin/env bash
+# Runs OpenROAD-flow-scripts' stock flow ($FLOW_HOME) on rtl/jacur_sar.sv with
+# flow/config.mk, in build/flow, then prints, read from the flow's own reports:
+#   route_violations = N   detailed-route violations left (5_2_route.log)
+#   setup_slack_ns = X     worst setup slack, slow and fast corners (6_finish.rpt)
+#   hold_slack_ns = Y      worst hold slack, slow and fast corners (6_finish.rpt)
+# Exits non-zero when the flow fails or a report is missing or unparsed.
+set -u
+root=$(cd "$(dirname "$0")/.." && pwd)
+: "${FLOW_HOME:?FLOW_HOME is not set}"
+: "${PDK_ROOT:?PDK_ROOT is not set}"
+work=$root/build/flow
+rm -rf "$work"
+mkdir -p "$work"
+jobs=$(nproc 2>/dev/null || echo 2)
+echo "run_flow: stock flow in $work (log: $work/flow.log)"
+make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
+  PROJECT_ROOT="$root" NUM_CORES="$jobs" finish >"$work/flow.log" 2>&1
+rc=$?
+if [ $rc -ne 0 ]; then
+  tail -40 "$work/flow.log"
+  echo "run_flow: the flow exited $rc"
+  exit 1
+fi
+python3 "$root/tests/logic/logparse.py" flow "$work"

@@ -1,0 +1,537 @@
+// Self-checking bench for jacur_sar (Icarus -g2012 or Verilator --timing).
+//
+// The comparator model: the output current is gain * code + offset, the
+// reference is iref, and cmp = 1 when the output exceeds the reference, a
+// settling delay after the code moves. While cal is low the comparator is
+// powered down and cmp carries pseudo-random junk, which the SAR must ignore.
+// The expected code is the largest code whose current is at most iref (0 when
+// none is).
+//
+// The bench drives the clock edge by edge, so a stopped clock is simply no
+// edges. Edges are counted from cal_req's rise (or rst_n's release):
+//   e1 first synchroniser flop, e2 search starts (cal = 1),
+//   e4..e9 trials (eq high until the next falling edge), e10 lock.
+//
+// Cases: references across the range for several gains and offsets, both
+// saturation ends, exact equality at a code, second wakes with the clock
+// stopped and cal_req lowered while stopped, cal_req held high after cal_done,
+// cal_req dropped mid-search, a new cal_req edge mid-search, rst_n mid-search
+// (in each phase, with cal_req low and high at release).
+//
+// The last two lines printed are `failures = N` and `checks = N`.
+`timescale 1ns / 1ps
+
+module jacur_sar_tb;
+
+  localparam real THALF = 5000.0;  // 100 kHz clock
+  localparam real TSETTLE = 2000.0;  // comparator settling after a code change
+  localparam real TLOOK = 100.0;  // outputs are checked this long after an edge
+  localparam int LOCK_CLOCKS = 10;  // cal_req before e1, lock at e10
+
+  logic clk, rst_n, cal_req, cmp;
+  logic [5:0] trim;
+  logic cal, eq, cal_done, cal_sat;
+
+  jacur_sar dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cal_req(cal_req),
+      .cmp(cmp),
+      .trim(trim),
+      .cal(cal),
+      .eq(eq),
+      .cal_done(cal_done),
+      .cal_sat(cal_sat)
+  );
+
+  // ---------------------------------------------------------------------
+  // Bookkeeping
+  // ---------------------------------------------------------------------
+  int failures = 0;
+  int checks = 0;
+  int cases = 0;
+  string case_name = "";
+
+  task automatic check(input bit ok, input string what);
+    checks++;
+    if (!ok) begin
+      failures++;
+      $display("FAIL [%s] t=%0t: %s (trim=%0d cal=%b eq=%b cal_done=%b cal_sat=%b)", case_name,
+               $time, what, trim, cal, eq, cal_done, cal_sat);
+    end
+  endtask
+
+  // Deterministic pseudo-random numbers, the same in every simulator.
+  int unsigned seed = 32'h1234_5678;
+  function automatic int unsigned rnd();
+    seed = seed * 32'd1664525 + 32'd1013904223;
+    return seed >> 8;
+  endfunction
+  function automatic real urand();  // 0 .. 1
+    return real'(rnd() % 1000001) / 1000000.0;
+  endfunction
+
+  // ---------------------------------------------------------------------
+  // Comparator model
+  // ---------------------------------------------------------------------
+  real iref = 0.0, gain = 1.0, offset = 0.0;
+  bit  cmp_now;
+
+  function automatic real iout_of(input int code);
+    return gain * code + offset;
+  endfunction
+
+  // Re-evaluated on every change of code, cal or the model; the new level
+  // reaches cmp TSETTLE later (transport delay, so the last change wins).
+  always @(trim or cal or iref or gain or offset) begin : comparator
+    if (cal) cmp_now = (iout_of(int'(trim)) > iref);
+    else cmp_now = 1'(rnd() % 2);
+    cmp <= #(TSETTLE) cmp_now;
+  end
+
+  function automatic int expected_code();
+    int best = 0;
+    for (int c = 0; c < 64; c++) if (iout_of(c) <= iref) best = c;
+    return best;
+  endfunction
+
+  // ---------------------------------------------------------------------
+  // eq monitor: eq moves only on clock edges, rises only on an edge that
+  // sets a trial (the bench opens trial_window there) and is low otherwise.
+  // ---------------------------------------------------------------------
+  bit  trial_window = 0;  // set by the bench on e4..e9 until the falling edge
+  real last_edge = 0.0;
+  int  eq_rises = 0;
+
+  always @(posedge clk or negedge clk) last_edge = $realtime;
+
+  always @(posedge eq) begin
+    eq_rises++;
+    check(trial_window, "eq rose outside a trial");
+    check($realtime == last_edge && clk === 1'b1, "eq rose off a rising clock edge");
+  end
+  always @(negedge eq) begin
+    check(($realtime == last_edge && clk === 1'b0) || rst_n === 1'b0,
+          "eq fell off a falling clock edge");
+  end
+
+  // cal_done's rise time, for the lock time in clocks.
+  real done_at = -1.0;
+  always @(posedge cal_done) done_at = $realtime;
+
+  // ---------------------------------------------------------------------
+  // Clock: one rising and one falling edge per call; edge counting.
+  // ---------------------------------------------------------------------
+  int  edges = 0;  // rising edges since the bench last cleared it
+  real edge_at[0:15];
+
+  task automatic rise();
+    #(THALF - TLOOK);
+    clk = 1'b1;
+    edges++;
+    if (edges <= 15) edge_at[edges] = $realtime;
+    #(TLOOK);
+  endtask
+
+  task automatic fall();
+    #(THALF - TLOOK);
+    clk = 1'b0;
+    #(TLOOK);
+  endtask
+
+  // Checks that nothing moves: n clocks with the code, cal_done and cal_sat
+  // as given, cal and eq low.
+  task automatic idle_clocks(input int n, input logic [5:0] code, input logic done,
+                             input logic sat, input string what);
+    bit ok = 1;
+    for (int i = 0; i < n; i++) begin
+      rise();
+      ok &= (trim === code) && (cal === 1'b0) && (eq === 1'b0) && (cal_done === done) &&
+          (cal_sat === sat);
+      fall();
+      ok &= (trim === code) && (cal === 1'b0) && (eq === 1'b0) && (cal_done === done) &&
+          (cal_sat === sat);
+    end
+    check(ok, what);
+  endtask
+
+  // ---------------------------------------------------------------------
+  // One search, from a start already given (cal_req raised or rst_n released
+  // with cal_req high, before the next rising edge, which is e1).
+  // prev_code, prev_done, prev_sat: the outputs before the search.
+  // drop_req_at: lower cal_req after this edge (0: leave it).
+  // Returns the locked code.
+  // ---------------------------------------------------------------------
+  task automatic search(input logic [5:0] prev_code, input logic prev_done, input logic prev_sat,
+                        input int drop_req_at, output logic [5:0] locked);
+    int exp_code;
+    logic [5:0] code, trial;
+    bit ok;
+    exp_code = expected_code();
+    code = prev_code;
+    edges = 0;
+    done_at = -1.0;
+    eq_rises = 0;
+    // e1: nothing visible yet
+    rise();
+    check(trim === prev_code && cal === 1'b0 && eq === 1'b0 && cal_done === prev_done &&
+          cal_sat === prev_sat, "e1: outputs moved before the synchroniser passed the request");
+    fall();
+    if (drop_req_at == 1) cal_req = 1'b0;
+    // e2, e3: cal high, the old code kept, cal_done and cal_sat cleared
+    for (int e = 2; e <= 3; e++) begin
+      rise();
+      check(cal === 1'b1 && cal_done === 1'b0 && cal_sat === 1'b0 && eq === 1'b0 &&
+            trim === prev_code, $sformatf("e%0d: settling outputs", e));
+      fall();
+      check(eq === 1'b0, $sformatf("e%0d: eq low after the falling edge", e));
+      if (drop_req_at == e) cal_req = 1'b0;
+    end
+    // e4..e9: trials from the MSB
+    code = 6'b000000;
+    for (int b = 5; b >= 0; b--) begin
+      trial = code | (6'b1 << b);
+      trial_window = 1;
+      rise();
+      check(trim === trial, $sformatf("e%0d: trial code %0d", 9 - b, trial));
+      check(eq === 1'b1 && cal === 1'b1 && cal_done === 1'b0,
+            $sformatf("e%0d: eq and cal high in the trial", 9 - b));
+      fall();
+      trial_window = 0;
+      check(eq === 1'b0 && trim === trial, $sformatf("e%0d: eq low after the falling edge", 9 - b));
+      if (drop_req_at == 9 - b) cal_req = 1'b0;
+      // the model's decision, as the SAR must take it
+      code = (iout_of(int'(trial)) > iref) ? code : trial;
+    end
+    // e10: lock
+    rise();
+    ok = (trim === code);
+    check(ok, $sformatf("e10: locked %0d, SAR model %0d", trim, code));
+    check(int'(trim) == exp_code, $sformatf("locked %0d, largest code at most iref %0d", trim,
+                                            exp_code));
+    check(cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0, "e10: cal_done high, cal and eq low");
+    check(cal_sat === ((code == 6'd0) || (code == 6'd63)), "e10: cal_sat");
+    check(done_at == edge_at[LOCK_CLOCKS], $sformatf(
+          "lock time: cal_done rose %0.1f us after e1, not %0d clocks from the request",
+          (done_at - edge_at[1]) / 1000.0, LOCK_CLOCKS));
+    check(eq_rises == 6, $sformatf("%0d eq pulses, not 6", eq_rises));
+    fall();
+    check(eq === 1'b0 && cal_done === 1'b1 && trim === code, "after e10: held");
+    locked = trim;
+  endtask
+
+  // Reset with the clock running, then idle with cal_req low.
+  task automatic do_reset();
+    cal_req = 1'b0;
+    #(THALF / 3);
+    rst_n = 1'b0;
+    #(TLOOK);
+    check(trim === 6'b100000 && cal === 1'b0 && eq === 1'b0 && cal_done === 1'b0 &&
+          cal_sat === 1'b0, "reset values at once");
+    rise();
+    fall();
+    rise();
+    fall();
+    #(THALF / 2);
+    rst_n = 1'b1;
+    idle_clocks(3, 6'b100000, 1'b0, 1'b0, "idle after reset");
+  endtask
+
+  // A plain wake: raise cal_req with the clock running, search, hold some
+  // clocks with cal_req high, lower it.
+  task automatic wake(input string name, input real g, input real o, input real r,
+                      inout logic [5:0] code, inout logic done, inout logic sat);
+    logic [5:0] locked;
+    case_name = name;
+    cases++;
+    gain = g;
+    offset = o;
+    iref = r;
+    #(THALF / 4);
+    cal_req = 1'b1;
+    search(code, done, sat, 0, locked);
+    code = locked;
+    done = 1'b1;
+    sat = (locked == 6'd0) || (locked == 6'd63);
+    idle_clocks(2, code, done, sat, "held after lock, cal_req high");
+    cal_req = 1'b0;
+    idle_clocks(1, code, done, sat, "held after cal_req fell");
+  endtask
+
+  // ---------------------------------------------------------------------
+  // Cases
+  // ---------------------------------------------------------------------
+  logic [5:0] code;
+  logic done, sat;
+
+  initial begin
+    // rst_n starts high and falls: Verilator sees no falling edge on a rst_n
+    // that is low from time 0 (its variables start at 0), Icarus does (X to 0).
+    clk = 1'b0;
+    rst_n = 1'b1;
+    cal_req = 1'b0;
+    cmp = 1'b0;
+
+    // ---- power-on reset
+    case_name = "power-on reset";
+    do_reset();
+    code = 6'b100000;
+    done = 1'b0;
+    sat = 1'b0;
+
+    // ---- references across the range, unit gain, no offset: every code,
+    //      once exactly at a code's current and once between codes
+    for (int k = 0; k < 64; k++) begin
+      wake($sformatf("unit gain, iref at code %0d", k), 1.0, 0.0, real'(k), code, done, sat);
+      wake($sformatf("unit gain, iref between %0d and %0d", k, k + 1), 1.0, 0.0, k + 0.37, code,
+           done, sat);
+    end
+
+    // ---- other gains and offsets, references across the range
+    for (int i = 0; i < 48; i++) begin
+      real g, o, r;
+      g = 0.5 + 1.5 * urand();
+      o = -10.0 + 20.0 * urand();
+      r = o - 5.0 + (g * 63.0 + 10.0) * urand();
+      wake($sformatf("gain %0.3f offset %0.3f iref %0.3f", g, o, r), g, o, r, code, done, sat);
+    end
+
+    // ---- saturation ends
+    wake("saturation low: offset above iref", 1.0, 5.0, 4.0, code, done, sat);
+    check(code == 0 && sat === 1'b1, "low end saturates at 0 with cal_sat");
+    wake("saturation low: negative reference", 1.0, 0.0, -1.0, code, done, sat);
+    wake("code 0 exactly", 1.0, 0.0, 0.0, code, done, sat);
+    check(code == 0 && sat === 1'b1, "code 0 exactly gives cal_sat");
+    wake("code 63 exactly", 1.0, 0.0, 63.0, code, done, sat);
+    check(code == 63 && sat === 1'b1, "code 63 exactly gives cal_sat");
+    wake("saturation high: iref above full scale", 1.0, 0.0, 100.0, code, done, sat);
+    check(code == 63 && sat === 1'b1, "high end saturates at 63 with cal_sat");
+    wake("saturation high: low gain", 0.2, 1.0, 50.0, code, done, sat);
+    wake("one below full scale", 1.0, 0.0, 62.9, code, done, sat);
+    check(code == 62 && sat === 1'b0, "code 62 without cal_sat");
+    wake("one above zero", 1.0, 0.0, 1.0, code, done, sat);
+    check(code == 1 && sat === 1'b0, "code 1 without cal_sat");
+
+    // ---- cal_req held high after cal_done: no new search for 40 clocks
+    begin
+      logic [5:0] locked;
+      case_name = "cal_req held high after cal_done";
+      cases++;
+      gain = 1.0;
+      offset = 0.0;
+      iref = 20.5;
+      #(THALF / 4);
+      cal_req = 1'b1;
+      search(code, done, sat, 0, locked);
+      code = locked;
+      done = 1'b1;
+      sat = 1'b0;
+      iref = 50.5;  // a search now would move the code
+      eq_rises = 0;
+      idle_clocks(40, code, done, sat, "no restart with cal_req held high");
+      check(eq_rises == 0, "no eq with cal_req held high");
+      cal_req = 1'b0;
+      idle_clocks(2, code, done, sat, "held after cal_req fell");
+    end
+
+    // ---- second wakes with the clock stopped between them
+    for (int i = 0; i < 6; i++) begin
+      logic [5:0] locked;
+      case_name = $sformatf("second wake %0d, clock stopped between wakes", i);
+      cases++;
+      gain = 1.0;
+      offset = 0.0;
+      iref = 10.0 + 9.0 * i + 0.5;
+      #(THALF / 4);
+      cal_req = 1'b1;
+      search(code, done, sat, 0, locked);
+      code = locked;
+      done = 1'b1;
+      sat = 1'b0;
+      // stop the clock (low), hold, lower cal_req while stopped, hold
+      #(200000.0);
+      check(trim === code && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
+            "code holds with the clock stopped");
+      iref = 60.0 - 7.0 * i + 0.25;
+      cal_req = 1'b0;
+      #(300000.0);
+      if (i % 2 == 1) begin
+        // raise cal_req while the clock is still stopped
+        cal_req = 1'b1;
+        #(50000.0);
+        check(cal === 1'b0 && trim === code, "no search while the clock is stopped");
+        eq_rises = 0;
+        search(code, done, sat, 0, locked);
+      end else begin
+        // restart the clock first, raise cal_req later
+        idle_clocks(3, code, done, sat, "idle after the clock restarts");
+        #(THALF / 4);
+        cal_req = 1'b1;
+        search(code, done, sat, 0, locked);
+      end
+      check(int'(locked) == expected_code(), "second wake locks the new code");
+      code = locked;
+      sat = (locked == 6'd0) || (locked == 6'd63);
+      eq_rises = 0;
+      idle_clocks(12, code, done, sat, "exactly one search per wake");
+      check(eq_rises == 0, "no eq after the second search");
+      cal_req = 1'b0;
+      idle_clocks(1, code, done, sat, "held after cal_req fell");
+    end
+
+    // ---- cal_req lowered before the search starts (before e2): ignored
+    case_name = "cal_req pulse lowered before e2";
+    cases++;
+    iref = 12.5;
+    #(THALF / 4);
+    cal_req = 1'b1;
+    rise();
+    fall();
+    cal_req = 1'b0;
+    eq_rises = 0;
+    idle_clocks(12, code, done, sat, "no search from a request lowered before e2");
+    check(eq_rises == 0, "no eq from a request lowered before e2");
+
+    // ---- cal_req dropped mid-search: the search completes
+    for (int d = 2; d <= 9; d++) begin
+      logic [5:0] locked;
+      case_name = $sformatf("cal_req dropped after e%0d", d);
+      cases++;
+      gain = 1.0;
+      offset = 0.0;
+      iref = 5.0 * d + 0.5;
+      #(THALF / 4);
+      cal_req = 1'b1;
+      search(code, done, sat, d, locked);
+      code = locked;
+      done = 1'b1;
+      sat = 1'b0;
+      idle_clocks(12, code, done, sat, "no second search after a dropped cal_req");
+    end
+
+    // ---- a new cal_req edge mid-search restarts the search
+    begin
+      logic [5:0] locked;
+      case_name = "new cal_req edge mid-search";
+      cases++;
+      gain = 1.0;
+      offset = 0.0;
+      iref = 44.5;
+      #(THALF / 4);
+      cal_req = 1'b1;
+      edges = 0;
+      for (int e = 1; e <= 5; e++) begin
+        trial_window = (e >= 4);
+        rise();
+        fall();
+        trial_window = 0;
+      end
+      cal_req = 1'b0;  // lowered and raised between two edges
+      #(THALF / 4);
+      cal_req = 1'b1;
+      // the search restarts: the previous state was a running search
+      trial_window = 1;
+      rise();  // e1 of the new request: the old search still runs a trial
+      check(cal === 1'b1 && eq === 1'b1 && trim === 6'd40,  // 48 cleared, 8 set
+            "old search still running at the new e1");
+      fall();
+      trial_window = 0;
+      rise();  // e2: restart, back to settling with the trial code kept
+      check(cal === 1'b1 && eq === 1'b0 && cal_done === 1'b0, "restart: settling");
+      fall();
+      for (int e = 3; e <= 10; e++) begin
+        trial_window = (e >= 4 && e <= 9);
+        rise();
+        fall();
+        trial_window = 0;
+      end
+      check(trim === 6'd44 && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
+            "restarted search locks 10 clocks after the new request");
+      code = trim;
+      done = 1'b1;
+      sat = 1'b0;
+      cal_req = 1'b0;
+      idle_clocks(2, code, done, sat, "held after the restarted search");
+    end
+
+    // ---- rst_n mid-search, after each edge and in each half of the clock
+    for (int k = 1; k <= 10; k++) begin
+      for (int half = 0; half < 2; half++) begin
+        logic [5:0] locked;
+        case_name = $sformatf("rst_n after e%0d (%s half), cal_req %s at release", k,
+                              (half == 1) ? "low" : "high", (k % 2 == 1) ? "high" : "low");
+        cases++;
+        gain = 1.0;
+        offset = 0.0;
+        iref = 3.0 * k + 0.5;
+        #(THALF / 4);
+        cal_req = 1'b1;
+        edges = 0;
+        for (int e = 1; e <= k; e++) begin
+          trial_window = (e >= 4 && e <= 9);
+          rise();
+          if (e < k || half == 1) begin
+            fall();
+            trial_window = 0;
+          end
+        end
+        // asynchronous reset: outputs at their reset values at once
+        #(THALF / 5);
+        rst_n = 1'b0;
+        #(TLOOK);
+        check(trim === 6'b100000 && cal === 1'b0 && eq === 1'b0 && cal_done === 1'b0 &&
+              cal_sat === 1'b0, "reset values at once mid-search");
+        trial_window = 0;
+        if (half == 0) fall();
+        rise();
+        fall();
+        check(trim === 6'b100000 && cal === 1'b0 && eq === 1'b0 && cal_done === 1'b0 &&
+              cal_sat === 1'b0, "reset values with the clock running");
+        if (k % 2 == 1) begin
+          // cal_req still high at release: a new search, from the mid code
+          iref = 61.0 - 3.0 * k + 0.5;
+          #(THALF / 3);
+          rst_n = 1'b1;
+          search(6'b100000, 1'b0, 1'b0, 0, locked);
+          code = locked;
+          done = 1'b1;
+          sat = (locked == 6'd0) || (locked == 6'd63);
+          cal_req = 1'b0;
+        end else begin
+          // cal_req lowered in reset: no search after release
+          cal_req = 1'b0;
+          #(THALF / 3);
+          rst_n = 1'b1;
+          code = 6'b100000;
+          done = 1'b0;
+          sat = 1'b0;
+        end
+        idle_clocks(12, code, done, sat, "idle after the reset case");
+      end
+    end
+
+    // ---- reset after a lock, then a normal wake from the mid code
+    case_name = "reset after lock";
+    cases++;
+    do_reset();
+    code = 6'b100000;
+    done = 1'b0;
+    sat = 1'b0;
+    wake("wake after reset", 1.0, 0.0, 31.2, code, done, sat);
+
+    $display("cases = %0d", cases);
+    $display("failures = %0d", failures);
+    $display("checks = %0d", checks);
+    $finish(0);
+  end
+
+  // A hung bench must not pass.
+  initial begin
+    #(2.0e9);
+    $display("FAIL: bench timed out");
+    $display("failures = %0d", failures + 1);
+    $display("checks = %0d", checks);
+    $finish(0);
+  end
+
+endmodule

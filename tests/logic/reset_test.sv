@@ -1,0 +1,65 @@
+// Reset test for jacur_sar in Icarus. Every input is at a defined level from
+// time 0 (no X is driven anywhere). rst_n is low from time 0 with the clock
+// running: with no falling edge on rst_n, a simulator applies the asynchronous
+// reset at the clock edges, so the first sample is taken after two whole
+// clocks. Then rst_n is released with cal_req low, and later asserted again
+// with a falling edge between clock edges. The 10 output bits are sampled at
+// each point below; a bit that is X or Z at any of them counts.
+// Prints `unknown_bits = N`.
+`timescale 1ns / 1ps
+
+module reset_test;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic cal_req = 1'b0;
+  logic cmp = 1'b0;
+  logic [5:0] trim;
+  logic cal, eq, cal_done, cal_sat;
+
+  jacur_sar dut (
+      .clk(clk),
+      .rst_n(rst_n),
+      .cal_req(cal_req),
+      .cmp(cmp),
+      .trim(trim),
+      .cal(cal),
+      .eq(eq),
+      .cal_done(cal_done),
+      .cal_sat(cal_sat)
+  );
+
+  always #5000 clk = ~clk;  // 100 kHz
+
+  logic [9:0] outs, unknown;
+  assign outs = {cal_sat, cal_done, eq, cal, trim};
+
+  task automatic sample(input string when);
+    for (int i = 0; i < 10; i++)
+      if (outs[i] === 1'bx || outs[i] === 1'bz) unknown[i] = 1'b1;
+    $display("unknown: %s outputs %b", when, outs);
+  endtask
+
+  int n;
+
+  initial begin
+    unknown = '0;
+    repeat (2) @(posedge clk);
+    #1000 sample("in reset, 2 clocks from time 0");
+    repeat (2) @(posedge clk);
+    #1000 sample("in reset, 4 clocks from time 0");
+    @(negedge clk);
+    #1000 rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+    #1000 sample("3 clocks after release");
+    #1000 rst_n = 1'b0;
+    #100 sample("100 ns after rst_n fell between edges");
+    repeat (2) @(posedge clk);
+    #1000 sample("in the second reset, 2 clocks on");
+    n = 0;
+    for (int i = 0; i < 10; i++) n += unknown[i];
+    $display("unknown_bits = %0d", n);
+    $finish(0);
+  end
+
+endmodule
