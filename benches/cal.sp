@@ -52,8 +52,8 @@ let lock_us = lock_s*1e6
 let error_pct = (iout_end - 2u)/2u*100
 let msb_settle_pct = (probe_msb - probe_end)/probe_end*100
 let half = vdd_end/2
-let code = 32*(t5 > half) + 16*(t4 > half) + 8*(t3 > half) + 4*(t2 > half) + 2*(t1 > half) + (t0 > half)
-let saturated = sat > half
+let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
+let saturated = sat gt half
 print lock_us error_pct msb_settle_pct code saturated
 .endc
 .end

@@ -1,0 +1,54 @@
+* jacur analog path with a static trim code, for the trim searches
+.param code=32 calmode=1
+vsupply vdd 0 {vdd}
+
+* REFERENCE
+iref 0 iref 2u
+rref iref 0 200meg
+cref iref 0 1p
+
+* CODE AND MODE DRIVERS
+* the bench's stand-in for the SAR and the kit inverters, each through 1 kohm
+vcode code_v 0 {code}
+bbit5 bit5_v 0 v = floor(v(code_v)/32 + 1e-6) - 2*floor(v(code_v)/64 + 1e-6) > 0.5 ? v(vdd) : 0
+bbit4 bit4_v 0 v = floor(v(code_v)/16 + 1e-6) - 2*floor(v(code_v)/32 + 1e-6) > 0.5 ? v(vdd) : 0
+bbit3 bit3_v 0 v = floor(v(code_v)/8 + 1e-6) - 2*floor(v(code_v)/16 + 1e-6) > 0.5 ? v(vdd) : 0
+bbit2 bit2_v 0 v = floor(v(code_v)/4 + 1e-6) - 2*floor(v(code_v)/8 + 1e-6) > 0.5 ? v(vdd) : 0
+bbit1 bit1_v 0 v = floor(v(code_v)/2 + 1e-6) - 2*floor(v(code_v)/4 + 1e-6) > 0.5 ? v(vdd) : 0
+bbit0 bit0_v 0 v = floor(v(code_v) + 1e-6) - 2*floor(v(code_v)/2 + 1e-6) > 0.5 ? v(vdd) : 0
+bbitb5 bitb5_v 0 v = v(vdd) - v(bit5_v)
+bbitb4 bitb4_v 0 v = v(vdd) - v(bit4_v)
+bbitb3 bitb3_v 0 v = v(vdd) - v(bit3_v)
+bbitb2 bitb2_v 0 v = v(vdd) - v(bit2_v)
+bbitb1 bitb1_v 0 v = v(vdd) - v(bit1_v)
+bbitb0 bitb0_v 0 v = v(vdd) - v(bit0_v)
+bcal cal_v 0 v = {calmode}*v(vdd)
+bcalb calb_v 0 v = (1 - {calmode})*v(vdd)
+rbit5 bit5_v trim5 1k
+rbit4 bit4_v trim4 1k
+rbit3 bit3_v trim3 1k
+rbit2 bit2_v trim2 1k
+rbit1 bit1_v trim1 1k
+rbit0 bit0_v trim0 1k
+rbitb5 bitb5_v trimb5 1k
+rbitb4 bitb4_v trimb4 1k
+rbitb3 bitb3_v trimb3 1k
+rbitb2 bitb2_v trimb2 1k
+rbitb1 bitb1_v trimb1 1k
+rbitb0 bitb0_v trimb0 1k
+rcal cal_v cal 1k
+rcalb calb_v calb 1k
+req 0 eq 1k
+
+* ANALOG PATH
+xcore vdd 0 vgp1 vgp1 vgp2 vgp2 isum isum isum vgo vco jacur_core
+xtrim vdd 0 vgo vco trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
++ cal calb iout icmp jacur_trim
+xcmp vdd 0 iref icmp cal calb eq cmp jacur_icomp
+xcmp_load cmp 0 0 vdd vdd cmp_next sky130_fd_sc_hd__inv_1
+
+* LOAD
+vload iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+.nodeset v(vgp1)=0.8 v(vgp2)=0.8 v(xcore.xcore_dn.node_a)=0.52 v(xcore.xcore_dn.node_b)=0.52 v(xcore.xcore_up.node_a)=0.52 v(xcore.xcore_up.node_b)=0.52
