@@ -1,0 +1,33 @@
+* jacur sleep supply current: output delivered, comparator and logic off, clock stopped
+.include $ROOT/spice/jacur.spice
+.include $ROOT/build/spice/jacur_core.spice
+
+* SUPPLY AND CONTROLS
+* rst_n and cal_req stay low and the clock never runs, so the code holds at its power-up value
+vsupply vdd 0 pwl(0 0 10u {vdd})
+rclk 0 clk 1k
+rrst 0 rst_n 1k
+rreq 0 cal_req 1k
+
+* REFERENCE
+* the PMIC reference sleeps: only its source impedance is left on the pin
+rref iref 0 200meg
+cref iref 0 1p
+
+* LOAD
+vload iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+
+.tran 0.1u 200u
+
+.control
+run
+meas tran supply avg i(vsupply) from=150u to=200u
+meas tran delivered avg i(vload) from=150u to=200u
+let idd_ua = -supply*1e6
+let iout_ua = delivered*1e6
+print idd_ua iout_ua
+.endc
+.end
