@@ -1,0 +1,102 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
+import trim_sweep  # noqa: E402
+
+
+def comparator(threshold):
+    """Decisions of an ideal comparator: the output exceeds the reference above the threshold code."""
+    return [code > threshold for code in range(64)]
+
+
+class SarSearch(unittest.TestCase):
+    def test_locks_largest_code_at_or_below_reference(self):
+        for threshold in (0, 1, 17, 31, 32, 40, 62, 63):
+            self.assertEqual(trim_sweep.sar_search(comparator(threshold)), threshold)
+
+    def test_saturates_at_both_ends(self):
+        self.assertEqual(trim_sweep.sar_search([True] * 64), 0)
+        self.assertEqual(trim_sweep.sar_search([False] * 64), 63)
+
+    def test_follows_the_binary_path_on_a_non_monotonic_array(self):
+        # code 32 trips but 33..47 do not: a SAR clears the MSB and never looks there again
+        decisions = comparator(40)
+        decisions[32] = True
+        self.assertEqual(trim_sweep.sar_search(decisions), 31)
+
+    def test_rejects_a_short_list(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.sar_search([False] * 32)
+
+
+class BoxTempco(unittest.TestCase):
+    def test_linear_slope_of_100_ppm(self):
+        temperatures = list(range(-40, 130, 5))
+        currents = [2e-6 * (1 + 100e-6 * (t - 42.5)) for t in temperatures]
+        self.assertAlmostEqual(trim_sweep.box_tempco_ppm(temperatures, currents), 100, places=3)
+
+    def test_order_of_points_does_not_matter(self):
+        temperatures = [-40, 27, 125]
+        currents = [2.00e-6, 2.01e-6, 1.99e-6]
+        forward = trim_sweep.box_tempco_ppm(temperatures, currents)
+        backward = trim_sweep.box_tempco_ppm(temperatures[::-1], currents[::-1])
+        self.assertAlmostEqual(forward, backward)
+        self.assertAlmostEqual(forward, 0.02e-6 / 2e-6 / 165 * 1e6)
+
+    def test_rejects_missing_points(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.box_tempco_ppm([27], [2e-6])
+        with self.assertRaises(ValueError):
+            trim_sweep.box_tempco_ppm([-40, 125], [2e-6])
+
+
+class LineRegulation(unittest.TestCase):
+    def test_sign_and_size(self):
+        supplies = [1.7, 1.8, 1.95]
+        rising = [2.000e-6, 2.004e-6, 2.010e-6]
+        self.assertAlmostEqual(trim_sweep.line_regulation_pct_per_volt(supplies, rising, 2e-6), 2.0)
+        falling = list(reversed(rising))
+        self.assertAlmostEqual(trim_sweep.line_regulation_pct_per_volt(supplies, falling, 2e-6), -2.0)
+
+    def test_unsorted_supplies(self):
+        supplies = [1.95, 1.7, 1.8]
+        currents = [2.010e-6, 2.000e-6, 2.004e-6]
+        self.assertAlmostEqual(trim_sweep.line_regulation_pct_per_volt(supplies, currents, 2e-6), 2.0)
+
+    def test_rejects_bad_nominal(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.line_regulation_pct_per_volt([1.7, 1.95], [1e-6, 1e-6], 0)
+
+
+class ReadColumns(unittest.TestCase):
+    def write(self, text):
+        path = Path(tempfile.mkdtemp()) / "data.txt"
+        path.write_text(text)
+        return path
+
+    def test_reads_x_and_y(self):
+        path = self.write(" 0.0  1.5e-06\n 1.0  2.5e-06\n")
+        self.assertEqual(trim_sweep.read_columns(path, 2), ([0.0, 1.0], [1.5e-6, 2.5e-6]))
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(OSError):
+            trim_sweep.read_columns(Path(tempfile.mkdtemp()) / "absent.txt")
+
+    def test_garbled_row_fails(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.read_columns(self.write("0.0 1e-6\n1.0 nonsense\n"))
+
+    def test_short_file_fails(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.read_columns(self.write("0.0 1e-6\n"), 64)
+
+    def test_empty_file_fails(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.read_columns(self.write(""))
+
+
+if __name__ == "__main__":
+    unittest.main()
