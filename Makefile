@@ -5,8 +5,12 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists
-all: netlists
+.PHONY: all netlists sim tc test unit layout drc lvs pex model flow
+all: netlists build/cosim/jacur_sar.so
+
+CORNER ?= tt
+TEMP ?=
+VDD ?=
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -17,5 +21,31 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@rm -f $@
 	-@$(XSCHEM) -o build/spice $< >build/spice/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no netlist for $*"; exit 1; }
+
+# DESIGNER RUNS
+# CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
+sim: all
+	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') && \
+	signoff sim signoff/jacur.toml cal $$options
+
+tc: all
+	@options=$$(python3 scripts/conditions.py '$(CORNER)' '' '$(VDD)') && \
+	signoff sim signoff/jacur.toml tc $$options
+
+flow: logic-flow
+
+# NOT BUILT YET
+layout drc lvs pex:
+	@echo "make $@: the drawn core is not built yet (signoff/pending lists it)"; exit 1
+
+model:
+	@echo "make model: the real-number model is not built yet (signoff/pending lists it)"; exit 1
+
+# CHECKS
+unit:
+	python3 -m unittest discover -s tests/benches -v
+
+test: all
+	bash tests/run_all.sh
 
 include mk/logic.mk

@@ -19,27 +19,22 @@ rref iref 0 200meg
 cref iref 0 1p
 
 * LOAD
-vload iout load 0
+* the output is read across 1 kohm: a zero-volt source here stalled ff_hot runs near 0 V of supply
+rsense iout load 1k
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
-* SETTLING PROBE
-* a copy of the 128 trim units on the output gate line, so the current that the MSB trial sees can be read
-eprobe probe_gate 0 xdut.vgo 0 1
-eprobe_cas probe_cas 0 xdut.vco 0 1
-xprobe probe_mid probe_gate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 m=128
-xprobe_cas probe_out probe_cas probe_mid vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=128 m=128
-vprobe probe_out 0 0.8
-
-.tran 50n 150u
+* uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
+.tran 50n 150u uic
 
 .control
 run
 meas tran lock_s when v(cal_done)=v(half) rise=1
-meas tran iout_end avg i(vload) from=140u to=150u
-meas tran probe_msb find i(vprobe) at=52.4u
-meas tran probe_end avg i(vprobe) from=140u to=150u
+let iout = (v(iout) - v(load))/1k
+meas tran iout_end avg iout from=140u to=150u
+meas tran vgo_msb find v(xdut.vgo) at=52.4u
+meas tran vgo_end avg v(xdut.vgo) from=140u to=150u
 meas tran t5 find v(trim5) at=148u
 meas tran t4 find v(trim4) at=148u
 meas tran t3 find v(trim3) at=148u
@@ -50,7 +45,9 @@ meas tran sat find v(cal_sat) at=148u
 meas tran vdd_end find v(vdd) at=148u
 let lock_us = lock_s*1e6
 let error_pct = (iout_end - 2u)/2u*100
-let msb_settle_pct = (probe_msb - probe_end)/probe_end*100
+* the trim units' gate line at the MSB sample against its final value, as a bound on the output's change:
+* a unit's current moves by at most dV/VT, taken at -40 C, where VT is smallest
+let msb_settle_pct = abs(vgo_msb - vgo_end)/20.1m*100
 let half = vdd_end/2
 let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
 let saturated = sat gt half

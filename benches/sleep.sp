@@ -15,7 +15,8 @@ rref iref 0 200meg
 cref iref 0 1p
 
 * LOAD
-vload iout load 0
+* the output is read across 1 kohm: a zero-volt source here stalled ff_hot runs near 0 V of supply
+rsense iout load 1k
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
@@ -25,7 +26,8 @@ xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 
 .control
 run
 meas tran supply avg i(vsupply) from=150u to=200u
-meas tran delivered avg i(vload) from=150u to=200u
+let iout = (v(iout) - v(load))/1k
+meas tran delivered avg iout from=150u to=200u
 let idd_ua = -supply*1e6
 let iout_ua = delivered*1e6
 print idd_ua iout_ua

@@ -22,13 +22,9 @@ xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8 v(xcore.xcore_dn.node_a)=0.52 v(xcore.xcore_dn.node_b)=0.52 v(xcore.xcore_up.node_a)=0.52 v(xcore.xcore_up.node_b)=0.52
-.options method=gear
-.tran 0.1u 40u
+.tran 10n 40u
 
 .control
-* RUNNING STATE
-op
-
 * FAST RAMP
 * 30 us after the 10 us ramp, the time the calibration waits before its MSB trial
 run
@@ -46,13 +42,18 @@ let share2 = (v(ib) - v(isum))/1k
 meas tran slow1 find share1 at=1.03m
 meas tran slow2 find share2 at=1.03m
 
-* results sit in the plots op1, tran1 and tran2
-let run1 = (op1.ia - op1.isum)/1k
-let run2 = (op1.ib - op1.isum)/1k
+* RUNNING STATE
+* solved last, from the nodeset, so that no transient starts from a powered state
+reset
+op
+
+* the ramp results sit in the plots tran1 and tran2
+let run1 = (v(ia) - v(isum))/1k
+let run2 = (v(ib) - v(isum))/1k
 let fast1_pct = tran1.fast1/run1*100
 let fast2_pct = tran1.fast2/run2*100
-let slow1_pct = slow1/run1*100
-let slow2_pct = slow2/run2*100
+let slow1_pct = tran2.slow1/run1*100
+let slow2_pct = tran2.slow2/run2*100
 let core1_pct = fast1_pct
 if slow1_pct < fast1_pct
   let core1_pct = slow1_pct

@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation from the kit's model files. The first eight findings (R1 to R8) came from that review and were fixed in the plan before any circuit was drawn. A second reading of the plan gave two more cases (C1 and C2). The table gives each failing case, its severity, the fix, and the bench or run that covers it here. Rows are met on the schematic unless the last column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - R1
+     - A start-up that lets go at 10% of the branch current leaves microvolts across the op-amp inputs, against 1.5 to 2 mV of offset, so the core parks at its threshold.
+     - blocker
+     - The start-up senses the single diode with a copy of it (gate on node A) and releases once that copy pulls 30% of the diode's nominal current through 3.4 Mohm.
+     - startup bench (startup_core1, startup_core2, 5 mismatch samples at every corner). The corner crossings outside CI are not run yet.
+   * - R2
+     - Node A on the non-inverting input gives a return proportional to Z_A - Z_B, which is regenerative.
+     - major
+     - Node B goes to inp and node A to inn.
+     - stb bench (phase_margin_core1, phase_margin_core2) and the planted fault opamp_inputs_swapped, which the sleep_current row catches (318 uA against 23 uA).
+   * - R3
+     - Solving both slope and curvature for one a/b has no solution in general, and the sign of a/b was forced by hand estimates.
+     - major
+     - Each core's slope is nulled by its own resistor ratio at 42.5 C, and a/b comes from the measured curvatures alone. The measurement gave opposite curvatures (core_dn -1.24e-6/K², core_up +0.42e-6/K²), so both cores are added with a:b = 5:14 and no copy is subtracted. The numbers are in the design notes.
+     - tc bench (tempco, tempco_typical_stretch) and the per-core runs in the design notes.
+   * - R4
+     - A half-unit leg that is on both while comparing and while delivering does not centre the quantisation.
+     - major
+     - The half-unit leg goes to dump while cal is high and to iout after.
+     - cal bench (cal_error) and cal_mismatch bench. The model's agreement row is not built yet.
+   * - R5
+     - The reference is lost in its source impedance at the comparator's pin voltage.
+     - major
+     - The benches use the Norton model of a cascoded PMIC mirror output (2.0 uA, 200 Mohm, 1 pF) and take the error against the source's 2.0 uA. The pin sits at 0.87 to 0.96 V, so the loss is 0.22 to 0.24%.
+     - cal bench (cal_error, cal_error_typical) and offset bench (comparator_offset), whose figure includes this loss.
+   * - R6
+     - Narrow resistors fit the area but fail the tempco at corners, because the kit moves the two poly widths in opposite directions.
+     - major
+     - res_generic_po 1 um wide and res_high_po_1p41, branches of 2 uA.
+     - tc bench at every corner. The crossing of slow transistors with low resistors and the area of the drawn core are not run yet.
+   * - R7
+     - Between trials icmp rests near a rail, and 8 us resolves only 0.16 to 0.24% from there.
+     - minor
+     - An equalising switch across the first inverter, closed while eq and cal are high, and two clamp devices that keep icmp near the trip point between trials.
+     - offset bench (timed decisions from an equalised start) and cal bench.
+   * - R8
+     - With two settle clocks the MSB is decided on a current still settling.
+     - minor
+     - Three clocks from cal_req, synchroniser included, before the MSB trial.
+     - cal bench (lock_time), which also prints msb_settle_pct, the output at the MSB sample against its final value.
+   * - C1
+     - A second wake can skip calibration. The synchroniser still holds 1 from the last wake when the clock stops, so a SAR that starts on a rising edge never searches, and cal_done is still high from before.
+     - major
+     - A search starts on the synchronised rising edge of cal_req only, and the synchroniser and edge-detect flops are cleared asynchronously while cal_req is low. The PMIC must wait for cal_done to fall and then rise.
+     - logic bench (second wake with the clock stopped between wakes, cal_req held high after cal_done).
+   * - C2
+     - Core mismatch can use up the trim range, and no calibration bench included mismatch.
+     - major
+     - The project adds a fixed-seed mismatch calibration at every corner that fails on saturation or on an error beyond 2%. The range budget for corners plus mismatch is still to be written down. At ss_cold the untrimmed output is 13% low and at ff_hot 16.5% high, against the 24.6% that code 63 adds and the 25% that code 0 removes.
+     - cal_mismatch bench (project rows cal_error_mismatch and cal_saturation_mismatch).

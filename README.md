@@ -1,0 +1,79 @@
+# jacur
+
+jacur is a 2.0 uA curvature-compensated current reference for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a summing mirror. A 6-bit PMOS trim on the output is set at every wake by a SAR that compares the output with the PMIC's reference current, and the code then holds while that reference sleeps. The supply is 1.7 to 1.95 V and the junction range is -40 to 125 C.
+
+```
+            vgp1                                       trim[5:0], cal, eq
+ +---------------------+  a.Iref1 (5 of 40 units)  +-------------------+
+ | core_dn + opamp +   |------------>+---------+    | trim array (6 b)  |--> iout
+ | startup (PTAT on    |      ia     |  sum    |vgo | base 96 units,    |
+ | generic_po, VGS on  |             |  mirror |--->| binary 1..32,     |--> icmp --+
+ | high_po)            |  b.Iref2    | (fixed  |vco | half unit in run  |           |
+ +---------------------+------------>|  a:b)   |    +-------------------+           v
+ | core_up (roles      |      ib     +---------+       iref --> +-------------------+
+ | swapped) + opamp +  |  (14 of 40 units)                      | current comparator|
+ | startup             |                                        | equalised inverter|
+ +---------------------+                                        | chain             |
+            vgp2                                                +---------+---------+
+                                                                          | cmp
+                       clk, rst_n, cal_req --> [ SAR (SystemVerilog) ] <--+
+                                                trim[5:0], cal, eq, cal_done, cal_sat
+```
+
+## Results
+
+From `signoff run signoff/jacur.toml` on the schematics (no layout is drawn yet), as printed in its specification table. Every row is met on the schematic except the model's agreement, which is not built yet, and the untrimmed stretch row.
+
+RESULTS_TABLE
+
+The open items are listed in `signoff/pending`, which CI prints.
+
+## Use
+
+The project needs the tools of this machine: the sky130A kit under `PDK_ROOT`, xschem, ngspice with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`. `signoff` is the project's sign-off command. It is not part of this repository, and only a run whose last line is SIGNOFF PASS is signed off.
+
+```
+make            # netlists from xschem and the SAR's d_cosim library
+make test       # what CI runs: unit tests, logic self-tests, signoff run, pending list
+```
+
+Designer runs:
+
+| Command | Run |
+|---|---|
+| `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search |
+| `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
+| `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
+| `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
+| `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |
+
+CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout`, `drc`, `lvs`, `pex` and `model` stop with an error until the drawn core and the model exist.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.95 V |
+| iout | out | 2.0 uA sourced into the load, valid while cal_done is high |
+| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V |
+| clk | in | 100 kHz calibration clock |
+| rst_n | in | asynchronous reset, active low |
+| cal_req | in | a rising edge starts one calibration |
+| cal_done | out | code locked, output steered to iout |
+| cal_sat | out | the search ended at code 0 or 63 |
+| trim[5:0] | out | locked code (trim5 to trim0) |
+
+The PMIC raises cal_req once a wake, after rst_n, and must wait for cal_done to fall and rise again before it lets its reference sleep. The benches take the reference as a cascoded mirror output of 200 Mohm and 1 pF, and the calibrated error is against its 2.0 uA, so the 0.23% lost in that impedance at the pin voltage counts.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells and jacur_core (the trim array is written by its script) |
+| spice/ | top level jacur, hand-written |
+| rtl/ | SAR and its d_cosim wrapper |
+| benches/ | ngspice decks and the trim-search script |
+| signoff/ | configuration, locked limits, pending list |
+| tests/ | unit tests, logic benches, planted faults |
+| flow/ | OpenROAD configuration of the SAR |
+| doc/ | design notes and design review |

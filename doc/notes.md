@@ -1,0 +1,34 @@
+# Design notes
+
+These notes keep the numbers behind the sizes and every design failure met so far, with its cause and fix. Figures here come from schematic simulations. Runs named "scratch" were made outside CI with plain ngspice decks on the kit's combined library; the others name their signoff bench.
+
+## Temperature compensation
+
+Each core was first run alone with an ideal loop amplifier (scratch, tt, 1.8 V, -40 to 125 C). With N = 8 and W/L = 20/2 diodes, the diode current is PTAT with a slope of about +2100 ppm/C, and the VGS branch falls at about -2100 ppm/C, so the resistor ratio alone nulls each core's slope at 42.5 C.
+
+| Core | PTAT resistor | VGS resistors | Residual curvature (1/K²) | Box tempco alone |
+|---|---|---|---|---|
+| core_dn | res_generic_po 1 x 1750 um | res_high_po_1p41, 2160 um | -1.24e-6 | 29 ppm/C |
+| core_up | res_high_po_1p41, 400 um | res_generic_po 1 x 9900 um | +0.42e-6 | 15 ppm/C |
+
+The curvatures have opposite signs, so both cores are added. This differs from the hand estimate in the plan, which had both cores curving down and core_dn subtracted. The sign came out of the kit models once the op-amp and mirror were real, and no negative copy is needed. With the curvatures above, a/b = 0.36 cancels the curvature, and we chose a = 5 and b = 14 of each core's 40 mirror units. The sum then measured 9.2 ppm/C (scratch, tt) and 10.3 ppm/C at the output after the trim search (tc bench, tt).
+
+With the final schematics and the sign-off resistor corners, each core alone gave (scratch, core only, box over -40 to 125 C):
+
+| Corner | core_dn slope, curvature | core_up slope, curvature | Sum box tempco |
+|---|---|---|---|
+| ss_cold (res high) | -61 ppm/C, -1.31e-6 | +44 ppm/C, +0.24e-6 | 13.3 ppm/C |
+| ff_hot (res low) | +32 ppm/C, -1.24e-6 | +25 ppm/C, +0.41e-6 | 22.1 ppm/C |
+
+## Failures and fixes
+
+- **Kit devices ignored mult.** A scratch core with mult=8 on the N-fold diode settled at 0.66 uA with almost no diode current. The kit's subcircuits use mult for the mismatch only, and the copies come from m. xschem writes both, so the schematics are right. Scratch decks now give m as well.
+- **Op-amp offset moved with temperature.** The first op-amp had W=2 L=8 loads, whose diode sat 0.2 V away from the output. The systematic offset went from 2.2 mV to 0.2 mV over temperature, which is 2% of the 87 mV PTAT voltage, and each core showed about 110 ppm/C. The loads now use the core's own unit (W=1 L=4 at 50 nA), so the diode rests at the core's gate voltage. The offset is now a few microvolts and each core came back to 15 to 29 ppm/C.
+- **Sum mirror ratio drifted.** A plain NMOS copy of the sum current saw 0.1 V of drain voltage at -40 C and 0.5 V at 125 C against its diode. The ratio moved 1.6% and the output tempco was 100 ppm/C. A self-biased cascode (W/L 20 times that of the mirror device) holds both drains at the same level, and the drift is now 0.05%.
+- **Low-VT steering switches leaked.** In the trim array, low-VT switches leaked about 1 nA each at ff and 125 C with the output at vdd - 0.35 V, and the output fell 0.33%. Regular-VT switches leak 35 pA.
+- **Half unit from two units in series was 0.53 to 0.55 units.** One W=1 L=16 device gives 0.500 to 0.503 units at every corner.
+- **Comparator kicked the gate line between trials.** With icmp resting at a rail, the copy's cascode left saturation and the next decision moved by 0.12%. Two clamp devices across the first inverter hold icmp near its trip point.
+- **Comparator mirror sat off the trip point.** The gap between the trip point (0.7 V) and the diode (0.9 V) added -0.1%. A low-VT cascode on each side holds both drains at the same level.
+- **Start-up bench stalled at ff_hot.** Zero-volt sense sources between ia, ib and isum stopped the transient at a few millivolts of supply ("timestep too small" on their branches). The bench reads the shares across 1 kohm instead. The slow ramp also needed a maximum step.
+- **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
+- **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.6 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
