@@ -62,3 +62,38 @@ The plan was reviewed before design work by reading and hand calculation from th
      - major
      - The project adds a fixed-seed mismatch calibration at every corner that fails on saturation or on an error beyond 2%. The range budget for corners plus mismatch is still to be written down. At ss_cold the untrimmed output is 13% low and at ff_hot 16.5% high, against the 24.6% that code 63 adds and the 25% that code 0 removes.
      - cal_mismatch bench (project rows cal_error_mismatch and cal_saturation_mismatch).
+
+Review of the summing mirror change
+-----------------------------------
+
+The measured curvatures made both cores add, which changed the plan's summing mirror. That change was reviewed in the same way, by a reviewer who got only the requirements and the revised plan and worked by hand from the kit's model files. It gave two major and two minor cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - S1
+     - vco and vgo start near vdd after the ramp and are pulled down by a small copy through several picofarads of cascode gates. At 9.5 pF and 95 nA the hand estimate was 135 us, so the MSB would be decided with the output near zero.
+     - major
+     - None needed in this design. The cascodes are W=1 L=2 (about 11 fF each, 2.5 pF in all) and the vco copy carries 0.19 uA. At ss_cold the trim gate line at the MSB sample equals its final value within the printed digits.
+     - cal bench (msb_settle_pct at every corner, 0 on the schematic) and the start-up bench.
+   * - S2
+     - The correctable span of the untrimmed output is -19.5% to +33.3%, so a slow corner 13% low plus 3 sigma of mismatch could saturate the search at code 63.
+     - major
+     - Not changed. The measured corners sit symmetric in code: ss_cold locks 46 to 51 and ff_hot 10 to 15 over five mismatch samples, which leaves 12 and 10 codes of margin. The written budget of corner spread plus mismatch is still open.
+     - cal_mismatch bench (cal_saturation_mismatch at every corner). The crossings outside the sign-off corners are not run yet.
+   * - S3
+     - 0.95 uA into 60 units is 15.8 nA a unit, not 15.6 nA, and the untrimmed stretch row cannot be met at the resistor corners.
+     - minor
+     - The sum current is 0.933 uA at tt, so code 32 gives 2.0013 uA. The stretch row is listed as missed (-13.0% at ss_cold, +16.5% at ff_hot).
+     - tc bench (untrimmed_stretch).
+   * - S4
+     - With 5 pF the loop's unity-gain frequency would be 0.4 to 1.3 MHz for input pairs at 7 to 14 uS, far from the plan's 100 kHz.
+     - minor
+     - The input pair runs in strong inversion (W=4 L=20) for a few microsiemens. The measured crossover is 85 to 109 kHz with 83 to 85 degrees of margin. The node B capacitance of the extracted resistors is not in the schematic.
+     - stb bench at every corner. The extracted stability run waits for the drawn core.

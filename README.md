@@ -22,9 +22,33 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-From `signoff run signoff/jacur.toml` on the schematics (no layout is drawn yet), as printed in its specification table. Every row is met on the schematic except the model's agreement, which is not built yet, and the untrimmed stretch row.
+From `signoff run signoff/jacur.toml` on the schematics, run at the commit that last changed this table, as printed in its specification table (build/signoff/jacur/spec/table.md). No layout is drawn yet, so no figure here is from an extracted layout. Every row is met on the schematic except the model's agreement, which is not built yet, and the untrimmed stretch row.
 
-RESULTS_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.0653 | % | tt | 0.0653 | 0.0653 | met on the schematic |
+| Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.19495 | % | ff_hot | -0.09145 | 0.19495 | met on the schematic |
+| Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33203 | % | ss_cold sample 17 | -0.33203 | -0.089844 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 22.055 | ppm/C | ff_hot | 10.142 | 22.055 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6075 | %/V | ss_cold | 0.195 | 0.6075 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 83.454 | deg | ss_cold | 83.454 | 84.413 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 84.524 | deg | ss_cold | 84.524 | 84.956 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | ss_cold sample 3 | 100 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | ff_hot sample 2 | 100 | 100 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 15.957 | uA | tt | 15.957 | 15.957 | met on the schematic |
+| Calibrated current of the model against the transistors | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Checks made by the self-checking logic bench | at least 100 | 11051 |  | tt | 11051 | 11051 | met |
+| Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
+| Box-method tempco at the typical corner after extraction | at most 60 | 10.142 | ppm/C | tt | 10.142 | 10.142 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 16.515 | % | ff_hot | -12.958 | 16.515 | missed on the schematic (stretch) |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | -0.6439 | % | ff_hot sample 1 | -0.6439 | 0.1899 | met on the schematic |
+| Searches that end at code 0 or 63, with fixed-seed mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
 The open items are listed in `signoff/pending`, which CI prints.
 

@@ -20,6 +20,12 @@ With the final schematics and the sign-off resistor corners, each core alone gav
 | ss_cold (res high) | -61 ppm/C, -1.31e-6 | +44 ppm/C, +0.24e-6 | 13.3 ppm/C |
 | ff_hot (res low) | +32 ppm/C, -1.24e-6 | +25 ppm/C, +0.41e-6 | 22.1 ppm/C |
 
+## Departures from the plan
+
+- Both cores are added, as above.
+- The core mirrors carry no cascode and the cores have no vcp port. The op-amp holds both branches at the same voltage, and every copy drains into a node referred to ground, so the supply moves all drain voltages alike. Line regulation measured 0.20 to 0.61 %/V (line bench, all corners) against 1 %/V.
+- The comparator's mirror is 3200 um² a side (eight W=20 L=20 devices in series) rather than the planned 300 um², because the planned size put the iref pin above 1.0 V at ff and 125 C.
+
 ## Failures and fixes
 
 - **Kit devices ignored mult.** A scratch core with mult=8 on the N-fold diode settled at 0.66 uA with almost no diode current. The kit's subcircuits use mult for the mismatch only, and the copies come from m. xschem writes both, so the schematics are right. Scratch decks now give m as well.
