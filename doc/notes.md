@@ -38,3 +38,14 @@ With the final schematics and the sign-off resistor corners, each core alone gav
 - **Start-up bench stalled at ff_hot.** Zero-volt sense sources between ia, ib and isum stopped the transient at a few millivolts of supply ("timestep too small" on their branches). The bench reads the shares across 1 kohm instead. The slow ramp also needed a maximum step.
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.6 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
+
+## Corner crossings
+
+Each bench was run once outside CI with `signoff sim --at` on top of a sign-off corner, on the schematics. Every row held.
+
+| Crossing | Runs | Figures |
+|---|---|---|
+| ff, 125 C, 1.7 V (ff_hot with vdd=1.7) | cal, stb, tc, line, startup (5 samples), offset (20 samples) | cal error +0.15%, margins 84 and 85 deg, tempco 28.4 ppm/C, line 0.20 %/V, start-up 100%, offset -0.30% worst |
+| ss, 125 C, 1.7 V, high resistors (ss_cold with temp=125) | cal, stb, startup (5 samples) | cal error -0.49%, margins 85 and 86 deg, start-up 100% |
+
+The crossings of passives against transistors (slow transistors with low resistors, fast transistors with high resistors) are not run yet, because `--at` cannot change a corner's resistor corner.
