@@ -21,7 +21,8 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
-.tran 0.1u 200u
+* uic: the chip starts unpowered, with every node at 0 V
+.tran 0.1u 200u uic
 
 .control
 run

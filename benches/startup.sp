@@ -22,7 +22,8 @@ xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8 v(xcore.xcore_dn.node_a)=0.52 v(xcore.xcore_dn.node_b)=0.52 v(xcore.xcore_up.node_a)=0.52 v(xcore.xcore_up.node_b)=0.52
-.tran 10n 40u
+* uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
+.tran 10n 40u uic
 
 .control
 * FAST RAMP
@@ -36,7 +37,7 @@ meas tran fast2 find share2 at=40u
 * SLOW RAMP
 alterparam ramp=1m
 reset
-tran 0.1u 1.03m 0 2u
+tran 0.1u 1.03m 0 2u uic
 let share1 = (v(ia) - v(isum))/1k
 let share2 = (v(ib) - v(isum))/1k
 meas tran slow1 find share1 at=1.03m

@@ -35,7 +35,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - R5
      - The reference is lost in its source impedance at the comparator's pin voltage.
      - major
-     - The benches use the Norton model of a cascoded PMIC mirror output (2.0 uA, 200 Mohm, 1 pF) and take the error against the source's 2.0 uA. The pin sits at 0.87 to 0.96 V, so the loss is 0.22 to 0.24%.
+     - The benches use the Norton model of a cascoded PMIC mirror output (2.0 uA, 200 Mohm, 1 pF) and take the error against the source's 2.0 uA. The pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic), so the loss is 0.22 to 0.24%.
      - cal bench (cal_error, cal_error_typical) and offset bench (comparator_offset), whose figure includes this loss.
    * - R6
      - Narrow resistors fit the area but fail the tempco at corners, because the kit moves the two poly widths in opposite directions.
@@ -60,7 +60,7 @@ The plan was reviewed before design work by reading and hand calculation from th
    * - C2
      - Core mismatch can use up the trim range, and no calibration bench included mismatch.
      - major
-     - The project adds a fixed-seed mismatch calibration at every corner that fails on saturation or on an error beyond 2%. The range budget for corners plus mismatch is still to be written down. At ss_cold the untrimmed output is 13% low and at ff_hot 16.5% high, against the 24.6% that code 63 adds and the 25% that code 0 removes.
+     - The project adds a fixed-seed mismatch calibration at every corner that fails on saturation or on an error beyond 2%, and the design notes budget the trim range for corner spread plus 3 sigma of mismatch (see S2).
      - cal_mismatch bench (project rows cal_error_mismatch and cal_saturation_mismatch).
 
 Review of the summing mirror change
@@ -85,12 +85,12 @@ The measured curvatures made both cores add, which changed the plan's summing mi
    * - S2
      - The correctable span of the untrimmed output is -19.5% to +33.3%, so a slow corner 13% low plus 3 sigma of mismatch could saturate the search at code 63.
      - major
-     - Not changed. The measured corners sit symmetric in code: ss_cold locks 46 to 51 and ff_hot 10 to 15 over five mismatch samples, which leaves 12 and 10 codes of margin. The written budget of corner spread plus mismatch is still open.
+     - The trim range is budgeted for corner spread plus 3 sigma of mismatch in the design notes. The output diode went from 60 to 59 units so that both sides keep 6 to 8 codes at 3 sigma. Over five mismatch samples ss_cold locks codes 44 to 48 and ff_hot 9 to 13.
      - cal_mismatch bench (cal_saturation_mismatch at every corner). The crossings outside the sign-off corners are not run yet.
    * - S3
      - 0.95 uA into 60 units is 15.8 nA a unit, not 15.6 nA, and the untrimmed stretch row cannot be met at the resistor corners.
      - minor
-     - The sum current is 0.933 uA at tt, so code 32 gives 2.0013 uA. The stretch row is listed as missed (-13.0% at ss_cold, +16.5% at ff_hot).
+     - The unit is now set by 59 units on 0.93 uA (15.8 nA). The stretch row is listed as missed (-11.5% at ss_cold, +18.5% at ff_hot).
      - tc bench (untrimmed_stretch).
    * - S4
      - With 5 pF the loop's unity-gain frequency would be 0.4 to 1.3 MHz for input pairs at 7 to 14 uS, far from the plan's 100 kHz.

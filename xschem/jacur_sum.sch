@@ -43,13 +43,13 @@ C {lab_pin.sym} 320 130 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=p24 lab=vss}
 T {matches Msum} 340 80 0 0 0.2 0.2 {}
 T {OUTPUT DIODE} 560 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mout W=1 L=8 nf=1 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mout W=1 L=8 nf=1 mult=59 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 580 -240 0 0 {name=p26 lab=vgo}
 C {lab_pin.sym} 620 -210 0 1 {name=p27 lab=out_low}
 C {lab_pin.sym} 620 -240 0 1 {name=p28 lab=vdd}
-T {60 trim units: 0.94 uA sets 15.6 nA a unit} 640 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=Mout_cas W=1 L=2 nf=1 mult=60 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {59 trim units: 0.93 uA sets 15.8 nA a unit, so the slow and fast corners with 3 sigma of mismatch leave equal margins to codes 63 and 0} 640 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=Mout_cas W=1 L=2 nf=1 mult=59 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=p29 lab=out_low}
 C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vco}
 C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vgo}

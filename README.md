@@ -27,17 +27,17 @@ From `signoff run signoff/jacur.toml` on the schematics, run at the commit that 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.0653 | % | tt | 0.0653 | 0.0653 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | -0.6187 | % | tt | -0.6187 | -0.6187 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.19495 | % | ff_hot | -0.09145 | 0.19495 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | -0.6187 | % | tt | -0.6187 | 0.04885 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33203 | % | ss_cold sample 17 | -0.33203 | -0.089844 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 22.055 | ppm/C | ff_hot | 10.142 | 22.055 | met on the schematic |
-| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6075 | %/V | ss_cold | 0.195 | 0.6075 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 21.989 | ppm/C | ff_hot | 10.179 | 21.989 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6088 | %/V | ss_cold | 0.1957 | 0.6088 | met on the schematic |
 | Phase margin of the first core's op-amp loop | at least 50 | 83.454 | deg | ss_cold | 83.454 | 84.413 | met on the schematic |
 | Phase margin of the second core's op-amp loop | at least 50 | 84.524 | deg | ss_cold | 84.524 | 84.956 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | ss_cold sample 3 | 100 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | ff_hot sample 2 | 100 | 100 | met on the schematic |
-| Supply current with the comparator and logic off, output delivered | at most 23 | 15.957 | uA | tt | 15.957 | 15.957 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.997 | % | tt sample 3 | 99.997 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | tt sample 2 | 100 | 100 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 16 | uA | tt | 16 | 16 | met on the schematic |
 | Calibrated current of the model against the transistors | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the self-checking logic bench | at least 100 | 11051 |  | tt | 11051 | 11051 | met |
@@ -45,9 +45,9 @@ From `signoff run signoff/jacur.toml` on the schematics, run at the commit that 
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 10.142 | ppm/C | tt | 10.142 | 10.142 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 16.515 | % | ff_hot | -12.958 | 16.515 | missed on the schematic (stretch) |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | -0.6439 | % | ff_hot sample 1 | -0.6439 | 0.1899 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 10.179 | ppm/C | tt | 10.179 | 10.179 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 18.49 | % | ff_hot | -11.483 | 18.49 | missed on the schematic (stretch) |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | -0.65 | % | ff_hot sample 2 | -0.65 | 0.2172 | met on the schematic |
 | Searches that end at code 0 or 63, with fixed-seed mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
 The open items are listed in `signoff/pending`, which CI prints.
@@ -79,7 +79,7 @@ CORNER is tt, ss or ff and picks the sign-off corner of that process with its re
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
 | iout | out | 2.0 uA sourced into the load, valid while cal_done is high |
-| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V |
+| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low |
 | cal_req | in | a rising edge starts one calibration |

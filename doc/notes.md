@@ -11,7 +11,7 @@ Each core was first run alone with an ideal loop amplifier (scratch, tt, 1.8 V, 
 | core_dn | res_generic_po 1 x 1750 um | res_high_po_1p41, 2160 um | -1.24e-6 | 29 ppm/C |
 | core_up | res_high_po_1p41, 400 um | res_generic_po 1 x 9900 um | +0.42e-6 | 15 ppm/C |
 
-The curvatures have opposite signs, so both cores are added. This differs from the hand estimate in the plan, which had both cores curving down and core_dn subtracted. The sign came out of the kit models once the op-amp and mirror were real, and no negative copy is needed. With the curvatures above, a/b = 0.36 cancels the curvature, and we chose a = 5 and b = 14 of each core's 40 mirror units. The sum then measured 9.2 ppm/C (scratch, tt) and 10.3 ppm/C at the output after the trim search (tc bench, tt).
+The curvatures have opposite signs, so both cores are added. This differs from the hand estimate in the plan, which had both cores curving down and core_dn subtracted. The sign came out of the kit models once the op-amp and mirror were real, and no negative copy is needed. With the curvatures above, a/b = 0.36 cancels the curvature, and we chose a = 5 and b = 14 of each core's 40 mirror units. The sum current (0.93 uA at tt) feeds an output diode of 59 trim units (see the trim range below). The sum then measured 9.2 ppm/C (scratch, tt) and 10.2 ppm/C at the output after the trim search (tc bench, tt).
 
 With the final schematics and the sign-off resistor corners, each core alone gave (scratch, core only, box over -40 to 125 C):
 
@@ -26,6 +26,24 @@ With the final schematics and the sign-off resistor corners, each core alone gav
 - The core mirrors carry no cascode and the cores have no vcp port. The op-amp holds both branches at the same voltage, and every copy drains into a node referred to ground, so the supply moves all drain voltages alike. Line regulation measured 0.20 to 0.61 %/V (line bench, all corners) against 1 %/V.
 - The comparator's mirror is 3200 um² a side (eight W=20 L=20 devices in series) rather than the planned 300 um², because the planned size put the iref pin above 1.0 V at ff and 125 C.
 
+## Trim range
+
+The search keeps the largest code whose output, (96 + code) units, is at most the reference, and the half unit is added once the code is locked. With a unit of u, an untrimmed error d of the sum current (the output at code 32 against 2.0 uA) needs the code 128/(1 + d) - 96 at the nominal unit, so codes 0 to 63 correct d from -19.5% to +33.3%. The corners measured (tc bench, schematic) with the first output diode of 60 units:
+
+| Term | ss_cold | ff_hot |
+|---|---|---|
+| untrimmed error of the sum current, tc bench | -13.0% | +16.5% |
+| mismatch of the sum, 3 sigma from the spread of locked codes in cal_mismatch (about 2 codes a sigma) | -4.7% | +4.7% |
+| code needed at 3 sigma, 60-unit diode | 59.5 | 9.6 |
+
+The slow side then kept only 3.5 codes. The output diode now has 59 units, which raises the unit by 1.7% and moves both corners by about 2 codes, so each side keeps 6 to 8 codes at 3 sigma. The untrimmed output at code 32 is now 1.8% high at tt (tc bench).
+
+| Corner (tc bench, 59 units) | Locked code | Untrimmed error | Codes over five mismatch samples (cal_mismatch) |
+|---|---|---|---|
+| tt | 29 | +1.8% | 25 to 30 |
+| ss_cold | 48 | -11.5% | 44 to 48 |
+| ff_hot | 12 | +18.5% | 9 to 13 |
+
 ## Failures and fixes
 
 - **Kit devices ignored mult.** A scratch core with mult=8 on the N-fold diode settled at 0.66 uA with almost no diode current. The kit's subcircuits use mult for the mismatch only, and the copies come from m. xschem writes both, so the schematics are right. Scratch decks now give m as well.
@@ -35,7 +53,7 @@ With the final schematics and the sign-off resistor corners, each core alone gav
 - **Half unit from two units in series was 0.53 to 0.55 units.** One W=1 L=16 device gives 0.500 to 0.503 units at every corner.
 - **Comparator kicked the gate line between trials.** With icmp resting at a rail, the copy's cascode left saturation and the next decision moved by 0.12%. Two clamp devices across the first inverter hold icmp near its trip point.
 - **Comparator mirror sat off the trip point.** The gap between the trip point (0.7 V) and the diode (0.9 V) added -0.1%. A low-VT cascode on each side holds both drains at the same level.
-- **Start-up bench stalled at ff_hot.** Zero-volt sense sources between ia, ib and isum stopped the transient at a few millivolts of supply ("timestep too small" on their branches). The bench reads the shares across 1 kohm instead. The slow ramp also needed a maximum step.
+- **Power-up transients stalled at ff_hot.** Runs at ff, 125 C, some of them under mismatch, stopped with "timestep too small" in the first nanoseconds of the supply ramp, first on zero-volt sense sources, then on the trim's floating leg nodes, then on the supply source itself. The benches now read currents across 1 kohm instead of zero-volt sources, start every power-up from 0 V on all nodes (uic), and every run uses gear integration with trtol = 1 and a 10 pA/V shunt on each node (sign-off configuration). With these, every sample at every corner runs, and the ff_hot cal run takes about 50 s.
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.6 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
