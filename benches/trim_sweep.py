@@ -1,5 +1,3 @@
-"""Trim search, then the tempco or the line regulation at the locked code."""
-
 import os
 import re
 import subprocess

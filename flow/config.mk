@@ -1,6 +1,3 @@
-# OpenROAD-flow-scripts configuration for jacur_sar (sky130_fd_sc_hd).
-# Run through flow/run_flow.sh, which sets PROJECT_ROOT and WORK_HOME
-# (build/flow) and calls the stock flow in $FLOW_HOME.
 export DESIGN_NAME     = jacur_sar
 export DESIGN_NICKNAME = jacur_sar
 export PLATFORM        = sky130hd

@@ -1,4 +1,3 @@
-# jacur_sar: 100 kHz calibration clock, slow and fast library corners, 5% derate.
 current_design jacur_sar
 
 set clk_period 10000.0

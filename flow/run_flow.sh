@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Runs OpenROAD-flow-scripts' stock flow ($FLOW_HOME) on rtl/jacur_sar.sv with
-# flow/config.mk, in build/flow, then prints, read from the flow's own reports:
-#   route_violations = N   detailed-route violations left (5_2_route.log)
-#   setup_slack_ns = X     worst setup slack, slow and fast corners (6_finish.rpt)
-#   hold_slack_ns = Y      worst hold slack, slow and fast corners (6_finish.rpt)
-# Exits non-zero when the flow fails or a report is missing or unparsed.
 set -u
 root=$(cd "$(dirname "$0")/.." && pwd)
 : "${FLOW_HOME:?FLOW_HOME is not set}"

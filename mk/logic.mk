@@ -1,6 +1,3 @@
-# Logic: the SAR state machine (rtl/jacur_sar.sv), its d_cosim library for
-# ngspice, and its own checks. Included by the main Makefile.
-
 SAR_RTL   := rtl/jacur_sar.sv
 SAR_COSIM := rtl/jacur_sar_cosim.sv
 SAR_SO    := build/cosim/jacur_sar.so
@@ -34,7 +31,7 @@ sar-lint:
 sar-cosim-deck: $(SAR_SO)
 	bash tests/logic/run_cosim.sh
 
-logic-selftest:
+logic-selftest: $(SAR_SO)
 	bash tests/logic/selftest.sh
 
 logic-bench:

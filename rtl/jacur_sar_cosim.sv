@@ -1,8 +1,7 @@
 // jacur_sar with one input vector and one output vector, for ngspice's d_cosim through Verilator.
-// in[3:0] = {clk, rst_n, cal_req, cmp}, out[9:0] = {cal_sat, cal_done, eq, cal, trim[5:0]}.
 module jacur_sar_cosim (
-    input  logic [3:0] in,
-    output logic [9:0] out
+    input  logic [3:0] in,  // {clk, rst_n, cal_req, cmp}
+    output logic [9:0] out  // {cal_sat, cal_done, eq, cal, trim[5:0]}
 );
 
   logic [5:0] trim;

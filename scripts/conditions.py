@@ -1,5 +1,3 @@
-"""Turns CORNER, TEMP and VDD of a make target into the options of signoff sim, or stops with what is allowed."""
-
 import sys
 
 CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Unit tests of the project's measurement code, the logic self-tests, then signoff on every configuration.
 set -u
 cd "$(dirname "$0")/.."
 passed=0

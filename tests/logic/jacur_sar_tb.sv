@@ -1,24 +1,4 @@
-// Self-checking bench for jacur_sar (Icarus -g2012 or Verilator --timing).
-//
-// The comparator model: the output current is gain * code + offset, the
-// reference is iref, and cmp = 1 when the output exceeds the reference, a
-// settling delay after the code moves. While cal is low the comparator is
-// powered down and cmp carries pseudo-random junk, which the SAR must ignore.
-// The expected code is the largest code whose current is at most iref (0 when
-// none is).
-//
-// The bench drives the clock edge by edge, so a stopped clock is simply no
-// edges. Edges are counted from cal_req's rise (or rst_n's release):
-//   e1 first synchroniser flop, e2 search starts (cal = 1),
-//   e4..e9 trials (eq high until the next falling edge), e10 lock.
-//
-// Cases: references across the range for several gains and offsets, both
-// saturation ends, exact equality at a code, second wakes with the clock
-// stopped and cal_req lowered while stopped, cal_req held high after cal_done,
-// cal_req dropped mid-search, a new cal_req edge mid-search, rst_n mid-search
-// (in each phase, with cal_req low and high at release).
-//
-// The last two lines printed are `failures = N` and `checks = N`.
+// Self-checking testbench for jacur_sar, with a behavioural comparator.
 `timescale 1ns / 1ps
 
 module jacur_sar_tb;
@@ -28,6 +8,7 @@ module jacur_sar_tb;
   localparam real TLOOK = 100.0;  // outputs are checked this long after an edge
   localparam int LOCK_CLOCKS = 10;  // cal_req before e1, lock at e10
 
+  // The clock is driven edge by edge, so a stopped clock is simply no edges.
   logic clk, rst_n, cal_req, cmp;
   logic [5:0] trim;
   logic cal, eq, cal_done, cal_sat;
@@ -84,6 +65,7 @@ module jacur_sar_tb;
   // Re-evaluated on every change of code, cal or the model; the new level
   // reaches cmp TSETTLE later (transport delay, so the last change wins).
   always @(trim or cal or iref or gain or offset) begin : comparator
+    // The comparator is powered down while cal is low, so cmp is junk then.
     if (cal) cmp_now = (iout_of(int'(trim)) > iref);
     else cmp_now = 1'(rnd() % 2);
     cmp <= #(TSETTLE) cmp_now;

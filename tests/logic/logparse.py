@@ -1,16 +1,4 @@
 #!/usr/bin/env python3
-"""Reads the figures that the logic checks print, and fails on a missing or
-garbled line.
-
-    logparse.py bench LOG [--strict]   last two lines: failures = N, checks = N
-    logparse.py reset LOG              one line: unknown_bits = N
-    logparse.py flow DIR               route_violations, setup and hold slack from
-                                       an OpenROAD-flow-scripts run (WORK_HOME DIR)
-
-Each prints its figures as `name = value`, one a line, and exits 0; it exits 1
-with a reason on stderr when a figure is missing, repeated or not a number.
---strict also fails a bench with failures other than 0 or fewer than 100 checks.
-"""
 import glob
 import json
 import os
@@ -174,7 +162,7 @@ def parse_flow(folder):
 
 def main(argv):
     if len(argv) < 3 or argv[1] not in ("bench", "reset", "flow"):
-        print(__doc__, file=sys.stderr)
+        print("usage: logparse.py bench LOG [--strict] | reset LOG | flow DIR", file=sys.stderr)
         return 2
     kind, target = argv[1], argv[2]
     strict = "--strict" in argv[3:]

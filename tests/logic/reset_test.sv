@@ -1,11 +1,4 @@
-// Reset test for jacur_sar in Icarus. Every input is at a defined level from
-// time 0 (no X is driven anywhere). rst_n is low from time 0 with the clock
-// running: with no falling edge on rst_n, a simulator applies the asynchronous
-// reset at the clock edges, so the first sample is taken after two whole
-// clocks. Then rst_n is released with cal_req low, and later asserted again
-// with a falling edge between clock edges. The 10 output bits are sampled at
-// each point below; a bit that is X or Z at any of them counts.
-// Prints `unknown_bits = N`.
+// Reset test for jacur_sar, counting output bits left X or Z.
 `timescale 1ns / 1ps
 
 module reset_test;
@@ -44,6 +37,8 @@ module reset_test;
 
   initial begin
     unknown = '0;
+
+    // With no falling edge on rst_n, the asynchronous reset only acts at the clock edges.
     repeat (2) @(posedge clk);
     #1000 sample("in reset, 2 clocks from time 0");
     repeat (2) @(posedge clk);

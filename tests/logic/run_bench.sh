@@ -1,10 +1,4 @@
 #!/usr/bin/env bash
-# Builds and runs the self-checking SAR bench (tests/logic/jacur_sar_tb.sv).
-#   run_bench.sh [--sim icarus|verilator] [--rtl FILE] [--strict]
-# Prints the bench's `failures = N` and `checks = N`. Exits non-zero when the
-# build or the simulation fails or those two lines are missing or garbled;
-# with --strict also when failures is not 0 or checks is under 100.
-# SAR_RTL in the environment replaces the RTL file too (used by selftest.sh).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)

@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Runs the d_cosim deck (tests/logic/sar_cosim.sp) from the project's root and
-# checks what it prints: `code = 37`, a `lock_us = T` line and its PASS line.
-# Exits non-zero if ngspice fails, a line is missing, or the code is wrong.
 set -u
 cd "$(dirname "$0")/../.."
 so=build/cosim/jacur_sar.so

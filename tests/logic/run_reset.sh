@@ -1,9 +1,4 @@
 #!/usr/bin/env bash
-# Reset test in Icarus (tests/logic/reset_test.sv): prints `unknown_bits = N`,
-# the output bits of jacur_sar that are X or Z after reset. Exits non-zero when
-# the build or the simulation fails or the line is missing or garbled (not
-# when N > 0: the figure is judged by its limit).
-# SAR_RTL in the environment replaces the RTL file (used by selftest.sh).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)

@@ -1,15 +1,4 @@
 #!/usr/bin/env bash
-# Tests of the logic checks themselves, with known answers:
-#  1. logparse.py (the readers of failures, checks, unknown_bits, flow figures)
-#     on good, missing and garbled input (test_logparse.py);
-#  2. the bench on planted faults in the RTL: each must give failures > 0;
-#  3. the reset test on an RTL with a register left out of reset: unknown_bits > 0;
-#  4. run_bench.sh and run_reset.sh on an RTL that fails to build and on a
-#     simulation that crashes: both must exit non-zero;
-#  5. the d_cosim deck with another threshold: it must print that code and fail
-#     its own check (when build/cosim/jacur_sar.so exists).
-# Prints one line per test and `selftest: N passed, N failed`; exits non-zero
-# on any failure.
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
@@ -96,7 +85,7 @@ if [ -s "$root/build/cosim/jacur_sar.so" ]; then
   then ok "d_cosim deck locks 20 at threshold 20 and fails its check on 37"
   else bad "d_cosim deck at threshold 20 (rc $rc): $(grep -E '^(code|FAIL)' "$work/sar_cosim_20.log" | tr '\n' ' ')"; fi
 else
-  echo "skip: d_cosim deck test (no build/cosim/jacur_sar.so; make build/cosim/jacur_sar.so)"
+  bad "d_cosim deck test cannot run: no build/cosim/jacur_sar.so (make build/cosim/jacur_sar.so)"
 fi
 
 echo "selftest: $pass passed, $fail failed"

@@ -1,5 +1,3 @@
-"""Known-answer tests for tests/logic/logparse.py: each reader on good input,
-and missing or garbled input failing."""
 import json
 import os
 import subprocess
