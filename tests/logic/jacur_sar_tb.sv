@@ -219,10 +219,10 @@ module jacur_sar_tb;
     idle_clocks(3, 6'b100000, 1'b0, 1'b0, "idle after reset");
   endtask
 
-  // A plain wake: raise cal_req with the clock running, search, hold some
-  // clocks with cal_req high, lower it.
-  task automatic wake(input string name, input real g, input real o, input real r,
-                      inout logic [5:0] code, inout logic done, inout logic sat);
+  // A new case: raise cal_req with the clock running and run one search.
+  task automatic request(input string name, input real g, input real o, input real r,
+                         input int drop_req_at, inout logic [5:0] code, inout logic done,
+                         inout logic sat);
     logic [5:0] locked;
     case_name = name;
     cases++;
@@ -231,10 +231,16 @@ module jacur_sar_tb;
     iref = r;
     #(THALF / 4);
     cal_req = 1'b1;
-    search(code, done, sat, 0, locked);
+    search(code, done, sat, drop_req_at, locked);
     code = locked;
     done = 1'b1;
     sat = (locked == 6'd0) || (locked == 6'd63);
+  endtask
+
+  // A plain wake: search, hold some clocks with cal_req high, lower it.
+  task automatic wake(input string name, input real g, input real o, input real r,
+                      inout logic [5:0] code, inout logic done, inout logic sat);
+    request(name, g, o, r, 0, code, done, sat);
     idle_clocks(2, code, done, sat, "held after lock, cal_req high");
     cal_req = 1'b0;
     idle_clocks(1, code, done, sat, "held after cal_req fell");
@@ -295,41 +301,19 @@ module jacur_sar_tb;
     check(code == 1 && sat === 1'b0, "code 1 without cal_sat");
 
     // ---- cal_req held high after cal_done: no new search for 40 clocks
-    begin
-      logic [5:0] locked;
-      case_name = "cal_req held high after cal_done";
-      cases++;
-      gain = 1.0;
-      offset = 0.0;
-      iref = 20.5;
-      #(THALF / 4);
-      cal_req = 1'b1;
-      search(code, done, sat, 0, locked);
-      code = locked;
-      done = 1'b1;
-      sat = 1'b0;
-      iref = 50.5;  // a search now would move the code
-      eq_rises = 0;
-      idle_clocks(40, code, done, sat, "no restart with cal_req held high");
-      check(eq_rises == 0, "no eq with cal_req held high");
-      cal_req = 1'b0;
-      idle_clocks(2, code, done, sat, "held after cal_req fell");
-    end
+    request("cal_req held high after cal_done", 1.0, 0.0, 20.5, 0, code, done, sat);
+    iref = 50.5;  // a search now would move the code
+    eq_rises = 0;
+    idle_clocks(40, code, done, sat, "no restart with cal_req held high");
+    check(eq_rises == 0, "no eq with cal_req held high");
+    cal_req = 1'b0;
+    idle_clocks(2, code, done, sat, "held after cal_req fell");
 
     // ---- second wakes with the clock stopped between them
     for (int i = 0; i < 6; i++) begin
       logic [5:0] locked;
-      case_name = $sformatf("second wake %0d, clock stopped between wakes", i);
-      cases++;
-      gain = 1.0;
-      offset = 0.0;
-      iref = 10.0 + 9.0 * i + 0.5;
-      #(THALF / 4);
-      cal_req = 1'b1;
-      search(code, done, sat, 0, locked);
-      code = locked;
-      done = 1'b1;
-      sat = 1'b0;
+      request($sformatf("second wake %0d, clock stopped between wakes", i), 1.0, 0.0,
+              10.0 + 9.0 * i + 0.5, 0, code, done, sat);
       // stop the clock (low), hold, lower cal_req while stopped, hold
       #(200000.0);
       check(trim === code && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
@@ -376,18 +360,8 @@ module jacur_sar_tb;
 
     // ---- cal_req dropped mid-search: the search completes
     for (int d = 2; d <= 9; d++) begin
-      logic [5:0] locked;
-      case_name = $sformatf("cal_req dropped after e%0d", d);
-      cases++;
-      gain = 1.0;
-      offset = 0.0;
-      iref = 5.0 * d + 0.5;
-      #(THALF / 4);
-      cal_req = 1'b1;
-      search(code, done, sat, d, locked);
-      code = locked;
-      done = 1'b1;
-      sat = 1'b0;
+      request($sformatf("cal_req dropped after e%0d", d), 1.0, 0.0, 5.0 * d + 0.5, d, code, done,
+              sat);
       idle_clocks(12, code, done, sat, "no second search after a dropped cal_req");
     end
 
