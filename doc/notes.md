@@ -55,7 +55,7 @@ The slow side then kept only 3.5 codes. The output diode now has 59 units, which
 - **Comparator mirror sat off the trip point.** The gap between the trip point (0.7 V) and the diode (0.9 V) added -0.1%. A low-VT cascode on each side holds both drains at the same level.
 - **Power-up transients stalled at ff_hot.** Runs at ff, 125 C, some of them under mismatch, stopped with "timestep too small" in the first nanoseconds of the supply ramp, first on zero-volt sense sources, then on the trim's floating leg nodes, then on the supply source itself. The benches now read currents across 1 kohm instead of zero-volt sources, start every power-up from 0 V on all nodes (uic), and every run uses gear integration with trtol = 1 and a 10 pA/V shunt on each node (sign-off configuration). With these, every sample at every corner runs, and the ff_hot cal run takes about 50 s.
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
-- **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.6 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
+- **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.8 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
 ## Corner crossings
 
