@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {MIRROR} -40 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mbranch_a W=1 L=4 nf=1 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mbranch_a W=2 L=16 nf=1 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=p2 lab=vgp}
 C {lab_pin.sym} 20 -210 0 1 {name=p3 lab=node_a}
 C {lab_pin.sym} 20 -240 0 1 {name=p4 lab=vdd}
-T {40 units of 50 nA, the unit every copy of this core is built from} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbranch_b W=1 L=4 nf=1 mult=40 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {40 units of 50 nA, the unit every copy of this core is built from. W=2 L=16: a unit's VT mismatch sets a ratio error that scales with gm/ID and so with 1/T, which shows as slope, so the unit runs at a low gm/ID on 32 um2} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbranch_b W=2 L=16 nf=1 mult=40 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=p5 lab=vdd}
 C {lab_pin.sym} 280 -240 0 0 {name=p6 lab=vgp}
 C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=node_b}
@@ -60,10 +60,10 @@ C {lab_pin.sym} 500 140 0 1 {name=p31 lab=vdd}
 C {lab_pin.sym} 500 260 0 1 {name=p32 lab=vss}
 C {lab_pin.sym} 560 200 0 1 {name=p33 lab=vgp}
 C {lab_pin.sym} 440 200 0 0 {name=p34 lab=node_a}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Ccomp W=50 L=50 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Ccomp W=25 L=25 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 800 170 0 1 {name=p35 lab=vgp}
 C {lab_pin.sym} 800 230 0 1 {name=p36 lab=vdd}
-T {5 pF to vdd: dominant pole on the gate line, near 100 kHz unity gain} 840 180 0 0 0.2 0.2 {}
+T {5 pF to vdd in four 25 x 25 um units, the most the kit generator draws is 30 x 30 um: dominant pole on the gate line} 840 180 0 0 0.2 0.2 {}
 T {WIRE ESTIMATES} 1060 60 0 0 0.3 0.3 {}
 C {capa.sym} 1100 200 0 0 {name=Cw1 value=10f}
 C {lab_pin.sym} 1100 170 0 1 {name=p37 lab=node_a}

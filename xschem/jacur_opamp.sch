@@ -5,45 +5,45 @@ V {}
 S {}
 E {}
 T {TAIL AND BIAS COPIES} -40 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mtail W=1 L=4 nf=1 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mtail W=2 L=16 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=p2 lab=vgp}
 C {lab_pin.sym} 20 -210 0 1 {name=p3 lab=tail}
 C {lab_pin.sym} 20 -240 0 1 {name=p4 lab=vdd}
-T {10 core units, 0.5 uA tail} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbias W=1 L=4 nf=1 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 core units (W=2 L=16), 0.5 uA tail} 40 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbias W=2 L=16 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=p5 lab=vdd}
 C {lab_pin.sym} 280 -240 0 0 {name=p6 lab=vgp}
 C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=vbc}
 C {lab_pin.sym} 320 -240 0 1 {name=p8 lab=vdd}
 T {6 core units, 0.3 uA for the bias stack} 340 -260 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=Minp W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=Minp W=28 L=14 nf=1 mult=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=p9 lab=tail}
 C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=inp}
 C {lab_pin.sym} 20 -30 0 1 {name=p11 lab=fold1}
 C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=vdd}
-T {long L, low gm/ID: the loop needs only a few uS, and 80 um2 keeps the offset near 1 mV} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=Minn W=4 L=20 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two W=28 L=14 a side, crossed in the layout: 784 um2 a side gives 0.55 mV of pair offset, and the wide device still leaves node B's pole well above the 60 kHz crossover} 40 -80 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=Minn W=28 L=14 nf=1 mult=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=p13 lab=tail}
 C {lab_pin.sym} 280 -60 0 0 {name=p14 lab=inn}
 C {lab_pin.sym} 320 -30 0 1 {name=p15 lab=fold2}
 C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=vdd}
 T {matches Minp} 340 -80 0 0 0.2 0.2 {}
 T {SINKS AND BIAS STACK} -40 60 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Msink1 W=2 L=8 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Msink1 W=2 L=20 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=p17 lab=fold1}
 C {lab_pin.sym} -20 160 0 0 {name=p18 lab=vbn}
 C {lab_pin.sym} 20 190 0 1 {name=p19 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=p20 lab=vss}
-T {5 units of 0.1 uA, long L for matching} 40 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=Msink2 W=2 L=8 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units of 0.1 uA: W=2 L=20 runs at a low gm/ID, so the sinks add only 0.55 mV at the input} 40 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=Msink2 W=2 L=20 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 130 0 1 {name=p21 lab=fold2}
 C {lab_pin.sym} 280 160 0 0 {name=p22 lab=vbn}
 C {lab_pin.sym} 320 190 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 320 160 0 1 {name=p24 lab=vss}
 T {matches Msink1} 340 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mbiasn W=2 L=8 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 160 0 0 {name=Mbiasn W=2 L=20 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 130 0 1 {name=p25 lab=vbn}
 C {lab_pin.sym} 580 160 0 0 {name=p26 lab=vbn}
 C {lab_pin.sym} 620 190 0 1 {name=p27 lab=vss}
@@ -69,13 +69,13 @@ C {lab_pin.sym} 1220 -30 0 1 {name=p39 lab=fold2}
 C {lab_pin.sym} 1220 -60 0 1 {name=p40 lab=vss}
 T {matches Mcas1} 1240 -80 0 0 0.2 0.2 {}
 T {LOAD MIRROR} 860 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -240 0 0 {name=Mload1 W=1 L=4 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -240 0 0 {name=Mload1 W=2 L=16 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=p41 lab=vdd}
 C {lab_pin.sym} 880 -240 0 0 {name=p42 lab=mirror}
 C {lab_pin.sym} 920 -210 0 1 {name=p43 lab=mirror}
 C {lab_pin.sym} 920 -240 0 1 {name=p44 lab=vdd}
-T {core unit density: the diode sits at the core gate voltage, so the output rests at the same VSD and the offset stays near zero over temperature} 940 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -240 0 0 {name=Mload2 W=1 L=4 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {3 core units at 50 nA each: the diode sits at the core gate voltage, so the output rests at the same VSD and the offset stays near zero over temperature. Fewer units cut the sink current, and with it the sinks' share of the offset} 940 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -240 0 0 {name=Mload2 W=2 L=16 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -270 0 1 {name=p45 lab=vdd}
 C {lab_pin.sym} 1180 -240 0 0 {name=p46 lab=mirror}
 C {lab_pin.sym} 1220 -210 0 1 {name=p47 lab=out}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {CORE COPIES, a:b = 5:14} -40 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mcopy_a W=1 L=4 nf=1 mult=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mcopy_a W=2 L=16 nf=1 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=p1 lab=vdd}
 C {lab_pin.sym} -20 -240 0 0 {name=p2 lab=vgp1}
 C {lab_pin.sym} 20 -210 0 1 {name=p3 lab=ia}
 C {lab_pin.sym} 20 -240 0 1 {name=p4 lab=vdd}
 T {5 of the first core's 40 units: cancels the second core's upward curvature} 40 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mcopy_b W=1 L=4 nf=1 mult=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mcopy_b W=2 L=16 nf=1 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=p5 lab=vdd}
 C {lab_pin.sym} 280 -240 0 0 {name=p6 lab=vgp2}
 C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=ib}
@@ -24,31 +24,31 @@ C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=isum}
 C {lab_pin.sym} 20 -30 0 1 {name=p11 lab=sum_low}
 C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=vss}
 T {self-biased cascode: 20 times the W/L of Msum holds Msum just in saturation} 40 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Msum W=2 L=8 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Msum W=4 L=16 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p13 lab=sum_low}
 C {lab_pin.sym} -20 100 0 0 {name=p14 lab=isum}
 C {lab_pin.sym} 20 130 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=p16 lab=vss}
-T {10 units of 0.1 uA, long L for matching} 40 80 0 0 0.2 0.2 {}
+T {10 units of 0.1 uA, W=4 L=16 (640 um2 a side) for a sum ratio within 0.3%} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mcopy_cas W=20 L=2 nf=1 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=p17 lab=vgo}
 C {lab_pin.sym} 280 -60 0 0 {name=p18 lab=isum}
 C {lab_pin.sym} 320 -30 0 1 {name=p19 lab=copy_low}
 C {lab_pin.sym} 320 -60 0 1 {name=p20 lab=vss}
 T {holds the copy's drain at the sum side's level; without it the ratio drifted 1.6% over temperature} 340 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Mcopy W=2 L=8 nf=1 mult=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=Mcopy W=4 L=16 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=p21 lab=copy_low}
 C {lab_pin.sym} 280 100 0 0 {name=p22 lab=isum}
 C {lab_pin.sym} 320 130 0 1 {name=p23 lab=vss}
 C {lab_pin.sym} 320 100 0 1 {name=p24 lab=vss}
 T {matches Msum} 340 80 0 0 0.2 0.2 {}
 T {OUTPUT DIODE} 560 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mout W=1 L=8 nf=1 mult=59 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mout W=2 L=16 nf=1 mult=59 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 1 {name=p25 lab=vdd}
 C {lab_pin.sym} 580 -240 0 0 {name=p26 lab=vgo}
 C {lab_pin.sym} 620 -210 0 1 {name=p27 lab=out_low}
 C {lab_pin.sym} 620 -240 0 1 {name=p28 lab=vdd}
-T {59 trim units: 0.93 uA sets 15.8 nA a unit, so the slow and fast corners with 3 sigma of mismatch leave equal margins to codes 63 and 0} 640 -260 0 0 0.2 0.2 {}
+T {59 trim units (W=2 L=16): 0.93 uA sets 15.8 nA a unit, so the slow and fast corners with 3 sigma of mismatch leave equal margins to codes 63 and 0} 640 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -60 0 0 {name=Mout_cas W=1 L=2 nf=1 mult=59 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=p29 lab=out_low}
 C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vco}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 920 -90 0 1 {name=p37 lab=vco}
 C {lab_pin.sym} 880 -60 0 0 {name=p38 lab=isum}
 C {lab_pin.sym} 920 -30 0 1 {name=p39 lab=vco_low}
 C {lab_pin.sym} 920 -60 0 1 {name=p40 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mvco W=2 L=8 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=Mvco W=4 L=16 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=p41 lab=vco_low}
 C {lab_pin.sym} 880 100 0 0 {name=p42 lab=isum}
 C {lab_pin.sym} 920 130 0 1 {name=p43 lab=vss}

@@ -28,11 +28,11 @@ C {devices/opin.sym} -600 -660 0 0 {name=p118 lab=iout}
 C {devices/opin.sym} -600 -630 0 0 {name=p119 lab=icmp}
 T {UNIT LEGS} 0 -1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=Msrc_base
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=96
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 -1130 0 1 {name=p1 lab=vdd}
 C {devices/lab_pin.sym} 20 -1070 0 1 {name=p2 lab=mid_base}
 C {devices/lab_pin.sym} -20 -1100 0 0 {name=p3 lab=vgo}
 C {devices/lab_pin.sym} 20 -1100 0 1 {name=p4 lab=vdd}
-T {96 units of W=1 L=8, the unit of the
+T {96 units of W=2 L=16, the unit of the
 reference diode} 110 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -900 0 0 {name=Mcas_base
 W=1
@@ -61,11 +61,11 @@ T {W=1 L=2 a unit, weak inversion,
 saturated with 0.13 V at ss cold} 110 -880 0 0 0.2 0.2 {}
 T {base leg always on the bus} 0 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -1100 0 0 {name=Msrc_b0
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=1
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 920 -1130 0 1 {name=p9 lab=vdd}
 C {devices/lab_pin.sym} 920 -1070 0 1 {name=p10 lab=mid_b0}
 C {devices/lab_pin.sym} 880 -1100 0 0 {name=p11 lab=vgo}
 C {devices/lab_pin.sym} 920 -1100 0 1 {name=p12 lab=vdd}
-T {1 unit of W=1 L=8 for bit 0} 1010 -1080 0 0 0.2 0.2 {}
+T {1 unit of W=2 L=16 for bit 0} 1010 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -900 0 0 {name=Mcas_b0
 W=1
 L=2
@@ -133,11 +133,11 @@ C {devices/lab_pin.sym} 1320 -930 0 1 {name=p25 lab=leg_b0}
 C {devices/lab_pin.sym} 1320 -870 0 1 {name=p26 lab=vss}
 T {wire estimate} 1360 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1100 0 0 {name=Msrc_b1
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=2
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1820 -1130 0 1 {name=p27 lab=vdd}
 C {devices/lab_pin.sym} 1820 -1070 0 1 {name=p28 lab=mid_b1}
 C {devices/lab_pin.sym} 1780 -1100 0 0 {name=p29 lab=vgo}
 C {devices/lab_pin.sym} 1820 -1100 0 1 {name=p30 lab=vdd}
-T {2 units of W=1 L=8 for bit 1} 1910 -1080 0 0 0.2 0.2 {}
+T {2 units of W=2 L=16 for bit 1} 1910 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -900 0 0 {name=Mcas_b1
 W=1
 L=2
@@ -205,11 +205,11 @@ C {devices/lab_pin.sym} 2220 -930 0 1 {name=p43 lab=leg_b1}
 C {devices/lab_pin.sym} 2220 -870 0 1 {name=p44 lab=vss}
 T {wire estimate} 2260 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1100 0 0 {name=Msrc_b2
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=4
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -218,7 +218,7 @@ C {devices/lab_pin.sym} 2720 -1130 0 1 {name=p45 lab=vdd}
 C {devices/lab_pin.sym} 2720 -1070 0 1 {name=p46 lab=mid_b2}
 C {devices/lab_pin.sym} 2680 -1100 0 0 {name=p47 lab=vgo}
 C {devices/lab_pin.sym} 2720 -1100 0 1 {name=p48 lab=vdd}
-T {4 units of W=1 L=8 for bit 2} 2810 -1080 0 0 0.2 0.2 {}
+T {4 units of W=2 L=16 for bit 2} 2810 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -900 0 0 {name=Mcas_b2
 W=1
 L=2
@@ -277,11 +277,11 @@ C {devices/lab_pin.sym} 3120 -930 0 1 {name=p61 lab=leg_b2}
 C {devices/lab_pin.sym} 3120 -870 0 1 {name=p62 lab=vss}
 T {wire estimate} 3160 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -1100 0 0 {name=Msrc_b3
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=8
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -290,7 +290,7 @@ C {devices/lab_pin.sym} 3620 -1130 0 1 {name=p63 lab=vdd}
 C {devices/lab_pin.sym} 3620 -1070 0 1 {name=p64 lab=mid_b3}
 C {devices/lab_pin.sym} 3580 -1100 0 0 {name=p65 lab=vgo}
 C {devices/lab_pin.sym} 3620 -1100 0 1 {name=p66 lab=vdd}
-T {8 units of W=1 L=8 for bit 3} 3710 -1080 0 0 0.2 0.2 {}
+T {8 units of W=2 L=16 for bit 3} 3710 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -900 0 0 {name=Mcas_b3
 W=1
 L=2
@@ -349,11 +349,11 @@ C {devices/lab_pin.sym} 4020 -930 0 1 {name=p79 lab=leg_b3}
 C {devices/lab_pin.sym} 4020 -870 0 1 {name=p80 lab=vss}
 T {wire estimate} 4060 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -1100 0 0 {name=Msrc_b4
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=16
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -362,7 +362,7 @@ C {devices/lab_pin.sym} 4520 -1130 0 1 {name=p81 lab=vdd}
 C {devices/lab_pin.sym} 4520 -1070 0 1 {name=p82 lab=mid_b4}
 C {devices/lab_pin.sym} 4480 -1100 0 0 {name=p83 lab=vgo}
 C {devices/lab_pin.sym} 4520 -1100 0 1 {name=p84 lab=vdd}
-T {16 units of W=1 L=8 for bit 4} 4610 -1080 0 0 0.2 0.2 {}
+T {16 units of W=2 L=16 for bit 4} 4610 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -900 0 0 {name=Mcas_b4
 W=1
 L=2
@@ -421,11 +421,11 @@ C {devices/lab_pin.sym} 4920 -930 0 1 {name=p97 lab=leg_b4}
 C {devices/lab_pin.sym} 4920 -870 0 1 {name=p98 lab=vss}
 T {wire estimate} 4960 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -1100 0 0 {name=Msrc_b5
-W=1
-L=8
+W=2
+L=16
 nf=1
 mult=32
-ad=0.29 as=0.29 pd=2.58 ps=2.58
+ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -434,7 +434,7 @@ C {devices/lab_pin.sym} 5420 -1130 0 1 {name=p99 lab=vdd}
 C {devices/lab_pin.sym} 5420 -1070 0 1 {name=p100 lab=mid_b5}
 C {devices/lab_pin.sym} 5380 -1100 0 0 {name=p101 lab=vgo}
 C {devices/lab_pin.sym} 5420 -1100 0 1 {name=p102 lab=vdd}
-T {32 units of W=1 L=8 for bit 5} 5510 -1080 0 0 0.2 0.2 {}
+T {32 units of W=2 L=16 for bit 5} 5510 -1080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -900 0 0 {name=Mcas_b5
 W=1
 L=2
@@ -507,10 +507,9 @@ C {devices/lab_pin.sym} 20 -380 0 1 {name=p117 lab=vdd}
 C {devices/lab_pin.sym} 20 -320 0 1 {name=p118 lab=half_mid}
 C {devices/lab_pin.sym} -20 -350 0 0 {name=p119 lab=vgo}
 C {devices/lab_pin.sym} 20 -350 0 1 {name=p120 lab=vdd}
-T {half unit W=1 L=16, same bin as the
-unit, 0.500 to 0.503 units at every
-corner (two L=8 in series give 0.53 to
-0.55)} 110 -330 0 0 0.2 0.2 {}
+T {half unit, half the W of the unit at its
+L: two units in series gave 0.53 to 0.55
+units} 110 -330 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -350 0 0 {name=Mhalf_cas
 W=1
 L=4

@@ -13,6 +13,8 @@ PORTS = ["vdd", "vss", "vgo", "vco",
 SW_MODEL = "pfet_01v8"
 SW_W, SW_L = 1, 0.5        # leg steering switches
 OUT_W, OUT_L = 4, 0.5      # output select switches
+UNIT_W, UNIT_L = 2, 16     # trim unit, the output diode's unit
+HALF_W, HALF_L = 1, 16     # half unit
 CAS_W, CAS_L = 1, 2        # unit cascode
 WIRE = {"bus": "10f", "leg": "5f"}
 
@@ -77,9 +79,9 @@ for k, (tag, units, bit) in enumerate(legs):
     x = k * dx
     mid = f"mid_{tag}"
     leg = "bus" if bit is None else f"leg_{tag}"
-    pfet(f"Msrc_{tag}", x, -1100, mid, "vgo", "vdd", 1, 8, units,
-         "96 units of W=1 L=8, the unit of the reference diode" if bit is None
-         else f"{units} unit{'s' if units > 1 else ''} of W=1 L=8 for bit {bit}")
+    pfet(f"Msrc_{tag}", x, -1100, mid, "vgo", "vdd", UNIT_W, UNIT_L, units,
+         f"96 units of W={UNIT_W} L={UNIT_L}, the unit of the reference diode" if bit is None
+         else f"{units} unit{'s' if units > 1 else ''} of W={UNIT_W} L={UNIT_L} for bit {bit}")
     pfet(f"Mcas_{tag}", x, -900, leg, "vco", mid, CAS_W, CAS_L, units,
          "W=1 L=2 a unit, weak inversion, saturated with 0.13 V at ss cold")
     if bit is None:
@@ -94,8 +96,8 @@ for k, (tag, units, bit) in enumerate(legs):
 # HALF UNIT
 section(0, -450, "HALF UNIT")
 x = 0
-pfet("Mhalf_src", x, -350, "half_mid", "vgo", "vdd", 1, 16, 1,
-     "half unit W=1 L=16, same bin as the unit, 0.500 to 0.503 units at every corner (two L=8 in series give 0.53 to 0.55)")
+pfet("Mhalf_src", x, -350, "half_mid", "vgo", "vdd", HALF_W, HALF_L, 1,
+     "half unit, half the W of the unit at its L: two units in series gave 0.53 to 0.55 units")
 pfet("Mhalf_cas", x + 900, -350, "leg_half", "vco", "half_mid", 1, 4, 1,
      "W=1 L=4 keeps the current density of the unit cascode")
 pfet("Mhalf_on", x + 1800, -350, "bus", "cal", "leg_half", SW_W, SW_L, 1,
