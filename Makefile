@@ -22,6 +22,9 @@ build/spice/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	-@$(XSCHEM) -o build/spice $< >build/spice/$*.log 2>&1
 	@grep -qi '^\.subckt $* ' $@ || { cat build/spice/$*.log; echo "no netlist for $*"; exit 1; }
 
+# jacur_core's netlist carries its children, so it is remade when any of them changes
+build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xschem/*.sch))
+
 # DESIGNER RUNS
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
 sim: all

@@ -31,15 +31,15 @@ C {lab_pin.sym} 320 -30 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=vss}
 T {8 copies of Mdiode1} 340 -80 0 0 0.2 0.2 {}
 T {RESISTORS} 560 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_generic_po.sym} 600 -240 0 0 {name=Rptat W=1 L=1750 model=res_generic_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_generic_po.sym} 600 -240 0 0 {name=Rptat W=1 L=1760 model=res_generic_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -270 0 1 {name=p17 lab=node_b}
 C {lab_pin.sym} 600 -210 0 1 {name=p18 lab=node_c}
-T {n VT ln8 over 84 kohm gives 0.96 uA at 42.5 C; 1 um wide so corner width shifts move little} 640 -260 0 0 0.2 0.2 {}
+T {n VT ln8 over 84 kohm gives 0.96 uA at 42.5 C, and the length nulls the branch slope there; 1 um wide so corner width shifts move little} 640 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 600 -60 0 0 {name=Rvgs_a L=2160 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 600 -90 0 1 {name=p19 lab=node_a}
 C {lab_pin.sym} 600 -30 0 1 {name=p20 lab=vss}
 C {lab_pin.sym} 580 -60 0 0 {name=p21 lab=vss}
-T {length nulls the branch slope at 42.5 C, 1.0 uA of the 2.0 uA branch} 640 -80 0 0 0.2 0.2 {}
+T {length sets the VGS share, 1.0 uA of the 2.0 uA branch} 640 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 900 -60 0 0 {name=Rvgs_b L=2160 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -90 0 1 {name=p22 lab=node_b}
 C {lab_pin.sym} 900 -30 0 1 {name=p23 lab=vss}
