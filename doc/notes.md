@@ -13,12 +13,59 @@ Each core was first run alone with an ideal loop amplifier (scratch, tt, 1.8 V, 
 
 The curvatures have opposite signs, so both cores are added. This differs from the hand estimate in the plan, which had both cores curving down and core_dn subtracted. The sign came out of the kit models once the op-amp and mirror were real, and no negative copy is needed. With the curvatures above, a/b = 0.36 cancels the curvature, and we chose a = 5 and b = 14 of each core's 40 mirror units. The sum current (0.93 uA at tt) feeds an output diode of 59 trim units (see the trim range below). The sum then measured 9.2 ppm/C (scratch, tt) and 10.2 ppm/C at the output after the trim search (tc bench, tt).
 
-With the final schematics and the sign-off resistor corners, each core alone gave (scratch, core only, box over -40 to 125 C):
+The mirror units changed for matching (next section), so each core's slope was nulled again at 42.5 C by its R_ptat, which went from 1750 to 1760 um (core_dn) and from 400 to 403 um (core_up). Each core alone then gave the figures below (scratch, core only with its copy into the sum, -40 to 125 C in 5 C steps). Slope and curvature are the linear and quadratic terms of a fit about 42.5 C, divided by the current there.
 
 | Corner | core_dn slope, curvature | core_up slope, curvature | Sum box tempco |
 |---|---|---|---|
-| ss_cold (res high) | -61 ppm/C, -1.31e-6 | +44 ppm/C, +0.24e-6 | 13.3 ppm/C |
-| ff_hot (res low) | +32 ppm/C, -1.24e-6 | +25 ppm/C, +0.41e-6 | 22.1 ppm/C |
+| tt | -0.9 ppm/C, -0.65e-6/K² | -0.2 ppm/C, +0.18e-6/K² | 6.8 ppm/C |
+| ss_cold (res high) | -41.2 ppm/C, -0.64e-6/K² | +27.1 ppm/C, +0.15e-6/K² | 8.7 ppm/C |
+| ff_hot (res low) | +40.4 ppm/C, -0.65e-6/K² | -26.6 ppm/C, +0.22e-6/K² | 15.1 ppm/C |
+
+At the output, after the trim search, the tc bench gave 9.6 ppm/C at tt, 17.4 ppm/C at ss_cold and 19.4 ppm/C at ff_hot (signoff sim, schematic).
+
+## Matching
+
+The first circuit's fixed-seed runs of the tc bench (16 samples at tt, schematic) gave a tempco of 21 to 208 ppm/C with a sigma of 46 ppm/C, an untrimmed sigma of 4.3% and a code sigma of 5.7. Two causes were found with scratch decks of the core alone (16 fixed seeds, tt).
+
+- The op-amp offset was larger than estimated. Measured as V(node_b) - V(node_a) with the loop closed, its sigma was 4.0 mV (core_dn) and 4.8 mV (core_up). An estimate from the operating point (each device's gm and the kit's mismatch coefficient) gave 4.5 mV, because the W=1 L=4 loads and the W=2 L=8 sinks ran at gm/ID of 15 and 20 against 8.8 for the input pair.
+- Mirror ratios set the slope. A VT error in a mirror gives a ratio error of gm/ID times the error, and gm/ID falls as 1/T in moderate inversion, so a 1% ratio error also tilts the output by about 33 ppm/C. Removing one group's mismatch draw at a time (a mult of 1e8 on its devices, since the kit divides the draw by sqrt(l·w·mult)) showed it: with the op-amps already at 1 mV, removing the op-amps' draws moved the sum's slope sigma from 24 to 21 ppm/C, and removing the core mirrors' or the sum's moved it to 15 and 20 ppm/C.
+
+The fix sizes every matched device for a low gm/ID and the area that the budget needs.
+
+| Device | First circuit | Now | Why |
+|---|---|---|---|
+| PMOS mirror unit (branches, tail, bias, copies a and b) | W=1 L=4 | W=2 L=16 | gm/ID 13.6, four times the area |
+| op-amp input pair (pfet_01v8_lvt) | W=4 L=20, one a side | W=28 L=14, two a side | 784 um² a side, gm/ID 18 |
+| op-amp loads | 5 units W=1 L=4 | 3 units W=2 L=16 | core unit density, less sink current |
+| op-amp sinks and bias | 5 and 3 of W=2 L=8 | 4 and 3 of W=2 L=20 | gm/ID 17 on 160 um² |
+| NMOS sum diode, copy and vco source | W=2 L=8 | W=4 L=16 | same W/L, four times the area |
+| output diode, trim units | W=1 L=8 | W=2 L=16 | same W/L, four times the area |
+| half unit | W=1 L=16 | W=1 L=16 | half the unit's W at its L |
+
+A regular-VT input pair would need a third of the area, but its VSG at ss and -40 C is 1.18 V at 0.25 uA, which leaves no room above the 0.59 V of node B on a 1.7 V supply (scratch). The low-VT device needs 0.71 V there.
+
+The loop offset, one sigma, from the operating point at tt (scratch):
+
+| Term | First circuit | Now |
+|---|---|---|
+| input pair | 1.72 mV | 0.55 mV |
+| loads | 3.23 mV | 0.38 mV |
+| sinks | 2.45 mV | 0.56 mV |
+| branch mirror (2·VT·ε) | 0.51 mV | 0.16 mV |
+| weak-inversion pair | 0.56 mV | 0.56 mV |
+| total | 4.47 mV | 1.05 mV |
+
+Measured in the scratch Monte-Carlo, the op-amp part fell from 4.0 and 4.8 mV to 1.04 and 1.02 mV. The total of 1.05 mV is 1.9% of VT·ln8 at 27 C, inside the plan's 2%. The same devices also set the untrimmed spread, so it fell with them.
+
+The tc and cal_mismatch benches, 16 fixed-seed samples a corner (signoff sim, schematic):
+
+| Corner | Tempco range | Tempco sigma | Mean + 3 sigma | Locked codes (tc) | Code sigma | Untrimmed sigma |
+|---|---|---|---|---|---|---|
+| tt | 6.5 to 57.0 ppm/C | 12.9 ppm/C | 62.7 ppm/C | 27 to 33 | 1.63 | 1.30% |
+| ss_cold | 8.8 to 68.5 ppm/C | 16.3 ppm/C | 79.6 ppm/C | 44 to 53 | 2.33 | 1.33% |
+| ff_hot | 6.0 to 65.4 ppm/C | 15.9 ppm/C | 78.3 ppm/C | 10 to 14 | 1.20 | 1.27% |
+
+cal_mismatch locked codes 28 to 31 at tt and 46 to 50 at ss_cold, with calibrated errors of -0.26 to +0.50% and -0.22 to +0.33%.
 
 ## Departures from the plan
 
