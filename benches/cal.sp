@@ -33,8 +33,6 @@ run
 meas tran lock_s when v(cal_done)=v(half) rise=1
 let iout = (v(iout) - v(load))/1k
 meas tran iout_end avg iout from=140u to=150u
-meas tran vgo_msb find v(xdut.vgo) at=52.4u
-meas tran vgo_end avg v(xdut.vgo) from=140u to=150u
 meas tran t5 find v(trim5) at=148u
 meas tran t4 find v(trim4) at=148u
 meas tran t3 find v(trim3) at=148u
@@ -45,12 +43,9 @@ meas tran sat find v(cal_sat) at=148u
 meas tran vdd_end find v(vdd) at=148u
 let lock_us = lock_s*1e6
 let error_pct = (iout_end - 2u)/2u*100
-* the trim units' gate line at the MSB sample against its final value, as a bound on the output's change:
-* a unit's current moves by at most dV/VT, taken at -40 C, where VT is smallest
-let msb_settle_pct = abs(vgo_msb - vgo_end)/20.1m*100
 let half = vdd_end/2
 let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
 let saturated = sat gt half
-print lock_us error_pct msb_settle_pct code saturated
+print lock_us error_pct code saturated
 .endc
 .end

@@ -21,7 +21,12 @@ xtrim vdd 0 vgo vco code5 code0 code0 code0 code0 code0 code0 code5 code5 code5 
 xload iout iout 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
-.nodeset v(vgp1)=0.8 v(vgp2)=0.8 v(xcore.xcore_dn.node_a)=0.52 v(xcore.xcore_dn.node_b)=0.52 v(xcore.xcore_up.node_a)=0.52 v(xcore.xcore_up.node_b)=0.52
+* Under uic ngspice loads the nodesets as the initial state, which left the gate lines at 0.8 V with the supply
+* at 0 V. The nodesets are therefore zero during the ramps and take their values only for the running state.
+.param running=0
+.nodeset v(vgp1)={0.8*running} v(vgp2)={0.8*running}
++ v(xcore.xcore_dn.node_a)={0.52*running} v(xcore.xcore_dn.node_b)={0.52*running}
++ v(xcore.xcore_up.node_a)={0.52*running} v(xcore.xcore_up.node_b)={0.52*running}
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
 .tran 10n 40u uic
 
@@ -45,6 +50,7 @@ meas tran slow2 find share2 at=1.03m
 
 * RUNNING STATE
 * solved last, from the nodeset, so that no transient starts from a powered state
+alterparam running=1
 reset
 op
 
