@@ -51,7 +51,7 @@ The plan was reviewed before design work by reading and hand calculation from th
      - With two settle clocks the MSB is decided on a current still settling.
      - minor
      - Three clocks from cal_req, synchroniser included, before the MSB trial.
-     - cal bench (lock_time), which also prints msb_settle_pct, the output at the MSB sample against its final value.
+     - cal bench (lock_time) and settle bench (msb_settle at every corner), which takes the current into the comparator at the MSB sample at code 32 against its settled value.
    * - C1
      - A second wake can skip calibration. The synchroniser still holds 1 from the last wake when the clock stops, so a SAR that starts on a rising edge never searches, and cal_done is still high from before.
      - major
@@ -80,8 +80,8 @@ The measured curvatures made both cores add, which changed the plan's summing mi
    * - S1
      - vco and vgo start near vdd after the ramp and are pulled down by a small copy through several picofarads of cascode gates. At 9.5 pF and 95 nA the hand estimate was 135 us, so the MSB would be decided with the output near zero.
      - major
-     - None needed in this design. The cascodes are W=1 L=2 (about 11 fF each, 2.5 pF in all) and the vco copy carries 0.19 uA. At ss_cold the trim gate line at the MSB sample equals its final value within the printed digits.
-     - cal bench (msb_settle_pct at every corner, 0 on the schematic) and the start-up bench.
+     - None needed in this design. The cascodes are W=1 L=2 (about 11 fF each, 2.5 pF in all) and the vco copy carries 0.19 uA. At ss_cold the current into the comparator at the MSB sample is within 0.0002% of its settled value (settle bench, schematic).
+     - settle bench (msb_settle at every corner) and the start-up bench.
    * - S2
      - The correctable span of the untrimmed output is -19.5% to +33.3%, so a slow corner 13% low plus 3 sigma of mismatch could saturate the search at code 63.
      - major
@@ -97,3 +97,28 @@ The measured curvatures made both cores add, which changed the plan's summing mi
      - minor
      - The input pair runs in strong inversion (W=4 L=20) for a few microsiemens. The measured crossover is 85 to 109 kHz with 83 to 85 degrees of margin. The node B capacitance of the extracted resistors is not in the schematic.
      - stb bench at every corner. The extracted stability run waits for the drawn core.
+
+Review of the first circuit
+---------------------------
+
+These cases were found while the crossings of passives against transistors (ss_lowrc and ff_highrc) were added as corners of the sign-off configuration and their benches were run on the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - V3
+     - msb_settle_pct in the cal bench read the trim units' gate line (vgo), which does not move with the code under trial, so it was 0 in every run and could not fail.
+     - major
+     - The settle bench powers the analog path up from 0 V with the 10 us ramp, holds code 32 steered to the comparator, and reads the current into the comparator at the MSB sample (52.4 us) against its value at 300 us. Moving the sample to 11 us gives 99.9% at tt, so the figure does move. At the MSB sample the worst corner is ss_cold at 0.0002% (settle bench, schematic).
+     - settle bench (msb_settle at every corner).
+   * - V4
+     - The start-up run at ff_highrc stopped with "timestep too small" on vsupply#branch in the first nanoseconds of the supply ramp. Under uic, ngspice had loaded the bench's nodesets as the initial state, so the ramps began with the gate lines at 0.8 V and nodes A and B at 0.52 V on an unpowered supply, and the start-up was never run from 0 V.
+     - major
+     - The nodesets are zero during the ramps and are set only for the running-state operating point. The fast ramp at ff_highrc still stops within 0.62 ns of its start in all five samples, and goes away in scratch runs when the trim's 5 fF leg wire capacitors are removed. That stop is open (see the design notes).
+     - startup bench (startup_core1_crossings, startup_core2_crossings). The rows are not met at ff_highrc while the fast ramp stops.
