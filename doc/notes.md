@@ -68,4 +68,16 @@ Each bench was run once outside CI with `signoff sim --at` on top of a sign-off 
 | ff, 125 C, 1.7 V (ff_hot with vdd=1.7) | cal, stb, tc, line, startup (5 samples), offset (20 samples) | cal error +0.15%, margins 84 and 85 deg, tempco 28.4 ppm/C, line 0.20 %/V, start-up 100%, offset -0.30% worst |
 | ss, 125 C, 1.7 V, high resistors (ss_cold with temp=125) | cal, stb, startup (5 samples) | cal error -0.49%, margins 85 and 86 deg, start-up 100% |
 
-The crossings of passives against transistors (slow transistors with low resistors, fast transistors with high resistors) are not run yet, because `--at` cannot change a corner's resistor corner.
+The crossings of passives against transistors are corners of the sign-off configuration (ss_lowrc: ss, 1.7 V, -40 C, low resistors and capacitors; ff_highrc: ff, 1.7 V, 125 C, high resistors and capacitors). Each bench below was run once with `signoff sim --corner`, on the schematics.
+
+| Bench | ss_lowrc | ff_highrc |
+|---|---|---|
+| cal | code 11, error +0.26%, lock 102.5 us | code 50, error +0.004%, lock 102.5 us |
+| stb | margins 75.4 and 76.6 deg (86 and 79 kHz) | margins 77.9 and 78.9 deg (39 and 36 kHz) |
+| startup, 5 samples | 100% for both cores | fast ramp stops in every sample (see the failures above) |
+| tc | 55.6 ppm/C, untrimmed +19.8% | 586 ppm/C, untrimmed -12.2% |
+| line | 0.83 %/V | 0.19 %/V |
+
+The tempco at ff_highrc is not the circuit's. The sweep lies between 1.998 and 2.001 uA except at 45, 50 and 55 C, where it reads 2.17 to 2.19 uA, and the log of that run shows three operating points on which gmin and source stepping both failed. Without those three points the box tempco is about 9 ppm/C. The untrimmed output misses the stretch row at both crossings, and the code at ss_lowrc (11) is the nearest to an end of the range so far.
+
+The settle bench (msb_settle) gave 0 to 0.0002% at all five corners, the largest at ss_cold.
