@@ -101,6 +101,8 @@ The slow side then kept only 3.5 codes. The output diode now has 59 units, which
 - **Comparator kicked the gate line between trials.** With icmp resting at a rail, the copy's cascode left saturation and the next decision moved by 0.12%. Two clamp devices across the first inverter hold icmp near its trip point.
 - **Comparator mirror sat off the trip point.** The gap between the trip point (0.7 V) and the diode (0.9 V) added -0.1%. A low-VT cascode on each side holds both drains at the same level.
 - **Power-up transients stalled at ff_hot.** Runs at ff, 125 C, some of them under mismatch, stopped with "timestep too small" in the first nanoseconds of the supply ramp, first on zero-volt sense sources, then on the trim's floating leg nodes, then on the supply source itself. The benches now read currents across 1 kohm instead of zero-volt sources, start every power-up from 0 V on all nodes (uic), and every run uses gear integration with trtol = 1 and a 10 pA/V shunt on each node (sign-off configuration). With these, every sample at every corner runs, and the ff_hot cal run takes about 50 s.
+- **Start-up ramps began from the nodesets.** With uic, ngspice loads the .nodeset values as the initial state of a transient. Every ramp of the startup bench therefore began with both gate lines at 0.8 V and nodes A and B at 0.52 V while vdd was 0 V, so the bench did not start the cores from an unpowered state, and at ff and 125 C the drains held above the unpowered wells sent junction current into the supply source. The run at ff_highrc stopped within 1.4 ns on vsupply#branch in every sample. The nodesets are now zero during both ramps (parameter running) and take their values only for the running-state operating point. The first sample point of the fast ramp now reads 2 uV on vgp1 instead of 0.80 V.
+- **Fast start-up ramp at ff_highrc still stops (open).** With the nodesets fixed, the 10 us ramp at ff_highrc (startup bench, 5 samples) still stops 37 ps to 0.62 ns into the ramp, with vdd below 0.2 mV, on vsupply#branch or on a mid node of a trim leg (xtrim.mid_b3). The 1 ms ramp runs in every sample. The stop is the same with gmin 1e-12, rshunt 1e9, trtol 7, trap integration, itl4 = 100, KLU and without the HSPICE compatibility mode, and with a 1 ohm supply resistance it moves to other samples. In scratch copies of the deck it goes away in all five samples when the trim array's 5 fF leg wire capacitors (Cleg) are removed or tied to vdd instead of vss. Those capacitors are part of the trim schematic, so they were left as they are. No bench or simulator setting has been shown to be the cause, and none has been changed for it.
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.8 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
@@ -113,4 +115,16 @@ Each bench was run once outside CI with `signoff sim --at` on top of a sign-off 
 | ff, 125 C, 1.7 V (ff_hot with vdd=1.7) | cal, stb, tc, line, startup (5 samples), offset (20 samples) | cal error +0.15%, margins 84 and 85 deg, tempco 28.4 ppm/C, line 0.20 %/V, start-up 100%, offset -0.30% worst |
 | ss, 125 C, 1.7 V, high resistors (ss_cold with temp=125) | cal, stb, startup (5 samples) | cal error -0.49%, margins 85 and 86 deg, start-up 100% |
 
-The crossings of passives against transistors (slow transistors with low resistors, fast transistors with high resistors) are not run yet, because `--at` cannot change a corner's resistor corner.
+The crossings of passives against transistors are corners of the sign-off configuration (ss_lowrc: ss, 1.7 V, -40 C, low resistors and capacitors; ff_highrc: ff, 1.7 V, 125 C, high resistors and capacitors). Each bench below was run once with `signoff sim --corner`, on the schematics.
+
+| Bench | ss_lowrc | ff_highrc |
+|---|---|---|
+| cal | code 11, error +0.26%, lock 102.5 us | code 50, error +0.004%, lock 102.5 us |
+| stb | margins 75.4 and 76.6 deg (86 and 79 kHz) | margins 77.9 and 78.9 deg (39 and 36 kHz) |
+| startup, 5 samples | 100% for both cores | fast ramp stops in every sample (see the failures above) |
+| tc | 55.6 ppm/C, untrimmed +19.8% | 586 ppm/C, untrimmed -12.2% |
+| line | 0.83 %/V | 0.19 %/V |
+
+The tempco at ff_highrc is not the circuit's. The sweep lies between 1.998 and 2.001 uA except at 45, 50 and 55 C, where it reads 2.17 to 2.19 uA, and the log of that run shows three operating points on which gmin and source stepping both failed. Without those three points the box tempco is about 9 ppm/C. The untrimmed output misses the stretch row at both crossings, and the code at ss_lowrc (11) is the nearest to an end of the range so far.
+
+The settle bench (msb_settle) gave 0 to 0.0002% at all five corners, the largest at ss_cold.
