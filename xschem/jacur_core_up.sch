@@ -64,19 +64,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 800 200 0 0 {name=Ccomp W=25 L=25 MF=4 model=c
 C {lab_pin.sym} 800 170 0 1 {name=p35 lab=vgp}
 C {lab_pin.sym} 800 230 0 1 {name=p36 lab=vdd}
 T {5 pF to vdd in four 25 x 25 um units, the most the kit generator draws is 30 x 30 um: dominant pole on the gate line} 840 180 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 1060 60 0 0 0.3 0.3 {}
-C {capa.sym} 1100 200 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 1100 170 0 1 {name=p37 lab=node_a}
-C {lab_pin.sym} 1100 230 0 1 {name=p38 lab=vss}
-C {capa.sym} 1200 200 0 0 {name=Cw2 value=10f}
-C {lab_pin.sym} 1200 170 0 1 {name=p39 lab=node_b}
-C {lab_pin.sym} 1200 230 0 1 {name=p40 lab=vss}
-C {capa.sym} 1300 200 0 0 {name=Cw3 value=10f}
-C {lab_pin.sym} 1300 170 0 1 {name=p41 lab=node_c}
-C {lab_pin.sym} 1300 230 0 1 {name=p42 lab=vss}
-C {capa.sym} 1400 200 0 0 {name=Cw4 value=20f}
-C {lab_pin.sym} 1400 170 0 1 {name=p43 lab=vgp}
-C {lab_pin.sym} 1400 230 0 1 {name=p44 lab=vss}
 C {iopin.sym} -300 -300 0 0 {name=p45 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p46 lab=vss}
 C {opin.sym} -300 -240 0 0 {name=p47 lab=amp}

@@ -81,22 +81,6 @@ C {lab_pin.sym} 1180 -240 0 0 {name=p46 lab=mirror}
 C {lab_pin.sym} 1220 -210 0 1 {name=p47 lab=out}
 C {lab_pin.sym} 1220 -240 0 1 {name=p48 lab=vdd}
 T {matches Mload1} 1240 -220 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 860 80 0 0 0.3 0.3 {}
-C {capa.sym} 900 160 0 0 {name=Cw1 value=3f}
-C {lab_pin.sym} 900 130 0 1 {name=p49 lab=tail}
-C {lab_pin.sym} 900 190 0 1 {name=p50 lab=vss}
-C {capa.sym} 1000 160 0 0 {name=Cw2 value=3f}
-C {lab_pin.sym} 1000 130 0 1 {name=p51 lab=fold1}
-C {lab_pin.sym} 1000 190 0 1 {name=p52 lab=vss}
-C {capa.sym} 1100 160 0 0 {name=Cw3 value=3f}
-C {lab_pin.sym} 1100 130 0 1 {name=p53 lab=fold2}
-C {lab_pin.sym} 1100 190 0 1 {name=p54 lab=vss}
-C {capa.sym} 1200 160 0 0 {name=Cw4 value=3f}
-C {lab_pin.sym} 1200 130 0 1 {name=p55 lab=mirror}
-C {lab_pin.sym} 1200 190 0 1 {name=p56 lab=vss}
-C {capa.sym} 1300 160 0 0 {name=Cw5 value=5f}
-C {lab_pin.sym} 1300 130 0 1 {name=p57 lab=out}
-C {lab_pin.sym} 1300 190 0 1 {name=p58 lab=vss}
 C {iopin.sym} -300 -300 0 0 {name=p59 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p60 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p61 lab=inp}

@@ -23,10 +23,6 @@ C {lab_pin.sym} 280 -60 0 0 {name=p9 lab=release}
 C {lab_pin.sym} 320 -30 0 1 {name=p10 lab=vss}
 C {lab_pin.sym} 320 -60 0 1 {name=p11 lab=vss}
 T {L=2 keeps the off leakage below 1 nA at 125 C} 340 -80 0 0 0.2 0.2 {}
-C {capa.sym} 600 -60 0 0 {name=Cw1 value=3f}
-C {lab_pin.sym} 600 -90 0 1 {name=p12 lab=release}
-C {lab_pin.sym} 600 -30 0 1 {name=p13 lab=vss}
-T {wire estimate} 620 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p15 lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p16 lab=vgp}

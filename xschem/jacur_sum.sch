@@ -73,16 +73,6 @@ C {lab_pin.sym} 880 100 0 0 {name=p42 lab=isum}
 C {lab_pin.sym} 920 130 0 1 {name=p43 lab=vss}
 C {lab_pin.sym} 920 100 0 1 {name=p44 lab=vss}
 T {2 sum units, 0.19 uA} 940 80 0 0 0.2 0.2 {}
-T {WIRE ESTIMATES} 1160 -340 0 0 0.3 0.3 {}
-C {capa.sym} 1200 -240 0 0 {name=Cw1 value=10f}
-C {lab_pin.sym} 1200 -270 0 1 {name=p45 lab=isum}
-C {lab_pin.sym} 1200 -210 0 1 {name=p46 lab=vss}
-C {capa.sym} 1300 -240 0 0 {name=Cw2 value=10f}
-C {lab_pin.sym} 1300 -270 0 1 {name=p47 lab=vgo}
-C {lab_pin.sym} 1300 -210 0 1 {name=p48 lab=vss}
-C {capa.sym} 1400 -240 0 0 {name=Cw3 value=5f}
-C {lab_pin.sym} 1400 -270 0 1 {name=p49 lab=vco}
-C {lab_pin.sym} 1400 -210 0 1 {name=p50 lab=vss}
 C {iopin.sym} -300 -300 0 0 {name=p51 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p52 lab=vss}
 C {ipin.sym} -300 -240 0 0 {name=p53 lab=vgp1}

@@ -1,0 +1,480 @@
+# Magic script for the drawn core: make layout
+# Devices come from the kit's generators. Every net runs on its own metal3 track in the
+# channel above the device columns, and reaches it by metal2 trunks, so no route crosses another.
+
+set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+file mkdir $out
+cd $out
+drc off
+snap internal
+cellname create jacur_core
+load jacur_core
+
+# GEOMETRY HELPERS
+proc u {v} { return [format %.3fum $v] }
+proc rect {layer x1 y1 x2 y2} {
+  box [u [expr {min($x1,$x2)}]] [u [expr {min($y1,$y2)}]] [u [expr {max($x1,$x2)}]] [u [expr {max($y1,$y2)}]]
+  paint $layer
+}
+proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
+proc mcon {x y} { pad li $x $y 0.175; pad m1 $x $y 0.2; pad mcon $x $y 0.085 }
+proc via1 {x y} { pad m1 $x $y 0.22; pad m2 $x $y 0.22; pad via1 $x $y 0.13 }
+proc via2 {x y} { pad m2 $x $y 0.25; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
+proc via3 {x y} { pad m3 $x $y 0.3; pad m4 $x $y 0.3; pad via3 $x $y 0.16 }
+proc hwire {layer x1 x2 y hw} { rect $layer $x1 [expr {$y-$hw}] $x2 [expr {$y+$hw}] }
+proc vwire {layer x y1 y2 hw} { rect $layer [expr {$x-$hw}] $y1 [expr {$x+$hw}] $y2 }
+
+# Places a generated device near x y; returns its lower-left corner, width and height.
+proc gen {dev x y params} {
+  set p [sky130::${dev}_defaults]
+  foreach {k v} $params { dict set p $k $v }
+  box [u $x] [u $y] [u $x] [u $y]
+  magic::gencell sky130::$dev g[incr ::serial] {*}$p
+  select cell g$::serial
+  lassign [box values] x1 y1 x2 y2
+  select clear
+  return [list [expr {$x1*0.005}] [expr {$y1*0.005}] [expr {($x2-$x1)*0.005}] [expr {($y2-$y1)*0.005}]]
+}
+set serial 0
+
+# TRUNKS
+# A trunk is a metal2 line that rises to its net's track; pins record where each one starts.
+set trunks {}
+proc trunk {net x y} { lappend ::trunks [list $net $x $y] }
+
+# Interleaves the named groups evenly, mirrored about the middle so that every group shares one centroid.
+proc centroid {counts} {
+  set half {}
+  set middle {}
+  set want {}
+  foreach {name n} $counts {
+    if {$n % 2} { lappend middle $name }
+    dict set want $name [expr {$n / 2}]
+  }
+  set total 0
+  dict for {name n} $want { incr total $n }
+  set placed [dict map {name n} $want {expr 0}]
+  for {set i 0} {$i < $total} {incr i} {
+    set best ""
+    set lag -1e9
+    dict for {name n} $want {
+      if {[dict get $placed $name] >= $n} continue
+      set d [expr {($i + 1.0) * $n / $total - [dict get $placed $name]}]
+      if {$d > $lag} { set lag $d; set best $name }
+    }
+    lappend half $best
+    dict incr placed $best
+  }
+  return [concat $half $middle [lreverse $half]]
+}
+
+# MOS COLUMN
+# units: one {gate source drain} a device, bottom first. A dummy has all three on its rail.
+# Sources and the guard ring reach trunks on the left, drains and gates on the right,
+# except a terminal on the source's net, which also goes left.
+proc mos {dev w l x y units ring left right} {
+  set m [llength $units]
+  set pitch [expr {$w + ([string match *nfet* $dev] ? 1.09 : 1.18)}]
+  lassign [gen $dev $x $y [list w $w l $l m $m nf 1 guard 1 viagate 0]] x y width height
+  set cx [expr {$x + $width / 2.0}]
+  set sx [expr {$cx - $l / 2.0 - 0.145}]
+  set dx [expr {$cx + $l / 2.0 + 0.145}]
+
+  set k 0
+  foreach unit $units {
+    lassign $unit g s d
+    set cy [expr {$y + 0.505 + $pitch * ($k + 0.5)}]
+    set gy [expr {$cy + $pitch / 2.0 - 0.27}]
+    set xs [dict get $left $s]
+    hwire m1 $xs $sx $cy 0.15
+    via1 $xs $cy
+    if {$d eq $s} {
+      hwire m1 $xs $dx $cy 0.15
+    } else {
+      set xd [dict get $right $d]
+      hwire m1 $dx $xd $cy 0.15
+      via1 $xd $cy
+    }
+    mcon $cx $gy
+    set xg [expr {$g eq $s ? $xs : [dict get $right $g]}]
+    hwire m1 $cx $xg $gy 0.1
+    via1 $xg $gy
+    incr k
+  }
+
+  # guard ring to its rail
+  set ry [expr {$y + 0.265}]
+  mcon $cx $ry
+  set xr [dict get $left $ring]
+  hwire m1 $xr $cx $ry 0.15
+  via1 $xr $ry
+  return [expr {$y + $height}]
+}
+
+# A column of MOS groups stacked upwards, with trunks on both sides.
+# groups: {dev w l units ring}
+proc column {x y groups} {
+  set nets_left {}
+  set nets_right {}
+  set widest 0
+  foreach group $groups {
+    lassign $group dev w l units ring
+    set widest [expr {max($widest, $l + 1.96)}]
+    if {$ring ni $nets_left} { lappend nets_left $ring }
+    foreach unit $units {
+      lassign $unit g s d
+      if {$s ni $nets_left} { lappend nets_left $s }
+      foreach t [list $g $d] {
+        if {$t ne $s && $t ni $nets_right} { lappend nets_right $t }
+      }
+    }
+  }
+  set left {}
+  set i 0
+  foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + 0.8 * $i}]; incr i }
+  set x0 [expr {$x + 0.8 * $i + 0.6}]
+  set right {}
+  set i 0
+  foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + 0.8 * $i}]; incr i }
+  set top $y
+  foreach group $groups {
+    lassign $group dev w l units ring
+    set gx [expr {$x0 + ($widest - $l - 1.96) / 2.0}]
+    set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 1.5}]
+  }
+  dict for {net tx} $left { trunk $net $tx $y }
+  dict for {net tx} $right { trunk $net $tx $y }
+  return [list [expr {$x0 + $widest + 0.8 * [llength $nets_right] + 0.8}] $top]
+}
+
+# RESISTOR BLOCKS
+# Segments have their pads at both ends. Chains run up one segment and down the next,
+# so with an even count both ends of a chain sit on the top row.
+set resistor_pitch {res_generic_po 0.21 res_high_po_1p41 0.48 res_high_po_0p35 0.48}
+
+proc resistor {dev w l x y count} {
+  set gap [dict get $::resistor_pitch $dev]
+  lassign [gen sky130_fd_pr__$dev $x $y [list w $w l $l nx $count guard 0]] x y width height
+  set xs {}
+  for {set i 0} {$i < $count} {incr i} { lappend xs [expr {$x + $w / 2.0 + $i * ($w + $gap)}] }
+  return [list $xs [expr {$y + $height}] $y $width]
+}
+
+# Upper and lower spots on a pad; the lower one of the bottom row sits nearest the body.
+proc spot {top bottom row which} {
+  if {$row eq "top"} {
+    return [expr {$which eq "upper" ? $top - 0.45 : $top - 1.7}]
+  }
+  return [expr {$which eq "upper" ? $bottom + 0.45 : $bottom + 1.7}]
+}
+
+# Joins the segments at xs in order; layer m2 takes the upper spot, m3 the lower one.
+proc chain {xs top bottom layer} {
+  set row bottom
+  for {set i 0} {$i < [llength $xs] - 1} {incr i} {
+    set a [lindex $xs $i]
+    set b [lindex $xs [expr {$i + 1}]]
+    if {$layer eq "m2"} {
+      set yy [spot $top $bottom $row upper]
+      via1 $a $yy; via1 $b $yy
+      hwire m2 $a $b $yy 0.2
+    } else {
+      set yy [spot $top $bottom $row lower]
+      foreach p [list $a $b] { via1 $p $yy; via2 $p $yy }
+      hwire m3 $a $b $yy 0.25
+    }
+    set row [expr {$row eq "top" ? "bottom" : "top"}]
+  }
+}
+
+# A dummy segment is shorted end to end and tied by metal1 to its neighbour's top pad.
+proc dummy {x top bottom neighbour side} {
+  set out [expr {$x + $side * 0.8}]
+  rect m1 $x [expr {$top - 1.9}] $out [expr {$top - 0.3}]
+  rect m1 $x [expr {$bottom + 0.3}] $out [expr {$bottom + 1.9}]
+  vwire m1 [expr {$out - $side * 0.2}] [expr {$bottom + 0.3}] [expr {$top - 0.3}] 0.2
+  rect m1 $x [expr {$top - 1.9}] $neighbour [expr {$top - 0.3}]
+}
+
+proc terminal {net x top} {
+  set yy [spot $top 0 top upper]
+  via1 $x $yy
+  trunk $net $x $yy
+}
+
+# Two resistors interleaved segment by segment, a dummy at each end.
+proc resistor_pair {dev w l x y n net_a net_b rail} {
+  lassign [resistor $dev $w $l $x $y [expr {2 * $n + 2}]] xs top bottom width
+  set a {}
+  set b {}
+  for {set i 0} {$i < $n} {incr i} {
+    lappend a [lindex $xs [expr {2 * $i + 1}]]
+    lappend b [lindex $xs [expr {2 * $i + 2}]]
+  }
+  chain $a $top $bottom m2
+  chain [lreverse $b] $top $bottom m3
+  dummy [lindex $xs 0] $top $bottom [lindex $a 0] -1
+  dummy [lindex $xs end] $top $bottom [lindex $b end] 1
+  terminal $rail [lindex $a 0] $top
+  terminal $net_a [lindex $a end] $top
+  terminal $net_b [lindex $b 0] $top
+  terminal $rail [lindex $b end] $top
+  return [expr {$x + $width}]
+}
+
+# One resistor, a dummy at each end tied to its first terminal's side.
+proc resistor_single {dev w l x y n net_a net_b} {
+  lassign [resistor $dev $w $l $x $y [expr {$n + 2}]] xs top bottom width
+  set segments [lrange $xs 1 end-1]
+  set row bottom
+  for {set i 0} {$i < $n - 1} {incr i} {
+    set p [lindex $segments $i]
+    set q [lindex $segments [expr {$i + 1}]]
+    if {$row eq "top"} {
+      rect m1 $p [expr {$top - 1.9}] $q [expr {$top - 0.3}]
+    } else {
+      rect m1 $p [expr {$bottom + 0.3}] $q [expr {$bottom + 1.9}]
+    }
+    set row [expr {$row eq "top" ? "bottom" : "top"}]
+  }
+  dummy [lindex $xs 0] $top $bottom [lindex $segments 0] -1
+  dummy [lindex $xs end] $top $bottom [lindex $segments end] 1
+  terminal $net_a [lindex $segments 0] $top
+  terminal $net_b [lindex $segments end] $top
+  return [expr {$x + $width}]
+}
+
+# LOOP CAPACITORS
+# Four 25 um MIM units a core, top plates joined in metal4, bottom plates in metal3.
+proc capacitor {x y top_net bottom_net} {
+  set p [list w 25 l 25]
+  for {set c 0} {$c < 2} {incr c} {
+    for {set r 0} {$r < 2} {incr r} {
+      lassign [gen sky130_fd_pr__cap_mim_m3_1 [expr {$x + 29.0 * $c}] [expr {$y + 28.0 * $r}] $p] llx lly
+      if {abs($llx - $x - 29.0 * $c) > 0.01 || abs($lly - $y - 28.0 * $r) > 0.01} { error "MIM unit placed off grid" }
+    }
+    set cx [expr {$x + 29.0 * $c + 13.43}]
+    vwire m4 [expr {$cx - 0.8}] [expr {$y + 12.7}] [expr {$y + 40.7}] 1.0
+    vwire m4 [expr {$cx + 13.17}] [expr {$y + 1.0}] [expr {$y + 54.4}] 0.24
+    lappend ::risers [list $top_net [expr {$cx - 0.8}] [expr {$y + 40.7}] 1.0]
+    lappend ::risers [list $bottom_net [expr {$cx + 13.17}] [expr {$y + 54.4}] 0.24]
+  }
+  rect m3 [expr {$x + 26.0}] $y [expr {$x + 32.0}] [expr {$y + 53.4}]
+  rect m3 $x [expr {$y + 24.0}] [expr {$x + 55.0}] [expr {$y + 29.4}]
+}
+set risers {}
+
+# CORES
+# Each core: its PMOS row, weak-inversion pair, op-amp and start-up, then its resistors.
+proc rail_dummies {units rail} {
+  set d [list $rail $rail $rail]
+  return [concat [list $d] $units [list $d]]
+}
+
+proc pmos_row {core copy_net copy_count} {
+  set order [centroid [list a 40 b 40 tail 10 bias 6 copy $copy_count]]
+  set names [dict create a node_a b node_b tail tail bias vbc copy $copy_net]
+  set units {}
+  foreach item $order { lappend units [list ${core}_vgp vdd ${core}_[dict get $names $item]] }
+  # the copy drains are ports, not core nets
+  set units [lmap unit $units { string map [list ${core}_$copy_net $copy_net] $unit }]
+  return [rail_dummies $units vdd]
+}
+
+# 5 x 5 array: the single diode in the centre, the eight copies around it, dummies outside.
+proc diode_array {x y core} {
+  set columns {}
+  for {set c 0} {$c < 5} {incr c} {
+    set units {}
+    for {set r 0} {$r < 5} {incr r} {
+      if {$c == 0 || $c == 4 || $r == 0 || $r == 4} {
+        lappend units {vss vss vss}
+      } elseif {$c == 2 && $r == 2} {
+        lappend units [list ${core}_node_a vss ${core}_node_a]
+      } else {
+        lappend units [list ${core}_node_c vss ${core}_node_c]
+      }
+    }
+    lassign [column $x $y [list [list sky130_fd_pr__nfet_01v8 20 2 $units vss]]] x top
+  }
+  return [list $x $top]
+}
+
+proc opamp {x y core amp} {
+  set p ${core}_
+  # input pair crossed, two devices a side
+  set pair_1 [list [list ${p}node_b ${p}tail ${p}fold1] [list ${p}node_a ${p}tail ${p}fold2]]
+  set pair_2 [list [list ${p}node_a ${p}tail ${p}fold2] [list ${p}node_b ${p}tail ${p}fold1]]
+  set loads {}
+  foreach item [centroid {l1 3 l2 3}] {
+    lappend loads [list ${p}mirror vdd [expr {$item eq "l1" ? "${p}mirror" : $amp}]]
+  }
+  set sinks {}
+  foreach item {n s1 s2 s2 s1 n s1 s2 s2 s1 n} {
+    lappend sinks [list ${p}vbn vss [dict get [list n ${p}vbn s1 ${p}fold1 s2 ${p}fold2] $item]]
+  }
+  set cascodes [list [list ${p}vbc ${p}fold1 ${p}mirror] [list ${p}vbc ${p}fold2 $amp]]
+  set bias [list [list ${p}vbc ${p}vbn ${p}vbc]]
+  lassign [column $x $y [list \
+      [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_1 vdd] \
+      [list sky130_fd_pr__pfet_01v8 2 16 [rail_dummies $loads vdd] vdd]]] x1 top1
+  lassign [column $x1 $y [list \
+      [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_2 vdd] \
+      [list sky130_fd_pr__nfet_01v8 2 20 [rail_dummies $sinks vss] vss] \
+      [list sky130_fd_pr__nfet_01v8 2 1 $cascodes vss] \
+      [list sky130_fd_pr__nfet_01v8 1 10 $bias vss]]] x2 top2
+  return [list $x2 [expr {max($top1, $top2)}]]
+}
+
+proc startup {x y core} {
+  set p ${core}_
+  lassign [column $x $y [list \
+      [list sky130_fd_pr__nfet_01v8 20 2 [list [list ${p}node_a vss ${p}release]] vss] \
+      [list sky130_fd_pr__nfet_01v8 1 2 [list [list ${p}release vss ${p}vgp]] vss]]] x1 top1
+  return [list $x1 $top1]
+}
+
+# FLOORPLAN
+set base 4.0
+set x 4.0
+set tops {}
+
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5] vdd]]] x top
+lappend tops $top
+lassign [column [expr {$x + 1}] $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
+lappend tops $top
+
+# summing mirror, PMOS side: output diode, its cascodes, the vco diode
+set out_units [rail_dummies [lrepeat 59 {vgo vdd out_low}] vdd]
+set cas_units [rail_dummies [lrepeat 59 {vco out_low vgo}] out_low]
+lassign [column [expr {$x + 1}] $base [list \
+    [list sky130_fd_pr__pfet_01v8 2 16 $out_units vdd] \
+    [list sky130_fd_pr__pfet_01v8 1 2 $cas_units vdd] \
+    [list sky130_fd_pr__pfet_01v8 1 20 [list {vco vdd vco}] vdd]]] x top
+lappend tops $top
+
+# summing mirror, NMOS side
+set cas_order [centroid {s 10 c 10}]
+set cas_a {}
+set low {}
+foreach item $cas_order {
+  lappend cas_a [expr {$item eq "s" ? {isum sum_low isum} : {isum copy_low vgo}}]
+  lappend low [expr {$item eq "s" ? {isum vss sum_low} : {isum vss copy_low}}]
+}
+lassign [column [expr {$x + 1}] $base [list \
+    [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 0 9] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
+lappend tops $top
+lassign [column [expr {$x + 1}] $base [list \
+    [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 10 end] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat $low {{isum vss vco_low} {isum vss vco_low}}] vss] vss]]] x top
+lappend tops $top
+
+# weak-inversion pairs, op-amps and start-ups of both cores
+# Blocks stand side by side: a trunk rises through everything above its block.
+foreach core {dn up} amp {amp1 amp2} {
+  lassign [diode_array [expr {$x + 1}] $base $core] x top
+  lappend tops $top
+  lassign [opamp [expr {$x + 1}] $base $core $amp] x top
+  lappend tops $top
+  lassign [startup [expr {$x + 1}] $base $core] x top
+  lappend tops $top
+}
+set x [expr {$x + 2}]
+
+# resistors: VGS pairs interleaved with R_ptat beside them, then the start-up resistors
+set x [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss]
+set x [resistor_single res_generic_po 1 175 [expr {$x + 2}] $base 10 dn_node_c dn_node_b]
+set x [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss]
+set x [resistor_single res_high_po_1p41 1.41 200 [expr {$x + 3}] $base 2 up_node_c up_node_b]
+set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 dn_release vdd]
+set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 up_release vdd]
+set right_edge [expr {$x + 3}]
+
+# MIM units over the resistors
+capacitor [expr {$right_edge - 125}] 140 dn_vgp vdd
+capacitor [expr {$right_edge - 63}] 140 up_vgp vdd
+
+# CHANNEL
+# One metal3 track a net, in port order first; trunks and capacitor risers end on their own track.
+set ports {vdd vss amp1 dn_vgp amp2 up_vgp ia ib isum vgo vco}
+set nets $ports
+foreach t $trunks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
+set channel [expr {[tcl::mathfunc::max {*}$tops 340] + 4}]
+set track {}
+set i 0
+foreach net $nets { dict set track $net [expr {$channel + 1.0 * $i}]; incr i }
+set left_edge 0.0
+set top_edge [expr {$channel + 1.0 * $i + 2}]
+foreach net $nets {
+  set xs [lmap t $trunks { if {[lindex $t 0] eq $net} { lindex $t 1 } else continue }]
+  foreach r $risers { if {[lindex $r 0] eq $net} { lappend xs [lindex $r 1] } }
+  set ty [dict get $track $net]
+  set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
+  set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
+  if {$net in $ports} { set x1 2.5 }
+  hwire m3 $x1 $x2 $ty 0.2
+}
+foreach t $trunks {
+  lassign $t net tx ty
+  set yy [dict get $track $net]
+  vwire m2 $tx $ty $yy 0.15
+  via2 $tx $yy
+}
+foreach r $risers {
+  lassign $r net rx ry hw
+  set yy [dict get $track $net]
+  vwire m4 $rx $ry $yy $hw
+  via3 $rx $yy
+}
+
+# SUBSTRATE RING
+# A p-tap ring round the cell, on metal1, tied to the vss track at its left side.
+set ring_x2 [expr {$right_edge + 1.5}]
+set ring_y2 [expr {$top_edge + 1.0}]
+set w $ring_x2
+set h $ring_y2
+foreach {x1 y1 x2 y2} [list 0 0 $w 1.2  0 [expr {$h - 1.2}] $w $h  0 0 1.2 $h  [expr {$w - 1.2}] 0 $w $h] {
+  rect psubdiff $x1 $y1 $x2 $y2
+  rect li $x1 $y1 $x2 $y2
+  rect m1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list 0.2 0.2 [expr {$w - 0.2}] 0.5  0.2 [expr {$h - 0.5}] [expr {$w - 0.2}] [expr {$h - 0.2}] \
+    0.2 0.2 0.5 [expr {$h - 0.2}]  [expr {$w - 0.5}] 0.2 [expr {$w - 0.2}] [expr {$h - 0.2}]] {
+  rect psubdiffcont $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} [list 0.75 0.75 [expr {$w - 0.75}] 0.95  0.75 [expr {$h - 0.95}] [expr {$w - 0.75}] [expr {$h - 0.75}] \
+    0.75 0.75 0.95 [expr {$h - 0.75}]  [expr {$w - 0.95}] 0.75 [expr {$w - 0.75}] [expr {$h - 0.75}]] {
+  rect mcon $x1 $y1 $x2 $y2
+}
+set vss_y [dict get $track vss]
+hwire m3 0.6 2.5 $vss_y 0.2
+via1 0.6 $vss_y
+via2 0.6 $vss_y
+
+# PORTS
+set names [dict create dn_vgp vgp1 up_vgp vgp2]
+foreach net $ports {
+  set name [expr {[dict exists $names $net] ? [dict get $names $net] : $net}]
+  set yy [dict get $track $net]
+  box [u 2.6] [u [expr {$yy - 0.2}]] [u 3.4] [u [expr {$yy + 0.2}]]
+  label $name c metal3
+  port make
+}
+
+# inner nets get plain labels, for probes and for reading the extracted netlist
+foreach net $nets {
+  if {$net in $ports} continue
+  set yy [dict get $track $net]
+  set xs [lmap t $trunks { if {[lindex $t 0] eq $net} { lindex $t 1 } else continue }]
+  set lx [tcl::mathfunc::min {*}$xs]
+  box [u [expr {$lx - 0.2}]] [u [expr {$yy - 0.2}]] [u [expr {$lx + 0.2}]] [u [expr {$yy + 0.2}]]
+  label $net c metal3
+}
+
+# OUTPUT
+select top cell
+writeall force
+gds write jacur_core.gds
+puts "jacur_core: [expr {$ring_x2}] x [expr {$ring_y2}] um"
+quit -noprompt
