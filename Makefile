@@ -5,7 +5,7 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc test unit layout drc lvs pex model flow
+.PHONY: all netlists sim tc test unit layout layout-png drc lvs pex model flow
 all: netlists build/cosim/jacur_sar.so
 
 CORNER ?= tt
@@ -34,10 +34,31 @@ tc: all
 
 flow: logic-flow
 
-# NOT BUILT YET
-layout drc lvs pex:
-	@echo "make $@: the drawn core is not built yet (signoff/pending lists it)"; exit 1
+# DRAWN CORE
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
+# Magic exits 0 after a Tcl error, so the script's closing line and the GDS are checked.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/jacur_core.gds
+	@$(MAGIC) layout/jacur_core.tcl >build/layout/magic.log 2>&1; \
+	grep '^jacur_core: ' build/layout/magic.log && test -s build/layout/jacur_core.gds || \
+	{ tail -20 build/layout/magic.log; echo "make layout: no layout written"; exit 1; }
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/jacur_core.gds doc/jacur_core_layout.png
+
+lvs: netlists layout
+	signoff extract signoff/jacur_core.toml jacur_core
+
+pex: lvs
+	@echo "extracted netlist: build/extracted/jacur_core.spice"
+	@grep -ho '"jacur_core.wiring_fF"[^,}]*' build/signoff/jacur_core/report.json 2>/dev/null || true
+
+drc: netlists layout
+	signoff run signoff/jacur_core.toml --only drc
+
+# NOT BUILT YET
 model:
 	@echo "make model: the real-number model is not built yet (signoff/pending lists it)"; exit 1
 

@@ -140,7 +140,7 @@ proc column {x y groups} {
   foreach group $groups {
     lassign $group dev w l units ring
     set gx [expr {$x0 + ($widest - $l - 1.96) / 2.0}]
-    set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 1.5}]
+    set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 2.0}]
   }
   dict for {net tx} $left { trunk $net $tx $y }
   dict for {net tx} $right { trunk $net $tx $y }
