@@ -53,7 +53,8 @@ lvs: netlists layout
 
 pex: lvs
 	@echo "extracted netlist: build/extracted/jacur_core.spice"
-	@grep -ho '"jacur_core.wiring_fF"[^,}]*' build/signoff/jacur_core/report.json 2>/dev/null || true
+	@python3 -c "import json; print('jacur_core.wiring_fF =', json.load(open('build/signoff/jacur_core/report.json'))['figures']['jacur_core.wiring_fF'])" 2>/dev/null || \
+	echo "jacur_core.wiring_fF: not shown until signoff run signoff/jacur_core.toml has run"
 
 drc: netlists layout
 	signoff run signoff/jacur_core.toml --only drc
