@@ -5,23 +5,34 @@ import sys
 from pathlib import Path
 
 REFERENCE = 2.0e-6  # the reference source's current, A
-CODES = 64
+BITS = (32, 16, 8, 4, 2, 1)
 TEMPERATURES = (-40, 125)
 SUPPLIES = (1.7, 1.95)
+TRIAL = re.compile(r"^trial (\d+) (\S+)$", re.M)
+OUTPUT = re.compile(r"^output (\d+) (\S+)$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
 
 # MEASUREMENTS
 
-def sar_search(output_high):
-    """The code that a SAR locks from MSB to LSB, given for each code whether the output exceeds the reference."""
-    if len(output_high) != CODES:
-        raise ValueError(f"need {CODES} comparator decisions, got {len(output_high)}")
+def sar_code(trials, vdd):
+    """The code that a SAR locks, from its six trials in order, each the code tried and the comparator's output in V."""
+    if len(trials) != len(BITS):
+        raise ValueError(f"need {len(BITS)} trials, got {len(trials)}")
     code = 0
-    for bit in (32, 16, 8, 4, 2, 1):
-        if not output_high[code | bit]:
+    for (tried, level), bit in zip(trials, BITS):
+        if tried != code | bit:
+            raise ValueError(f"trial of code {tried} out of order: the SAR tries {code | bit} there")
+        if level <= vdd / 2:
             code |= bit
     return code
+
+
+def read_search(text):
+    """The trials and the output currents that the search deck echoes."""
+    trials = [(int(code), float(level)) for code, level in TRIAL.findall(text)]
+    outputs = {int(code): float(current) for code, current in OUTPUT.findall(text)}
+    return trials, outputs
 
 
 def box_tempco_ppm(temperatures, currents):
@@ -62,13 +73,8 @@ def read_columns(path, expected_rows=None):
 # SIMULATION
 
 def rig_text(root):
-    """The rig with the jacur_core subcircuit alone, since signoff supplies its leaf cells."""
-    core = (root / "build/spice/jacur_core.spice").read_text()
-    block = re.search(r"(?ims)^\.subckt jacur_core\b.*?^\.ends\b", core)
-    if not block:
-        raise RuntimeError("build/spice/jacur_core.spice has no .subckt jacur_core: run make netlists")
-    rig = (root / "benches/trim_rig.spice").read_text().replace("$ROOT", str(root))
-    return block[0] + "\n" + rig
+    """The rig around the cells that signoff supplies (the drawn core as extracted)."""
+    return (root / "benches/trim_rig.spice").read_text().replace("$ROOT", str(root))
 
 
 def simulate(folder, name, body, header, netlist, rig):
@@ -82,18 +88,31 @@ def simulate(folder, name, body, header, netlist, rig):
 
 
 def search(folder, header, netlist, rig, vdd):
+    """The SAR's six trials at operating points, then the output at code 32 and at the locked code."""
     body = f""".control
-dc vcode 0 {CODES - 1} 1
-wrdata search_cmp.txt v(cmp)
+let code = 0
+foreach bit {' '.join(map(str, BITS))}
+  let trial = code + $bit
+  alter vcode dc = $&trial
+  op
+  echo "trial $&trial $&v(cmp)"
+  if v(cmp) <= {vdd / 2}
+    let code = trial
+  end
+end
 alterparam calmode=0
 reset
-dc vcode 0 {CODES - 1} 1
-wrdata search_out.txt i(vload)
+foreach trial 32 $&code
+  alter vcode dc = $trial
+  op
+  echo "output $trial $&i(vload)"
+end
 .endc"""
     simulate(folder, "search", body, header, netlist, rig)
-    _, decisions = read_columns(folder / "search_cmp.txt", CODES)
-    _, outputs = read_columns(folder / "search_out.txt", CODES)
-    code = sar_search([level > vdd / 2 for level in decisions])
+    trials, outputs = read_search((folder / "search.log").read_text())
+    code = sar_code(trials, vdd)
+    if set(outputs) != {32, code}:
+        raise RuntimeError(f"search gave outputs at codes {sorted(outputs)}, expected 32 and {code}")
     return code, outputs
 
 

@@ -7,29 +7,57 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import trim_sweep  # noqa: E402
 
 
-def comparator(threshold):
-    """Decisions of an ideal comparator: the output exceeds the reference above the threshold code."""
-    return [code > threshold for code in range(64)]
+VDD = 1.8
 
 
-class SarSearch(unittest.TestCase):
+def trials(output_high):
+    """The trials that a SAR makes against a comparator that is high where output_high(code) is true."""
+    made, code = [], 0
+    for bit in (32, 16, 8, 4, 2, 1):
+        high = output_high(code | bit)
+        made.append((code | bit, VDD if high else 0.0))
+        if not high:
+            code |= bit
+    return made
+
+
+class SarCode(unittest.TestCase):
     def test_locks_largest_code_at_or_below_reference(self):
         for threshold in (0, 1, 17, 31, 32, 40, 62, 63):
-            self.assertEqual(trim_sweep.sar_search(comparator(threshold)), threshold)
+            self.assertEqual(trim_sweep.sar_code(trials(lambda code: code > threshold), VDD), threshold)
 
     def test_saturates_at_both_ends(self):
-        self.assertEqual(trim_sweep.sar_search([True] * 64), 0)
-        self.assertEqual(trim_sweep.sar_search([False] * 64), 63)
+        self.assertEqual(trim_sweep.sar_code(trials(lambda code: True), VDD), 0)
+        self.assertEqual(trim_sweep.sar_code(trials(lambda code: False), VDD), 63)
 
     def test_follows_the_binary_path_on_a_non_monotonic_array(self):
         # code 32 trips but 33..47 do not: a SAR clears the MSB and never looks there again
-        decisions = comparator(40)
-        decisions[32] = True
-        self.assertEqual(trim_sweep.sar_search(decisions), 31)
+        self.assertEqual(trim_sweep.sar_code(trials(lambda code: code == 32 or code > 40), VDD), 31)
 
-    def test_rejects_a_short_list(self):
+    def test_decides_at_half_the_supply(self):
+        # 0.91 V is high and 0.89 V is low, so a search that kept the MSB on 0.91 V is out of order
+        self.assertEqual(trim_sweep.sar_code([(32, 0.91), (16, 0.89), (24, 0.89), (28, 0.91), (26, 0.91), (25, 0.91)], VDD), 24)
         with self.assertRaises(ValueError):
-            trim_sweep.sar_search([False] * 32)
+            trim_sweep.sar_code([(32, 0.91), (48, 0.89), (40, 0.89), (36, 0.91), (38, 0.91), (39, 0.91)], VDD)
+
+    def test_rejects_trials_out_of_order(self):
+        made = trials(lambda code: code > 20)
+        made[2], made[3] = made[3], made[2]
+        with self.assertRaises(ValueError):
+            trim_sweep.sar_code(made, VDD)
+
+    def test_rejects_a_short_search(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.sar_code(trials(lambda code: code > 20)[:5], VDD)
+
+
+class ReadSearch(unittest.TestCase):
+    def test_reads_trials_and_outputs(self):
+        text = "Circuit: x\ntrial 32 1.799e+00\ntrial 16 2.1e-09\noutput 32 2.05e-06\noutput 29 1.99e-06\n"
+        self.assertEqual(trim_sweep.read_search(text), ([(32, 1.799), (16, 2.1e-9)], {32: 2.05e-6, 29: 1.99e-6}))
+
+    def test_garbled_lines_give_nothing(self):
+        self.assertEqual(trim_sweep.read_search("trial 32\noutput x 1e-6\n"), ([], {}))
 
 
 class BoxTempco(unittest.TestCase):
