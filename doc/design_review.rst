@@ -101,7 +101,7 @@ The measured curvatures made both cores add, which changed the plan's summing mi
 Review of the first circuit
 ---------------------------
 
-These cases were found while the crossings of passives against transistors (ss_lowrc and ff_highrc) were added as corners of the sign-off configuration and their benches were run on the first circuit.
+These cases were found by running the first circuit's benches outside CI on the schematic, with 16 fixed-seed samples a corner and with the crossings of passives against transistors (ss_lowrc and ff_highrc) added as corners.
 
 .. list-table::
    :header-rows: 1
@@ -112,6 +112,16 @@ These cases were found while the crossings of passives against transistors (ss_l
      - Severity
      - Fix, or the reason for none
      - Covered by
+   * - V1
+     - Tempco under mismatch. The tc bench over 16 samples gave 71 to 76 ppm/C on average with a sigma of 46 to 50 ppm/C at tt, ss_cold and ff_hot, and one sample above 200 ppm/C at each. Each core's loop offset was 4.0 to 4.8 mV at one sigma (loads and sinks at gm/ID 15 and 20 against 8.8 for the input pair), and every mirror's ratio error, which scales with gm/ID and so with 1/T, tilted the slope.
+     - blocker
+     - Every matched device now runs at a low gm/ID on the area that the budget needs (W=2 L=16 mirror unit, input pair of two W=28 L=14 a side, three W=2 L=16 loads, four W=2 L=20 sinks, W=4 L=16 sum mirror, W=2 L=16 trim units). The loop offset is 1.05 mV at one sigma, 1.9% of VT·ln8, and each core's slope was nulled again by its R_ptat. The tempco over 16 samples is at most 79.6 ppm/C at mean + 3 sigma (tc bench, schematic).
+     - tempco_mismatch (16 samples at tt, ss_cold and ff_hot, mean + 3 sigma).
+   * - V2
+     - Trim range under mismatch. The same runs gave a code sigma of 4.1 to 6.7 and an untrimmed sigma of 4.3%, and one ss_cold sample needed code 63. The earlier estimate of two codes a sigma rested on 5 samples.
+     - blocker
+     - The matching fix of V1 cut the untrimmed sigma to 1.27 to 1.33% and the code sigma to 1.2 to 2.3 (tc bench, 16 samples, schematic). The codes at mean - 3 sigma and mean + 3 sigma lie within 8.8 and 56.4.
+     - tc_code_mismatch and cal_code_mismatch (16 samples at tt, ss_cold and ff_hot, mean and 3 sigma within 1 to 62).
    * - V3
      - msb_settle_pct in the cal bench read the trim units' gate line (vgo), which does not move with the code under trial, so it was 0 in every run and could not fail.
      - major
@@ -122,3 +132,39 @@ These cases were found while the crossings of passives against transistors (ss_l
      - major
      - The nodesets are zero during the ramps and are set only for the running-state operating point. The fast ramp at ff_highrc still stops within 0.62 ns of its start in all five samples, and goes away in scratch runs when the trim's 5 fF leg wire capacitors are removed. That stop is open (see the design notes).
      - startup bench (startup_core1_crossings, startup_core2_crossings). The rows are not met at ff_highrc while the fast ramp stops.
+
+Review of the matching budget and the drawn-core plan
+-----------------------------------------------------
+
+The plan's matching budget and floorplan were read against the requirements and the first circuit's mismatch figures before the fix above. Four cases held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - M1
+     - The low-VT input pair and the loads dominate the loop offset, so 71 + 3 x 46 ppm/C fails the 200 ppm/C row.
+     - blocker
+     - The loop offset budget is 2% of VT·lnN at one sigma, about 1.1 mV with N = 8. The loads and sinks became long and low in gm/ID, and the pair grew to 784 um² a side. Its gate loads node B, so the phase margin was taken again: 74 to 78 degrees at tt, ss_cold and ff_hot (stb bench).
+     - tempco_mismatch, and the stb bench (phase_margin_core1, phase_margin_core2) on the extracted core.
+   * - M2
+     - The untrimmed budget missed the NMOS sum diode and its copy, through which the whole output passes, and the bound near code 62 at ff with high resistors.
+     - blocker
+     - The sum mirror is in the budget and grew to W=4 L=16. The untrimmed sigma is 1.3%, inside the plan's 1.5%.
+     - tc_code_mismatch and cal_code_mismatch at mean and 3 sigma.
+   * - M3
+     - The kit's MIM generator draws at most 30 x 30 um, so a 5 pF capacitor drawn as one 50 x 50 um unit would come out at 1.8 pF and fail LVS.
+     - major
+     - Each loop capacitor is four 25 x 25 um units in the schematic and in the layout.
+     - LVS of the drawn core (signoff/jacur_core.toml) and the stb bench on the extracted core.
+   * - M4
+     - Sixteen samples at three corners with the 5-minute cap per run could take 30 minutes of CI on their own.
+     - major
+     - The benches are budgeted as runs times measured time, on the extracted core. The trim search makes the SAR's six trials at operating points instead of sweeping all 64 codes twice, which cut a tc run on the extracted core from about 5 minutes to about 1 minute.
+     - The time of CI on a clean clone, given in the closing note of each change.
+
