@@ -5,7 +5,7 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc test unit layout layout-png drc lvs pex model flow
+.PHONY: all netlists sim tc crossings test unit layout layout-png drc lvs pex model flow
 all: netlists layout build/cosim/jacur_sar.so
 
 CORNER ?= tt
@@ -36,6 +36,11 @@ tc: all
 	signoff sim signoff/jacur.toml tc $$options
 
 flow: logic-flow
+
+# each block's shortest bench once at the crossings beyond the sign-off corners, outside CI
+CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot
+crossings: all
+	signoff sim scripts/crossings.toml cal stb startup offset --corner $(CROSSINGS) --samples 2 --out build/crossings
 
 # DRAWN CORE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
