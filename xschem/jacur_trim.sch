@@ -130,8 +130,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 1320 -930 0 1 {name=p25 lab=leg_b0}
-C {devices/lab_pin.sym} 1320 -870 0 1 {name=p26 lab=vss}
-T {wire estimate} 1360 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1320 -870 0 1 {name=p26 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 1360 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -1100 0 0 {name=Msrc_b1
 W=2
 L=16
@@ -202,8 +202,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 2220 -930 0 1 {name=p43 lab=leg_b1}
-C {devices/lab_pin.sym} 2220 -870 0 1 {name=p44 lab=vss}
-T {wire estimate} 2260 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2220 -870 0 1 {name=p44 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 2260 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -1100 0 0 {name=Msrc_b2
 W=2
 L=16
@@ -274,8 +274,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 3120 -930 0 1 {name=p61 lab=leg_b2}
-C {devices/lab_pin.sym} 3120 -870 0 1 {name=p62 lab=vss}
-T {wire estimate} 3160 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3120 -870 0 1 {name=p62 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 3160 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -1100 0 0 {name=Msrc_b3
 W=2
 L=16
@@ -346,8 +346,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 4020 -930 0 1 {name=p79 lab=leg_b3}
-C {devices/lab_pin.sym} 4020 -870 0 1 {name=p80 lab=vss}
-T {wire estimate} 4060 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4020 -870 0 1 {name=p80 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 4060 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4500 -1100 0 0 {name=Msrc_b4
 W=2
 L=16
@@ -418,8 +418,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 4920 -930 0 1 {name=p97 lab=leg_b4}
-C {devices/lab_pin.sym} 4920 -870 0 1 {name=p98 lab=vss}
-T {wire estimate} 4960 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4920 -870 0 1 {name=p98 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 4960 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5400 -1100 0 0 {name=Msrc_b5
 W=2
 L=16
@@ -490,8 +490,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 5820 -930 0 1 {name=p115 lab=leg_b5}
-C {devices/lab_pin.sym} 5820 -870 0 1 {name=p116 lab=vss}
-T {wire estimate} 5860 -910 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 5820 -870 0 1 {name=p116 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 5860 -910 0 0 0.2 0.2 {}
 T {HALF UNIT} 0 -450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -350 0 0 {name=Mhalf_src
 W=1
@@ -562,8 +562,8 @@ m=1
 value=5f
 }
 C {devices/lab_pin.sym} 2400 -280 0 1 {name=p133 lab=leg_half}
-C {devices/lab_pin.sym} 2400 -220 0 1 {name=p134 lab=vss}
-T {wire estimate} 2440 -260 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2400 -220 0 1 {name=p134 lab=vdd}
+T {wire estimate, over the n-well (vdd)} 2440 -260 0 0 0.2 0.2 {}
 T {OUTPUT SELECT} 3600 -450 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3600 -350 0 0 {name=Mout
 W=4

@@ -17,6 +17,10 @@ UNIT_W, UNIT_L = 2, 16     # trim unit, the output diode's unit
 HALF_W, HALF_L = 1, 16     # half unit
 CAS_W, CAS_L = 1, 2        # unit cascode
 WIRE = {"bus": "10f", "leg": "5f"}
+# The leg wires run over the array's n-well, so their estimate goes to vdd. Tied to vss, it pulled
+# each leg below vdd in the first nanoseconds of a power-up and pushed the mid node above vdd, where
+# the L=16 source's model capacitance is negative at 125 C and the transient stopped.
+LEG_NOTE = "wire estimate, over the n-well (vdd)"
 
 lines = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}", "K {}", "V {}", "S {}", "E {}"]
 counter = {"p": 0}
@@ -54,11 +58,11 @@ def pfet(name, x, y, d, g, s, w, l, mult, reason, b="vdd", model="pfet_01v8"):
     text(x + 110, y + 20, reason)
 
 
-def cap(name, x, y, net, value):
+def cap(name, x, y, net, value, reference="vss", note="wire estimate"):
     lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n}}")
     label(x, y - 30, net)
-    label(x, y + 30, "vss")
-    text(x + 40, y - 10, "wire estimate")
+    label(x, y + 30, reference)
+    text(x + 40, y - 10, note)
 
 
 def section(x, y, s):
@@ -91,7 +95,7 @@ for k, (tag, units, bit) in enumerate(legs):
          "regular VT, off at VSG -0.35 V at the top of compliance, low-VT leaked 1 nA each at ff hot", model=SW_MODEL)
     pfet(f"Mdump_{tag}", x + 420, -650, "vss", f"trim{bit}", leg, SW_W, SW_L, 1,
          "same as the bus switch, so the leg node and supply current do not move with the bit", model=SW_MODEL)
-    cap(f"Cleg_{tag}", x + 420, -900, leg, WIRE["leg"])
+    cap(f"Cleg_{tag}", x + 420, -900, leg, WIRE["leg"], "vdd", LEG_NOTE)
 
 # HALF UNIT
 section(0, -450, "HALF UNIT")
@@ -104,7 +108,7 @@ pfet("Mhalf_on", x + 1800, -350, "bus", "cal", "leg_half", SW_W, SW_L, 1,
      "half unit to the bus while cal is low, centres the search truncation", model=SW_MODEL)
 pfet("Mhalf_dump", x + 1800, -100, "vss", "calb", "leg_half", SW_W, SW_L, 1,
      "half unit to dump while cal is high", model=SW_MODEL)
-cap("Cleg_half", x + 2400, -250, "leg_half", WIRE["leg"])
+cap("Cleg_half", x + 2400, -250, "leg_half", WIRE["leg"], "vdd", LEG_NOTE)
 
 # OUTPUT SELECT
 section(3600, -450, "OUTPUT SELECT")

@@ -102,7 +102,8 @@ The slow side then kept only 3.5 codes. The output diode now has 59 units, which
 - **Comparator mirror sat off the trip point.** The gap between the trip point (0.7 V) and the diode (0.9 V) added -0.1%. A low-VT cascode on each side holds both drains at the same level.
 - **Power-up transients stalled at ff_hot.** Runs at ff, 125 C, some of them under mismatch, stopped with "timestep too small" in the first nanoseconds of the supply ramp, first on zero-volt sense sources, then on the trim's floating leg nodes, then on the supply source itself. The benches now read currents across 1 kohm instead of zero-volt sources, start every power-up from 0 V on all nodes (uic), and every run uses gear integration with trtol = 1 and a 10 pA/V shunt on each node (sign-off configuration). With these, every sample at every corner runs, and the ff_hot cal run takes about 50 s.
 - **Start-up ramps began from the nodesets.** With uic, ngspice loads the .nodeset values as the initial state of a transient. Every ramp of the startup bench therefore began with both gate lines at 0.8 V and nodes A and B at 0.52 V while vdd was 0 V, so the bench did not start the cores from an unpowered state, and at ff and 125 C the drains held above the unpowered wells sent junction current into the supply source. The run at ff_highrc stopped within 1.4 ns on vsupply#branch in every sample. The nodesets are now zero during both ramps (parameter running) and take their values only for the running-state operating point. The first sample point of the fast ramp now reads 2 uV on vgp1 instead of 0.80 V.
-- **Fast start-up ramp at ff_highrc still stops (open).** With the nodesets fixed, the 10 us ramp at ff_highrc (startup bench, 5 samples) still stops 37 ps to 0.62 ns into the ramp, with vdd below 0.2 mV, on vsupply#branch or on a mid node of a trim leg (xtrim.mid_b3). The 1 ms ramp runs in every sample. The stop is the same with gmin 1e-12, rshunt 1e9, trtol 7, trap integration, itl4 = 100, KLU and without the HSPICE compatibility mode, and with a 1 ohm supply resistance it moves to other samples. In scratch copies of the deck it goes away in all five samples when the trim array's 5 fF leg wire capacitors (Cleg) are removed or tied to vdd instead of vss. Those capacitors are part of the trim schematic, so they were left as they are. No bench or simulator setting has been shown to be the cause, and none has been changed for it.
+- **Power-up stopped at 125 C on the trim legs.** The startup bench at ff_highrc and ff_hot (5 of 5 samples) and cal_mismatch at ff_hot (7 of 16) stopped within 1.5 ns of the supply ramp, on vsupply#branch or on a trim node. The 5 fF leg wire estimates (Cleg) went to vss, while every other capacitance of a leg node is a junction to the n-well at vdd. Each leg therefore lagged the ramp and, through its cascode, pushed the mid node above vdd (mid_b0 at 1.76 times vdd after 0.24 ns, ff_highrc sample 4, scratch). The W=2 L=16 source unit then has its drain above its source, and at 125 C the kit's charge model gives that side a negative intrinsic capacitance at zero bias (-1.74 fF against 1.14 fF of junction at ff, -0.08 fF at 27 C). Ramped through VDS = 0 alone, the unit's drain capacitance went from +8.0 fF to about -0.4 fF. The mid node was left with almost no capacitance and only the 10 pA/V shunt, and Newton failed down to the smallest step. One leg alone on the ramp (ff, 125 C) stops on its first step with Cleg to vss and runs with Cleg to vdd, or with the former W=1 L=8 unit as source, which is why the stops grew with the unit and only the 125 C corners failed.
+  The leg wires run over the array's n-well, so jacur_trim_gen.py now places their estimate from each leg node to vdd (Cleg_b0 to Cleg_b5 and Cleg_half). Cbus is unchanged. Startup now runs in every sample at all five corners and cal_mismatch at ff_hot in all 16 (codes 10 to 13, error -0.18 to +0.58%).
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.8 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
@@ -121,7 +122,7 @@ The crossings of passives against transistors are corners of the sign-off config
 |---|---|---|
 | cal | code 11, error +0.26%, lock 102.5 us | code 50, error +0.004%, lock 102.5 us |
 | stb | margins 75.4 and 76.6 deg (86 and 79 kHz) | margins 77.9 and 78.9 deg (39 and 36 kHz) |
-| startup, 5 samples | 100% for both cores | fast ramp stops in every sample (see the failures above) |
+| startup, 5 samples | 100% for both cores | 100% for both cores |
 | tc | 55.6 ppm/C, untrimmed +19.8% | 586 ppm/C, untrimmed -12.2% |
 | line | 0.83 %/V | 0.19 %/V |
 
