@@ -71,7 +71,7 @@ Designer runs:
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |
 
-CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout`, `drc`, `lvs`, `pex` and `model` stop with an error until the drawn core and the model exist.
+CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make crossings` runs each block's shortest bench at the supply and temperature crossings beyond the sign-off corners. `make model` stops with an error until the model exists.
 
 ## Pins
 
@@ -94,10 +94,12 @@ The PMIC raises cal_req once a wake, after rst_n, and must wait for cal_done to 
 | Folder | Contents |
 |---|---|
 | xschem/ | leaf cells and jacur_core (the trim array is written by its script) |
+| layout/ | Magic script of the drawn core and its plot script |
 | spice/ | top level jacur, hand-written |
 | rtl/ | SAR and its d_cosim wrapper |
 | benches/ | ngspice decks and the trim-search script |
-| signoff/ | configuration, locked limits, pending list |
+| signoff/ | configurations (jacur, and jacur_core for the drawn core), locked limits, pending list |
+| scripts/ | make's condition checks and the crossings configuration |
 | tests/ | unit tests, logic benches, planted faults |
 | flow/ | OpenROAD configuration of the SAR |
 | doc/ | design notes and design review |
