@@ -384,9 +384,9 @@ set x [expr {$x + 2}]
 
 # resistors: VGS pairs interleaved with R_ptat beside them, then the start-up resistors
 set x [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss]
-set x [resistor_single res_generic_po 1 175 [expr {$x + 2}] $base 10 dn_node_c dn_node_b]
+set x [resistor_single res_generic_po 1 176 [expr {$x + 2}] $base 10 dn_node_c dn_node_b]
 set x [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss]
-set x [resistor_single res_high_po_1p41 1.41 200 [expr {$x + 3}] $base 2 up_node_c up_node_b]
+set x [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 3}] $base 2 up_node_c up_node_b]
 set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 dn_release vdd]
 set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 up_release vdd]
 set right_edge [expr {$x + 3}]
