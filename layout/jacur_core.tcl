@@ -396,24 +396,33 @@ capacitor [expr {$right_edge - 125}] 140 dn_vgp vdd
 capacitor [expr {$right_edge - 63}] 140 up_vgp vdd
 
 # CHANNEL
-# One metal3 track a net, in port order first; trunks and capacitor risers end on their own track.
+# Nets share a metal3 track when their spans along the channel do not overlap; ports come
+# first and run to the left edge. Trunks and capacitor risers end on their net's track.
 set ports {vdd vss amp1 dn_vgp amp2 up_vgp ia ib isum vgo vco}
 set nets $ports
 foreach t $trunks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
-set channel [expr {[tcl::mathfunc::max {*}$tops 340] + 4}]
-set track {}
-set i 0
-foreach net $nets { dict set track $net [expr {$channel + 1.0 * $i}]; incr i }
-set left_edge 0.0
-set top_edge [expr {$channel + 1.0 * $i + 2}]
+set spans {}
 foreach net $nets {
   set xs [lmap t $trunks { if {[lindex $t 0] eq $net} { lindex $t 1 } else continue }]
   foreach r $risers { if {[lindex $r 0] eq $net} { lappend xs [lindex $r 1] } }
-  set ty [dict get $track $net]
-  set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-  set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-  if {$net in $ports} { set x1 2.5 }
-  hwire m3 $x1 $x2 $ty 0.2
+  set x1 [expr {$net in $ports ? 2.5 : [tcl::mathfunc::min {*}$xs] - 0.5}]
+  lappend spans [list $net $x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+}
+set ends {}
+set slot {}
+foreach span [lsort -real -index 1 $spans] {
+  lassign $span net x1 x2
+  set i 0
+  while {$i < [llength $ends] && [lindex $ends $i] + 1.0 > $x1} { incr i }
+  if {$i == [llength $ends]} { lappend ends $x2 } else { lset ends $i $x2 }
+  dict set slot $net $i
+}
+set channel [expr {[tcl::mathfunc::max {*}$tops 340] + 4}]
+set track [dict map {net i} $slot { expr {$channel + 1.0 * $i} }]
+set top_edge [expr {$channel + 1.0 * [llength $ends] + 1}]
+foreach span $spans {
+  lassign $span net x1 x2
+  hwire m3 $x1 $x2 [dict get $track $net] 0.2
 }
 foreach t $trunks {
   lassign $t net tx ty
