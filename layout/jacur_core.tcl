@@ -129,13 +129,26 @@ proc column {x y groups} {
       }
     }
   }
-  set left {}
-  set i 0
-  foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + 0.8 * $i}]; incr i }
-  set x0 [expr {$x + 0.8 * $i + 0.6}]
-  set right {}
-  set i 0
-  foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + 0.8 * $i}]; incr i }
+
+  # Trunks of the blocks below rise through this column on metal2, so it moves right
+  # until its own trunks clear them.
+  set below [lmap t $::trunks { if {[lindex $t 2] < $y} { lindex $t 1 } else continue }]
+  for {set try 0} {$try < 300} {incr try} {
+    set left {}
+    set i 0
+    foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + 0.8 * $i}]; incr i }
+    set x0 [expr {$x + 0.8 * $i + 0.6}]
+    set right {}
+    set i 0
+    foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + 0.8 * $i}]; incr i }
+    set clash 0
+    foreach tx [concat [dict values $left] [dict values $right]] {
+      foreach bx $below { if {abs($tx - $bx) < 0.7} { set clash 1 } }
+    }
+    if {!$clash} break
+    set x [expr {$x + 0.1}]
+  }
+  if {$clash} { error "no clear place for a column at $y" }
   set top $y
   foreach group $groups {
     lassign $group dev w l units ring
@@ -363,22 +376,23 @@ foreach item $cas_order {
 }
 lassign [column [expr {$x + 1}] $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 0 9] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 0 9] {{isum vss vco_low}}] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
 lappend tops $top
 lassign [column [expr {$x + 1}] $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 10 end] vss] vss] \
-    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat $low {{isum vss vco_low} {isum vss vco_low}}] vss] vss]]] x top
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
 lappend tops $top
 
-# weak-inversion pairs, op-amps and start-ups of both cores
-# Blocks stand side by side: a trunk rises through everything above its block.
+# op-amps, weak-inversion pairs and start-ups of both cores
+# Each core's three blocks are stacked, the op-amp at the bottom because its wide
+# devices leave room for the trunks of the blocks above.
 foreach core {dn up} amp {amp1 amp2} {
-  lassign [diode_array [expr {$x + 1}] $base $core] x top
+  lassign [opamp [expr {$x + 1}] $base $core $amp] x1 top
+  lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] $core] x2 top
+  lassign [startup [expr {$x + 1}] [expr {$top + 2}] $core] x3 top
   lappend tops $top
-  lassign [opamp [expr {$x + 1}] $base $core $amp] x top
-  lappend tops $top
-  lassign [startup [expr {$x + 1}] $base $core] x top
-  lappend tops $top
+  set x [expr {max($x1, $x2, $x3)}]
 }
 set x [expr {$x + 2}]
 
