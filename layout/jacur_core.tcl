@@ -40,6 +40,7 @@ set serial 0
 # TRUNKS
 # A trunk is a metal2 line that rises to its net's track; pins record where each one starts.
 set trunks {}
+set trunk_pitch 0.6
 proc trunk {net x y} { lappend ::trunks [list $net $x $y] }
 
 # Interleaves the named groups evenly, mirrored about the middle so that every group shares one centroid.
@@ -136,11 +137,11 @@ proc column {x y groups} {
   for {set try 0} {$try < 300} {incr try} {
     set left {}
     set i 0
-    foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + 0.8 * $i}]; incr i }
-    set x0 [expr {$x + 0.8 * $i + 0.6}]
+    foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + $::trunk_pitch * $i}]; incr i }
+    set x0 [expr {$x + $::trunk_pitch * $i + 0.8}]
     set right {}
     set i 0
-    foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + 0.8 * $i}]; incr i }
+    foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + $::trunk_pitch * $i}]; incr i }
     set clash 0
     foreach tx [concat [dict values $left] [dict values $right]] {
       foreach bx $below { if {abs($tx - $bx) < 0.7} { set clash 1 } }
@@ -157,7 +158,7 @@ proc column {x y groups} {
   }
   dict for {net tx} $left { trunk $net $tx $y }
   dict for {net tx} $right { trunk $net $tx $y }
-  return [list [expr {$x0 + $widest + 0.8 * [llength $nets_right] + 0.8}] $top]
+  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * [llength $nets_right]}] $top]
 }
 
 # RESISTOR BLOCKS
