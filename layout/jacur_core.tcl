@@ -212,6 +212,9 @@ proc dummy {x top bottom neighbour side} {
 
 proc terminal {net x top} {
   set yy [spot $top 0 top upper]
+  foreach t $::trunks {
+    if {[lindex $t 2] < $yy && abs([lindex $t 1] - $x) < 0.7} { error "terminal of $net sits on a trunk of [lindex $t 0]" }
+  }
   via1 $x $yy
   trunk $net $x $yy
 }
@@ -233,7 +236,7 @@ proc resistor_pair {dev w l x y n net_a net_b rail} {
   terminal $net_a [lindex $a end] $top
   terminal $net_b [lindex $b 0] $top
   terminal $rail [lindex $b end] $top
-  return [expr {$x + $width}]
+  return [list [expr {$x + $width}] $top]
 }
 
 # One resistor, a dummy at each end tied to its first terminal's side.
@@ -255,7 +258,7 @@ proc resistor_single {dev w l x y n net_a net_b} {
   dummy [lindex $xs end] $top $bottom [lindex $segments end] 1
   terminal $net_a [lindex $segments 0] $top
   terminal $net_b [lindex $segments end] $top
-  return [expr {$x + $width}]
+  return [list [expr {$x + $width}] $top]
 }
 
 # LOOP CAPACITORS
@@ -349,6 +352,10 @@ proc startup {x y core} {
 }
 
 # FLOORPLAN
+# The start-up resistors stand over the second op-amp; these offsets put their
+# terminals between its trunks. The terminal check stops the script if one lands on a trunk.
+set release_offset 2
+set release_gap 10
 set base 4.0
 set x 4.0
 set tops {}
@@ -385,25 +392,28 @@ lassign [column [expr {$x + 1}] $base [list \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
 lappend tops $top
 
-# op-amps, weak-inversion pairs and start-ups of both cores
-# Each core's three blocks are stacked, the op-amp at the bottom because its wide
-# devices leave room for the trunks of the blocks above.
-foreach core {dn up} amp {amp1 amp2} {
-  lassign [opamp [expr {$x + 1}] $base $core $amp] x1 top
-  lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] $core] x2 top
-  lassign [startup [expr {$x + 1}] [expr {$top + 2}] $core] x3 top
-  lappend tops $top
-  set x [expr {max($x1, $x2, $x3)}]
-}
-set x [expr {$x + 2}]
+# op-amps, weak-inversion pairs, start-ups
+# The op-amps sit at the bottom because their wide devices leave room for the trunks
+# of the blocks stacked above: both diode arrays over one, the start-ups over the other.
+lassign [opamp [expr {$x + 1}] $base dn amp1] x1 top
+lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] dn] x2 top
+lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] up] x3 top
+lappend tops $top
+set x [expr {max($x1, $x2, $x3)}]
 
-# resistors: VGS pairs interleaved with R_ptat beside them, then the start-up resistors
-set x [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss]
-set x [resistor_single res_generic_po 1 176 [expr {$x + 2}] $base 10 dn_node_c dn_node_b]
-set x [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss]
-set x [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 3}] $base 2 up_node_c up_node_b]
-set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 dn_release vdd]
-set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 up_release vdd]
+lassign [opamp [expr {$x + 1}] $base up amp2] x1 top
+lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x + $release_offset}] [expr {$top + 3}] 20 dn_release vdd] x2
+lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x2 + $release_gap}] [expr {$top + 3}] 20 up_release vdd] x3 top
+lassign [startup [expr {$x + 1}] [expr {$top + 2}] dn] x4
+lassign [startup [expr {$x4 + 1}] [expr {$top + 2}] up] x5 top
+lappend tops $top
+set x [expr {max($x1, $x3, $x5) + 2}]
+
+# resistors: VGS pairs interleaved with R_ptat beside them
+lassign [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss] x
+lassign [resistor_single res_generic_po 1 176 [expr {$x + 2}] $base 10 dn_node_c dn_node_b] x
+lassign [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss] x
+lassign [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 3}] $base 2 up_node_c up_node_b] x
 set right_edge [expr {$x + 3}]
 
 # MIM units over the resistors
