@@ -19,7 +19,9 @@ proc rect {layer x1 y1 x2 y2} {
 proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 proc mcon {x y} { pad li $x $y 0.175; pad m1 $x $y 0.2; pad mcon $x $y 0.085 }
 proc via1 {x y} { pad m1 $x $y 0.22; pad m2 $x $y 0.22; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad m2 $x $y 0.25; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
+# The metal2 pad of via2 is kept narrow, because the channel also passes over the tops
+# of the tallest columns, where it meets the via1 pads of the neighbouring trunks.
+proc via2 {x y} { pad m2 $x $y 0.2; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
 proc via3 {x y} { pad m3 $x $y 0.3; pad m4 $x $y 0.3; pad via3 $x $y 0.16 }
 proc hwire {layer x1 x2 y hw} { rect $layer $x1 [expr {$y-$hw}] $x2 [expr {$y+$hw}] }
 proc vwire {layer x y1 y2 hw} { rect $layer [expr {$x-$hw}] $y1 [expr {$x+$hw}] $y2 }
@@ -38,10 +40,11 @@ proc gen {dev x y params} {
 set serial 0
 
 # TRUNKS
-# A trunk is a metal2 line that rises to its net's track; pins record where each one starts.
+# A trunk is a metal2 line that rises to its net's track; pins record where each one starts
+# and, for a column, its topmost via, which can lie above the track.
 set trunks {}
 set trunk_pitch 0.6
-proc trunk {net x y} { lappend ::trunks [list $net $x $y] }
+proc trunk {net x y {top 0}} { lappend ::trunks [list $net $x $y $top] }
 
 # Interleaves the named groups evenly, mirrored about the middle so that every group shares one centroid.
 proc centroid {counts} {
@@ -156,14 +159,15 @@ proc column {x y groups} {
     set gx [expr {$x0 + ($widest - $l - 1.96) / 2.0}]
     set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 2.0}]
   }
-  dict for {net tx} $left { trunk $net $tx $y }
-  dict for {net tx} $right { trunk $net $tx $y }
+  dict for {net tx} $left { trunk $net $tx $y [expr {$top - 2.0}] }
+  dict for {net tx} $right { trunk $net $tx $y [expr {$top - 2.0}] }
   return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * [llength $nets_right]}] $top]
 }
 
 # RESISTOR BLOCKS
 # Segments have their pads at both ends. Chains run up one segment and down the next,
 # so with an even count both ends of a chain sit on the top row.
+set resistor_tops {}
 set resistor_pitch {res_generic_po 0.21 res_high_po_1p41 0.48 res_high_po_0p35 0.48}
 
 proc resistor {dev w l x y count} {
@@ -236,6 +240,7 @@ proc resistor_pair {dev w l x y n net_a net_b rail} {
   terminal $net_a [lindex $a end] $top
   terminal $net_b [lindex $b 0] $top
   terminal $rail [lindex $b end] $top
+  lappend ::resistor_tops $top
   return [list [expr {$x + $width}] $top]
 }
 
@@ -258,6 +263,7 @@ proc resistor_single {dev w l x y n net_a net_b} {
   dummy [lindex $xs end] $top $bottom [lindex $segments end] 1
   terminal $net_a [lindex $segments 0] $top
   terminal $net_b [lindex $segments end] $top
+  lappend ::resistor_tops $top
   return [list [expr {$x + $width}] $top]
 }
 
@@ -421,8 +427,10 @@ capacitor [expr {$right_edge - 125}] 140 dn_vgp vdd
 capacitor [expr {$right_edge - 63}] 140 up_vgp vdd
 
 # CHANNEL
-# Nets share a metal3 track when their spans along the channel do not overlap; ports come
-# first and run to the left edge. Trunks and capacitor risers end on their net's track.
+# The channel starts just above the resistors, whose chains carry metal3, and passes
+# over the tops of the taller columns. Nets share a metal3 track when their spans along
+# the channel do not overlap; ports come first and run to the left edge. Trunks and
+# capacitor risers end on their net's track.
 set ports {vdd vss amp1 dn_vgp amp2 up_vgp ia ib isum vgo vco}
 set nets $ports
 foreach t $trunks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
@@ -442,17 +450,17 @@ foreach span [lsort -real -index 1 $spans] {
   if {$i == [llength $ends]} { lappend ends $x2 } else { lset ends $i $x2 }
   dict set slot $net $i
 }
-set channel [expr {[tcl::mathfunc::max {*}$tops 340] + 4}]
+set channel [expr {[tcl::mathfunc::max {*}$resistor_tops] + 3}]
 set track [dict map {net i} $slot { expr {$channel + 1.0 * $i} }]
-set top_edge [expr {$channel + 1.0 * [llength $ends] + 1}]
+set top_edge [expr {max($channel + 1.0 * [llength $ends] + 1, [tcl::mathfunc::max {*}$tops] + 2)}]
 foreach span $spans {
   lassign $span net x1 x2
   hwire m3 $x1 $x2 [dict get $track $net] 0.2
 }
 foreach t $trunks {
-  lassign $t net tx ty
+  lassign $t net tx ty top
   set yy [dict get $track $net]
-  vwire m2 $tx $ty $yy 0.15
+  vwire m2 $tx $ty [expr {max($yy, $top)}] 0.15
   via2 $tx $yy
 }
 foreach r $risers {
