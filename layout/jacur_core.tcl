@@ -360,7 +360,7 @@ proc startup {x y core} {
 # FLOORPLAN
 # The start-up resistors stand over the second op-amp; these offsets put their
 # terminals between its trunks. The terminal check stops the script if one lands on a trunk.
-set release_offset 2
+set release_offset 1
 set release_gap 10
 set base 4.0
 set x 4.0
@@ -368,13 +368,13 @@ set tops {}
 
 lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5] vdd]]] x top
 lappend tops $top
-lassign [column [expr {$x + 1}] $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
 lappend tops $top
 
 # summing mirror, PMOS side: output diode, its cascodes, the vco diode
 set out_units [rail_dummies [lrepeat 59 {vgo vdd out_low}] vdd]
 set cas_units [rail_dummies [lrepeat 59 {vco out_low vgo}] out_low]
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__pfet_01v8 2 16 $out_units vdd] \
     [list sky130_fd_pr__pfet_01v8 1 2 $cas_units vdd] \
     [list sky130_fd_pr__pfet_01v8 1 20 [list {vco vdd vco}] vdd]]] x top
@@ -388,12 +388,12 @@ foreach item $cas_order {
   lappend cas_a [expr {$item eq "s" ? {isum sum_low isum} : {isum copy_low vgo}}]
   lappend low [expr {$item eq "s" ? {isum vss sum_low} : {isum vss copy_low}}]
 }
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 0 9] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 0 9] {{isum vss vco_low}}] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
 lappend tops $top
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 10 end] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
 lappend tops $top
@@ -401,13 +401,13 @@ lappend tops $top
 # op-amps, weak-inversion pairs, start-ups
 # The op-amps sit at the bottom because their wide devices leave room for the trunks
 # of the blocks stacked above: both diode arrays over one, the start-ups over the other.
-lassign [opamp [expr {$x + 1}] $base dn amp1] x1 top
+lassign [opamp $x $base dn amp1] x1 top
 lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] dn] x2 top
 lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] up] x3 top
 lappend tops $top
 set x [expr {max($x1, $x2, $x3)}]
 
-lassign [opamp [expr {$x + 1}] $base up amp2] x1 top
+lassign [opamp $x $base up amp2] x1 top
 lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x + $release_offset}] [expr {$top + 3}] 20 dn_release vdd] x2
 lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x2 + $release_gap}] [expr {$top + 3}] 20 up_release vdd] x3 top
 lassign [startup [expr {$x + 1}] [expr {$top + 2}] dn] x4
