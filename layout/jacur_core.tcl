@@ -417,9 +417,9 @@ set x [expr {max($x1, $x3, $x5) + 2}]
 
 # resistors: VGS pairs interleaved with R_ptat beside them
 lassign [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss] x
-lassign [resistor_single res_generic_po 1 176 [expr {$x + 2}] $base 10 dn_node_c dn_node_b] x
-lassign [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss] x
-lassign [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 3}] $base 2 up_node_c up_node_b] x
+lassign [resistor_single res_generic_po 1 176 [expr {$x + 1.5}] $base 10 dn_node_c dn_node_b] x
+lassign [resistor_pair res_generic_po 1 330 [expr {$x + 1.5}] $base 30 up_node_a up_node_b vss] x
+lassign [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 1.5}] $base 2 up_node_c up_node_b] x
 set right_edge [expr {$x + 3}]
 
 # MIM units over the resistors
