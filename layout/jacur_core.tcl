@@ -1,6 +1,7 @@
 # Magic script for the drawn core: make layout
-# Devices come from the kit's generators. Every net runs on its own metal3 track in the
-# channel above the device columns, and reaches it by metal2 trunks, so no route crosses another.
+# Devices come from the kit's generators. Every net runs on a metal3 track in the channel
+# at the top and reaches it by vertical metal2 trunks, which pass through the blocks stacked
+# above their own, so no route crosses another on the same layer.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
