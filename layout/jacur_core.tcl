@@ -1,6 +1,7 @@
 # Magic script for the drawn core: make layout
-# Devices come from the kit's generators. Every net runs on its own metal3 track in the
-# channel above the device columns, and reaches it by metal2 trunks, so no route crosses another.
+# Devices come from the kit's generators. Every net runs on a metal3 track in the channel
+# at the top and reaches it by vertical metal2 trunks, which pass through the blocks stacked
+# above their own, so no route crosses another on the same layer.
 
 set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
 file mkdir $out
@@ -19,7 +20,9 @@ proc rect {layer x1 y1 x2 y2} {
 proc pad {layer x y h} { rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 proc mcon {x y} { pad li $x $y 0.175; pad m1 $x $y 0.2; pad mcon $x $y 0.085 }
 proc via1 {x y} { pad m1 $x $y 0.22; pad m2 $x $y 0.22; pad via1 $x $y 0.13 }
-proc via2 {x y} { pad m2 $x $y 0.25; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
+# The metal2 pad of via2 is kept narrow, because the channel also passes over the tops
+# of the tallest columns, where it meets the via1 pads of the neighbouring trunks.
+proc via2 {x y} { pad m2 $x $y 0.2; pad m3 $x $y 0.25; pad via2 $x $y 0.14 }
 proc via3 {x y} { pad m3 $x $y 0.3; pad m4 $x $y 0.3; pad via3 $x $y 0.16 }
 proc hwire {layer x1 x2 y hw} { rect $layer $x1 [expr {$y-$hw}] $x2 [expr {$y+$hw}] }
 proc vwire {layer x y1 y2 hw} { rect $layer [expr {$x-$hw}] $y1 [expr {$x+$hw}] $y2 }
@@ -38,9 +41,11 @@ proc gen {dev x y params} {
 set serial 0
 
 # TRUNKS
-# A trunk is a metal2 line that rises to its net's track; pins record where each one starts.
+# A trunk is a metal2 line that rises to its net's track; pins record where each one starts
+# and, for a column, its topmost via, which can lie above the track.
 set trunks {}
-proc trunk {net x y} { lappend ::trunks [list $net $x $y] }
+set trunk_pitch 0.6
+proc trunk {net x y {top 0}} { lappend ::trunks [list $net $x $y $top] }
 
 # Interleaves the named groups evenly, mirrored about the middle so that every group shares one centroid.
 proc centroid {counts} {
@@ -129,27 +134,41 @@ proc column {x y groups} {
       }
     }
   }
-  set left {}
-  set i 0
-  foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + 0.8 * $i}]; incr i }
-  set x0 [expr {$x + 0.8 * $i + 0.6}]
-  set right {}
-  set i 0
-  foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + 0.8 * $i}]; incr i }
+
+  # Trunks of the blocks below rise through this column on metal2, so it moves right
+  # until its own trunks clear them.
+  set below [lmap t $::trunks { if {[lindex $t 2] < $y} { lindex $t 1 } else continue }]
+  for {set try 0} {$try < 300} {incr try} {
+    set left {}
+    set i 0
+    foreach net [lreverse $nets_left] { dict set left $net [expr {$x + 0.6 + $::trunk_pitch * $i}]; incr i }
+    set x0 [expr {$x + $::trunk_pitch * $i + 0.8}]
+    set right {}
+    set i 0
+    foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + $::trunk_pitch * $i}]; incr i }
+    set clash 0
+    foreach tx [concat [dict values $left] [dict values $right]] {
+      foreach bx $below { if {abs($tx - $bx) < 0.7} { set clash 1 } }
+    }
+    if {!$clash} break
+    set x [expr {$x + 0.1}]
+  }
+  if {$clash} { error "no clear place for a column at $y" }
   set top $y
   foreach group $groups {
     lassign $group dev w l units ring
     set gx [expr {$x0 + ($widest - $l - 1.96) / 2.0}]
     set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 2.0}]
   }
-  dict for {net tx} $left { trunk $net $tx $y }
-  dict for {net tx} $right { trunk $net $tx $y }
-  return [list [expr {$x0 + $widest + 0.8 * [llength $nets_right] + 0.8}] $top]
+  dict for {net tx} $left { trunk $net $tx $y [expr {$top - 2.0}] }
+  dict for {net tx} $right { trunk $net $tx $y [expr {$top - 2.0}] }
+  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * [llength $nets_right]}] $top]
 }
 
 # RESISTOR BLOCKS
 # Segments have their pads at both ends. Chains run up one segment and down the next,
 # so with an even count both ends of a chain sit on the top row.
+set resistor_tops {}
 set resistor_pitch {res_generic_po 0.21 res_high_po_1p41 0.48 res_high_po_0p35 0.48}
 
 proc resistor {dev w l x y count} {
@@ -198,6 +217,9 @@ proc dummy {x top bottom neighbour side} {
 
 proc terminal {net x top} {
   set yy [spot $top 0 top upper]
+  foreach t $::trunks {
+    if {[lindex $t 2] < $yy && abs([lindex $t 1] - $x) < 0.7} { error "terminal of $net sits on a trunk of [lindex $t 0]" }
+  }
   via1 $x $yy
   trunk $net $x $yy
 }
@@ -219,7 +241,8 @@ proc resistor_pair {dev w l x y n net_a net_b rail} {
   terminal $net_a [lindex $a end] $top
   terminal $net_b [lindex $b 0] $top
   terminal $rail [lindex $b end] $top
-  return [expr {$x + $width}]
+  lappend ::resistor_tops $top
+  return [list [expr {$x + $width}] $top]
 }
 
 # One resistor, a dummy at each end tied to its first terminal's side.
@@ -241,7 +264,8 @@ proc resistor_single {dev w l x y n net_a net_b} {
   dummy [lindex $xs end] $top $bottom [lindex $segments end] 1
   terminal $net_a [lindex $segments 0] $top
   terminal $net_b [lindex $segments end] $top
-  return [expr {$x + $width}]
+  lappend ::resistor_tops $top
+  return [list [expr {$x + $width}] $top]
 }
 
 # LOOP CAPACITORS
@@ -335,19 +359,23 @@ proc startup {x y core} {
 }
 
 # FLOORPLAN
+# The start-up resistors stand over the second op-amp; these offsets put their
+# terminals between its trunks. The terminal check stops the script if one lands on a trunk.
+set release_offset 1
+set release_gap 10
 set base 4.0
 set x 4.0
 set tops {}
 
 lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5] vdd]]] x top
 lappend tops $top
-lassign [column [expr {$x + 1}] $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
 lappend tops $top
 
 # summing mirror, PMOS side: output diode, its cascodes, the vco diode
 set out_units [rail_dummies [lrepeat 59 {vgo vdd out_low}] vdd]
 set cas_units [rail_dummies [lrepeat 59 {vco out_low vgo}] out_low]
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__pfet_01v8 2 16 $out_units vdd] \
     [list sky130_fd_pr__pfet_01v8 1 2 $cas_units vdd] \
     [list sky130_fd_pr__pfet_01v8 1 20 [list {vco vdd vco}] vdd]]] x top
@@ -361,34 +389,38 @@ foreach item $cas_order {
   lappend cas_a [expr {$item eq "s" ? {isum sum_low isum} : {isum copy_low vgo}}]
   lappend low [expr {$item eq "s" ? {isum vss sum_low} : {isum vss copy_low}}]
 }
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 0 9] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 0 9] {{isum vss vco_low}}] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
 lappend tops $top
-lassign [column [expr {$x + 1}] $base [list \
+lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 10 end] vss] vss] \
-    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat $low {{isum vss vco_low} {isum vss vco_low}}] vss] vss]]] x top
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
 lappend tops $top
 
-# weak-inversion pairs, op-amps and start-ups of both cores
-# Blocks stand side by side: a trunk rises through everything above its block.
-foreach core {dn up} amp {amp1 amp2} {
-  lassign [diode_array [expr {$x + 1}] $base $core] x top
-  lappend tops $top
-  lassign [opamp [expr {$x + 1}] $base $core $amp] x top
-  lappend tops $top
-  lassign [startup [expr {$x + 1}] $base $core] x top
-  lappend tops $top
-}
-set x [expr {$x + 2}]
+# op-amps, weak-inversion pairs, start-ups
+# The op-amps sit at the bottom because their wide devices leave room for the trunks
+# of the blocks stacked above: both diode arrays over one, the start-ups over the other.
+lassign [opamp $x $base dn amp1] x1 top
+lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] dn] x2 top
+lassign [diode_array [expr {$x + 1}] [expr {$top + 2}] up] x3 top
+lappend tops $top
+set x [expr {max($x1, $x2, $x3)}]
 
-# resistors: VGS pairs interleaved with R_ptat beside them, then the start-up resistors
-set x [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss]
-set x [resistor_single res_generic_po 1 175 [expr {$x + 2}] $base 10 dn_node_c dn_node_b]
-set x [resistor_pair res_generic_po 1 330 [expr {$x + 3}] $base 30 up_node_a up_node_b vss]
-set x [resistor_single res_high_po_1p41 1.41 200 [expr {$x + 3}] $base 2 up_node_c up_node_b]
-set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 dn_release vdd]
-set x [resistor_single res_high_po_0p35 0.35 185 [expr {$x + 3}] $base 20 up_release vdd]
+lassign [opamp $x $base up amp2] x1 top
+lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x + $release_offset}] [expr {$top + 3}] 20 dn_release vdd] x2
+lassign [resistor_single res_high_po_0p35 0.35 185 [expr {$x2 + $release_gap}] [expr {$top + 3}] 20 up_release vdd] x3 top
+lassign [startup [expr {$x + 1}] [expr {$top + 2}] dn] x4
+lassign [startup [expr {$x4 + 1}] [expr {$top + 2}] up] x5 top
+lappend tops $top
+set x [expr {max($x1, $x3, $x5) + 2}]
+
+# resistors: VGS pairs interleaved with R_ptat beside them
+lassign [resistor_pair res_high_po_1p41 1.41 270 $x $base 8 dn_node_a dn_node_b vss] x
+lassign [resistor_single res_generic_po 1 176 [expr {$x + 1.5}] $base 10 dn_node_c dn_node_b] x
+lassign [resistor_pair res_generic_po 1 330 [expr {$x + 1.5}] $base 30 up_node_a up_node_b vss] x
+lassign [resistor_single res_high_po_1p41 1.41 201.5 [expr {$x + 1.5}] $base 2 up_node_c up_node_b] x
 set right_edge [expr {$x + 3}]
 
 # MIM units over the resistors
@@ -396,29 +428,40 @@ capacitor [expr {$right_edge - 125}] 140 dn_vgp vdd
 capacitor [expr {$right_edge - 63}] 140 up_vgp vdd
 
 # CHANNEL
-# One metal3 track a net, in port order first; trunks and capacitor risers end on their own track.
+# The channel starts just above the resistors, whose chains carry metal3, and passes
+# over the tops of the taller columns. Nets share a metal3 track when their spans along
+# the channel do not overlap; ports come first and run to the left edge. Trunks and
+# capacitor risers end on their net's track.
 set ports {vdd vss amp1 dn_vgp amp2 up_vgp ia ib isum vgo vco}
 set nets $ports
 foreach t $trunks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
-set channel [expr {[tcl::mathfunc::max {*}$tops 340] + 4}]
-set track {}
-set i 0
-foreach net $nets { dict set track $net [expr {$channel + 1.0 * $i}]; incr i }
-set left_edge 0.0
-set top_edge [expr {$channel + 1.0 * $i + 2}]
+set spans {}
 foreach net $nets {
   set xs [lmap t $trunks { if {[lindex $t 0] eq $net} { lindex $t 1 } else continue }]
   foreach r $risers { if {[lindex $r 0] eq $net} { lappend xs [lindex $r 1] } }
-  set ty [dict get $track $net]
-  set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
-  set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
-  if {$net in $ports} { set x1 2.5 }
-  hwire m3 $x1 $x2 $ty 0.2
+  set x1 [expr {$net in $ports ? 2.5 : [tcl::mathfunc::min {*}$xs] - 0.5}]
+  lappend spans [list $net $x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]]
+}
+set ends {}
+set slot {}
+foreach span [lsort -real -index 1 $spans] {
+  lassign $span net x1 x2
+  set i 0
+  while {$i < [llength $ends] && [lindex $ends $i] + 1.0 > $x1} { incr i }
+  if {$i == [llength $ends]} { lappend ends $x2 } else { lset ends $i $x2 }
+  dict set slot $net $i
+}
+set channel [expr {[tcl::mathfunc::max {*}$resistor_tops] + 3}]
+set track [dict map {net i} $slot { expr {$channel + 1.0 * $i} }]
+set top_edge [expr {max($channel + 1.0 * [llength $ends] + 1, [tcl::mathfunc::max {*}$tops] + 2)}]
+foreach span $spans {
+  lassign $span net x1 x2
+  hwire m3 $x1 $x2 [dict get $track $net] 0.2
 }
 foreach t $trunks {
-  lassign $t net tx ty
+  lassign $t net tx ty top
   set yy [dict get $track $net]
-  vwire m2 $tx $ty $yy 0.15
+  vwire m2 $tx $ty [expr {max($yy, $top)}] 0.15
   via2 $tx $yy
 }
 foreach r $risers {
