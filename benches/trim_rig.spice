@@ -51,4 +51,4 @@ xcmp_load cmp 0 0 vdd vdd cmp_next sky130_fd_sc_hd__inv_1
 vload iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
-.nodeset v(vgp1)=0.8 v(vgp2)=0.8 v(xcore.xcore_dn.node_a)=0.52 v(xcore.xcore_dn.node_b)=0.52 v(xcore.xcore_up.node_a)=0.52 v(xcore.xcore_up.node_b)=0.52
+.nodeset v(vgp1)=0.8 v(vgp2)=0.8
