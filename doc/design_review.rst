@@ -21,7 +21,7 @@ The plan was reviewed before design work by reading and hand calculation from th
      - Node A on the non-inverting input gives a return proportional to Z_A - Z_B, which is regenerative.
      - major
      - Node B goes to inp and node A to inn.
-     - stb bench (phase_margin_core1, phase_margin_core2) and the planted fault opamp_inputs_swapped, which the sleep_current row catches (318 uA against 23 uA).
+     - stb bench (phase_margin_core1, phase_margin_core2) and the planted fault opamp_inputs_swapped, which the sleep_current row catches (187 uA against 23 uA on the extracted core, where the patch swaps the inputs in the schematic and the layout alike).
    * - R3
      - Solving both slope and curvature for one a/b has no solution in general, and the sign of a/b was forced by hand estimates.
      - major

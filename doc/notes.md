@@ -104,28 +104,42 @@ The slow side then kept only 3.5 codes. The output diode now has 59 units, which
 - **Start-up ramps began from the nodesets.** With uic, ngspice loads the .nodeset values as the initial state of a transient. Every ramp of the startup bench therefore began with both gate lines at 0.8 V and nodes A and B at 0.52 V while vdd was 0 V, so the bench did not start the cores from an unpowered state, and at ff and 125 C the drains held above the unpowered wells sent junction current into the supply source. The run at ff_highrc stopped within 1.4 ns on vsupply#branch in every sample. The nodesets are now zero during both ramps (parameter running) and take their values only for the running-state operating point. The first sample point of the fast ramp now reads 2 uV on vgp1 instead of 0.80 V.
 - **Power-up stopped at 125 C on the trim legs.** The startup bench at ff_highrc and ff_hot (5 of 5 samples) and cal_mismatch at ff_hot (7 of 16) stopped within 1.5 ns of the supply ramp, on vsupply#branch or on a trim node. The 5 fF leg wire estimates (Cleg) went to vss, while every other capacitance of a leg node is a junction to the n-well at vdd. Each leg therefore lagged the ramp and, through its cascode, pushed the mid node above vdd (mid_b0 at 1.76 times vdd after 0.24 ns, ff_highrc sample 4, scratch). The W=2 L=16 source unit then has its drain above its source, and at 125 C the kit's charge model gives that side a negative intrinsic capacitance at zero bias (-1.74 fF against 1.14 fF of junction at ff, -0.08 fF at 27 C). Ramped through VDS = 0 alone, the unit's drain capacitance went from +8.0 fF to about -0.4 fF. The mid node was left with almost no capacitance and only the 10 pA/V shunt, and Newton failed down to the smallest step. One leg alone on the ramp (ff, 125 C) stops on its first step with Cleg to vss and runs with Cleg to vdd, or with the former W=1 L=8 unit as source, which is why the stops grew with the unit and only the 125 C corners failed.
   The leg wires run over the array's n-well, so jacur_trim_gen.py now places their estimate from each leg node to vdd (Cleg_b0 to Cleg_b5 and Cleg_half). Cbus is unchanged. Startup now runs in every sample at all five corners and cal_mismatch at ff_hot in all 16 (codes 10 to 13, error -0.18 to +0.58%).
+- **jacur_core's netlist went stale.** build/spice/jacur_core.spice carries its children, but make remade it only when jacur_core.sch changed, so a change in a child schematic (the R_ptat lengths) reached the leaf netlists and not the core's. It is now remade whenever any schematic changes.
+- **The trim search took five minutes on the extracted core.** The drawn core extracts as about 720 devices, one for each drawn unit, against about 100 instances with m in the schematic, and the search swept all 64 codes twice. It now makes the SAR's six trials at operating points and then the output at codes 32 and the locked code, and a tc run at tt takes about 70 s (signoff sim, extracted).
+- **Inner nodesets were ignored on the extracted core.** The extracted netlist is flat (xcore_dn_node_a), so the trim rig's nodesets on xcore.xcore_dn.node_a gave warnings and did nothing. The rig now sets only the two gate lines, and its operating points converge at every corner.
+- **The drawn resistors kept the old R_ptat lengths.** LVS does not compare resistor bodies, so the layout still drew 1750 and 400 um after the schematic moved to 1760 and 403 um, and the extracted tempco at tt read 20.4 ppm/C against 9.6 ppm/C on the schematic. Every resistor of the layout was then checked by hand against the schematic (segments times length).
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.8 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
 ## Corner crossings
 
-Each bench was run once outside CI with `signoff sim --at` on top of a sign-off corner, on the schematics. Every row held.
-
-| Crossing | Runs | Figures |
-|---|---|---|
-| ff, 125 C, 1.7 V (ff_hot with vdd=1.7) | cal, stb, tc, line, startup (5 samples), offset (20 samples) | cal error +0.15%, margins 84 and 85 deg, tempco 28.4 ppm/C, line 0.20 %/V, start-up 100%, offset -0.30% worst |
-| ss, 125 C, 1.7 V, high resistors (ss_cold with temp=125) | cal, stb, startup (5 samples) | cal error -0.49%, margins 85 and 86 deg, start-up 100% |
-
-The crossings of passives against transistors are corners of the sign-off configuration (ss_lowrc: ss, 1.7 V, -40 C, low resistors and capacitors; ff_highrc: ff, 1.7 V, 125 C, high resistors and capacitors). Each bench below was run once with `signoff sim --corner`, on the schematics.
+The crossings of passives against transistors are corners of the sign-off configuration (ss_lowrc: ss, 1.7 V, -40 C, low resistors and capacitors; ff_highrc: ff, 1.7 V, 125 C, high resistors and capacitors), so every row without its own corner list runs there in CI. The figures below were first taken on the schematics, one run each with `signoff sim --corner`.
 
 | Bench | ss_lowrc | ff_highrc |
 |---|---|---|
 | cal | code 11, error +0.26%, lock 102.5 us | code 50, error +0.004%, lock 102.5 us |
 | stb | margins 75.4 and 76.6 deg (86 and 79 kHz) | margins 77.9 and 78.9 deg (39 and 36 kHz) |
-| startup, 5 samples | 100% for both cores | 100% for both cores |
+| startup, 5 samples | 100% for both cores | 100% for both cores (after the trim leg fix) |
 | tc | 55.6 ppm/C, untrimmed +19.8% | 586 ppm/C, untrimmed -12.2% |
 | line | 0.83 %/V | 0.19 %/V |
 
-The tempco at ff_highrc is not the circuit's. The sweep lies between 1.998 and 2.001 uA except at 45, 50 and 55 C, where it reads 2.17 to 2.19 uA, and the log of that run shows three operating points on which gmin and source stepping both failed. Without those three points the box tempco is about 9 ppm/C. The untrimmed output misses the stretch row at both crossings, and the code at ss_lowrc (11) is the nearest to an end of the range so far.
+The tempco of 586 ppm/C at ff_highrc was not the circuit's. The sweep lay between 1.998 and 2.001 uA except at 45, 50 and 55 C, where three operating points had failed gmin and source stepping. On the extracted core, after the trim leg fix, the same bench gives 29.6 ppm/C at ff_highrc and 40.8 ppm/C at ss_lowrc, with codes 51 and 11 and untrimmed outputs of -12.9% and +19.4% (signoff sim, extracted). The untrimmed output misses the stretch row at both crossings. Code 11 at ss_lowrc is the nearest to an end of the range.
 
-The settle bench (msb_settle) gave 0 to 0.0002% at all five corners, the largest at ss_cold.
+The settle bench (msb_settle) gave 0 to 0.0002% at all five corners on the schematics, the largest at ss_cold.
+
+The other crossings that the supply and temperature ranges allow were run once with `make crossings` (scripts/crossings.toml: cal, stb, startup and offset, two fixed-seed samples where a bench has mismatch), on the first extracted layout (before it was compacted and before R_ptat was redrawn at 1760 and 403 um). Every row held.
+
+| Crossing | cal code, error | cal over 2 samples | stb margins | start-up | comparator offset |
+|---|---|---|---|---|---|
+| ss, 1.95 V, -40 C, res high (ss_cold_hv) | 48, +0.20% | 46 to 50, +0.17 to +0.40% | 70.9, 71.8 deg | 100% | -0.22% |
+| ff, 1.7 V, 125 C, res low (ff_hot_lv) | 12, +0.26% | 11 to 13, +0.49 to +0.58% | 76.2, 76.9 deg | 100% | -0.23% |
+| sf, 1.7 V, -40 C (sf_cold) | 33, -0.13% | 31 to 35, -0.10 to +0.31% | 71.8, 72.2 deg | 100% | -0.21% |
+| sf, 1.95 V, 125 C (sf_hot) | 33, +0.29% | 31 to 34, +0.06 to +0.38% | 73.6, 74.5 deg | 100% | -0.22% |
+| fs, 1.7 V, -40 C (fs_cold) | 26, +0.13% | 24 to 27, -0.16 to -0.01% | 72.7, 72.8 deg | 100% | -0.23% |
+| fs, 1.95 V, 125 C (fs_hot) | 26, -0.17% | 25 to 27, -0.04 to +0.29% | 76.7, 77.4 deg | 100% | -0.24% |
+
+The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). The folded cascode loses gain at 1.7 V and 125 C, where the fast low-VT pair leaves the tail close to the edge of saturation. The calibrated error still holds there, but the tempco at that crossing was not run.
+
+## Extraction against the schematic
+
+At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 ppm/C on the schematic (tc bench). The two cores and their sum agree within 1 ppm/C (scratch, core alone). The difference is at the hot end: the extracted output falls by 0.35% from 95 to 125 C, the schematic's by 0.04%. The drawn source and drain regions are larger than the schematic's estimate of W times 0.29 um, and the node between the output diode and its cascodes (out_low) carries 104 um² of p+ diffusion in the n-well with 860 um of edge, against 51 um² and 422 um in the schematic. Its junction leakage at 125 C enters out_low and so takes current from the output diode. Removing that extra diffusion from the extracted netlist brought the ratio of output to sum back to the schematic's drift (scratch). Drawing the output diode and its cascode as stacked devices with shared diffusion would cut it. It is left as it is, because 22.7 ppm/C meets both the 200 ppm/C row and the 60 ppm/C stretch row.
