@@ -138,7 +138,7 @@ The other crossings that the supply and temperature ranges allow were run once w
 | fs, 1.7 V, -40 C (fs_cold) | 26, +0.13% | 24 to 27, -0.16 to -0.01% | 72.7, 72.8 deg | 100% | -0.23% |
 | fs, 1.95 V, 125 C (fs_hot) | 26, -0.17% | 25 to 27, -0.04 to +0.29% | 76.7, 77.4 deg | 100% | -0.24% |
 
-The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). The folded cascode loses gain at 1.7 V and 125 C, where the fast low-VT pair leaves the tail close to the edge of saturation. The calibrated error still holds there, but the tempco at that crossing was not run.
+The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). Its cause was not examined. The calibrated error and the margins hold there, but the tempco at that crossing was not run.
 
 ## Extraction against the schematic
 
