@@ -130,8 +130,8 @@ These cases were found by running the first circuit's benches outside CI on the 
    * - V4
      - The start-up run at ff_highrc stopped with "timestep too small" on vsupply#branch in the first nanoseconds of the supply ramp. Under uic, ngspice had loaded the bench's nodesets as the initial state, so the ramps began with the gate lines at 0.8 V and nodes A and B at 0.52 V on an unpowered supply, and the start-up was never run from 0 V.
      - major
-     - The nodesets are zero during the ramps and are set only for the running-state operating point. The fast ramp at ff_highrc still stops within 0.62 ns of its start in all five samples, and goes away in scratch runs when the trim's 5 fF leg wire capacitors are removed. That stop is open (see the design notes).
-     - startup bench (startup_core1_crossings, startup_core2_crossings). The rows are not met at ff_highrc while the fast ramp stops.
+     - The nodesets are zero during the ramps and are set only for the running-state operating point. A second cause then showed: the trim's 5 fF leg wire estimates went to vss while every other capacitance of a leg node is a junction to the n-well at vdd, so the legs lagged the ramp and drove the mid nodes above vdd, where the kit's charge model gives the W=2 L=16 unit a negative capacitance at 125 C and Newton failed. The leg estimates now go to vdd, which the leg wiring lies over (design notes). Every sample now runs at all five corners.
+     - startup bench (startup_core1_crossings, startup_core2_crossings, and the locked start-up rows at ff_hot), and cal_mismatch at ff_hot, where 7 of 16 samples had stopped.
 
 Review of the matching budget and the drawn-core plan
 -----------------------------------------------------
