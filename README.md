@@ -52,6 +52,18 @@ From `signoff run signoff/jacur.toml` on the schematics, run at the commit that 
 
 The open items are listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+![jacur_core layout](doc/jacur_core_layout.png)
+
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 140,390 um² (383 x 366 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+
+- Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
+- Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.
+- Each op-amp input pair is crossed, two devices a side, and its loads and sinks are interdigitated.
+- Each core's PMOS units (both branches, op-amp tail and bias, and its copy into the sum) form one row with dummies at both ends, mirrored about its middle.
+- A substrate ring surrounds the cell, every device group has its own guard ring and well tie, and every port is labelled on metal3.
+
 ## Use
 
 The project needs the tools of this machine: the sky130A kit under `PDK_ROOT`, xschem, ngspice with d_cosim, Verilator, Icarus Verilog, OpenROAD-flow-scripts under `FLOW_HOME`, and `signoff`. `signoff` is the project's sign-off command. It is not part of this repository, and only a run whose last line is SIGNOFF PASS is signed off.
