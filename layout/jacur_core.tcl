@@ -390,12 +390,16 @@ foreach item $cas_order {
   lappend low [expr {$item eq "s" ? {isum vss sum_low} : {isum vss copy_low}}]
 }
 lassign [column $x $base [list \
-    [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 0 9] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 0 4] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 0 9] {{isum vss vco_low}}] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
 lappend tops $top
+lassign [column $x $base [list [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 5 9] vss] vss]]] x top
+lappend tops $top
+lassign [column $x $base [list [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 10 14] vss] vss]]] x top
+lappend tops $top
 lassign [column $x $base [list \
-    [list sky130_fd_pr__nfet_01v8 20 2 [rail_dummies [lrange $cas_a 10 end] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 15 end] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
 lappend tops $top
 

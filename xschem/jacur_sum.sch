@@ -18,19 +18,19 @@ C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=ib}
 C {lab_pin.sym} 320 -240 0 1 {name=p8 lab=vdd}
 T {14 of the second core's 40 units} 340 -260 0 0 0.2 0.2 {}
 T {SUM MIRROR} -40 -140 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=Msum_cas W=20 L=2 nf=1 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -60 0 0 {name=Msum_cas W=40 L=4 nf=1 mult=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=p9 lab=isum}
 C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=isum}
 C {lab_pin.sym} 20 -30 0 1 {name=p11 lab=sum_low}
 C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=vss}
-T {self-biased cascode: 20 times the W/L of Msum holds Msum just in saturation} 40 -80 0 0 0.2 0.2 {}
+T {self-biased cascode: 40 times the W/L of Msum holds Msum just in saturation. L=4 for gain: with L=2, vgo's swing with the supply reached copy_low and gave 1.0 %/V at ss, -40 C with low resistors} 40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Msum W=4 L=16 nf=1 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=p13 lab=sum_low}
 C {lab_pin.sym} -20 100 0 0 {name=p14 lab=isum}
 C {lab_pin.sym} 20 130 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=p16 lab=vss}
 T {10 units of 0.1 uA, W=4 L=16 (640 um2 a side) for a sum ratio within 0.3%} 40 80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mcopy_cas W=20 L=2 nf=1 mult=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mcopy_cas W=40 L=4 nf=1 mult=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=p17 lab=vgo}
 C {lab_pin.sym} 280 -60 0 0 {name=p18 lab=isum}
 C {lab_pin.sym} 320 -30 0 1 {name=p19 lab=copy_low}

@@ -108,6 +108,7 @@ The slow side then kept only 3.5 codes. The output diode now has 59 units, which
 - **The trim search took five minutes on the extracted core.** The drawn core extracts as about 720 devices, one for each drawn unit, against about 100 instances with m in the schematic, and the search swept all 64 codes twice. It now makes the SAR's six trials at operating points and then the output at codes 32 and the locked code, and a tc run at tt takes about 70 s (signoff sim, extracted).
 - **Inner nodesets were ignored on the extracted core.** The extracted netlist is flat (xcore_dn_node_a), so the trim rig's nodesets on xcore.xcore_dn.node_a gave warnings and did nothing. The rig now sets only the two gate lines, and its operating points converge at every corner.
 - **The drawn resistors kept the old R_ptat lengths.** LVS does not compare resistor bodies, so the layout still drew 1750 and 400 um after the schematic moved to 1760 and 403 um, and the extracted tempco at tt read 20.4 ppm/C against 9.6 ppm/C on the schematic. Every resistor of the layout was then checked by hand against the schematic (segments times length).
+- **Line regulation missed at ss_lowrc.** The first full sign-off run with the crossings gave 1.003 %/V at ss, 1.7 V, -40 C with low resistors (extracted), against 1 %/V. The output rose 0.25% from 1.7 to 1.95 V, steepest at the low end, while the two cores' sum moved only 0.03% (scratch). The NMOS sum copy sits at 90 mV of VDS, set by its self-biased cascode, and at -40 C that is near the edge of saturation, so its current follows its VDS closely. The copy's cascode (W=20 L=2) passed 1.4 mV of vgo's 0.25 V swing to copy_low, which moved the copy and with it the output diode and every trim unit by 0.25%. Both cascodes are now W=40 L=4, the same W/L with four times the gain, and the row gives 0.64 %/V at ss_lowrc, 0.59 %/V at ss_cold and 0.42 %/V at tt (line bench, extracted). The cascodes stand in four columns of five, which added 9% to the core's area.
 - **Control lines took ">" as a redirect.** The cal bench now compares with "gt".
 - **Operating points failed with the default gmin.** The first tempco run at ss_cold gave 220 to 261 ppm/C because one point of the temperature sweep fell by 3.5%. The operating point there had needed gmin stepping, which failed, and ngspice went on with a point whose gate nodes still carried tenths of a microamp. With 1 C steps there were 29 such failures. The default gmin of 1e-12 S is not small against the 15.8 nA trim unit. With gmin = 1e-14 S, set for every run in the sign-off configuration, the same sweep has no failure and the curve is smooth (17.6 ppm/C, tc bench, ss_cold). The trim search at ss_cold also moved from code 50 to 51.
 
