@@ -115,12 +115,12 @@ These cases were found by running the first circuit's benches outside CI on the 
    * - V1
      - Tempco under mismatch. The tc bench over 16 samples gave 71 to 76 ppm/C on average with a sigma of 46 to 50 ppm/C at tt, ss_cold and ff_hot, and one sample above 200 ppm/C at each. Each core's loop offset was 4.0 to 4.8 mV at one sigma (loads and sinks at gm/ID 15 and 20 against 8.8 for the input pair), and every mirror's ratio error, which scales with gm/ID and so with 1/T, tilted the slope.
      - blocker
-     - Every matched device now runs at a low gm/ID on the area that the budget needs (W=2 L=16 mirror unit, input pair of two W=28 L=14 a side, three W=2 L=16 loads, four W=2 L=20 sinks, W=4 L=16 sum mirror, W=2 L=16 trim units). The loop offset is 1.05 mV at one sigma, 1.9% of VT·ln8, and each core's slope was nulled again by its R_ptat. The tempco over 16 samples is at most 79.6 ppm/C at mean + 3 sigma (tc bench, schematic).
+     - Every matched device now runs at a low gm/ID on the area that the budget needs (W=2 L=16 mirror unit, input pair of two W=28 L=14 a side, three W=2 L=16 loads, four W=2 L=20 sinks, W=4 L=16 sum mirror, W=2 L=16 trim units). The loop offset is 1.05 mV at one sigma, 1.9% of VT·ln8, and each core's slope was nulled again by its R_ptat. The tempco over 16 samples is at most 79.6 ppm/C at mean + 3 sigma on the schematic (tc bench) and 53.4 ppm/C on the extracted core (sign-off run in CI).
      - tempco_mismatch (16 samples at tt, ss_cold and ff_hot, mean + 3 sigma).
    * - V2
      - Trim range under mismatch. The same runs gave a code sigma of 4.1 to 6.7 and an untrimmed sigma of 4.3%, and one ss_cold sample needed code 63. The earlier estimate of two codes a sigma rested on 5 samples.
      - blocker
-     - The matching fix of V1 cut the untrimmed sigma to 1.27 to 1.33% and the code sigma to 1.2 to 2.3 (tc bench, 16 samples, schematic). The codes at mean - 3 sigma and mean + 3 sigma lie within 8.8 and 56.4.
+     - The matching fix of V1 cut the untrimmed sigma to 1.27 to 1.33% and the code sigma to 1.2 to 2.3 (tc bench, 16 samples, schematic). The codes at mean - 3 sigma and mean + 3 sigma lie within 8.8 and 56.4 on the schematic, and within 9.9 and 53.2 on the extracted core (tc and cal_mismatch, sign-off run in CI).
      - tc_code_mismatch and cal_code_mismatch (16 samples at tt, ss_cold and ff_hot, mean and 3 sigma within 1 to 62).
    * - V3
      - msb_settle_pct in the cal bench read the trim units' gate line (vgo), which does not move with the code under trial, so it was 0 in every run and could not fail.
@@ -150,7 +150,7 @@ The plan's matching budget and floorplan were read against the requirements and 
    * - M1
      - The low-VT input pair and the loads dominate the loop offset, so 71 + 3 x 46 ppm/C fails the 200 ppm/C row.
      - blocker
-     - The loop offset budget is 2% of VT·lnN at one sigma, about 1.1 mV with N = 8. The loads and sinks became long and low in gm/ID, and the pair grew to 784 um² a side. Its gate loads node B, so the phase margin was taken again: 74 to 78 degrees at tt, ss_cold and ff_hot (stb bench).
+     - The loop offset budget is 2% of VT·lnN at one sigma, about 1.1 mV with N = 8. The loads and sinks became long and low in gm/ID, and the pair grew to 784 um² a side. Its gate loads node B, so the phase margin was taken again: 74 to 78 degrees at tt, ss_cold and ff_hot on the schematic, and 71.2 to 75.7 degrees at all five corners on the extracted core (stb bench, sign-off run in CI).
      - tempco_mismatch, and the stb bench (phase_margin_core1, phase_margin_core2) on the extracted core.
    * - M2
      - The untrimmed budget missed the NMOS sum diode and its copy, through which the whole output passes, and the bound near code 62 at ff with high resistors.

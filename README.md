@@ -22,22 +22,22 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-From `signoff run signoff/jacur.toml` on the schematics, run at the commit that last changed this table, as printed in its specification table (build/signoff/jacur/spec/table.md). No layout is drawn yet, so no figure here is from an extracted layout. Every row is met on the schematic except the model's agreement, which is not built yet, and the untrimmed stretch row.
+From `signoff run signoff/jacur.toml` in CI on a clean clone, at the commit that last changed this table, as printed in its specification table (build/signoff/jacur/spec/table.md). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the model's agreement, which is not built yet, and the untrimmed stretch row.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | -0.6187 | % | tt | -0.6187 | -0.6187 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.2677 | % | tt | 0.2677 | 0.2677 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | -0.6187 | % | tt | -0.6187 | 0.04885 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.36315 | % | ss_cold | -0.1767 | 0.36315 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33203 | % | ss_cold sample 17 | -0.33203 | -0.089844 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 21.989 | ppm/C | ff_hot | 10.179 | 21.989 | met on the schematic |
-| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6088 | %/V | ss_cold | 0.1957 | 0.6088 | met on the schematic |
-| Phase margin of the first core's op-amp loop | at least 50 | 83.454 | deg | ss_cold | 83.454 | 84.413 | met on the schematic |
-| Phase margin of the second core's op-amp loop | at least 50 | 84.524 | deg | ss_cold | 84.524 | 84.956 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.997 | % | tt sample 3 | 99.997 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | tt sample 2 | 100 | 100 | met on the schematic |
-| Supply current with the comparator and logic off, output delivered | at most 23 | 16 | uA | tt | 16 | 16 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 36.903 | ppm/C | ss_lowrc | 17.74 | 36.903 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6383 | %/V | ss_lowrc | 0.2801 | 0.6383 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 71.156 | deg | ss_cold | 71.156 | 74.905 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 72.104 | deg | ss_cold | 72.104 | 75.703 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 4 | 99.999 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.98 | % | ss_cold sample 5 | 99.98 | 100 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 15.585 | uA | tt | 15.585 | 15.585 | met on the schematic |
 | Calibrated current of the model against the transistors | at least -1, at most 1 |  | % |  |  |  | not measured |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the self-checking logic bench | at least 100 | 11051 |  | tt | 11051 | 11051 | met |
@@ -45,18 +45,23 @@ From `signoff run signoff/jacur.toml` on the schematics, run at the commit that 
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 10.179 | ppm/C | tt | 10.179 | 10.179 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 18.49 | % | ff_hot | -11.483 | 18.49 | missed on the schematic (stretch) |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | -0.65 | % | ff_hot sample 2 | -0.65 | 0.2172 | met on the schematic |
-| Searches that end at code 0 or 63, with fixed-seed mismatch | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 22.589 | ppm/C | tt | 22.589 | 22.589 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.481 | % | ss_lowrc | -12.937 | 19.481 | missed on the schematic (stretch) |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 53.354 | ppm/C | tt, 3sigma of 16 samples | -4.4056 | 53.354 | met on the schematic |
+| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.24 |  | ss_cold, 3sigma of 16 samples | 10.068 | 53.24 | met on the schematic |
+| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.9375 |  | ff_hot, 3sigma of 16 samples | 9.9375 | 51.8 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0888 | % | ff_hot, 3sigma of 16 samples | -0.70349 | 1.0888 | met on the schematic |
+| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.0015896 | % | ss_cold | 0 | 0.0015896 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
 
-The open items are listed in `signoff/pending`, which CI prints.
+Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the table gives mean - 3 sigma and mean + 3 sigma. ss_lowrc and ff_highrc are the crossings of passives against transistors (ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones). The open items are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
 ![jacur_core layout](doc/jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 140,390 um² (383 x 366 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,664 um² (405 x 379 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
 
 - Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
 - Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.

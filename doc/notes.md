@@ -67,6 +67,16 @@ The tc and cal_mismatch benches, 16 fixed-seed samples a corner (signoff sim, sc
 
 cal_mismatch locked codes 28 to 31 at tt and 46 to 50 at ss_cold, with calibrated errors of -0.26 to +0.50% and -0.22 to +0.33%.
 
+On the extracted core, the sign-off run in CI gave, over the same 16 samples a corner (mean - 3 sigma to mean + 3 sigma):
+
+| Corner | Tempco | Locked code (tc) | Locked code (cal_mismatch) | Calibrated error |
+|---|---|---|---|---|
+| tt | -4.4 to 53.4 ppm/C | 27.1 to 33.2 | 26.8 to 32.2 | -0.70 to +0.92% |
+| ss_cold | 0.6 to 52.3 ppm/C | 44.5 to 53.2 | 44.7 to 51.8 | -0.54 to +0.80% |
+| ff_hot | 2.4 to 46.6 ppm/C | 10.1 to 15.3 | 9.9 to 14.4 | -0.66 to +1.09% |
+
+The sigmas are lower than on the schematic (7 to 10 ppm/C against 13 to 16 ppm/C). The draws differ: the extracted core has one device, and so one draw, for every drawn unit.
+
 ## Departures from the plan
 
 - Both cores are added, as above.
