@@ -75,7 +75,7 @@ On the extracted core, the sign-off run in CI gave, over the same 16 samples a c
 | ss_cold | 0.6 to 52.3 ppm/C | 44.5 to 53.2 | 44.7 to 51.8 | -0.54 to +0.80% |
 | ff_hot | 2.4 to 46.6 ppm/C | 10.1 to 15.3 | 9.9 to 14.4 | -0.66 to +1.09% |
 
-The sigmas are lower than on the schematic (7 to 10 ppm/C against 13 to 16 ppm/C). The draws differ: the extracted core has one device, and so one draw, for every drawn unit.
+The tempco sigmas are lower than on the schematic (7 to 10 ppm/C against 13 to 16 ppm/C). The two netlists list different devices, so the same seeds give different draws, and with 16 samples the difference was not examined further.
 
 ## Departures from the plan
 
