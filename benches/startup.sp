@@ -24,9 +24,8 @@ xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 * Under uic ngspice loads the nodesets as the initial state, which left the gate lines at 0.8 V with the supply
 * at 0 V. The nodesets are therefore zero during the ramps and take their values only for the running state.
 .param running=0
+* Only the gate lines are set: the extracted core is flat, so hierarchical inner nodes do not exist.
 .nodeset v(vgp1)={0.8*running} v(vgp2)={0.8*running}
-+ v(xcore.xcore_dn.node_a)={0.52*running} v(xcore.xcore_dn.node_b)={0.52*running}
-+ v(xcore.xcore_up.node_a)={0.52*running} v(xcore.xcore_up.node_b)={0.52*running}
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
 .tran 10n 40u uic
 
