@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading and hand calculation from th
      - A start-up that lets go at 10% of the branch current leaves microvolts across the op-amp inputs, against 1.5 to 2 mV of offset, so the core parks at its threshold.
      - blocker
      - The start-up senses the single diode with a copy of it (gate on node A) and releases once that copy pulls 30% of the diode's nominal current through 3.4 Mohm.
-     - startup bench (startup_core1, startup_core2, 5 mismatch samples at every corner). The corner crossings outside CI are not run yet.
+     - startup bench (startup_core1, startup_core2 and the crossing rows, 5 mismatch samples a corner, extracted core), and make crossings at six more crossings (two samples each, 100% in every run).
    * - R2
      - Node A on the non-inverting input gives a return proportional to Z_A - Z_B, which is regenerative.
      - major
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reading and hand calculation from th
      - Narrow resistors fit the area but fail the tempco at corners, because the kit moves the two poly widths in opposite directions.
      - major
      - res_generic_po 1 um wide and res_high_po_1p41, branches of 2 uA.
-     - tc bench at every corner. The crossing of slow transistors with low resistors and the area of the drawn core are not run yet.
+     - tc bench at every corner, ss_lowrc included (36.9 ppm/C, extracted core). The drawn core's area is 153,664 um², twice the plan's 0.07 mm², and is listed as open.
    * - R7
      - Between trials icmp rests near a rail, and 8 us resolves only 0.16 to 0.24% from there.
      - minor
@@ -86,7 +86,7 @@ The measured curvatures made both cores add, which changed the plan's summing mi
      - The correctable span of the untrimmed output is -19.5% to +33.3%, so a slow corner 13% low plus 3 sigma of mismatch could saturate the search at code 63.
      - major
      - The trim range is budgeted for corner spread plus 3 sigma of mismatch in the design notes. The output diode went from 60 to 59 units so that both sides keep 6 to 8 codes at 3 sigma. Over five mismatch samples ss_cold locks codes 44 to 48 and ff_hot 9 to 13.
-     - cal_mismatch bench (cal_saturation_mismatch at every corner). The crossings outside the sign-off corners are not run yet.
+     - cal_mismatch bench (cal_code_mismatch, 16 samples at tt, ss_cold and ff_hot, mean and 3 sigma within 1 to 62), and the cal runs at the crossings (codes 11 at ss_lowrc and 51 at ff_highrc, and 11 to 50 at the six crossings of make crossings).
    * - S3
      - 0.95 uA into 60 units is 15.8 nA a unit, not 15.6 nA, and the untrimmed stretch row cannot be met at the resistor corners.
      - minor
@@ -96,7 +96,7 @@ The measured curvatures made both cores add, which changed the plan's summing mi
      - With 5 pF the loop's unity-gain frequency would be 0.4 to 1.3 MHz for input pairs at 7 to 14 uS, far from the plan's 100 kHz.
      - minor
      - The input pair runs in strong inversion (W=4 L=20) for a few microsiemens. The measured crossover is 85 to 109 kHz with 83 to 85 degrees of margin. The node B capacitance of the extracted resistors is not in the schematic.
-     - stb bench at every corner. The extracted stability run waits for the drawn core.
+     - stb bench at every corner on the extracted core: crossover 52 to 56 kHz at tt, margins 71.2 to 75.7 degrees (sign-off run in CI). The input pair has since grown to two W=28 L=14 a side (V1).
 
 Review of the first circuit
 ---------------------------
