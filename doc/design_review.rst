@@ -86,7 +86,7 @@ The measured curvatures made both cores add, which changed the plan's summing mi
      - The correctable span of the untrimmed output is -19.5% to +33.3%, so a slow corner 13% low plus 3 sigma of mismatch could saturate the search at code 63.
      - major
      - The trim range is budgeted for corner spread plus 3 sigma of mismatch in the design notes. The output diode went from 60 to 59 units so that both sides keep 6 to 8 codes at 3 sigma. Over five mismatch samples ss_cold locks codes 44 to 48 and ff_hot 9 to 13.
-     - cal_mismatch bench (cal_code_mismatch, 16 samples at tt, ss_cold and ff_hot, mean and 3 sigma within 1 to 62), and the cal runs at the crossings (codes 11 at ss_lowrc and 51 at ff_highrc, and 11 to 50 at the six crossings of make crossings).
+     - cal_mismatch bench (cal_code_mismatch, 16 samples at tt, ss_cold and ff_hot, mean and 3 sigma within 1 to 62), and the cal runs at the crossings (codes 11 at ss_lowrc and 51 at ff_highrc, and 12 to 48 at the six crossings of make crossings).
    * - S3
      - 0.95 uA into 60 units is 15.8 nA a unit, not 15.6 nA, and the untrimmed stretch row cannot be met at the resistor corners.
      - minor
