@@ -52,8 +52,8 @@ From `signoff run signoff/jacur.toml` in CI on a clean clone, at the commit that
 | Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.9375 |  | ff_hot, 3sigma of 16 samples | 9.9375 | 51.8 | met on the schematic |
 | Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0888 | % | ff_hot, 3sigma of 16 samples | -0.70349 | 1.0888 | met on the schematic |
 | Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.0015896 | % | ss_cold | 0 | 0.0015896 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |
 
 Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the table gives mean - 3 sigma and mean + 3 sigma. ss_lowrc and ff_highrc are the crossings of passives against transistors (ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones). The open items are listed in `signoff/pending`, which CI prints.
 
