@@ -1,4 +1,3 @@
-# Magic script for the drawn core: make layout
 # Devices come from the kit's generators. Every net runs on a metal3 track in the channel
 # at the top and reaches it by vertical metal2 trunks, which pass through the blocks stacked
 # above their own, so no route crosses another on the same layer.
