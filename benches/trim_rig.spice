@@ -41,9 +41,15 @@ rcalb calb_v calb 1k
 req 0 eq 1k
 
 * ANALOG PATH
-xcore vdd 0 vgp1 vgp1 vgp2 vgp2 isum isum isum vgo vco jacur_core
+* each core's copy and the comparator's input are read by zero-volt sources, at operating points only
+xcore vdd 0 vgp1 vgp1 vgp2 vgp2 ia ib isum vgo vco jacur_core
+vsense_a ia isum 0
+vsense_b ib isum 0
 xtrim vdd 0 vgo vco trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
-+ cal calb iout icmp jacur_trim
++ cal calb iout icmp_trim jacur_trim
+vsense_cmp icmp_trim icmp 0
+* test current into the comparator, zero but in the model's trip search
+itest 0 icmp 0
 xcmp vdd 0 iref icmp cal calb eq cmp jacur_icomp
 xcmp_load cmp 0 0 vdd vdd cmp_next sky130_fd_sc_hd__inv_1
 

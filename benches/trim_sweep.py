@@ -87,10 +87,9 @@ def simulate(folder, name, body, header, netlist, rig):
         raise RuntimeError(f"ngspice failed in {name}; see {folder / (name + '.log')}")
 
 
-def search(folder, header, netlist, rig, vdd):
-    """The SAR's six trials at operating points, then the output at code 32 and at the locked code."""
-    body = f""".control
-let code = 0
+def trial_lines(vdd):
+    """Control lines for the SAR's six trials at operating points, leaving the locked code in the vector code."""
+    return f"""let code = 0
 foreach bit {' '.join(map(str, BITS))}
   let trial = code + $bit
   alter vcode dc = $&trial
@@ -99,7 +98,13 @@ foreach bit {' '.join(map(str, BITS))}
   if v(cmp) <= {vdd / 2}
     let code = trial
   end
-end
+end"""
+
+
+def search(folder, header, netlist, rig, vdd):
+    """The SAR's six trials at operating points, then the output at code 32 and at the locked code."""
+    body = f""".control
+{trial_lines(vdd)}
 alterparam calmode=0
 reset
 foreach trial 32 $&code

@@ -1,0 +1,243 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_sweep  # noqa: E402
+
+REFERENCE = trim_sweep.REFERENCE
+REF_SHUNT = 200e6  # the reference source's own resistance in the rig (rref), ohm
+T0 = 27.0  # temperature of the model's expansion, C
+LEGS = (0, 1, 2, 4, 8, 16, 32)
+TRIP_SWEEP = (-4e-9, 24e-9, 0.25e-9)  # test current at the locked code: from, to, step (A)
+CORE_SWEEP = (-40, 125, 15)  # C
+PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", "g_base",
+              "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path",
+              "ref_loss", "cmp_offset")
+LEG = re.compile(r"^leg (\d+) (\S+) (\S+) (\S+)$", re.M)
+OUTPUT = re.compile(r"^out (\d+) (\S+) (\S+) (\S+)$", re.M)
+RESULT = re.compile(r"^result set=0 code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
+CALIBRATED = re.compile(r"^calibrated set=0 iout=(\S+)$", re.M)
+
+
+# MEASUREMENTS
+
+def read_blocks(text):
+    """Leg currents (code: comparator path, copy a, copy b) and output-path currents (code: output, a, b)."""
+    legs = {int(c): (float(i), float(a), float(b)) for c, i, a, b in LEG.findall(text)}
+    outputs = {int(c): (float(i), float(a), float(b)) for c, i, a, b in OUTPUT.findall(text)}
+    if set(legs) != set(LEGS):
+        raise ValueError(f"leg currents at codes {sorted(legs)}, expected {list(LEGS)}")
+    if not {0, 63} <= set(outputs):
+        raise ValueError(f"output currents at codes {sorted(outputs)}, expected 0 and 63 among them")
+    return legs, outputs
+
+
+def trim_weights(legs, outputs):
+    """Leg weights in output-diode currents: the base, the six binary legs, the half unit and the output path's gain."""
+    ratio = {code: current / (a + b) for code, (current, a, b) in legs.items()}
+    base = ratio[0]
+    weights = [ratio[1 << k] - base for k in range(6)]
+    low = outputs[0][0] / (outputs[0][1] + outputs[0][2])
+    high = outputs[63][0] / (outputs[63][1] + outputs[63][2])
+    if sum(weights) <= 0 or low <= 0:
+        raise ValueError("the trim legs carry no current")
+    path = (high - low) / sum(weights)
+    half = low / path - base
+    return base, weights, half, path
+
+
+def signed_worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise ValueError("nothing to pick a worst from")
+    return max(values, key=abs)
+
+
+def dnl_lsb(base, weights):
+    """Worst step of the trim against its mean step, in LSB, signed."""
+    levels = [base + sum(w for k, w in enumerate(weights) if code >> k & 1) for code in range(64)]
+    lsb = (levels[63] - levels[0]) / 63
+    if lsb <= 0:
+        raise ValueError("the trim does not rise from code 0 to 63")
+    steps = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(63)]
+    return signed_worst(steps)
+
+
+def trip_point(currents, levels, threshold, *others):
+    """Test current at which the comparator output first crosses the threshold upwards, and the other swept
+    vectors there."""
+    if len(currents) < 2 or any(len(v) != len(currents) for v in (levels, *others)):
+        raise ValueError("need a swept test current with the comparator output and each other vector at each point")
+    for k in range(1, len(currents)):
+        if levels[k - 1] <= threshold < levels[k]:
+            share = (threshold - levels[k - 1]) / (levels[k] - levels[k - 1])
+            at = [v[k - 1] + share * (v[k] - v[k - 1]) for v in (currents, *others)]
+            return at[0], at[1:]
+    raise ValueError("the comparator output does not cross half the supply in the sweep")
+
+
+def polyfit(xs, ys, order):
+    """Least-squares polynomial coefficients, constant first."""
+    if len(xs) != len(ys) or len(xs) <= order:
+        raise ValueError(f"need more than {order} points for a fit of order {order}")
+    size = order + 1
+    matrix = [[sum(x ** (i + j) for x in xs) for j in range(size)] for i in range(size)]
+    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in range(size)]
+    for col in range(size):
+        pivot = max(range(col, size), key=lambda row: abs(matrix[row][col]))
+        matrix[col], matrix[pivot] = matrix[pivot], matrix[col]
+        vector[col], vector[pivot] = vector[pivot], vector[col]
+        for row in range(col + 1, size):
+            factor = matrix[row][col] / matrix[col][col]
+            matrix[row] = [a - factor * b for a, b in zip(matrix[row], matrix[col])]
+            vector[row] -= factor * vector[col]
+    coefficients = [0.0] * size
+    for row in reversed(range(size)):
+        rest = sum(matrix[row][j] * coefficients[j] for j in range(row + 1, size))
+        coefficients[row] = (vector[row] - rest) / matrix[row][row]
+    return coefficients
+
+
+def core_expansion(temperatures, currents):
+    """I0 and the relative coefficients of I = I0 (1 + c1 dT + c2 dT^2 + c3 dT^3), dT from T0, and the worst residual in %."""
+    deltas = [t - T0 for t in temperatures]
+    c0, c1, c2, c3 = polyfit(deltas, currents, 3)
+    if c0 <= 0:
+        raise ValueError("a core's current is not positive")
+    fitted = [c0 + c1 * d + c2 * d * d + c3 * d ** 3 for d in deltas]
+    residual = max(abs(f / i - 1) for f, i in zip(fitted, currents)) * 100
+    return (c0, c1 / c0, c2 / c0, c3 / c0), residual
+
+
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file of several vectors (each with its scale), as a list per vector, scale first."""
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise ValueError(f"{path}:{number}: not a wrdata row: {line!r}") from None
+        if len(values) != 2 * columns:
+            raise ValueError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def parameter_text(values):
+    missing = [name for name in PARAMETERS if name not in values]
+    if missing:
+        raise ValueError(f"no value for {', '.join(missing)}")
+    return "".join(f"{name} {values[name]:.12e}\n" for name in PARAMETERS)
+
+
+def read_model_run(text):
+    """Locked code, lock time and calibrated output of a one-set model run."""
+    result, calibrated = RESULT.search(text), CALIBRATED.search(text)
+    if not result or not calibrated or "sets = 1" not in text:
+        raise ValueError("the model run printed no result for one set")
+    return int(result.group(1)), float(result.group(3)), float(calibrated.group(1))
+
+
+# SIMULATION
+
+def blocks_body(vdd):
+    low, high, step = TRIP_SWEEP
+    first, last, every = CORE_SWEEP
+    return f""".control
+{trim_sweep.trial_lines(vdd)}
+foreach leg {' '.join(map(str, LEGS))}
+  alter vcode dc = $leg
+  op
+  echo "leg $leg $&i(vsense_cmp) $&i(vsense_a) $&i(vsense_b)"
+end
+alter vcode dc = $&code
+dc itest {low} {high} {step}
+wrdata trip.txt v(cmp) v(iref) i(vsense_cmp)
+alterparam calmode=0
+reset
+foreach out 0 63 $&code
+  alter vcode dc = $out
+  op
+  echo "out $out $&i(vload) $&i(vsense_a) $&i(vsense_b)"
+end
+dc temp {first} {last} {every}
+wrdata cores.txt i(vsense_a) i(vsense_b)
+.endc"""
+
+
+def run_model(folder, root, temp):
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array", "-s", "jacur_model_run",
+         "-o", str(folder / "model.vvp"), str(root / "rtl/jacur_sar.sv"), str(root / "model/jacur_model.sv"),
+         str(root / "model/jacur_model_run.sv")],
+        capture_output=True, text=True, timeout=120)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{build.stdout}{build.stderr}")
+    done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+params={folder / 'model_params.txt'}",
+                           f"+temp={temp}"], capture_output=True, text=True, timeout=120)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"the model run failed; see {folder / 'model.log'}")
+    return read_model_run(done.stdout)
+
+
+def main():
+    root = Path(__file__).resolve().parent.parent
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    rig = trim_sweep.rig_text(root)
+    if f"rref iref 0 {REF_SHUNT / 1e6:g}meg" not in rig:
+        raise RuntimeError("the rig's reference source is not the one that REF_SHUNT describes")
+
+    # TRANSISTORS
+    trim_sweep.simulate(folder, "blocks", blocks_body(vdd), header, netlist, rig)
+    log = (folder / "blocks.log").read_text()
+    trials, _ = trim_sweep.read_search(log)
+    code = trim_sweep.sar_code(trials, vdd)
+    legs, outputs = read_blocks(log)
+    if code not in outputs:
+        raise RuntimeError(f"no output current at the locked code {code}")
+    calibrated = outputs[code][0]
+
+    base, weights, half, path = trim_weights(legs, outputs)
+    currents, levels, pins, cmp_path = read_table(folder / "trip.txt", 3)
+    test, (pin, path_current) = trip_point(currents, levels, vdd / 2, pins, cmp_path)
+    trip = test + path_current
+    loss = pin / REF_SHUNT / REFERENCE
+    temperatures, core_a, core_b = read_table(folder / "cores.txt", 2)
+    (ia0, ia1, ia2, ia3), residual_a = core_expansion(temperatures, core_a)
+    (ib0, ib1, ib2, ib3), residual_b = core_expansion(temperatures, core_b)
+
+    values = dict(t0_c=T0, ia0=ia0, ia1=ia1, ia2=ia2, ia3=ia3, ib0=ib0, ib1=ib1, ib2=ib2, ib3=ib3,
+                  g_base=base, g_half=half, path=path, ref_loss=loss, cmp_offset=trip - REFERENCE * (1 - loss))
+    values.update({f"g_leg{k}": weight for k, weight in enumerate(weights)})
+    (folder / "model_params.txt").write_text(parameter_text(values))
+
+    # MODEL
+    model_code, lock_us, model_current = run_model(folder, root, temp)
+
+    print(f"code = {model_code}")
+    print(f"transistor_code = {code}")
+    print(f"lock_us = {lock_us:.3f}")
+    print(f"calibrated_ua = {model_current * 1e6:.5f}")
+    print(f"transistor_ua = {calibrated * 1e6:.5f}")
+    print(f"error_pct = {(model_current / calibrated - 1) * 100:.4f}")
+    print(f"dnl_lsb = {dnl_lsb(base, weights):.4f}")
+    print(f"offset_pct = {values['cmp_offset'] / REFERENCE * 100:.4f}")
+    print(f"ref_loss_pct = {loss * 100:.4f}")
+    print(f"fit_residual_pct = {max(residual_a, residual_b):.4f}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 1:
+        raise SystemExit("usage: model_bench.py (run by signoff, with SIGNOFF_DIR and the rest set)")
+    main()
