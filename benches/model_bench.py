@@ -11,7 +11,9 @@ REFERENCE = trim_sweep.REFERENCE
 REF_SHUNT = 200e6  # the reference source's own resistance in the rig (rref), ohm
 T0 = 27.0  # temperature of the model's expansion, C
 LEGS = (0, 1, 2, 4, 8, 16, 32)
-TRIP_SWEEP = (-4e-9, 24e-9, 0.25e-9)  # test current at the locked code: from, to, step (A)
+TRIP_RANGE = (-4e-9, 24e-9)  # test current at the locked code, ends of the bisection (A)
+TRIP_STEPS = 12  # halvings: 7 pA, 4 ppm of the reference
+TRIP = re.compile(r"^trip (\S+) (\S+) (\S+) (\S+)$", re.M)
 CORE_SWEEP = (-40, 125, 15)  # C
 PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", "g_base",
               "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path",
@@ -64,6 +66,14 @@ def dnl_lsb(base, weights):
         raise ValueError("the trim does not rise from code 0 to 63")
     steps = [(levels[code + 1] - levels[code]) / lsb - 1 for code in range(63)]
     return signed_worst(steps)
+
+
+def read_trip(text):
+    """Test current, comparator output, reference pin and comparator-path current at the bisection's two ends."""
+    rows = [[float(v) for v in row] for row in TRIP.findall(text)]
+    if len(rows) != 2:
+        raise ValueError(f"{len(rows)} trip lines, expected the bisection's two ends")
+    return [list(column) for column in zip(*rows)]
 
 
 def trip_point(currents, levels, threshold, *others):
@@ -149,9 +159,14 @@ def read_model_run(text):
 # SIMULATION
 
 def blocks_body(vdd):
-    low, high, step = TRIP_SWEEP
+    low, high = TRIP_RANGE
     first, last, every = CORE_SWEEP
+    # Vectors made before the first operating point live in the constants plot, so later ones still see them.
     return f""".control
+let low = {low}
+let high = {high}
+let middle = 0
+let halvings = 0
 {trim_sweep.trial_lines(vdd)}
 foreach leg {' '.join(map(str, LEGS))}
   alter vcode dc = $leg
@@ -159,8 +174,22 @@ foreach leg {' '.join(map(str, LEGS))}
   echo "leg $leg $&i(vsense_cmp) $&i(vsense_a) $&i(vsense_b)"
 end
 alter vcode dc = $&code
-dc itest {low} {high} {step}
-wrdata trip.txt v(cmp) v(iref) i(vsense_cmp)
+while halvings < {TRIP_STEPS}
+  let middle = (low + high) / 2
+  alter itest dc = $&middle
+  op
+  if v(cmp) > {vdd / 2}
+    let high = middle
+  else
+    let low = middle
+  end
+  let halvings = halvings + 1
+end
+foreach point $&low $&high
+  alter itest dc = $point
+  op
+  echo "trip $point $&v(cmp) $&v(iref) $&i(vsense_cmp)"
+end
 alterparam calmode=0
 reset
 foreach out 0 63 $&code
@@ -209,7 +238,7 @@ def main():
     calibrated = outputs[code][0]
 
     base, weights, half, path = trim_weights(legs, outputs)
-    currents, levels, pins, cmp_path = read_table(folder / "trip.txt", 3)
+    currents, levels, pins, cmp_path = read_trip(log)
     test, (pin, path_current) = trip_point(currents, levels, vdd / 2, pins, cmp_path)
     trip = test + path_current
     loss = pin / REF_SHUNT / REFERENCE

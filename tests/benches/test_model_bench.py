@@ -87,6 +87,21 @@ class TripPoint(unittest.TestCase):
             model_bench.trip_point([0, 1e-9], [0.0, 1.8], 0.9, [0.4])
 
 
+class ReadTrip(unittest.TestCase):
+    def test_two_ends_as_columns(self):
+        text = "trip 1.25e-09 0.02 0.41 1.99e-06\nother\ntrip 1.257e-09 1.78 0.41 1.99e-06\n"
+        currents, levels, pins, path = model_bench.read_trip(text)
+        self.assertEqual(currents, [1.25e-9, 1.257e-9])
+        self.assertEqual(levels, [0.02, 1.78])
+        self.assertEqual(path, [1.99e-6, 1.99e-6])
+
+    def test_one_end_or_garbled_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.read_trip("trip 1.25e-09 0.02 0.41 1.99e-06\n")
+        with self.assertRaises(ValueError):
+            model_bench.read_trip("trip 1.25e-09 0.02 0.41 1.99e-06\ntrip 1.3e-09 high 0.41 1.99e-06\n")
+
+
 class CoreExpansion(unittest.TestCase):
     def test_known_cubic(self):
         temperatures = list(range(-40, 126, 15))
