@@ -9,7 +9,6 @@ import trim_sweep  # noqa: E402
 
 REFERENCE = trim_sweep.REFERENCE
 REF_SHUNT = 200e6  # the reference source's own resistance in the rig (rref), ohm
-T0 = 27.0  # temperature of the model's expansion, C
 LEGS = (0, 1, 2, 4, 8, 16, 32)
 TRIP_RANGE = (-4e-9, 24e-9)  # test current at the locked code, ends of the bisection (A)
 TRIP_STEPS = 12  # halvings: 7 pA, 4 ppm of the reference
@@ -89,13 +88,13 @@ def trip_point(currents, levels, threshold, *others):
     raise ValueError("the comparator output does not cross half the supply in the sweep")
 
 
-def polyfit(xs, ys, order):
-    """Least-squares polynomial coefficients, constant first."""
-    if len(xs) != len(ys) or len(xs) <= order:
-        raise ValueError(f"need more than {order} points for a fit of order {order}")
-    size = order + 1
-    matrix = [[sum(x ** (i + j) for x in xs) for j in range(size)] for i in range(size)]
-    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in range(size)]
+def least_squares(xs, ys, powers):
+    """Coefficients of y = sum of c x^p over the given powers, in their order, by least squares."""
+    size = len(powers)
+    if len(xs) != len(ys) or len(xs) <= size:
+        raise ValueError(f"need more than {size} points for a fit of {size} terms")
+    matrix = [[sum(x ** (i + j) for x in xs) for j in powers] for i in powers]
+    vector = [sum(y * x ** i for x, y in zip(xs, ys)) for i in powers]
     for col in range(size):
         pivot = max(range(col, size), key=lambda row: abs(matrix[row][col]))
         matrix[col], matrix[pivot] = matrix[pivot], matrix[col]
@@ -111,15 +110,16 @@ def polyfit(xs, ys, order):
     return coefficients
 
 
-def core_expansion(temperatures, currents):
-    """I0 and the relative coefficients of I = I0 (1 + c1 dT + c2 dT^2 + c3 dT^3), dT from T0, and the worst residual in %."""
-    deltas = [t - T0 for t in temperatures]
-    c0, c1, c2, c3 = polyfit(deltas, currents, 3)
-    if c0 <= 0:
+def core_expansion(temperatures, currents, t0, i0):
+    """Relative coefficients of I = I0 (1 + c1 dT + c2 dT^2 + c3 dT^3), dT from t0, through the current i0
+    measured at t0, and the worst residual over the sweep in %."""
+    if i0 <= 0 or min(currents, default=0) <= 0:
         raise ValueError("a core's current is not positive")
-    fitted = [c0 + c1 * d + c2 * d * d + c3 * d ** 3 for d in deltas]
+    deltas = [t - t0 for t in temperatures]
+    c1, c2, c3 = least_squares(deltas, [i / i0 - 1 for i in currents], (1, 2, 3))
+    fitted = [i0 * (1 + c1 * d + c2 * d * d + c3 * d ** 3) for d in deltas]
     residual = max(abs(f / i - 1) for f, i in zip(fitted, currents)) * 100
-    return (c0, c1 / c0, c2 / c0, c3 / c0), residual
+    return (c1, c2, c3), residual
 
 
 def read_table(path, columns):
@@ -243,10 +243,14 @@ def main():
     trip = test + path_current
     loss = pin / REF_SHUNT / REFERENCE
     temperatures, core_a, core_b = read_table(folder / "cores.txt", 2)
-    (ia0, ia1, ia2, ia3), residual_a = core_expansion(temperatures, core_a)
-    (ib0, ib1, ib2, ib3), residual_b = core_expansion(temperatures, core_b)
+    # The expansion passes through the cores' currents at the corner's own temperature, so that the model
+    # meets the transistors there exactly: a fit through all the sweep misses by 1e-4, enough to move a
+    # trial that the transistors decide by 1e-5.
+    ia0, ib0 = legs[0][1], legs[0][2]
+    (ia1, ia2, ia3), residual_a = core_expansion(temperatures, core_a, temp, ia0)
+    (ib1, ib2, ib3), residual_b = core_expansion(temperatures, core_b, temp, ib0)
 
-    values = dict(t0_c=T0, ia0=ia0, ia1=ia1, ia2=ia2, ia3=ia3, ib0=ib0, ib1=ib1, ib2=ib2, ib3=ib3,
+    values = dict(t0_c=temp, ia0=ia0, ia1=ia1, ia2=ia2, ia3=ia3, ib0=ib0, ib1=ib1, ib2=ib2, ib3=ib3,
                   g_base=base, g_half=half, path=path, ref_loss=loss, cmp_offset=trip - REFERENCE * (1 - loss))
     values.update({f"g_leg{k}": weight for k, weight in enumerate(weights)})
     (folder / "model_params.txt").write_text(parameter_text(values))

@@ -103,15 +103,31 @@ class ReadTrip(unittest.TestCase):
 
 
 class CoreExpansion(unittest.TestCase):
+    def cubic(self, t, t0=27):
+        return 1e-7 * (1 + 2e-3 * (t - t0) - 3e-6 * (t - t0) ** 2 + 4e-9 * (t - t0) ** 3)
+
     def test_known_cubic(self):
         temperatures = list(range(-40, 126, 15))
-        currents = [1e-7 * (1 + 2e-3 * (t - 27) - 3e-6 * (t - 27) ** 2 + 4e-9 * (t - 27) ** 3) for t in temperatures]
-        (i0, c1, c2, c3), residual = model_bench.core_expansion(temperatures, currents)
-        self.assertAlmostEqual(i0 / 1e-7, 1, places=9)
+        currents = [self.cubic(t) for t in temperatures]
+        (c1, c2, c3), residual = model_bench.core_expansion(temperatures, currents, 27, 1e-7)
         self.assertAlmostEqual(c1 / 2e-3, 1, places=6)
         self.assertAlmostEqual(c2 / -3e-6, 1, places=5)
         self.assertAlmostEqual(c3 / 4e-9, 1, places=4)
         self.assertLess(residual, 1e-9)
+
+    def test_expansion_about_a_cold_corner(self):
+        temperatures = list(range(-40, 126, 15))
+        currents = [self.cubic(t, t0=-40) for t in temperatures]
+        (c1, c2, c3), residual = model_bench.core_expansion(temperatures, currents, -40, 1e-7)
+        self.assertAlmostEqual(c1 / 2e-3, 1, places=6)
+        self.assertAlmostEqual(c3 / 4e-9, 1, places=4)
+
+    def test_held_to_the_measured_point(self):
+        temperatures = list(range(-40, 126, 15))
+        currents = [self.cubic(t) for t in temperatures]
+        _, residual = model_bench.core_expansion(temperatures, currents, 27, 1.002e-7)
+        self.assertGreater(residual, 0.1)
+        self.assertLess(residual, 0.4)
 
     def test_residual_takes_the_worst_point(self):
         temperatures = list(range(-40, 126, 15))
@@ -119,11 +135,16 @@ class CoreExpansion(unittest.TestCase):
         for index in (0, len(straight) // 2):
             bent = list(straight)
             bent[index] *= 1.01
-            self.assertGreater(model_bench.core_expansion(temperatures, bent)[1], 0.1)
+            self.assertGreater(model_bench.core_expansion(temperatures, bent, 27, 1e-7)[1], 0.1)
 
     def test_too_few_points_fail(self):
         with self.assertRaises(ValueError):
-            model_bench.core_expansion([-40, 27, 125], [1e-7, 1e-7, 1e-7])
+            model_bench.core_expansion([-40, 27, 125], [1e-7, 1e-7, 1e-7], 27, 1e-7)
+
+    def test_negative_current_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.core_expansion(list(range(-40, 126, 15)), [-1e-7] * 12, 27, 1e-7)
+
 
 
 class Files(unittest.TestCase):
