@@ -67,9 +67,20 @@ pex: lvs
 drc: netlists layout
 	signoff run signoff/jacur_core.toml --only drc
 
-# NOT BUILT YET
-model:
-	@echo "make model: the real-number model is not built yet (signoff/pending lists it)"; exit 1
+# MODEL
+# The model bench at each sign-off corner with 16 fixed-seed mismatch samples, then the real-number model
+# over parts drawn with the samples' spread: code and error histograms, printed and as PNGs in doc/.
+VENV := build/venv/bin/python
+MODEL_RUN := signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16 -j 8 --out build/model/run
+
+$(VENV): scripts/plot-requirements.txt
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q -r scripts/plot-requirements.txt
+	@touch $@
+
+model: all $(VENV)
+	$(MODEL_RUN)
+	$(VENV) scripts/model_histograms.py build/model/run --command '$(MODEL_RUN)' --work build/model/parts --png doc
 
 # CHECKS
 unit:
