@@ -1,12 +1,13 @@
-// Self-checking testbench for jacur_sar, with a behavioural comparator.
+// Self-checking testbench for jacur_sar, with the comparator of the real-number model.
 `timescale 1ns / 1ps
 
 module jacur_sar_tb;
 
   localparam real THALF = 5000.0;  // 100 kHz clock
-  localparam real TSETTLE = 2000.0;  // comparator settling after a code change
   localparam real TLOOK = 100.0;  // outputs are checked this long after an edge
   localparam int LOCK_CLOCKS = 10;  // cal_req before e1, lock at e10
+  localparam int CODES = 64;
+  localparam real ROOM_C = 27.0;
 
   // The clock is driven edge by edge, so a stopped clock is simply no edges.
   logic clk, rst_n, cal_req, cmp;
@@ -25,9 +26,23 @@ module jacur_sar_tb;
       .cal_sat(cal_sat)
   );
 
-  // ---------------------------------------------------------------------
-  // Bookkeeping
-  // ---------------------------------------------------------------------
+  // ANALOG PATH
+  real  temp_c = ROOM_C, iref = 0.0;  // set by the cases
+  real  isum, icmp, iout;
+  logic model_cmp;
+
+  jacur_analog analog (
+      .temp_c(temp_c),
+      .iref  (iref),
+      .trim  (trim),
+      .cal   (cal),
+      .isum  (isum),
+      .icmp  (icmp),
+      .iout  (iout),
+      .cmp   (model_cmp)
+  );
+
+  // BOOKKEEPING
   int failures = 0;
   int checks = 0;
   int cases = 0;
@@ -37,8 +52,8 @@ module jacur_sar_tb;
     checks++;
     if (!ok) begin
       failures++;
-      $display("FAIL [%s] t=%0t: %s (trim=%0d cal=%b eq=%b cal_done=%b cal_sat=%b)", case_name,
-               $time, what, trim, cal, eq, cal_done, cal_sat);
+      $display("FAIL [%s] t=%0t: %s (trim=%0d cal=%b eq=%b cal_done=%b cal_sat=%b %0.1f C %0.3e A)",
+               case_name, $time, what, trim, cal, eq, cal_done, cal_sat, temp_c, iref);
     end
   endtask
 
@@ -52,35 +67,116 @@ module jacur_sar_tb;
     return real'(rnd() % 1000001) / 1000000.0;
   endfunction
 
-  // ---------------------------------------------------------------------
-  // Comparator model
-  // ---------------------------------------------------------------------
-  real iref = 0.0, gain = 1.0, offset = 0.0;
-  bit  cmp_now;
-
-  function automatic real iout_of(input int code);
-    return gain * code + offset;
+  // COMPARATOR
+  // The comparator is powered down while cal is low, so cmp is unknown then. Verilator has no X, so
+  // it is given a fresh random level on every change instead, from a seed of its own to keep the
+  // random cases the same in both simulators.
+`ifdef VERILATOR
+  int unsigned junk_seed = 32'h8765_4321;
+  function automatic logic junk();
+    junk_seed = junk_seed * 32'd1664525 + 32'd1013904223;
+    return junk_seed[31];
   endfunction
+`endif
 
-  // Re-evaluated on every change of code, cal or the model; the new level
-  // reaches cmp TSETTLE later (transport delay, so the last change wins).
-  always @(trim or cal or iref or gain or offset) begin : comparator
-    // The comparator is powered down while cal is low, so cmp is junk then.
-    if (cal) cmp_now = (iout_of(int'(trim)) > iref);
-    else cmp_now = 1'(rnd() % 2);
-    cmp <= #(TSETTLE) cmp_now;
+  always @(cal or trim or model_cmp) begin : comparator
+    if (cal === 1'b1) cmp = model_cmp;
+`ifdef VERILATOR
+    else cmp = junk();
+`else
+    else cmp = 1'bx;
+`endif
   end
 
+  // MODEL CURRENTS
+  // The legs are summed in the model's own order, so that a trip exactly at a code's current is
+  // judged here bit for bit as the model judges it.
+  function automatic real icmp_at(input int code);
+    real units;
+    units = analog.g_base;
+    for (int k = 0; k < 6; k++) if (((code >> k) & 1) == 1) units = units + analog.g_leg[k];
+    return isum * units;
+  endfunction
+
+  function automatic real trip_of(input real reference);
+    return reference * (1.0 - analog.ref_loss) + analog.cmp_offset;
+  endfunction
+
+  function automatic real iref_of_trip(input real trip);
+    return (trip - analog.cmp_offset) / (1.0 - analog.ref_loss);
+  endfunction
+
+  // the largest code whose comparator current does not exceed the trip
   function automatic int expected_code();
     int best = 0;
-    for (int c = 0; c < 64; c++) if (iout_of(c) <= iref) best = c;
+    for (int c = 0; c < CODES; c++) if (icmp_at(c) <= trip_of(iref)) best = c;
     return best;
   endfunction
 
-  // ---------------------------------------------------------------------
-  // eq monitor: eq moves only on clock edges, rises only on an edge that
-  // sets a trial (the bench opens trial_window there) and is low otherwise.
-  // ---------------------------------------------------------------------
+  // the code after the first n decisions of a search, trial bit not yet set
+  function automatic logic [5:0] decided_code(input int n);
+    logic [5:0] code, trial;
+    code = 6'b000000;
+    for (int b = 5; b > 5 - n; b--) begin
+      trial = code | (6'b1 << b);
+      if (icmp_at(int'(trial)) <= trip_of(iref)) code = trial;
+    end
+    return code;
+  endfunction
+
+  function automatic real next_real(input real x, input bit up);  // x > 0
+    return up ? $bitstoreal($realtobits(x) + 64'd1) : $bitstoreal($realtobits(x) - 64'd1);
+  endfunction
+
+  // Reference whose trip lies frac of a code step above the comparator current of code. With frac 0
+  // it is the lowest reference that still locks code, found to the last bit of the double.
+  function automatic real iref_for(input int code, input real frac);
+    real step, target, reference;
+    if (code < CODES - 1) step = icmp_at(code + 1) - icmp_at(code);
+    else step = icmp_at(code) - icmp_at(code - 1);
+    target = icmp_at(code) + frac * step;
+    reference = iref_of_trip(target);
+    if (frac == 0.0) begin
+      for (int n = 0; n < 64 && trip_of(reference) < target; n++)
+        reference = next_real(reference, 1);
+      for (int n = 0; n < 64 && trip_of(next_real(reference, 0)) >= target; n++)
+        reference = next_real(reference, 0);
+    end
+    return reference;
+  endfunction
+
+  // The temperature is set and left to settle first, as iref_for() reads isum at that temperature.
+  task automatic set_temp(input real celsius);
+    temp_c = celsius;
+    #1;
+  endtask
+
+  task automatic aim(input real celsius, input int code, input real frac);
+    set_temp(celsius);
+    iref = iref_for(code, frac);
+  endtask
+
+  // MODEL PARAMETERS
+  // Leading '#' lines name the run that wrote the file, and load() reads the rest.
+  task automatic load_params();
+    string path, line;
+    integer fd, c;
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "no +params=FILE for the model parameters");
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "cannot open the model parameters %s", path);
+    c = $fgetc(fd);
+    while (c == "#") begin
+      void'($fgets(line, fd));
+      c = $fgetc(fd);
+    end
+    void'($ungetc(c, fd));
+    analog.load(fd);
+    $fclose(fd);
+  endtask
+
+  // EQ MONITOR
+  // eq moves only on clock edges, rises only on an edge that sets a trial
+  // (the bench opens trial_window there) and is low otherwise.
   bit  trial_window = 0;  // set by the bench on e4..e9 until the falling edge
   real last_edge = 0.0;
   int  eq_rises = 0;
@@ -101,9 +197,8 @@ module jacur_sar_tb;
   real done_at = -1.0;
   always @(posedge cal_done) done_at = $realtime;
 
-  // ---------------------------------------------------------------------
-  // Clock: one rising and one falling edge per call; edge counting.
-  // ---------------------------------------------------------------------
+  // CLOCK
+  // One rising and one falling edge per call, with edge counting.
   int  edges = 0;  // rising edges since the bench last cleared it
   real edge_at[0:15];
 
@@ -137,13 +232,11 @@ module jacur_sar_tb;
     check(ok, what);
   endtask
 
-  // ---------------------------------------------------------------------
-  // One search, from a start already given (cal_req raised or rst_n released
-  // with cal_req high, before the next rising edge, which is e1).
-  // prev_code, prev_done, prev_sat: the outputs before the search.
-  // drop_req_at: lower cal_req after this edge (0: leave it).
-  // Returns the locked code.
-  // ---------------------------------------------------------------------
+  // ONE SEARCH
+  // From a start already given (cal_req raised or rst_n released with cal_req
+  // high, before the next rising edge, which is e1). prev_code, prev_done and
+  // prev_sat are the outputs before the search. drop_req_at lowers cal_req
+  // after that edge (0 leaves it). Returns the locked code.
   task automatic search(input logic [5:0] prev_code, input logic prev_done, input logic prev_sat,
                         input int drop_req_at, output logic [5:0] locked);
     int exp_code;
@@ -183,14 +276,14 @@ module jacur_sar_tb;
       check(eq === 1'b0 && trim === trial, $sformatf("e%0d: eq low after the falling edge", 9 - b));
       if (drop_req_at == 9 - b) cal_req = 1'b0;
       // the model's decision, as the SAR must take it
-      code = (iout_of(int'(trial)) > iref) ? code : trial;
+      code = (icmp_at(int'(trial)) > trip_of(iref)) ? code : trial;
     end
     // e10: lock
     rise();
     ok = (trim === code);
     check(ok, $sformatf("e10: locked %0d, SAR model %0d", trim, code));
-    check(int'(trim) == exp_code, $sformatf("locked %0d, largest code at most iref %0d", trim,
-                                            exp_code));
+    check(int'(trim) == exp_code, $sformatf("locked %0d, largest code not above the trip %0d",
+                                            trim, exp_code));
     check(cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0, "e10: cal_done high, cal and eq low");
     check(cal_sat === ((code == 6'd0) || (code == 6'd63)), "e10: cal_sat");
     check(done_at == edge_at[LOCK_CLOCKS], $sformatf(
@@ -219,16 +312,13 @@ module jacur_sar_tb;
     idle_clocks(3, 6'b100000, 1'b0, 1'b0, "idle after reset");
   endtask
 
-  // A new case: raise cal_req with the clock running and run one search.
-  task automatic request(input string name, input real g, input real o, input real r,
-                         input int drop_req_at, inout logic [5:0] code, inout logic done,
-                         inout logic sat);
+  // A new case at the temperature and reference already set: raise cal_req
+  // with the clock running and run one search.
+  task automatic request(input string name, input int drop_req_at, inout logic [5:0] code,
+                         inout logic done, inout logic sat);
     logic [5:0] locked;
     case_name = name;
     cases++;
-    gain = g;
-    offset = o;
-    iref = r;
     #(THALF / 4);
     cal_req = 1'b1;
     search(code, done, sat, drop_req_at, locked);
@@ -238,17 +328,15 @@ module jacur_sar_tb;
   endtask
 
   // A plain wake: search, hold some clocks with cal_req high, lower it.
-  task automatic wake(input string name, input real g, input real o, input real r,
-                      inout logic [5:0] code, inout logic done, inout logic sat);
-    request(name, g, o, r, 0, code, done, sat);
+  task automatic wake(input string name, inout logic [5:0] code, inout logic done,
+                      inout logic sat);
+    request(name, 0, code, done, sat);
     idle_clocks(2, code, done, sat, "held after lock, cal_req high");
     cal_req = 1'b0;
     idle_clocks(1, code, done, sat, "held after cal_req fell");
   endtask
 
-  // ---------------------------------------------------------------------
-  // Cases
-  // ---------------------------------------------------------------------
+  // CASES
   logic [5:0] code;
   logic done, sat;
 
@@ -258,7 +346,17 @@ module jacur_sar_tb;
     clk = 1'b0;
     rst_n = 1'b1;
     cal_req = 1'b0;
-    cmp = 1'b0;
+    load_params();
+    #1;
+
+    // ---- model parameters: the search assumes a trim that rises with code
+    case_name = "model parameters";
+    begin
+      bit rising;
+      rising = 1;
+      for (int c = 1; c < CODES; c++) rising &= icmp_at(c) > icmp_at(c - 1);
+      check(rising, "comparator current rises with every code");
+    end
 
     // ---- power-on reset
     case_name = "power-on reset";
@@ -267,42 +365,55 @@ module jacur_sar_tb;
     done = 1'b0;
     sat = 1'b0;
 
-    // ---- references across the range, unit gain, no offset: every code,
-    //      once exactly at a code's current and once between codes
-    for (int k = 0; k < 64; k++) begin
-      wake($sformatf("unit gain, iref at code %0d", k), 1.0, 0.0, real'(k), code, done, sat);
-      wake($sformatf("unit gain, iref between %0d and %0d", k, k + 1), 1.0, 0.0, k + 0.37, code,
-           done, sat);
+    // ---- every code, once with the trip exactly at the code's current (27 C)
+    //      and once between codes (temperatures across -40 to 125 C)
+    for (int k = 0; k < CODES; k++) begin
+      aim(ROOM_C, k, 0.0);
+      wake($sformatf("iref at code %0d", k), code, done, sat);
+      check(code === 6'(k), $sformatf("iref at code %0d locks it", k));
+      aim(-40.0 + 165.0 * k / (CODES - 1), k, 0.37);
+      wake($sformatf("iref between %0d and %0d", k, k + 1), code, done, sat);
+      check(code === 6'(k), $sformatf("iref between %0d and %0d locks %0d", k, k + 1, k));
     end
 
-    // ---- other gains and offsets, references across the range
+    // ---- random temperatures, references across the range and a little beyond
     for (int i = 0; i < 48; i++) begin
-      real g, o, r;
-      g = 0.5 + 1.5 * urand();
-      o = -10.0 + 20.0 * urand();
-      r = o - 5.0 + (g * 63.0 + 10.0) * urand();
-      wake($sformatf("gain %0.3f offset %0.3f iref %0.3f", g, o, r), g, o, r, code, done, sat);
+      real span;
+      set_temp(-40.0 + 165.0 * urand());
+      span = icmp_at(CODES - 1) - icmp_at(0);
+      iref = iref_of_trip(icmp_at(0) + span * (-0.08 + 1.16 * urand()));
+      wake($sformatf("%0.1f C, iref %0.4f uA", temp_c, iref * 1.0e6), code, done, sat);
     end
 
     // ---- saturation ends
-    wake("saturation low: offset above iref", 1.0, 5.0, 4.0, code, done, sat);
+    aim(-40.0, 0, -0.5);
+    wake("saturation low: trip half a step below code 0, -40 C", code, done, sat);
     check(code == 0 && sat === 1'b1, "low end saturates at 0 with cal_sat");
-    wake("saturation low: negative reference", 1.0, 0.0, -1.0, code, done, sat);
-    wake("code 0 exactly", 1.0, 0.0, 0.0, code, done, sat);
+    set_temp(ROOM_C);
+    iref = -0.1e-6;
+    wake("saturation low: negative reference", code, done, sat);
+    aim(ROOM_C, 0, 0.0);
+    wake("code 0 exactly", code, done, sat);
     check(code == 0 && sat === 1'b1, "code 0 exactly gives cal_sat");
-    wake("code 63 exactly", 1.0, 0.0, 63.0, code, done, sat);
+    aim(ROOM_C, 63, 0.0);
+    wake("code 63 exactly", code, done, sat);
     check(code == 63 && sat === 1'b1, "code 63 exactly gives cal_sat");
-    wake("saturation high: iref above full scale", 1.0, 0.0, 100.0, code, done, sat);
+    aim(ROOM_C, 63, 37.0);
+    wake("saturation high: iref above full scale", code, done, sat);
     check(code == 63 && sat === 1'b1, "high end saturates at 63 with cal_sat");
-    wake("saturation high: low gain", 0.2, 1.0, 50.0, code, done, sat);
-    wake("one below full scale", 1.0, 0.0, 62.9, code, done, sat);
+    aim(125.0, 63, 0.5);
+    wake("saturation high: trip half a step above full scale, 125 C", code, done, sat);
+    aim(ROOM_C, 62, 0.9);
+    wake("one below full scale", code, done, sat);
     check(code == 62 && sat === 1'b0, "code 62 without cal_sat");
-    wake("one above zero", 1.0, 0.0, 1.0, code, done, sat);
+    aim(ROOM_C, 1, 0.0);
+    wake("one above zero", code, done, sat);
     check(code == 1 && sat === 1'b0, "code 1 without cal_sat");
 
     // ---- cal_req held high after cal_done: no new search for 40 clocks
-    request("cal_req held high after cal_done", 1.0, 0.0, 20.5, 0, code, done, sat);
-    iref = 50.5;  // a search now would move the code
+    aim(ROOM_C, 20, 0.5);
+    request("cal_req held high after cal_done", 0, code, done, sat);
+    iref = iref_for(50, 0.5);  // a search now would move the code
     eq_rises = 0;
     idle_clocks(40, code, done, sat, "no restart with cal_req held high");
     check(eq_rises == 0, "no eq with cal_req held high");
@@ -312,13 +423,13 @@ module jacur_sar_tb;
     // ---- second wakes with the clock stopped between them
     for (int i = 0; i < 6; i++) begin
       logic [5:0] locked;
-      request($sformatf("second wake %0d, clock stopped between wakes", i), 1.0, 0.0,
-              10.0 + 9.0 * i + 0.5, 0, code, done, sat);
+      aim(ROOM_C, 10 + 9 * i, 0.5);
+      request($sformatf("second wake %0d, clock stopped between wakes", i), 0, code, done, sat);
       // stop the clock (low), hold, lower cal_req while stopped, hold
       #(200000.0);
       check(trim === code && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
             "code holds with the clock stopped");
-      iref = 60.0 - 7.0 * i + 0.25;
+      aim(-40.0 + 33.0 * i, 60 - 7 * i, 0.25);  // another temperature too
       cal_req = 1'b0;
       #(300000.0);
       if (i % 2 == 1) begin
@@ -348,7 +459,7 @@ module jacur_sar_tb;
     // ---- cal_req lowered before the search starts (before e2): ignored
     case_name = "cal_req pulse lowered before e2";
     cases++;
-    iref = 12.5;
+    aim(ROOM_C, 12, 0.5);
     #(THALF / 4);
     cal_req = 1'b1;
     rise();
@@ -360,8 +471,8 @@ module jacur_sar_tb;
 
     // ---- cal_req dropped mid-search: the search completes
     for (int d = 2; d <= 9; d++) begin
-      request($sformatf("cal_req dropped after e%0d", d), 1.0, 0.0, 5.0 * d + 0.5, d, code, done,
-              sat);
+      aim(ROOM_C, 5 * d, 0.5);
+      request($sformatf("cal_req dropped after e%0d", d), d, code, done, sat);
       idle_clocks(12, code, done, sat, "no second search after a dropped cal_req");
     end
 
@@ -370,9 +481,7 @@ module jacur_sar_tb;
       logic [5:0] locked;
       case_name = "new cal_req edge mid-search";
       cases++;
-      gain = 1.0;
-      offset = 0.0;
-      iref = 44.5;
+      aim(ROOM_C, 44, 0.5);
       #(THALF / 4);
       cal_req = 1'b1;
       edges = 0;
@@ -388,7 +497,8 @@ module jacur_sar_tb;
       // the search restarts: the previous state was a running search
       trial_window = 1;
       rise();  // e1 of the new request: the old search still runs a trial
-      check(cal === 1'b1 && eq === 1'b1 && trim === 6'd40,  // 48 cleared, 8 set
+      // bits 5 and 4 decided, bit 3 on trial
+      check(cal === 1'b1 && eq === 1'b1 && trim === (decided_code(2) | 6'b001000),
             "old search still running at the new e1");
       fall();
       trial_window = 0;
@@ -401,11 +511,11 @@ module jacur_sar_tb;
         fall();
         trial_window = 0;
       end
-      check(trim === 6'd44 && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
+      check(trim === 6'(expected_code()) && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
             "restarted search locks 10 clocks after the new request");
       code = trim;
       done = 1'b1;
-      sat = 1'b0;
+      sat = (code == 6'd0) || (code == 6'd63);
       cal_req = 1'b0;
       idle_clocks(2, code, done, sat, "held after the restarted search");
     end
@@ -417,9 +527,7 @@ module jacur_sar_tb;
         case_name = $sformatf("rst_n after e%0d (%s half), cal_req %s at release", k,
                               (half == 1) ? "low" : "high", (k % 2 == 1) ? "high" : "low");
         cases++;
-        gain = 1.0;
-        offset = 0.0;
-        iref = 3.0 * k + 0.5;
+        aim(ROOM_C, 3 * k, 0.5);
         #(THALF / 4);
         cal_req = 1'b1;
         edges = 0;
@@ -445,7 +553,7 @@ module jacur_sar_tb;
               cal_sat === 1'b0, "reset values with the clock running");
         if (k % 2 == 1) begin
           // cal_req still high at release: a new search, from the mid code
-          iref = 61.0 - 3.0 * k + 0.5;
+          aim(ROOM_C, 61 - 3 * k, 0.5);
           #(THALF / 3);
           rst_n = 1'b1;
           search(6'b100000, 1'b0, 1'b0, 0, locked);
@@ -473,7 +581,8 @@ module jacur_sar_tb;
     code = 6'b100000;
     done = 1'b0;
     sat = 1'b0;
-    wake("wake after reset", 1.0, 0.0, 31.2, code, done, sat);
+    aim(ROOM_C, 31, 0.2);
+    wake("wake after reset", code, done, sat);
 
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);

@@ -4,11 +4,14 @@ here=$(cd "$(dirname "$0")" && pwd)
 root=$(cd "$here/../.." && pwd)
 sim=icarus
 rtl=${SAR_RTL:-$root/rtl/jacur_sar.sv}
+params=${MODEL_PARAMS:-$root/tests/cases/model_params_tt.txt}
+model=$root/model/jacur_model.sv
 strict=
 while [ $# -gt 0 ]; do
   case $1 in
     --sim) sim=$2; shift 2 ;;
     --rtl) rtl=$2; shift 2 ;;
+    --params) params=$2; shift 2 ;;
     --strict) strict=--strict; shift ;;
     *) echo "run_bench: unknown argument $1"; exit 2 ;;
   esac
@@ -20,16 +23,17 @@ tb=$here/jacur_sar_tb.sv
 [ -f "$rtl" ] || { echo "run_bench: no RTL file $rtl"; exit 1; }
 case $sim in
   icarus)
-    iverilog -g2012 -Wall -Wno-timescale -s jacur_sar_tb -o "$out/tb.vvp" "$rtl" "$tb" \
+    iverilog -g2012 -Wall -Wno-timescale -Wno-sensitivity-entire-array -s jacur_sar_tb \
+      -o "$out/tb.vvp" "$rtl" "$model" "$tb" \
       >"$out/build.log" 2>&1 || { cat "$out/build.log"; echo "run_bench: iverilog failed"; exit 1; }
-    vvp -n "$out/tb.vvp" >"$out/run.log" 2>&1
+    vvp -n "$out/tb.vvp" +params="$params" >"$out/run.log" 2>&1
     rc=$?
     ;;
   verilator)
     verilator --binary --timing --timescale 1ns/1ps -Wno-fatal -j 4 --top-module jacur_sar_tb \
-      --Mdir "$out/obj" -o tb "$rtl" "$tb" >"$out/build.log" 2>&1 \
+      --Mdir "$out/obj" -o tb "$rtl" "$model" "$tb" >"$out/build.log" 2>&1 \
       || { tail -30 "$out/build.log"; echo "run_bench: verilator failed"; exit 1; }
-    "$out/obj/tb" +verilator+quiet >"$out/run.log" 2>&1
+    "$out/obj/tb" +verilator+quiet +params="$params" >"$out/run.log" 2>&1
     rc=$?
     ;;
   *) echo "run_bench: --sim is icarus or verilator"; exit 2 ;;
