@@ -68,6 +68,11 @@ if SAR_RTL="$work/broken.sv" LOGIC_OUT="$work/bench_broken" bash "$here/run_benc
 then bad "run_bench.sh passes an RTL that does not build"; else ok "run_bench.sh fails an RTL that does not build"; fi
 if SAR_RTL="$work/broken.sv" LOGIC_OUT="$work/reset_broken" bash "$here/run_reset.sh" >/dev/null 2>&1
 then bad "run_reset.sh passes an RTL that does not build"; else ok "run_reset.sh fails an RTL that does not build"; fi
+if MODEL_PARAMS="$work/no_such_params.txt" LOGIC_OUT="$work/bench_no_params" bash "$here/run_bench.sh" >/dev/null 2>&1
+then bad "run_bench.sh passes without a model parameter file"; else ok "run_bench.sh fails without a model parameter file"; fi
+sed 's/^g_leg3 .*/g_leg3 0.136 0.5/' "$root/tests/cases/model_params_tt.txt" >"$work/garbled_params.txt"
+if MODEL_PARAMS="$work/garbled_params.txt" LOGIC_OUT="$work/bench_garbled_params" bash "$here/run_bench.sh" >/dev/null 2>&1
+then bad "run_bench.sh passes a garbled model parameter file"; else ok "run_bench.sh fails a garbled model parameter file"; fi
 if mutant crash "  assign eq = eq_tok ^ eq_neg;" "  assign eq = eq_tok ^ eq_neg;
   initial \$fatal(1, \"planted crash\");"; then
   if SAR_RTL="$work/crash.sv" LOGIC_OUT="$work/bench_crash" bash "$here/run_bench.sh" >"$work/crash_bench.out" 2>&1
