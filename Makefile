@@ -27,9 +27,18 @@ build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xsch
 
 # DESIGNER RUNS
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
+# The bench writes its waveforms into its run folder; they are copied to build/sim even when a row is missed.
+SIM_RUN := build/signoff/jacur
 sim: all
-	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') && \
-	signoff sim signoff/jacur.toml cal $$options
+	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') || exit 1; \
+	rm -f build/sim/jacur_cal.raw; \
+	signoff sim signoff/jacur.toml cal $$options --out $(SIM_RUN); status=$$?; \
+	raws=$$(find $(SIM_RUN)/spec/cal -name jacur_cal.raw 2>/dev/null); \
+	if [ "$$(echo "$$raws" | grep -c .)" -ne 1 ]; then \
+	  echo "make sim: expected one jacur_cal.raw under $(SIM_RUN)/spec/cal, found: $${raws:-none}"; exit 1; fi; \
+	mkdir -p build/sim && cp "$$raws" build/sim/jacur_cal.raw && \
+	echo "waveforms: build/sim/jacur_cal.raw (gaw, or xschem raw_read)"; \
+	exit $$status
 
 tc: all
 	@options=$$(python3 scripts/conditions.py '$(CORNER)' '' '$(VDD)') && \

@@ -47,5 +47,12 @@ let half = vdd_end/2
 let code = 32*(t5 gt half) + 16*(t4 gt half) + 8*(t3 gt half) + 4*(t2 gt half) + 2*(t1 gt half) + (t0 gt half)
 let saturated = sat gt half
 print lock_us error_pct code saturated
+
+* WAVEFORMS
+* for make sim: supply, code bits, cal_done, comparator output and output current, in a binary ngspice
+* raw file in the run's folder (gaw FILE, or xschem raw_read FILE tran); nothing here is printed as a figure
+settype current iout
+set filetype=binary
+write jacur_cal.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) iout
 .endc
 .end

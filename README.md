@@ -82,7 +82,7 @@ Designer runs:
 
 | Command | Run |
 |---|---|
-| `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search |
+| `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search; its waveforms in build/sim/jacur_cal.raw (gaw, or xschem raw_read) |
 | `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
