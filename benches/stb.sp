@@ -69,5 +69,11 @@ let pm2_deg = 180 + lag2
 let unity1_khz = unity1/1k
 let unity2_khz = unity2/1k
 print pm1_deg pm2_deg unity1_khz unity2_khz dc1_db dc2_db
+
+* LOOP GAIN CURVES
+* for make plots: frequency, then each loop's gain in dB and phase in degrees; nothing here is printed as a figure
+set wr_singlescale
+set wr_vecnames
+wrdata loops.txt gain1 phase1 gain2 phase2
 .endc
 .end

@@ -70,6 +70,14 @@ def read_columns(path, expected_rows=None):
     return [row[0] for row in rows], [row[1] for row in rows]
 
 
+def write_curve(path, about, names, xs, ys):
+    """A swept curve as CSV for make plots: a comment line, the column names, then one row a point."""
+    if len(xs) != len(ys) or not xs:
+        raise ValueError("need one current for each point of the sweep")
+    lines = [f"# {about}", ",".join(names)] + [f"{x:.6g},{y:.9g}" for x, y in zip(xs, ys)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # SIMULATION
 
 def rig_text(root):
@@ -140,12 +148,17 @@ def main(mode):
         simulate(folder, "tc", body, header, netlist, rig)
         temperatures, currents = read_columns(folder / "sweep.txt", (high - low) // 5 + 1)
         print(f"tc_ppm = {box_tempco_ppm(temperatures, currents):.3f}")
+        write_curve(folder / "tc_curve.csv", f"output current at the locked code {code}, {vdd:g} V, corner "
+                    f"{os.environ.get('SIGNOFF_CORNER', '?')}", ("temp_c", "iout_a"), temperatures, currents)
     elif mode == "line":
         low, high = SUPPLIES
         body = f"{fixed}\n.control\ndc vsupply {low} {high} 0.05\nwrdata sweep.txt i(vload)\n.endc"
         simulate(folder, "line", body, header, netlist, rig)
         supplies, currents = read_columns(folder / "sweep.txt", round((high - low) / 0.05) + 1)
         print(f"reg_pct_per_v = {line_regulation_pct_per_volt(supplies, currents, outputs[code]):.4f}")
+        write_curve(folder / "line_curve.csv", f"output current at the locked code {code}, "
+                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C, corner {os.environ.get('SIGNOFF_CORNER', '?')}",
+                    ("vdd_v", "iout_a"), supplies, currents)
     else:
         raise SystemExit(f"trim_sweep: unknown mode {mode!r}, use tc or line")
 

@@ -126,5 +126,16 @@ class ReadColumns(unittest.TestCase):
             trim_sweep.read_columns(self.write(""))
 
 
+class WriteCurve(unittest.TestCase):
+    def test_writes_a_comment_the_names_and_a_row_a_point(self):
+        path = Path(tempfile.mkdtemp()) / "tc_curve.csv"
+        trim_sweep.write_curve(path, "code 30, corner tt", ("temp_c", "iout_a"), [-40.0, 125.0], [2.0048671366e-06, 1.9991503e-06])
+        self.assertEqual(path.read_text(), "# code 30, corner tt\ntemp_c,iout_a\n-40,2.00486714e-06\n125,1.9991503e-06\n")
+
+    def test_rejects_unequal_columns(self):
+        with self.assertRaises(ValueError):
+            trim_sweep.write_curve(Path(tempfile.mkdtemp()) / "x.csv", "x", ("a", "b"), [1.0, 2.0], [1e-6])
+
+
 if __name__ == "__main__":
     unittest.main()
