@@ -5,7 +5,7 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc crossings test unit layout layout-png drc lvs pex model flow
+.PHONY: all netlists sim tc crossings plots plots-draw test unit layout layout-png drc lvs pex model flow
 all: netlists layout build/cosim/jacur_sar.so
 
 CORNER ?= tt
@@ -51,6 +51,37 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot
 crossings: all
 	signoff sim scripts/crossings.toml cal stb startup offset --corner $(CROSSINGS) --samples 2 --out build/crossings
 
+# DATASHEET PLOTS
+# One named run of the datasheet's benches at the five corners, then small PNGs in doc/ drawn from it alone.
+# plots_run.txt records the command and the commit (+changes for a dirty tree) for the footnotes; the plots
+# are drawn even when signoff sim reports a missed row, and make plots then exits with its status.
+# make plots-draw redraws from the last run (or PLOTS_RUN=FOLDER) without simulating.
+PLOTS_CORNERS := tt,ss_cold,ff_hot,ss_lowrc,ff_highrc
+PLOTS_RUN ?= build/plots/run
+PLOTS_SIM := signoff sim scripts/datasheet.toml tc line stb cal noise --corner $(PLOTS_CORNERS) --samples 0 -j 8 --out build/plots/run
+VENV := build/venv
+
+$(VENV)/plots.stamp: scripts/plot-requirements.txt
+	@test -x $(VENV)/bin/python3 || python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r scripts/plot-requirements.txt
+	@touch $@
+
+plots: all $(VENV)/plots.stamp
+	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
+	start=$$(date +%s); \
+	echo "$(PLOTS_SIM)"; \
+	$(PLOTS_SIM); status=$$?; \
+	echo "make plots: signoff sim took $$(( $$(date +%s) - start )) s"; \
+	if [ -d build/plots/run ]; then \
+	  printf 'command = %s\ncommit = %s\n' "$(PLOTS_SIM)" "$$commit" >build/plots/run/plots_run.txt; fi; \
+	$(VENV)/bin/python3 scripts/plots.py build/plots/run --corners $(PLOTS_CORNERS) || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make plots: signoff sim exited $$status: a run failed or a row was missed (above)"; fi; \
+	exit $$status
+
+plots-draw: $(VENV)/plots.stamp
+	$(VENV)/bin/python3 scripts/plots.py $(PLOTS_RUN) --corners $(PLOTS_CORNERS)
+
 # DRAWN CORE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -79,17 +110,15 @@ drc: netlists layout
 # MODEL
 # The model bench at each sign-off corner with 16 fixed-seed mismatch samples, then the real-number model
 # over parts drawn with the samples' spread: code and error histograms, printed and as PNGs in doc/.
-VENV := build/venv/bin/python
 MODEL_RUN := signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16 -j 8 --out build/model/run
 
-$(VENV): scripts/plot-requirements.txt
-	python3 -m venv build/venv
-	build/venv/bin/pip install -q -r scripts/plot-requirements.txt
-	@touch $@
-
-model: all $(VENV)
-	$(MODEL_RUN)
-	$(VENV) scripts/model_histograms.py build/model/run --command '$(MODEL_RUN)' --work build/model/parts --png doc
+model: all $(VENV)/plots.stamp
+	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
+	echo "$(MODEL_RUN)"; \
+	$(MODEL_RUN); status=$$?; \
+	$(VENV)/bin/python3 scripts/model_histograms.py build/model/run --command '$(MODEL_RUN)' --commit "$$commit" \
+	  --work build/model/parts --png doc || exit 1; \
+	exit $$status
 
 # CHECKS
 unit:

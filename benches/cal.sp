@@ -49,7 +49,7 @@ let saturated = sat gt half
 print lock_us error_pct code saturated
 
 * WAVEFORMS
-* for make sim: supply, code bits, cal_done, comparator output and output current, in a binary ngspice
+* for make sim and make plots: supply, code bits, cal_done, comparator output and output current, in a binary ngspice
 * raw file in the run's folder (gaw FILE, or xschem raw_read FILE tran); nothing here is printed as a figure
 settype current iout
 set filetype=binary

@@ -180,19 +180,20 @@ def plot(results, out, caption):
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("parts", fontsize=8)
     figure.text(0.01, 0.01, caption, fontsize=6)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out / "model_codes.png", dpi=90)
     pyplot.close(figure)
 
     figure, axis = pyplot.subplots(figsize=(8, 2.8))
     for corner, parts in results.items():
         axis.hist([error_pct(i) for p in parts for _, i in p["sweep"]], bins=60, histtype="step", label=corner)
-    axis.set_xlabel("calibrated output error against 2.0 uA over -40 to 125 C, %", fontsize=8)
+    axis.set_xlabel("output error against 2.0 uA at -40 to 125 C, calibrated at the corner's temperature, %",
+                    fontsize=8)
     axis.set_ylabel("parts x temperatures", fontsize=8)
     axis.tick_params(labelsize=7)
     axis.legend(fontsize=7)
     figure.text(0.01, 0.01, caption, fontsize=6)
-    figure.tight_layout(rect=(0, 0.06, 1, 1))
+    figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out / "model_error.png", dpi=90)
     pyplot.close(figure)
 
@@ -206,6 +207,7 @@ def main():
     parser = argparse.ArgumentParser(description="Code and error histograms of the real-number model over mismatch")
     parser.add_argument("run", help="folder of a model bench run with mismatch samples")
     parser.add_argument("--command", required=True, help="the signoff command line that made the run")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made at")
     parser.add_argument("--work", default="build/model/parts")
     parser.add_argument("--png", help="folder for the PNGs; none written without it")
     parser.add_argument("--draws", type=int, default=DRAWS)
@@ -222,10 +224,8 @@ def main():
         results[corner] = parts
         lines += corner_report(corner, parts, direct) + [""]
 
-    commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty=+changes"],
-                            capture_output=True, text=True).stdout.strip() or "no commit"
     caption = (f"model: {args.draws} parts a corner drawn with the spread of {args.samples} fixed-seed block "
-               f"simulations; run {args.command}; commit {commit}")
+               f"simulations, commit {args.commit}\nrun: {args.command}")
     print("\n".join(lines))
     print(caption)
     if args.png:
