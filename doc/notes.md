@@ -154,3 +154,11 @@ The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). Its cause was not 
 ## Extraction against the schematic
 
 At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 ppm/C on the schematic (tc bench). The two cores and their sum agree within 1 ppm/C (scratch, core alone). The difference is at the hot end: the extracted output falls by 0.35% from 95 to 125 C, the schematic's by 0.04%. The drawn source and drain regions are larger than the schematic's estimate of W times 0.29 um, and the node between the output diode and its cascodes (out_low) carries 104 um² of p+ diffusion in the n-well with 860 um of edge, against 51 um² and 422 um in the schematic. Its junction leakage at 125 C enters out_low and so takes current from the output diode. Removing that extra diffusion from the extracted netlist brought the ratio of output to sum back to the schematic's drift (scratch). Drawing the output diode and its cascode as stacked devices with shared diffusion would cut it. It is left as it is, because 22.7 ppm/C meets both the 200 ppm/C row and the 60 ppm/C stretch row.
+
+## Real-number model
+
+The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. Three things failed on the way.
+
+- The comparator's trip point was first read from a 113-point dc sweep of a test current at the locked code, and the bench took 4.3 minutes at tt. A bisection of twelve operating points over the same range (7 pA, 4 ppm of the reference, at the end) takes the bench to 38 s, with the same code and an offset within 0.005% of the reference.
+- At ss_cold the model locked code 49 where the transistors locked 48, an error of 0.68% (inside the 1% row, but one whole code). The transistors' trial at code 49 lies only 1.5e-5 of the reference above the trip, while the cubic fitted through the whole core sweep about 27 C missed the cores' currents at -40 C by 1e-4. The expansion is now taken about the corner's own temperature and passes through the cores' currents measured there, so the fit's residual only acts away from the calibration temperature. All three corners then lock the transistors' code, with errors of 0, -0.0006 and -0.0002% (signoff sim of the model bench at tt, ss_cold and ff_hot).
+- The sign-off options now select KLU, which gave the same figures as the sparse solver in the model bench at tt and ss_cold and in the noise bench at tt, about 20% faster. ngspice refuses .noise under KLU ("not (yet) supported"), so benches/noise.sp selects the sparse solver itself.
