@@ -161,4 +161,4 @@ The model bench (benches/model_bench.py) simulates the blocks at the corner thro
 
 - The comparator's trip point was first read from a 113-point dc sweep of a test current at the locked code, and the bench took 4.3 minutes at tt. A bisection of twelve operating points over the same range (7 pA, 4 ppm of the reference, at the end) takes the bench to 38 s, with the same code and an offset within 0.005% of the reference.
 - At ss_cold the model locked code 49 where the transistors locked 48, an error of 0.68% (inside the 1% row, but one whole code). The transistors' trial at code 49 lies only 1.5e-5 of the reference above the trip, while the cubic fitted through the whole core sweep about 27 C missed the cores' currents at -40 C by 1e-4. The expansion is now taken about the corner's own temperature and passes through the cores' currents measured there, so the fit's residual only acts away from the calibration temperature. All three corners then lock the transistors' code, with errors of 0, -0.0006 and -0.0002% (signoff sim of the model bench at tt, ss_cold and ff_hot).
-- The sign-off options now select KLU, which gave the same figures as the sparse solver in the model bench at tt and ss_cold and in the noise bench at tt, about 20% faster. ngspice refuses .noise under KLU ("not (yet) supported"), so benches/noise.sp selects the sparse solver itself.
+- The sign-off options now select KLU, which gave the same figures as the sparse solver in the model bench at tt and ss_cold, about 20% faster. ngspice refuses .noise under KLU ("not (yet) supported"), so benches/noise.sp selects the sparse solver itself.
