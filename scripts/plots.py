@@ -1,12 +1,3 @@
-"""The datasheet's plots from one run of signoff sim (make plots), as small PNGs in doc/.
-
-    python3 scripts/plots.py RUN [--only tc,line,startup,loops,noise] [--corners tt,ss_cold,...] [--doc DIR]
-
-RUN is the folder that signoff sim left (its --out). make plots writes RUN/plots_run.txt, which names the
-command and the commit of the run for the footnotes; for a run made by hand, give --command 'signoff sim ...'
-instead, and the footnote takes the commit of the tree as it is now. A missing folder, file, vector or figure
-fails with a message: no plot is skipped or left blank. Each PNG must stay under 100 kB.
-"""
 import argparse
 import csv
 import math
@@ -336,7 +327,7 @@ DRAW = {"tc": plot_tc, "line": plot_line, "startup": plot_startup, "loops": plot
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="The datasheet's plots from one run of signoff sim, as small PNGs in doc/")
     parser.add_argument("run", nargs="?", help="the folder that signoff sim left (its --out)")
     parser.add_argument("--only", default=",".join(PLOTS), help=f"some of {','.join(PLOTS)} (default: all)")
     parser.add_argument("--corners", default="", help="corners that tc, line and noise must hold (default: those run)")

@@ -1,8 +1,3 @@
-"""A small reader of ngspice raw files (binary or ASCII, real or complex), with no packages beyond Python's own.
-
-read(path) gives the plots in the file in order, each a Plot with its header fields and its vectors by name.
-A short, garbled or truncated file raises RawError, as does asking a plot for a vector that it does not hold.
-"""
 import struct
 from pathlib import Path
 
