@@ -151,10 +151,13 @@ def corner_report(corner, parts, transistor_parts):
     lines.append(f"  the {len(transistor_parts)} block-simulation samples' own sets lock codes "
                  + " ".join(str(p["code"]) for p in transistor_parts))
     for name, values in (("locked code", codes), ("error at calibration, %", at_cal),
-                         ("error over -40 to 125 C, %", over_t), ("worst |error| of each part, %", worst)):
+                         ("error over -40 to 125 C, %", over_t)):
         mean, sigma, low, high = summary(values)
         lines.append(f"  {name}: mean {mean:.3f}, sigma {sigma:.3f}, mean-3s {mean - 3 * sigma:.3f}, "
                      f"mean+3s {mean + 3 * sigma:.3f}, range {low:.3f} to {high:.3f}")
+    mean, sigma, low, high = summary(worst)
+    lines.append(f"  worst |error| of each part over -40 to 125 C, %: mean {mean:.3f}, sigma {sigma:.3f}, "
+                 f"mean+3s {mean + 3 * sigma:.3f}, range {low:.3f} to {high:.3f}")
     first, last = min(codes), max(codes)
     lines.append("  locked code")
     lines += ["  " + row for row in text_bars(range(first, last + 1), histogram(codes, first, 1, last - first + 1))]

@@ -22,7 +22,7 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-From `signoff run signoff/jacur.toml` in CI on a clean clone, at the commit that last changed this table, as printed in its specification table (build/signoff/jacur/spec/table.md). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the model's agreement, which is not built yet, and the untrimmed stretch row.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (build/signoff/jacur/spec/table.md, SIGNOFF PASS). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -31,26 +31,27 @@ From `signoff run signoff/jacur.toml` in CI on a clean clone, at the commit that
 | Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
 | Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.36315 | % | ss_cold | -0.1767 | 0.36315 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33203 | % | ss_cold sample 17 | -0.33203 | -0.089844 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 36.903 | ppm/C | ss_lowrc | 17.74 | 36.903 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 36.914 | ppm/C | ss_lowrc | 17.749 | 36.914 | met on the schematic |
 | Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6383 | %/V | ss_lowrc | 0.2801 | 0.6383 | met on the schematic |
-| Phase margin of the first core's op-amp loop | at least 50 | 71.156 | deg | ss_cold | 71.156 | 74.905 | met on the schematic |
-| Phase margin of the second core's op-amp loop | at least 50 | 72.104 | deg | ss_cold | 72.104 | 75.703 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 71.152 | deg | ss_cold | 71.152 | 74.901 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 72.1 | deg | ss_cold | 72.1 | 75.699 | met on the schematic |
 | First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 4 | 99.999 | 100 | met on the schematic |
 | Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.98 | % | ss_cold sample 5 | 99.98 | 100 | met on the schematic |
 | Supply current with the comparator and logic off, output delivered | at most 23 | 15.585 | uA | tt | 15.585 | 15.585 | met on the schematic |
-| Calibrated current of the model against the transistors | at least -1, at most 1 |  | % |  |  |  | not measured |
+| Calibrated current of the model against the transistors | at least -1, at most 1 | -0.0006 | % | ss_cold | -0.0006 | 0.0003 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Checks made by the self-checking logic bench | at least 100 | 11051 |  | tt | 11051 | 11051 | met |
+| Checks made by the self-checking logic bench | at least 100 | 11180 |  | tt | 11180 | 11180 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 22.589 | ppm/C | tt | 22.589 | 22.589 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.481 | % | ss_lowrc | -12.937 | 19.481 | missed on the schematic (stretch) |
-| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 53.354 | ppm/C | tt, 3sigma of 16 samples | -4.4056 | 53.354 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 22.584 | ppm/C | tt | 22.584 | 22.584 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.48 | % | ss_lowrc | -12.938 | 19.48 | missed on the schematic (stretch) |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 53.34 | ppm/C | tt, 3sigma of 16 samples | -4.4119 | 53.34 | met on the schematic |
 | Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.24 |  | ss_cold, 3sigma of 16 samples | 10.068 | 53.24 | met on the schematic |
 | Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.9375 |  | ff_hot, 3sigma of 16 samples | 9.9375 | 51.8 | met on the schematic |
 | Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0888 | % | ff_hot, 3sigma of 16 samples | -0.70349 | 1.0888 | met on the schematic |
+| Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0066 | LSB | tt | -0.0003 | 0.0066 | met on the schematic |
 | Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.0015896 | % | ss_cold | 0 | 0.0015896 | met on the schematic |
 | First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |
 | Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |

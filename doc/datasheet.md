@@ -1,0 +1,158 @@
+# jacur: 2.0 uA calibrated current reference, SKY130
+
+jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a fixed a:b summing mirror, so that their curvatures cancel over -40 to 125 C. A 6-bit PMOS trim on the output is set at every wake by a SAR, which compares the output with the PMIC's main reference current. The code then holds with the clock stopped while that reference sleeps.
+
+- 2.0 uA sourced, within ±2% of the reference source at the calibration temperature at every corner
+- tempco 18 to 37 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
+- 1.7 to 1.95 V supply, 15.6 uA of supply current in sleep at the typical corner
+- lock within 103 us of the start of the supply ramp, on a 100 kHz clock
+- drawn core of 405 x 379 um (both cores, op-amps, start-ups and the summing mirror)
+
+```
+            vgp1                                       trim[5:0], cal, eq
+ +---------------------+  a.Iref1 (5 of 40 units)  +-------------------+
+ | core_dn + opamp +   |------------>+---------+    | trim array (6 b)  |--> iout
+ | startup             |      ia     |  sum    |vgo | base 96 units,    |
+ +---------------------+             |  mirror |--->| binary 1..32,     |--> icmp --+
+ | core_up + opamp +   |  b.Iref2    | (fixed  |vco | half unit in run  |           |
+ | startup             |------------>|  a:b)   |    +-------------------+           v
+ +---------------------+      ib     +---------+       iref --> +-------------------+
+            vgp2        (14 of 40 units)                        | current comparator|
+                                                                +---------+---------+
+                       clk, rst_n, cal_req --> [ SAR (SystemVerilog) ] <--+ cmp
+                                                trim[5:0], cal, eq, cal_done, cal_sat
+```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.7 to 1.95 V |
+| iout | out | 2.0 uA sourced into the load, valid while cal_done is high |
+| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V |
+| clk | in | 100 kHz calibration clock |
+| rst_n | in | asynchronous reset, active low |
+| cal_req | in | a rising edge starts one calibration, synchronised by two flops |
+| cal_done | out | code locked, output steered to iout |
+| cal_sat | out | the search ended at code 0 or 63 |
+| trim[5:0] | out | locked code |
+
+## Operation
+
+Each core forces its single weak-inversion diode and its eight-fold diode under R_ptat to the same voltage with its own op-amp, so its branch current is a PTAT term plus a VGS term. The first core (core_dn) takes the PTAT term on res_generic_po and the VGS term on res_high_po, the second (core_up) the other way round. Their slopes are each nulled near the middle of the range and their curvatures have opposite signs, so the summing mirror adds 5/40 of the first and 14/40 of the second. Both cores have a start-up that holds the gate line low until the single diode carries 30% of its nominal current.
+
+The sum drives a cascoded output diode, which the trim array copies. The array holds a base leg of 96 units, binary legs of 1 to 32 units and a half-unit leg. The half unit is steered to a dump while cal is high and to the output afterwards, which centres the quantisation error of the search on zero. One unit carries about 15.8 nA, 0.79% of the output, and the code range covers 1.53 to 2.53 uA at the typical corner (model parameters of the tt run of `make model`).
+
+During calibration the output is steered to the comparator node icmp, where a 1:1 NMOS mirror of iref sinks the reference. An inverter chain with an equalising switch across its first stage decides which current is larger. The comparator is powered down while cal is low.
+
+## Calibration sequence
+
+The PMIC ramps vdd, releases rst_n and raises cal_req. The SAR steers the output into the comparator and waits three clocks, synchroniser included, for the cores to settle. It then tries one bit a clock from the MSB. Each trial sets its bit on the rising edge with eq high, so that the comparator's first inverter starts at its trip point. eq falls on the falling edge and the comparator is sampled on the next rising edge. A bit is cleared when the output exceeds iref. After bit 0 the comparator is powered down, the output and the half unit are steered to iout, and cal_done rises.
+
+| Step | Time | Elapsed |
+|---|---|---|
+| supply ramp | 10 us | 10 us |
+| first clock edge after rst_n | up to 10 us | 20 us |
+| synchroniser and settling, three clocks | 30 us | 50 us |
+| six bit trials | 60 us | 110 us |
+| done edge | 10 us | 120 us |
+
+The PMIC must keep its reference on until cal_done has risen. cal_req may stay high after the lock. Each rising edge of cal_req starts one search from the MSB, also one that interrupts a search under way, and cal_done falls as the search starts and rises as it ends. The code is held by the SAR's flops while vdd is present, so the clock can stop after cal_done. After reset the code is 32, the middle of the range. cal_sat flags a search that ended at either end of the range, where the output may lie outside the limits.
+
+We take the reference in every bench as a cascoded mirror output of 200 Mohm and 1 pF. The calibrated error is quoted against its 2.0 uA, so the 0.23% of it that is lost in that impedance at the pin voltage counts against jacur.
+
+## Electrical characteristics
+
+Unless noted, vdd is 1.7 to 1.95 V and the junction -40 to 125 C, over the five corners below, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (SIGNOFF PASS, 10.5 minutes on 8 cores). Their source is marked as follows.
+
+- extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
+- schematic: the block alone as a schematic
+- model: the real-number model, from `make model` at commit f2ad80a
+- RTL: the SAR's RTL, or its netlist from the stock flow
+
+| Corner | Process | vdd | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ff_hot | ff | 1.95 V | 125 C | low |
+| ss_lowrc | ss | 1.7 V | -40 C | low |
+| ff_highrc | ff | 1.7 V | 125 C | high |
+
+Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and give the mean minus and plus 3 sigma at the worst corner.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Calibrated output current | at the calibration temperature, five corners | 1.9965 | 2.0054 | 2.0073 | uA | extracted |
+| Calibrated output error against the reference | at the calibration temperature, five corners | -0.18 | +0.27 | +0.36 | % | extracted |
+| Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.70 | | +1.09 | % | extracted |
+| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner, mean and 3 sigma | -0.78 | +0.13 | +1.03 | % | model |
+| Tempco, box method | -40 to 125 C at the locked code, five corners | 17.7 | 22.6 | 36.9 | ppm/C | extracted |
+| Tempco, box method | 3 sigma, mismatch | | | 53.3 | ppm/C | extracted |
+| Line regulation | 1.7 to 1.95 V at the locked code, five corners | +0.28 | +0.42 | +0.64 | %/V | extracted |
+| Untrimmed output at code 32 | five corners | -12.9 | +1.9 | +19.5 | % | extracted |
+| Locked code | five corners, whole circuit | 11 | 30 | 51 | | extracted |
+| Locked code | 3 sigma, mismatch, whole circuit | 9.9 | | 51.8 | | extracted |
+| Trim step (LSB) | tt, leg weight from the model bench of `make model` | | 15.8 | | nA | extracted |
+| Trim DNL | five corners | -0.0003 | | +0.0066 | LSB | extracted |
+| Lock time | from the start of a 10 us supply ramp, five corners | | 102.5 | | us | extracted |
+| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA | -0.33 | | -0.09 | % | schematic |
+| Current into the comparator at the MSB sample | against its settled value, power-up from 0 V, five corners | | | 0.0016 | % | extracted |
+| Supply current, sleep | tt, comparator and logic off, output delivered | | 15.6 | | uA | extracted |
+| Phase margin, first core's loop | five corners | 71.2 | 72.4 | 74.9 | deg | extracted |
+| Phase margin, second core's loop | five corners | 72.1 | 73.2 | 75.7 | deg | extracted |
+| Core current after the worst start-up ramp | 10 us and 1 ms ramps, 5 mismatch samples at every corner, share of the operating point | 99.98 | | 100 | % | extracted |
+| Output noise current | 0.1 Hz to 10 kHz, code 32, five corners | 413 | 472 | 542 | pA rms | estimate, extracted |
+| Model against transistors | calibrated current, five corners | -0.0006 | 0 | +0.0003 | % | model |
+| Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
+| Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
+| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit b8ed638 | | 0.154 | | mm² | layout |
+
+The typical column is the tt corner. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
+
+## Typical characteristics
+
+Each plot names its run and commit in its footnote. They come from one run of `make plots` (`signoff sim scripts/datasheet.toml tc line stb cal noise` at the five corners, without mismatch).
+
+![Output current against temperature](plot_tc.png)
+
+Output current against temperature at the locked code, at each corner (core extracted, trim array and comparator schematic). The code is locked at the corner's own temperature and held over the sweep.
+
+![Output current against supply](plot_line.png)
+
+Output current against supply at the locked code, at each corner (core extracted).
+
+![Supply ramp, start-up and search](plot_startup.png)
+
+Supply ramp, start-up and search at tt (whole circuit with the SAR RTL through d_cosim, core extracted). The code trace is drawn once the supply passes half its final value. The output current shows a spike of -6.5 uA at the lock, as cal falls and the output is steered to iout.
+
+![Loop gain and phase](plot_loops.png)
+
+Gain and phase of both op-amp loops at tt, each broken by Tian's method (core extracted).
+
+![Output noise current density](plot_noise.png)
+
+Output noise current density at each corner with the code held at 32. This is an estimate from a small-signal .noise analysis: ngspice has no periodic noise analysis, so the clocked comparator and the SAR are left out. The noise integrates to 413 to 542 pA rms from 0.1 Hz to 10 kHz, about 0.025% of the output, and is 60 to 80 pA/sqrt(Hz) at 1 Hz (run of `make plots`, core extracted).
+
+## Real-number model
+
+The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights and half unit, the comparator's offset and the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus and compares its calibrated current with the transistors'. `make model` repeats this for 16 fixed-seed mismatch samples at each corner and runs the model over parts drawn with the samples' spread.
+
+![Locked code over mismatch](model_codes.png)
+
+![Calibrated error over mismatch and temperature](model_error.png)
+
+Locked code and calibrated output error of 1000 model parts a corner (model). The parts are drawn with the spread of 16 fixed-seed mismatch samples of the block simulations at each corner, correlations included, and each part is calibrated at the corner's temperature and then swept over -40 to 125 C. The model leaves out the supply, so the error is at the corner's own supply.
+
+| Corner | Locked code, mean and 3 sigma | Error over -40 to 125 C, mean and 3 sigma | Worst error of a part, mean + 3 sigma |
+|---|---|---|---|
+| tt | 29.8, 26.6 to 33.1 | +0.13%, -0.59 to +0.84% | 0.77% |
+| ss_cold | 48.5, 44.2 to 52.9 | +0.03%, -0.73 to +0.79% | 0.75% |
+| ff_hot | 12.4, 9.9 to 14.9 | +0.12%, -0.78 to +1.03% | 0.91% |
+
+The figures come from `make model` at commit f2ad80a (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16`, then scripts/model_histograms.py, which prints them with the histograms). The 16 samples' own parameter sets lock the same codes in the model as the draws' range covers (27 to 31 at tt, 45 to 51 at ss_cold and 11 to 14 at ff_hot).
+
+## Layout
+
+![Drawn core](jacur_core_layout.png)
+
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 405 x 379 um (0.154 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
