@@ -31,7 +31,7 @@ The plan was reviewed before design work by reading and hand calculation from th
      - A half-unit leg that is on both while comparing and while delivering does not centre the quantisation.
      - major
      - The half-unit leg goes to dump while cal is high and to iout after.
-     - cal bench (cal_error) and cal_mismatch bench. The model's agreement row is not built yet.
+     - cal bench (cal_error), cal_mismatch bench, and the model bench (model_agreement), whose model steers the half unit the same way.
    * - R5
      - The reference is lost in its source impedance at the comparator's pin voltage.
      - major
