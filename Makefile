@@ -28,7 +28,7 @@ build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xsch
 # DESIGNER RUNS
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
 # The bench writes its waveforms into its run folder; they are copied to build/sim even when a row is missed.
-SIM_RUN := build/signoff/jacur
+SIM_RUN := build/sim/run
 sim: all
 	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') || exit 1; \
 	rm -f build/sim/jacur_cal.raw; \
