@@ -8,6 +8,8 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 - lock within 103 us of the start of the supply ramp, on a 100 kHz clock
 - drawn core of 405 x 379 um (both cores, op-amps, start-ups and the summing mirror)
 
+The figures above are those of the characteristics table, which names its runs.
+
 ```
             vgp1                                       trim[5:0], cal, eq
  +---------------------+  a.Iref1 (5 of 40 units)  +-------------------+
@@ -29,7 +31,7 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
 | iout | out | 2.0 uA sourced into the load, valid while cal_done is high |
-| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V |
+| iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low |
 | cal_req | in | a rising edge starts one calibration, synchronised by two flops |
@@ -59,7 +61,7 @@ The PMIC ramps vdd, releases rst_n and raises cal_req. The SAR steers the output
 
 The PMIC must keep its reference on until cal_done has risen. cal_req may stay high after the lock. Each rising edge of cal_req starts one search from the MSB, also one that interrupts a search under way, and cal_done falls as the search starts and rises as it ends. The code is held by the SAR's flops while vdd is present, so the clock can stop after cal_done. After reset the code is 32, the middle of the range. cal_sat flags a search that ended at either end of the range, where the output may lie outside the limits.
 
-We take the reference in every bench as a cascoded mirror output of 200 Mohm and 1 pF. The calibrated error is quoted against its 2.0 uA, so the 0.23% of it that is lost in that impedance at the pin voltage counts against jacur.
+We take the reference in every bench as a cascoded mirror output of 200 Mohm and 1 pF. The calibrated error is quoted against its 2.0 uA, so the 0.23% of it that is lost in that impedance at the pin voltage counts against jacur (0.227 to 0.229% at the five corners, model bench of the sign-off run below, extracted core).
 
 ## Electrical characteristics
 
