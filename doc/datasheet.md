@@ -125,7 +125,7 @@ Output current against supply at the locked code, at each corner (core extracted
 
 ![Supply ramp, start-up and search](plot_startup.png)
 
-Supply ramp, start-up and search at tt (whole circuit with the SAR RTL through d_cosim, core extracted). The code trace is drawn once the supply passes half its final value. The output current shows a spike of -6.5 uA at the lock, as cal falls and the output is steered to iout.
+Supply ramp, start-up and search at tt (whole circuit with the SAR RTL through d_cosim, core extracted). The code trace is drawn once the supply passes half its final value. At the lock, as cal falls and the output is steered to iout, the output current shows a spike of -6.5 uA about 0.1 ns wide (0.9 fC), then an overshoot to 3.3 uA that is within 1% of its final value 12 ns later (1.7 fC in all; read from the waveforms of `make sim` at tt).
 
 ![Loop gain and phase](plot_loops.png)
 
