@@ -65,7 +65,7 @@ We take the reference in every bench as a cascoded mirror output of 200 Mohm and
 
 ## Electrical characteristics
 
-Unless noted, vdd is 1.7 to 1.95 V and the junction -40 to 125 C, over the five corners below, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (SIGNOFF PASS, 10.5 minutes on 8 cores). Their source is marked as follows.
+Unless noted, each figure gives the least, the typical (tt) and the greatest value over the five corners below, which span vdd from 1.7 to 1.95 V and the junction from -40 to 125 C, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (SIGNOFF PASS, 10.5 minutes on 8 cores). Their source is marked as follows.
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
 - schematic: the block alone as a schematic
@@ -97,7 +97,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Trim step (LSB) | tt, leg weight from the model bench of `make model` | | 15.8 | | nA | extracted |
 | Trim DNL | five corners | -0.0003 | | +0.0066 | LSB | extracted |
 | Lock time | from the start of a 10 us supply ramp, five corners | | 102.5 | | us | extracted |
-| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA | -0.33 | | -0.09 | % | schematic |
+| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA, the reference source's loss included | -0.33 | | -0.09 | % | schematic |
 | Current into the comparator at the MSB sample | against its settled value, power-up from 0 V, five corners | | | 0.0016 | % | extracted |
 | Supply current, sleep | tt, comparator and logic off, output delivered | | 15.6 | | uA | extracted |
 | Phase margin, first core's loop | five corners | 71.2 | 72.4 | 74.9 | deg | extracted |
