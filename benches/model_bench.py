@@ -122,25 +122,6 @@ def core_expansion(temperatures, currents, t0, i0):
     return (c1, c2, c3), residual
 
 
-def read_table(path, columns):
-    """Rows of an ngspice wrdata file of several vectors (each with its scale), as a list per vector, scale first."""
-    rows = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(f) for f in fields]
-        except ValueError:
-            raise ValueError(f"{path}:{number}: not a wrdata row: {line!r}") from None
-        if len(values) != 2 * columns:
-            raise ValueError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
-        rows.append([values[0]] + values[1::2])
-    if len(rows) < 2:
-        raise ValueError(f"{path}: {len(rows)} rows")
-    return [list(column) for column in zip(*rows)]
-
-
 def parameter_text(values):
     missing = [name for name in PARAMETERS if name not in values]
     if missing:
@@ -242,7 +223,7 @@ def main():
     test, (pin, path_current) = trip_point(currents, levels, vdd / 2, pins, cmp_path)
     trip = test + path_current
     loss = pin / REF_SHUNT / REFERENCE
-    temperatures, core_a, core_b = read_table(folder / "cores.txt", 2)
+    temperatures, core_a, core_b = trim_sweep.read_table(folder / "cores.txt", 2)
     # The expansion passes through the cores' currents at the corner's own temperature, so that the model
     # meets the transistors there exactly: a fit through all the sweep misses by 1e-4, enough to move a
     # trial that the transistors decide by 1e-5.

@@ -54,20 +54,31 @@ def line_regulation_pct_per_volt(supplies, currents, nominal):
     return (currents[high] - currents[low]) / nominal / (supplies[high] - supplies[low]) * 100
 
 
-def read_columns(path, expected_rows=None):
-    """x and y from an ngspice wrdata file of one vector."""
+def read_table(path, columns):
+    """Rows of an ngspice wrdata file of several vectors (each with its scale), as a list per vector, scale first."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         fields = line.split()
         if not fields:
             continue
         try:
-            rows.append((float(fields[0]), float(fields[1])))
-        except (IndexError, ValueError):
+            values = [float(f) for f in fields]
+        except ValueError:
             raise ValueError(f"{path}:{number}: not a wrdata row: {line!r}") from None
-    if not rows or expected_rows is not None and len(rows) != expected_rows:
-        raise ValueError(f"{path}: {len(rows)} rows, expected {expected_rows or 'some'}")
-    return [row[0] for row in rows], [row[1] for row in rows]
+        if len(values) != 2 * columns:
+            raise ValueError(f"{path}:{number}: {len(values)} fields, expected {2 * columns}")
+        rows.append([values[0]] + values[1::2])
+    if len(rows) < 2:
+        raise ValueError(f"{path}: {len(rows)} rows")
+    return [list(column) for column in zip(*rows)]
+
+
+def read_columns(path, expected_rows=None):
+    """x and y from an ngspice wrdata file of one vector."""
+    xs, ys = read_table(path, 1)
+    if expected_rows is not None and len(xs) != expected_rows:
+        raise ValueError(f"{path}: {len(xs)} rows, expected {expected_rows}")
+    return xs, ys
 
 
 def write_curve(path, about, names, xs, ys):

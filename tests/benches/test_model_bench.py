@@ -155,15 +155,6 @@ class Files(unittest.TestCase):
         self.addCleanup(Path(handle.name).unlink)
         return handle.name
 
-    def test_reads_two_vectors(self):
-        path = self.write(" -40 1e-7 -40 2e-7\n 125 1.1e-7 125 2.1e-7\n")
-        self.assertEqual(model_bench.read_table(path, 2), [[-40, 125], [1e-7, 1.1e-7], [2e-7, 2.1e-7]])
-
-    def test_garbled_or_short_tables_fail(self):
-        for text in (" -40 1e-7 -40\n 125 1e-7 125 2e-7\n", " -40 x -40 2e-7\n 125 1e-7 125 2e-7\n", " -40 1e-7 -40 2e-7\n"):
-            with self.assertRaises(ValueError):
-                model_bench.read_table(self.write(text), 2)
-
     def test_parameters_need_every_name(self):
         values = {name: 1.0 for name in model_bench.PARAMETERS}
         text = model_bench.parameter_text(values)

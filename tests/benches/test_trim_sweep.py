@@ -125,6 +125,15 @@ class ReadColumns(unittest.TestCase):
         with self.assertRaises(ValueError):
             trim_sweep.read_columns(self.write(""))
 
+    def test_reads_two_vectors(self):
+        path = self.write(" -40 1e-7 -40 2e-7\n 125 1.1e-7 125 2.1e-7\n")
+        self.assertEqual(trim_sweep.read_table(path, 2), [[-40, 125], [1e-7, 1.1e-7], [2e-7, 2.1e-7]])
+
+    def test_garbled_or_short_tables_fail(self):
+        for text in (" -40 1e-7 -40\n 125 1e-7 125 2e-7\n", " -40 x -40 2e-7\n 125 1e-7 125 2e-7\n", " -40 1e-7 -40 2e-7\n"):
+            with self.assertRaises(ValueError):
+                trim_sweep.read_table(self.write(text), 2)
+
 
 class WriteCurve(unittest.TestCase):
     def test_writes_a_comment_the_names_and_a_row_a_point(self):
