@@ -183,7 +183,8 @@ wrdata cores.txt i(vsense_a) i(vsense_b)
 .endc"""
 
 
-def run_model(folder, root, temp):
+def simulate_model(folder, root, temp, plusargs=(), timeout=120):
+    """Builds the model's run harness in Icarus and runs it on folder/model_params.txt; its output, kept in model.log."""
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array", "-s", "jacur_model_run",
          "-o", str(folder / "model.vvp"), str(root / "rtl/jacur_sar.sv"), str(root / "model/jacur_model.sv"),
@@ -192,11 +193,15 @@ def run_model(folder, root, temp):
     if build.returncode != 0:
         raise RuntimeError(f"iverilog failed:\n{build.stdout}{build.stderr}")
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+params={folder / 'model_params.txt'}",
-                           f"+temp={temp}"], capture_output=True, text=True, timeout=120)
+                           f"+temp={temp:g}", *plusargs], capture_output=True, text=True, timeout=timeout)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         raise RuntimeError(f"the model run failed; see {folder / 'model.log'}")
-    return read_model_run(done.stdout)
+    return done.stdout
+
+
+def run_model(folder, root, temp):
+    return read_model_run(simulate_model(folder, root, temp))
 
 
 def main():

@@ -2,7 +2,6 @@ import argparse
 import math
 import random
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -90,22 +89,8 @@ def read_runs(text, count):
 
 def run_model(sets, folder, temp):
     folder.mkdir(parents=True, exist_ok=True)
-    params = folder / "model_params.txt"
-    params.write_text("".join(model_bench.parameter_text(values) for values in sets))
-    vvp = folder / "model.vvp"
-    build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array", "-s", "jacur_model_run",
-         "-o", str(vvp), str(ROOT / "rtl/jacur_sar.sv"), str(ROOT / "model/jacur_model.sv"),
-         str(ROOT / "model/jacur_model_run.sv")],
-        capture_output=True, text=True, timeout=120)
-    if build.returncode != 0:
-        raise RuntimeError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    done = subprocess.run(["vvp", "-n", str(vvp), f"+params={params}", f"+temp={temp:g}", "+sweep"],
-                          capture_output=True, text=True, timeout=1800)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"the model run failed; see {folder / 'model.log'}")
-    return read_runs(done.stdout, len(sets))
+    (folder / "model_params.txt").write_text("".join(model_bench.parameter_text(values) for values in sets))
+    return read_runs(model_bench.simulate_model(folder, ROOT, temp, ("+sweep",), timeout=1800), len(sets))
 
 
 # STATISTICS
