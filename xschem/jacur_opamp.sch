@@ -22,14 +22,15 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=Minp W=28 L=14 nf=1 mult=2 ad
 C {lab_pin.sym} 20 -90 0 1 {name=p9 lab=tail}
 C {lab_pin.sym} -20 -60 0 0 {name=p10 lab=inp}
 C {lab_pin.sym} 20 -30 0 1 {name=p11 lab=fold1}
-C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=vdd}
+C {lab_pin.sym} 20 -60 0 1 {name=p12 lab=tail}
 T {two W=28 L=14 a side, crossed in the layout: 784 um2 a side gives 0.55 mV of pair offset, and the wide device still leaves node B's pole well above the 60 kHz crossover} 40 -80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -60 0 0 {name=Minn W=28 L=14 nf=1 mult=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=p13 lab=tail}
 C {lab_pin.sym} 280 -60 0 0 {name=p14 lab=inn}
 C {lab_pin.sym} 320 -30 0 1 {name=p15 lab=fold2}
-C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=vdd}
+C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=tail}
 T {matches Minp} 340 -80 0 0 0.2 0.2 {}
+T {The pair sits in its own n-well tied to tail. With the well on vdd, its gate capacitance to the well put supply ripple on nodes A and B, which rectified and moved each core by -1% at 50 mV and 1 MHz} 40 0 0 0 0.2 0.2 {}
 T {SINKS AND BIAS STACK} -40 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Msink1 W=2 L=20 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=p17 lab=fold1}
