@@ -346,7 +346,7 @@ proc opamp {x y core amp} {
       [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_2 ${p}tail] \
       [list sky130_fd_pr__nfet_01v8 2 20 [rail_dummies $sinks vss] vss] \
       [list sky130_fd_pr__nfet_01v8 2 1 $cascodes vss] \
-      [list sky130_fd_pr__nfet_01v8 1 10 $bias vss]]] x2 top2
+      [list sky130_fd_pr__nfet_01v8_lvt 8 1 $bias vss]]] x2 top2
   return [list $x2 [expr {max($top1, $top2)}]]
 }
 

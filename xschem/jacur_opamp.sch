@@ -50,12 +50,12 @@ C {lab_pin.sym} 580 160 0 0 {name=p26 lab=vbn}
 C {lab_pin.sym} 620 190 0 1 {name=p27 lab=vss}
 C {lab_pin.sym} 620 160 0 1 {name=p28 lab=vss}
 T {3 sink units at 0.3 uA} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=Mbiasc W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -60 0 0 {name=Mbiasc W=8 L=1 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=p29 lab=vbc}
 C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vbc}
 C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vbn}
 C {lab_pin.sym} 620 -60 0 1 {name=p32 lab=vss}
-T {weak long device: lifts vbc so the sinks stay saturated} 640 -80 0 0 0.2 0.2 {}
+T {wide low-VT device: sets the folding nodes near 0.4 to 0.5 V, so the pair keeps at least 0.21 V with its well on tail (ff, 125 C) and the sinks at least 0.39 V} 640 -80 0 0 0.2 0.2 {}
 T {FOLDING CASCODES} 860 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mcas1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=p33 lab=mirror}
