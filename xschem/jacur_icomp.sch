@@ -504,7 +504,7 @@ it the copy's cascode leaves saturation,
 the gate line takes a kick that decays
 over microseconds and the next decision
 moves by 0.12%. It carries no current at
-balance; L=1 keeps its leakage small} 3110 -820 0 0 0.2 0.2 {}
+balance (see Cmiller under ripple); L=1 keeps its leakage small} 3110 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 -600 0 0 {name=MKU
 W=0.42
 L=1
@@ -520,6 +520,14 @@ C {devices/lab_pin.sym} 3020 -570 0 1 {name=p145 lab=n1}
 C {devices/lab_pin.sym} 3020 -600 0 1 {name=p146 lab=vss}
 T {the clamp for icmp rising, as MKD; it
 also keeps the trim output in compliance} 3110 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3020 -420 0 0 {name=Cmiller W=12 L=12 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -450 0 1 {name=p189 lab=icmp}
+C {devices/lab_pin.sym} 3020 -390 0 1 {name=p190 lab=n1}
+T {0.3 pF across the first stage. Supply ripple moves the trip point,
+and without it n1 swung 0.8 V at 1 MHz near balance, so MKD conducted
+on the peaks and moved the decision by 1.5% at 50 mV of ripple. The
+stage now holds icmp on its trip point at 1 MHz and still integrates
+the difference current over the 5 us decision} 3110 -440 0 0 0.2 0.2 {}
 T {EQUALISE ONLY WITH CAL} 3780 -1150 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3800 -1000 0 0 {name=MPA
 W=0.42
