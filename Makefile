@@ -58,7 +58,7 @@ crossings: all
 # make plots-draw redraws from the last run (or PLOTS_RUN=FOLDER) without simulating.
 PLOTS_CORNERS := tt,ss_cold,ff_hot,ss_lowrc,ff_highrc
 PLOTS_RUN ?= build/plots/run
-PLOTS_SIM := signoff sim scripts/datasheet.toml tc line stb cal noise --corner $(PLOTS_CORNERS) --samples 0 -j 8 --out build/plots/run
+PLOTS_SIM := signoff sim scripts/datasheet.toml tc line stb cal noise psrr --corner $(PLOTS_CORNERS) --samples 0 -j 8 --out build/plots/run
 VENV := build/venv
 
 $(VENV)/plots.stamp: scripts/plot-requirements.txt

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PLOTS = ("tc", "line", "startup", "loops", "noise")
+PLOTS = ("tc", "line", "startup", "loops", "noise", "psrr")
 TYPICAL = "tt"  # the start-up and the loops are drawn at the typical corner alone
 ORDER = ("tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_highrc")
 RECORD = "plots_run.txt"
@@ -135,8 +135,8 @@ def read_wrdata(path, names):
 
 
 def read_curve(path, names):
-    """A curve that benches/trim_sweep.py wrote: its comment, then named columns."""
-    path = need_file(path, "curve written by benches/trim_sweep.py")
+    """A curve that a bench wrote (benches/trim_sweep.py, benches/psrr.sp): its comment, then named columns."""
+    path = need_file(path, "curve written by the bench")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].startswith("#"):
         raise PlotError(f"{path}: no comment line first")
@@ -323,7 +323,25 @@ def plot_noise(run, corners, out, note):
                 "are left out; the core and the trim array at their operating point, the code held at mid code (32).")
 
 
-DRAW = {"tc": plot_tc, "line": plot_line, "startup": plot_startup, "loops": plot_loops, "noise": plot_noise}
+def plot_psrr(run, corners, out, note):
+    curves = []
+    for corner, folder in pick_corners(run, "psrr", corners):
+        _, curve = read_curve(folder / "psrr_curve.csv", ("frequency_hz", "psrr_db"))
+        curves.append((corner, curve, figure(folder / "run.log", "psrr_1mhz_db")))
+    fig, (ax,) = new_figure()
+    for corner, curve, at_1mhz in curves:
+        ax.semilogx(curve["frequency_hz"], curve["psrr_db"], label=f"{corner}: {at_1mhz:.1f} dB at 1 MHz")
+    ax.set(xlabel="Frequency (Hz)", ylabel="Output change per volt of supply (dB re 2.0 uA/V)",
+           title="Supply rejection of the output current: an estimate (small-signal .ac)")
+    ax.grid(True, which="both", alpha=0.3)
+    ax.legend(fontsize=7)
+    return save(fig, out, note([corner for corner, _, _ in curves]) + "\nEstimate: .ac at the operating point, code held at "
+                "mid code (32), output steered to its load; 0 dB is a change of 2.0 uA per volt of supply, -40 dB is 1% per "
+                "volt. It cannot show a shift of the mean under large ripple, which the ripple benches measure.")
+
+
+DRAW = {"tc": plot_tc, "line": plot_line, "startup": plot_startup, "loops": plot_loops, "noise": plot_noise,
+        "psrr": plot_psrr}
 
 
 def main(argv=None):

@@ -151,6 +151,31 @@ class Tables(unittest.TestCase):
         self.assertIn("code 30", about)
         self.assertEqual(curve["temp_c"], [-40.0, 125.0])
 
+    def test_psrr_curve(self):
+        path = folder() / "psrr_curve.csv"
+        path.write_text("# output current change per volt\nfrequency_hz,psrr_db\n10,-52.1\n1e6,-8.9\n")
+        _, curve = plots.read_curve(path, ("frequency_hz", "psrr_db"))
+        self.assertEqual(curve, {"frequency_hz": [10.0, 1e6], "psrr_db": [-52.1, -8.9]})
+
+    def test_psrr_curve_garbled_fails(self):
+        path = folder() / "psrr_curve.csv"
+        path.write_text("# output current change per volt\nfrequency_hz,psrr_db\n10,-52.1\n1e6,nan\n")
+        with self.assertRaisesRegex(plots.PlotError, "not finite"):
+            plots.read_curve(path, ("frequency_hz", "psrr_db"))
+        path.write_text("# output current change per volt\nfrequency_hz,psrr_db\n10,-52.1\n1e6,x\n")
+        with self.assertRaisesRegex(plots.PlotError, "not a number"):
+            plots.read_curve(path, ("frequency_hz", "psrr_db"))
+        path.write_text("frequency_hz,psrr_db\n10,-52.1\n")
+        with self.assertRaisesRegex(plots.PlotError, "no comment line"):
+            plots.read_curve(path, ("frequency_hz", "psrr_db"))
+
+    def test_psrr_without_its_bench_fails(self):
+        doc, run = folder(), folder()
+        (run / "plots_run.txt").write_text("command = signoff sim x\ncommit = abc1234\n")
+        (run / "spec" / "psrr" / "tt").mkdir(parents=True)
+        with self.assertRaisesRegex(plots.PlotError, "psrr_curve.csv: missing"):
+            plots.plot_psrr(run, ["tt"], doc / "plot_psrr.png", lambda drawn: "")
+
     def test_figure_takes_the_last_printed(self):
         path = folder() / "run.log"
         path.write_text("lock_s              =  1.025260e-04\ncode = 3.0000000000e+01\ncode = 3.1e+01\n")

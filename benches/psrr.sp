@@ -1,0 +1,55 @@
+* jacur output current against supply: small-signal .ac of the core and the trim array at mid code
+* An estimate only: the code is held and the output taken at its operating point, so the clocked
+* comparator and SAR are left out, and nothing that rectifies the supply shows here.
+.include $ROOT/build/spice/jacur_core.spice
+
+* SUPPLY
+* the ac source is in series with the dc supply, 1 V, so the output's ac current is its change per volt
+vsupply vdd_dc 0 {vdd}
+vripple vdd vdd_dc dc 0 ac 1
+
+* CORE
+* both loops closed as in the top level
+xcore vdd 0 vgp1 vgp1 vgp2 vgp2 isum isum isum vgo vco jacur_core
+
+* TRIM ARRAY AND LOAD
+* as in benches/noise.sp: mid code (32), output steered to its load
+rcode5 vdd code5 1k
+rcode0 0 code0 1k
+rcal 0 cal 1k
+rcalb vdd calb 1k
+xtrim vdd 0 vgo vco code5 code0 code0 code0 code0 code0 code0 code5 code5 code5 code5 code5
++ cal calb iout icmp jacur_trim
+vsense iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+.nodeset v(vgp1)=0.8 v(vgp2)=0.8
+.ac dec 20 10 10meg
+
+.control
+run
+* PSRR
+* output current change per volt of supply, relative to the 2.0 uA output: 0 dB is 100% per volt,
+* and -40 dB is 1% per volt
+let psrr_db = db(i(vsense)/2u)
+meas ac psrr_10hz_db find psrr_db at=10
+meas ac psrr_1khz_db find psrr_db at=1k
+meas ac psrr_1mhz_db find psrr_db at=1meg
+print psrr_10hz_db psrr_1khz_db psrr_1mhz_db
+
+* CURVE
+* for make plots: frequency in Hz and PSRR in dB, one line a point; not printed as a figure
+let frequency_hz = real(frequency)
+let points = length(frequency_hz)
+echo "# output current change per volt of supply relative to 2.0 uA, in dB, from .ac at the operating point" > psrr_curve.csv
+echo "frequency_hz,psrr_db" >> psrr_curve.csv
+let k = 0
+while k < points
+  let f = frequency_hz[k]
+  let p = psrr_db[k]
+  echo "$&f,$&p" >> psrr_curve.csv
+  let k = k + 1
+end
+.endc
+.end

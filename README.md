@@ -88,11 +88,11 @@ Designer runs:
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
 | `make model` | the model bench at tt, ss_cold and ff_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (about 3 minutes on 8 cores) |
-| `make plots` | the datasheet's benches (tc, line, stb, cal, noise) at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png and plot_noise.png drawn from it, each footnoted with its run's command, corners and commit |
+| `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |
 
-CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make crossings` runs each block's shortest bench at the supply and temperature crossings beyond the sign-off corners. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench, an estimate from small-signal .noise, to the sign-off configuration, and CI does not run it. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
+CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make crossings` runs each block's shortest bench at the supply and temperature crossings beyond the sign-off corners. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) and the PSRR bench (an estimate from .ac) to the sign-off configuration, and CI does not run it. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
 
 ## Pins
 
