@@ -35,8 +35,8 @@ run
 let iout = (v(iout) - v(load))/1k
 
 * WINDOWS
-* quiet: ten periods' time before the ripple starts (104 to 114 us), after the lock at 102.5 us;
-* ripple: ten periods from 134 us, 20 us after the start, when the loops have settled
+* The quiet window holds the 10 us before the ripple starts (104 to 114 us), after the lock at 102.5 us.
+* The ripple window holds ten periods from 134 us, 20 us after the start, when the loops have settled.
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
 foreach name lock_s ripple_mean quiet_mean vdd_ripple vdd_quiet a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0
   let $name = 1e30
