@@ -326,7 +326,6 @@ proc diode_array {x y core} {
 proc opamp {x y core amp} {
   set p ${core}_
   # input pair crossed, two devices a side
-  # Each half's guard ring ties its own n-well to tail: a well on vdd coupled supply ripple into nodes A and B.
   set pair_1 [list [list ${p}node_b ${p}tail ${p}fold1] [list ${p}node_a ${p}tail ${p}fold2]]
   set pair_2 [list [list ${p}node_a ${p}tail ${p}fold2] [list ${p}node_b ${p}tail ${p}fold1]]
   set loads {}
@@ -339,6 +338,8 @@ proc opamp {x y core amp} {
   }
   set cascodes [list [list ${p}vbc ${p}fold1 ${p}mirror] [list ${p}vbc ${p}fold2 $amp]]
   set bias [list [list ${p}vbc ${p}vbn ${p}vbc]]
+  # Each half of the pair has its own n-well, tied to tail by its guard ring. A well on vdd coupled
+  # supply ripple into nodes A and B, which rectified it.
   lassign [column $x $y [list \
       [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_1 ${p}tail] \
       [list sky130_fd_pr__pfet_01v8 2 16 [rail_dummies $loads vdd] vdd]]] x1 top1
