@@ -168,3 +168,28 @@ The plan's matching budget and floorplan were read against the requirements and 
      - The benches are budgeted as runs times measured time, on the extracted core. The trim search makes the SAR's six trials at operating points instead of sweeping all 64 codes twice, which cut a tc run on the extracted core from about 5 minutes to about 1 minute.
      - The time of CI on a clean clone, given in the closing note of each change.
 
+
+Review of calibration under supply ripple
+-----------------------------------------
+
+The PMIC's converters run at wake, when the calibration happens. A run of the cal deck with 50 mV of 1 MHz ripple on the supply gave W3, and the plan's own review of the ripple check gave A4. Both are covered on the extracted core with the trim array and comparator as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W3
+     - With 50 mV at 1 MHz on the supply through the whole calibration, the cal deck gave -1.59% at tt, -1.98% at ss_cold and -0.81% at ff_hot, with the code moved by one at most. The ripple moved the locked output's mean by -1.05% at tt, and the comparator's decision by about 1.5% the other way.
+     - major
+     - Each op-amp's input pair sits in its own n-well tied to tail, because the gate-to-well capacitance on vdd put the ripple on nodes A and B, whose diodes rectified it. The cascode bias device became a low-VT W=8 L=1 device, so that the pair keeps at least 0.21 V of VSD at ff and 125 C without its body effect. A 0.3 pF MIM capacitor across the comparator's first stage stops n1 swinging with the ripple near balance, where the clamp MKD had rectified it. The design notes give the runs.
+     - ripple_shift_cal, ripple_error_cal and ripple_shift_lock at every corner (at most 0.027% and -0.18 to +0.38%), the cal and stb benches at every corner, and DRC and LVS of the drawn core (signoff/jacur_core.toml).
+   * - A4
+     - A ripple check on the error alone cannot see a shift that calibration absorbs. A shift common to the comparator path and the output moves the code and leaves the error small, yet a part calibrated under ripple that then sleeps on a quiet supply moves by the whole shift.
+     - major
+     - The check runs both ways, each in one deck: a calibration under ripple with the ripple stopped after the lock, and a quiet calibration with ripple after the lock. Each compares the locked output's mean over ten whole periods with ripple against its quiet mean at the same code, and the error is read on the quiet supply.
+     - ripple_shift_cal and ripple_shift_lock at every corner.

@@ -24,6 +24,8 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (build/signoff/jacur/spec/table.md, SIGNOFF PASS). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
 
+The three supply ripple rows (ripple_shift_cal, ripple_error_cal, ripple_shift_lock) and the op-amp and comparator changes that they called for came after that run, so the table below does not hold them. Their figures at the five corners, and the other benches run again after the changes, are in the design notes (Supply ripple). A full sign-off run has not been made since.
+
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
@@ -62,11 +64,11 @@ Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-
 
 ![jacur_core layout](doc/jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,664 um² (405 x 379 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,210 um² (403.5 x 379 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
 
 - Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
 - Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.
-- Each op-amp input pair is crossed, two devices a side, and its loads and sinks are interdigitated.
+- Each op-amp input pair is crossed, two devices a side, each half in its own n-well tied to the pair's tail, and its loads and sinks are interdigitated.
 - Each core's PMOS units (both branches, op-amp tail and bias, and its copy into the sum) form one row with dummies at both ends, mirrored about its middle.
 - A substrate ring surrounds the cell, every device group has its own guard ring and well tie, and every port is labelled on metal3.
 

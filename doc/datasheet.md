@@ -6,7 +6,7 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 - tempco 18 to 37 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
 - 1.7 to 1.95 V supply, 15.6 uA of supply current in sleep at the typical corner
 - lock within 103 us of the start of the supply ramp, on a 100 kHz clock
-- drawn core of 405 x 379 um (both cores, op-amps, start-ups and the summing mirror)
+- drawn core of 403.5 x 379 um (both cores, op-amps, start-ups and the summing mirror)
 
 The figures above are those of the characteristics table, which names its runs.
 
@@ -91,6 +91,10 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Tempco, box method | -40 to 125 C at the locked code, five corners | 17.7 | 22.6 | 36.9 | ppm/C | extracted |
 | Tempco, box method | 3 sigma, mismatch | | | 53.3 | ppm/C | extracted |
 | Line regulation | 1.7 to 1.95 V at the locked code, five corners | +0.28 | +0.42 | +0.64 | %/V | extracted |
+| Shift of the output under supply ripple | 50 mV at 1 MHz, calibrated under ripple, then the ripple stopped, five corners | -0.027 | -0.0005 | 0.000 | % | extracted |
+| Shift of the output under supply ripple | 50 mV at 1 MHz switched on after a quiet calibration, five corners | -0.025 | 0.000 | +0.001 | % | extracted |
+| Calibrated output error after calibration under ripple | 50 mV at 1 MHz, read on a quiet supply, five corners | -0.18 | +0.27 | +0.38 | % | extracted |
+| Output change per volt of supply at 1 MHz | .ac at code 32, relative to 2.0 uA, five corners | -11.9 | -8.9 | -5.9 | dB | estimate, extracted |
 | Untrimmed output at code 32 | five corners | -12.9 | +1.9 | +19.5 | % | extracted |
 | Locked code | five corners, whole circuit | 11 | 30 | 51 | | extracted |
 | Locked code | 3 sigma, mismatch, whole circuit | 9.9 | | 51.8 | | extracted |
@@ -109,11 +113,13 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
 | Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit b8ed638 | | 0.154 | | mm² | layout |
 
+The three ripple rows and the supply rejection row come from `signoff sim` runs after the op-amp and comparator changes that the ripple check called for (design notes, Supply ripple), and the other rows from the sign-off run before them. After those changes the tc, line, stb and sleep benches gave 22.7 ppm/C, 0.40 %/V, 74.0 and 74.8 degrees and 15.6 uA at tt, line regulation of at most 0.53 %/V and margins of at least 72.4 degrees at the five corners, and the cal bench errors of -0.31 to +0.27% (extracted).
+
 The typical column is the tt corner. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
 
 ## Typical characteristics
 
-Each plot names its run and commit in its footnote. They come from one run of `make plots` (`signoff sim scripts/datasheet.toml tc line stb cal noise` at the five corners, without mismatch).
+Each plot names its run and commit in its footnote. They come from one run of `make plots` (`signoff sim scripts/datasheet.toml tc line stb cal noise` at the five corners, without mismatch), except the supply rejection plot, which was drawn from its own run by `scripts/plots.py --only psrr`.
 
 ![Output current against temperature](plot_tc.png)
 
@@ -134,6 +140,10 @@ Gain and phase of both op-amp loops at tt, each broken by Tian's method (core ex
 ![Output noise current density](plot_noise.png)
 
 Output noise current density at each corner with the code held at 32. This is an estimate from a small-signal .noise analysis: ngspice has no periodic noise analysis, so the clocked comparator and the SAR are left out. The noise integrates to 413 to 542 pA rms from 0.1 Hz to 10 kHz, about 0.025% of the output, and is 60 to 80 pA/sqrt(Hz) at 1 Hz (run of `make plots`, core extracted).
+
+![Supply rejection of the output current](plot_psrr.png)
+
+Output current change per volt of supply at each corner, relative to the 2.0 uA output (0 dB is 2.0 uA per volt), with the code held at 32 and the output steered to its load. This is an estimate from a small-signal .ac analysis of the core and the trim array: it leaves out the comparator and the SAR, and it cannot show a shift of the output's mean under large ripple, which the ripple benches measure. It is -47 to -59 dB at 10 Hz and about -40 dB at 1 kHz. At 1 MHz the output moves by 25 to 51% of 2.0 uA per volt, 1.3 to 2.5% peak at 50 mV of ripple. Most of that comes through the trim array's junctions to its n-well: with both of its gate lines made to follow vdd exactly, the figure at tt improved only from -8.9 to -12.0 dB (scratch). The figures come from benches/psrr.sp, run by `signoff sim scripts/datasheet.toml psrr` at the five corners, core extracted.
 
 ## Real-number model
 
@@ -157,4 +167,4 @@ The figures come from `make model` at commit f2ad80a (`signoff sim signoff/jacur
 
 ![Drawn core](jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 405 x 379 um (0.154 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 403.5 x 379 um (0.153 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.

@@ -162,3 +162,53 @@ The model bench (benches/model_bench.py) simulates the blocks at the corner thro
 - The comparator's trip point was first read from a 113-point dc sweep of a test current at the locked code, and the bench took 4.3 minutes at tt. A bisection of twelve operating points over the same range (7 pA, 4 ppm of the reference, at the end) takes the bench to 38 s, with the same code and an offset within 0.005% of the reference.
 - At ss_cold the model locked code 49 where the transistors locked 48, an error of 0.68% (inside the 1% row, but one whole code). The transistors' trial at code 49 lies only 1.5e-5 of the reference above the trip, while the cubic fitted through the whole core sweep about 27 C missed the cores' currents at -40 C by 1e-4. The expansion is now taken about the corner's own temperature and passes through the cores' currents measured there, so the fit's residual only acts away from the calibration temperature. All three corners then lock the transistors' code, with errors of 0, -0.0006 and -0.0002% (signoff sim of the model bench at tt, ss_cold and ff_hot).
 - The sign-off options now select KLU, which gave the same figures as the sparse solver in the model bench at tt and ss_cold, about 20% faster. ngspice refuses .noise under KLU ("not (yet) supported"), so benches/noise.sp selects the sparse solver itself.
+
+## Supply ripple
+
+The ripple benches add a sine of 50 mV amplitude (100 mV peak to peak) at 1 MHz in series with the supply ramp. benches/ripple_cal.sp keeps it on from the start of the ramp through the calibration and stops it at 114 us, on a zero crossing, with a second source that adds the same sine inverted from there. benches/ripple_lock.sp calibrates on a quiet supply and starts the ripple at 114 us. Each deck takes the locked output's mean over ten whole periods with ripple and over ten periods on the quiet supply, at the same code, and gives their difference (shift_pct) and the error on the quiet supply against the reference source's 2.0 uA (error_pct). A deck fails when any of its measures fails or when the code differs between the two windows.
+
+- The windows start 1.5 us after the lock and 20 us after the ripple starts or stops. With the ripple switched on at a fixed code, the output's mean settled with a time constant of about 3 us and was within 0.1% of its final shift after 20 us (scratch, locked path, schematic core, tt).
+- The step is 25 ns, 40 points a period. The shift read 5% larger at 50 ns than at 10 ns, and 0.3% larger at 20 ns (same scratch deck).
+- The trip points quoted below come from a bisection of a test current drawn from icmp at a fixed code, eight timed decisions from an equalised start after a trial 25% low, as in the offset bench (scratch, core, trim array at code 30 and comparator, tt). Its resolution is 0.016% of 2.0 uA.
+
+Three failures were met on the way.
+
+- **The op-amp input pair's well rectified the ripple.** The first runs gave a shift of -1.05% in both decks at tt, and a quiet error of -0.52% at code 29 after a calibration under ripple, where the quiet calibration locked code 30 (`signoff sim signoff/jacur.toml ripple_cal ripple_lock --corner tt`, extracted core). With the code fixed and the output steered to its load, the ripple moved the first core's current by -0.98%, the second's by -1.08% and the output by -1.04% (scratch, tt, extracted), so the shift came from the cores. The gate lines followed vdd to within 1.8 mV peak to peak (vgp1, vgp2) and 2.5 mV (vgo), but nodes A and B of the first core carried 32 and 53 mV peak to peak. Each op-amp's low-VT input pair had its n-well on vdd, and the gate-to-well capacitance of its two W=28 L=14 devices a side coupled the supply into nodes A and B. Node B has the higher impedance, so the two nodes carried different ripple, and the weak-inversion diodes under them rectified it differently, which moved the PTAT balance. On the schematic core the output's shift was -0.80%. It fell to -0.002% with the pair's well on a quiet supply and to +0.01% with the well tied to tail (scratch, tt). Each half of the pair now sits in its own well tied to tail through its guard ring, in the schematic and in the layout.
+- **The pair then left saturation at ff and 125 C.** Without the body effect the pair's common source (tail) fell by 0.1 to 0.15 V, and at ff_hot and ff_highrc it sat only 20 mV above the folding nodes (operating points, schematic core). The folding nodes sat at 0.70 to 0.74 V, set through the folding cascodes by the long W=1 L=10 device under vbc, which had been chosen to keep the sinks saturated. The cal bench at ff_highrc locked code 47 with an error of -2.19% (`signoff sim signoff/jacur.toml cal --corner ff_highrc`, extracted). The device under vbc is now a low-VT W=8 L=1 device. The folding nodes then sit at 0.39 to 0.49 V, the pair keeps at least 0.21 V of VSD and the sinks at least 0.39 V at the five corners (operating points, schematic core), and the cascodes run saturated at tt and ff, which raised each loop's DC gain at tt from 50 to 77 dB (stb bench, extracted).
+- **The comparator's clamp rectified the ripple.** After the core fixes the shifts were at most 0.03% at tt, but a calibration under ripple still locked lower codes than a quiet one: 28 against 30 at tt (quiet error -1.31%), 46 against 49 at ss_cold and 9 against 11 at ss_lowrc (-1.70% and -1.85%), all before the bias change, and 11 against 12 at ff_hot and 49 against 51 at ff_highrc after it (-1.09% and -1.47%) (signoff sim of ripple_cal and ripple_lock, extracted). At a fixed code the comparator's trip point moved from -0.26% on a quiet supply to +1.20% under ripple (scratch search above, extracted core). Near balance the first inverter's trip point moves with the supply while icmp does not follow it, so n1 swung between 0.57 and 1.39 V every period with icmp near 0.71 V, cmp toggled at 1 MHz, and the clamp MKD conducted on the peaks and pumped charge into icmp. With both clamps removed the trip point moved by only -0.02%, but the clamps keep the next decision from starting at a rail. Capacitors of 10 pF from vgo and 3 pF from vco to vdd cut the move only to 0.98%, and 1 pF from n1 to ground to 0.81%. A MIM capacitor of 0.3 pF across the first stage (n1 to icmp) holds icmp on the stage's trip point at 1 MHz and leaves the decision's 5 us integration of the difference current unchanged. Near balance under ripple n1 then stays within 0.69 to 0.77 V, the move is -0.05%, and the quiet trip point stays at -0.26% (same search, extracted core).
+
+The comparator and the trim array are schematics, so the last fix has no layout yet. After the three fixes both decks give the figures below (`signoff sim signoff/jacur.toml ripple_cal ripple_lock cal --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc -j 3`, core extracted, trim array and comparator schematic). The code under ripple equals the quiet cal bench's code at every corner except ss_cold, where it is one higher.
+
+| Corner | ripple_cal code | ripple_cal shift | Quiet error after ripple_cal | ripple_lock code | ripple_lock shift | cal bench code, error |
+|---|---|---|---|---|---|---|
+| tt | 30 | -0.0005% | +0.27% | 30 | 0.000% | 30, +0.27% |
+| ss_cold | 49 | -0.027% | +0.38% | 48 | -0.025% | 48, -0.31% |
+| ff_hot | 12 | -0.001% | -0.18% | 12 | -0.001% | 12, -0.18% |
+| ss_lowrc | 11 | -0.014% | +0.04% | 11 | -0.014% | 11, +0.04% |
+| ff_highrc | 51 | 0.000% | -0.12% | 51 | +0.001% | 51, -0.12% |
+
+Each deck runs 144 us with the d_cosim SAR. The CPU times below (user plus system) come from rerunning the run folders of that command by hand under /usr/bin/time, one run a core on this machine, and gave the same figures. The two benches add about 6 CPU minutes to a sign-off run.
+
+| Deck | tt | ss_cold | ff_hot | ss_lowrc | ff_highrc |
+|---|---|---|---|---|---|
+| ripple_cal | 40.7 s | 44.2 s | 32.2 s | 37.3 s | 37.5 s |
+| ripple_lock | 33.8 s | 36.1 s | 32.0 s | 36.7 s | 35.0 s |
+
+The other benches were run again after the changes, one configuration run each on the extracted core (`signoff sim signoff/jacur.toml BENCH --corner ...`). Every row they feed is met.
+
+| Bench | Corners | After the changes | Before (sign-off run at f781bf9) |
+|---|---|---|---|
+| cal | five | codes 30, 48, 12, 11, 51; -0.31 to +0.27% | -0.18 to +0.36% |
+| tc | tt, with 16 samples | 22.7 ppm/C, 38.8 ppm/C at mean + 3 sigma | 22.6 ppm/C |
+| line | five | 0.40 %/V at tt, at most 0.53 %/V (ss_cold) | at most 0.64 %/V (ss_lowrc) |
+| stb | five | margins 72.4 to 75.7 deg, DC loop gain 50.6 to 77.3 dB | 71.2 to 75.7 deg |
+| sleep | tt | 15.58 uA | 15.59 uA |
+| settle | five | at most 0.0005% | at most 0.0016% |
+| offset | five, 20 samples | -0.34 to -0.07%, none unresolved | -0.33 to -0.09% |
+| startup | five, 5 samples | at least 99.996% | at least 99.98% |
+| cal_mismatch | tt, ss_cold, ff_hot, 16 samples | codes 10.3 to 52.2 and errors -0.70 to +1.07% at mean and 3 sigma | codes 9.9 to 51.8, errors -0.70 to +1.09% |
+| model | tt, ss_cold, ff_hot | model against transistors -0.0003 to +0.0006%, DNL at most 0.0094 LSB | -0.0006 to +0.0003%, 0.0066 LSB |
+
+`signoff run signoff/jacur_core.toml` gives SIGNOFF PASS for the changed layout (DRC 0 in KLayout and Magic, LVS match, area 153,210 um²). Every planted fault's patch still applies. With opamp_inputs_swapped applied to a copy of the tree, the sleep bench gives 198 uA at tt against the 23 uA row (signoff sim, extracted), so the fault is still caught. The full sign-off run, the crossings of `make crossings`, `make model`'s histograms and `make plots` were not run again.
+
+The small-signal PSRR of the output (benches/psrr.sp, in the datasheet) runs under the sign-off options, KLU included; only .noise needs the sparse solver. It gives -8.9 dB at 1 MHz at tt (output change per volt relative to 2.0 uA) and cannot see the rectification above, which is why the ripple check is a transient.
