@@ -22,41 +22,44 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit f781bf9, run in a working copy on this machine (build/signoff/jacur/spec/table.md, SIGNOFF PASS). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml -j 3` at commit d19b2a8, run in a working copy on this machine (spec/table.md of the run, SIGNOFF PASS, 21.5 minutes on 3 cores). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
 
-The three supply ripple rows (ripple_shift_cal, ripple_error_cal, ripple_shift_lock) and the op-amp and comparator changes that they called for came after that run, so the table below does not hold them. Their figures at the five corners, and the other benches run again after the changes, are in the design notes (Supply ripple). A full sign-off run has not been made since.
+The last three rows, calibration under 50 mV of 1 MHz supply ripple, are the project's own. The design notes (Supply ripple) give their figures at each corner and the changes that they called for.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.2677 | % | tt | 0.2677 | 0.2677 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.26735 | % | tt | 0.26735 | 0.26735 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.36315 | % | ss_cold | -0.1767 | 0.36315 | met on the schematic |
-| Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33203 | % | ss_cold sample 17 | -0.33203 | -0.089844 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 36.914 | ppm/C | ss_lowrc | 17.749 | 36.914 | met on the schematic |
-| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.6383 | %/V | ss_lowrc | 0.2801 | 0.6383 | met on the schematic |
-| Phase margin of the first core's op-amp loop | at least 50 | 71.152 | deg | ss_cold | 71.152 | 74.901 | met on the schematic |
-| Phase margin of the second core's op-amp loop | at least 50 | 72.1 | deg | ss_cold | 72.1 | 75.699 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | -0.30975 | % | ss_cold | -0.30975 | 0.26735 | met on the schematic |
+| Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33984 | % | ss_cold sample 18 | -0.33984 | -0.066406 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 35.022 | ppm/C | ss_lowrc | 17.805 | 35.022 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.5344 | %/V | ss_cold | 0.3061 | 0.5344 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 72.356 | deg | ss_lowrc | 72.356 | 74.816 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 73.457 | deg | ss_lowrc | 73.457 | 75.713 | met on the schematic |
 | First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 4 | 99.999 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.98 | % | ss_cold sample 5 | 99.98 | 100 | met on the schematic |
-| Supply current with the comparator and logic off, output delivered | at most 23 | 15.585 | uA | tt | 15.585 | 15.585 | met on the schematic |
-| Calibrated current of the model against the transistors | at least -1, at most 1 | -0.0006 | % | ss_cold | -0.0006 | 0.0003 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.996 | % | ss_cold sample 2 | 99.996 | 100 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 15.576 | uA | tt | 15.576 | 15.576 | met on the schematic |
+| Calibrated current of the model against the transistors | at least -1, at most 1 | 0.0006 | % | ss_cold | -0.0003 | 0.0006 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the self-checking logic bench | at least 100 | 11180 |  | tt | 11180 | 11180 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 22.584 | ppm/C | tt | 22.584 | 22.584 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.48 | % | ss_lowrc | -12.938 | 19.48 | missed on the schematic (stretch) |
-| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 53.34 | ppm/C | tt, 3sigma of 16 samples | -4.4119 | 53.34 | met on the schematic |
-| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.24 |  | ss_cold, 3sigma of 16 samples | 10.068 | 53.24 | met on the schematic |
-| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.9375 |  | ff_hot, 3sigma of 16 samples | 9.9375 | 51.8 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0888 | % | ff_hot, 3sigma of 16 samples | -0.70349 | 1.0888 | met on the schematic |
-| Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0066 | LSB | tt | -0.0003 | 0.0066 | met on the schematic |
-| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.0015896 | % | ss_cold | 0 | 0.0015896 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 5 | 100 | 100 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 22.728 | ppm/C | tt | 22.728 | 22.728 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.523 | % | ss_lowrc | -12.94 | 19.523 | missed on the schematic (stretch) |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 45.518 | ppm/C | ff_hot, 3sigma of 16 samples | -1.988 | 45.518 | met on the schematic |
+| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.603 |  | ff_hot, 3sigma of 16 samples | 10.603 | 51.454 | met on the schematic |
+| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.255 |  | ff_hot, 3sigma of 16 samples | 10.255 | 52.237 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0695 | % | ff_hot, 3sigma of 16 samples | -0.70038 | 1.0695 | met on the schematic |
+| Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0094 | LSB | ss_cold | -0.0011 | 0.0094 | met on the schematic |
+| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.00045412 | % | ss_cold | 0 | 0.00045412 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 2 | 100 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
+| Locked output's mean with 50 mV of 1 MHz supply ripple against its quiet mean, after a calibration under ripple | at least -0.5, at most 0.5 | -0.026849 | % | ss_cold | -0.026849 | 0 | met on the schematic |
+| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of 1 MHz supply ripple | at least -2, at most 2 | 0.3771 | % | ss_cold | -0.1771 | 0.3771 | met on the schematic |
+| Locked output's mean with 50 mV of 1 MHz supply ripple switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | -0.025379 | % | ss_cold | -0.025379 | 0.00065078 | met on the schematic |
 
 Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the table gives mean - 3 sigma and mean + 3 sigma. ss_lowrc and ff_highrc are the crossings of passives against transistors (ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones). The open items are listed in `signoff/pending`, which CI prints.
 

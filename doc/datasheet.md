@@ -113,7 +113,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
 | Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit b8ed638 | | 0.154 | | mm² | layout |
 
-The three ripple rows and the supply rejection row come from `signoff sim` runs after the op-amp and comparator changes that the ripple check called for (design notes, Supply ripple), and the other rows from the sign-off run before them. After those changes the tc, line, stb and sleep benches gave 22.7 ppm/C, 0.40 %/V, 74.0 and 74.8 degrees and 15.6 uA at tt, line regulation of at most 0.53 %/V and margins of at least 72.4 degrees at the five corners, and the cal bench errors of -0.31 to +0.27% (extracted).
+The three ripple rows and the supply rejection row come from `signoff sim` runs after the op-amp and comparator changes that the ripple check called for (design notes, Supply ripple), and the other rows from the sign-off run before them. A sign-off run after the changes (commit d19b2a8) met every row, and the design notes give the figures that moved. After those changes the tc, line, stb and sleep benches gave 22.7 ppm/C, 0.40 %/V, 74.0 and 74.8 degrees and 15.6 uA at tt, line regulation of at most 0.53 %/V and margins of at least 72.4 degrees at the five corners, and the cal bench errors of -0.31 to +0.27% (extracted).
 
 The typical column is the tt corner. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
 
