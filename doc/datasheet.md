@@ -111,7 +111,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Model against transistors | calibrated current, five corners | -0.0006 | 0 | +0.0003 | % | model |
 | Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
-| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit b8ed638 | | 0.154 | | mm² | layout |
+| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit e52bd11 | | 0.153 | | mm² | layout |
 
 The three ripple rows and the supply rejection row come from `signoff sim` runs after the op-amp and comparator changes that the ripple check called for (design notes, Supply ripple), and the other rows from the sign-off run before them. A sign-off run after the changes (commit d19b2a8) met every row, and the design notes give the figures that moved. After those changes the tc, line, stb and sleep benches gave 22.7 ppm/C, 0.40 %/V, 74.0 and 74.8 degrees and 15.6 uA at tt, line regulation of at most 0.53 %/V and margins of at least 72.4 degrees at the five corners, and the cal bench errors of -0.31 to +0.27% (extracted).
 

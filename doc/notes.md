@@ -209,6 +209,6 @@ The other benches were run again after the changes, one configuration run each o
 | cal_mismatch | tt, ss_cold, ff_hot, 16 samples | codes 10.3 to 52.2 and errors -0.70 to +1.07% at mean and 3 sigma | codes 9.9 to 51.8, errors -0.70 to +1.09% |
 | model | tt, ss_cold, ff_hot | model against transistors -0.0003 to +0.0006%, DNL at most 0.0094 LSB | -0.0006 to +0.0003%, 0.0066 LSB |
 
-`signoff run signoff/jacur_core.toml` gives SIGNOFF PASS for the changed layout (DRC 0 in KLayout and Magic, LVS match, area 153,210 um²). Every planted fault's patch still applies. With opamp_inputs_swapped applied to a copy of the tree, the sleep bench gives 198 uA at tt against the 23 uA row (signoff sim, extracted), so the fault is still caught. A full `signoff run signoff/jacur.toml -j 3` at commit d19b2a8 then gave SIGNOFF PASS, with 30 of 30 rows met (the untrimmed stretch row missed, as before) and all three planted faults caught, in 21.5 minutes and 57 CPU minutes. The crossings of `make crossings`, `make model`'s histograms and the other plots of `make plots` were not run again.
+`signoff run signoff/jacur_core.toml` gives SIGNOFF PASS for the changed layout (DRC 0 in KLayout and Magic, LVS match, area 153,210 um²). Every planted fault's patch still applies. With opamp_inputs_swapped applied to a copy of the tree, the sleep bench gives 198 uA at tt against the 23 uA row (signoff sim, extracted), so the fault is still caught. A full `signoff run signoff/jacur.toml -j 3` at commit d19b2a8 then gave SIGNOFF PASS, with every row met except the untrimmed stretch row, which gates nothing, and all three planted faults caught, in 21.5 minutes and 57 CPU minutes. The crossings of `make crossings`, `make model`'s histograms and the other plots of `make plots` were not run again.
 
 The small-signal PSRR of the output (benches/psrr.sp, in the datasheet) runs under the sign-off options, KLU included; only .noise needs the sparse solver. It gives -8.9 dB at 1 MHz at tt (output change per volt relative to 2.0 uA) and cannot see the rectification above, which is why the ripple check is a transient.
