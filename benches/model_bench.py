@@ -12,32 +12,45 @@ REF_SHUNT = 200e6  # the reference source's own resistance in the rig (rref), oh
 LEGS = (0, 1, 2, 4, 8, 16, 32)
 TRIP_RANGE = (-4e-9, 24e-9)  # test current at the locked code, ends of the bisection (A)
 TRIP_STEPS = 12  # halvings: 7 pA, 4 ppm of the reference
-TRIP = re.compile(r"^trip (\S+) (\S+) (\S+) (\S+)$", re.M)
-CORE_SWEEP = (-40, 125, 15)  # C
-PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", "g_base",
-              "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path",
-              "ref_loss", "cmp_offset")
-LEG = re.compile(r"^leg (\d+) (\S+) (\S+) (\S+)$", re.M)
-OUTPUT = re.compile(r"^out (\d+) (\S+) (\S+) (\S+)$", re.M)
+EQ_RELEASE = 5e-6  # eq falls in the rig's transients (teq), s
+DECISION = 5e-6  # eq low to the comparator's sample, half the 100 kHz clock, s
+WEIGHT_SWEEP = (-40, 125, 15)  # C
+TC_SWEEP = (-40, 125, 5)  # C, as jacur_model_run.sv steps it
+WEIGHTS = ("g_base", "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path")
+DRIFTS = ("g_base", "g_legs", "g_half", "path")  # the binary legs share one drift
+PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", *WEIGHTS, "ref_loss",
+              "cmp_offset") + tuple(f"{name}_t{power}" for name in DRIFTS for power in (1, 2, 3))
+TRIP = re.compile(r"^trip (\S+) (\S+) (\S+)$", re.M)
 RESULT = re.compile(r"^result set=0 code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
 CALIBRATED = re.compile(r"^calibrated set=0 iout=(\S+)$", re.M)
+SWEPT = re.compile(r"^sweep set=0 temp=(\S+) iout=(\S+)$", re.M)
+CAL_FIGURE = re.compile(r"^(lock_us|error_pct|code|saturated) = (\S+)$", re.M)
 
 
 # MEASUREMENTS
 
-def read_blocks(text):
-    """Leg currents (code: comparator path, copy a, copy b) and output-path currents (code: output, a, b)."""
-    legs = {int(c): (float(i), float(a), float(b)) for c, i, a, b in LEG.findall(text)}
-    outputs = {int(c): (float(i), float(a), float(b)) for c, i, a, b in OUTPUT.findall(text)}
+def read_point(path, columns):
+    """The vectors of the one wrdata row that follows an operating point."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2 * columns:
+        raise ValueError(f"{path}: expected one row of {columns} vectors")
+    try:
+        return tuple(float(value) for value in rows[0][1::2])
+    except ValueError:
+        raise ValueError(f"{path}: not a wrdata row: {' '.join(rows[0])}") from None
+
+
+def check_blocks(legs, outputs):
     if set(legs) != set(LEGS):
         raise ValueError(f"leg currents at codes {sorted(legs)}, expected {list(LEGS)}")
     if not {0, 63} <= set(outputs):
         raise ValueError(f"output currents at codes {sorted(outputs)}, expected 0 and 63 among them")
-    return legs, outputs
 
 
 def trim_weights(legs, outputs):
-    """Leg weights in output-diode currents: the base, the six binary legs, the half unit and the output path's gain."""
+    """Leg weights in output-diode currents: the base, the six binary legs, the half unit and the output path's gain.
+    legs: code to (comparator path, copy a, copy b); outputs: code to (output, copy a, copy b)."""
+    check_blocks(legs, outputs)
     ratio = {code: current / (a + b) for code, (current, a, b) in legs.items()}
     base = ratio[0]
     weights = [ratio[1 << k] - base for k in range(6)]
@@ -48,6 +61,28 @@ def trim_weights(legs, outputs):
     path = (high - low) / sum(weights)
     half = low / path - base
     return base, weights, half, path
+
+
+def drift_weights(comparator, outputs):
+    """The base, all binary legs together, the half unit and the output path, from the comparator path and
+    the output at codes 0 and 63 (each code to current, copy a, copy b)."""
+    for name, currents in (("comparator path", comparator), ("output", outputs)):
+        if set(currents) != {0, 63}:
+            raise ValueError(f"{name} currents at codes {sorted(currents)}, expected 0 and 63")
+    ratio = {code: current / (a + b) for code, (current, a, b) in comparator.items()}
+    out = {code: current / (a + b) for code, (current, a, b) in outputs.items()}
+    legs = ratio[63] - ratio[0]
+    if legs <= 0 or out[0] <= 0:
+        raise ValueError("the trim legs carry no current")
+    path = (out[63] - out[0]) / legs
+    return dict(g_base=ratio[0], g_legs=legs, g_half=out[0] / path - ratio[0], path=path)
+
+
+def weight_values(base, weights, half, path):
+    """The weights by their parameter names."""
+    if len(weights) != 6:
+        raise ValueError(f"{len(weights)} binary legs, expected 6")
+    return dict(zip(WEIGHTS, (base, *weights, half, path)))
 
 
 def signed_worst(values):
@@ -68,7 +103,7 @@ def dnl_lsb(base, weights):
 
 
 def read_trip(text):
-    """Test current, comparator output, reference pin and comparator-path current at the bisection's two ends."""
+    """Test current, comparator output at its sample and reference pin, at the bisection's two ends."""
     rows = [[float(v) for v in row] for row in TRIP.findall(text)]
     if len(rows) != 2:
         raise ValueError(f"{len(rows)} trip lines, expected the bisection's two ends")
@@ -86,6 +121,15 @@ def trip_point(currents, levels, threshold, *others):
             at = [v[k - 1] + share * (v[k] - v[k - 1]) for v in (currents, *others)]
             return at[0], at[1:]
     raise ValueError("the comparator output does not cross half the supply in the sweep")
+
+
+def comparator_offset(isum, weights, code, test, loss):
+    """Offset that puts the model's trip where the timed decision falls: the model's own current at the code
+    of the bisection plus the test current there, against the reference less its loss."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"code {code} outside the trim")
+    units = weights["g_base"] + sum(weights[f"g_leg{k}"] for k in range(6) if code >> k & 1)
+    return isum * units + test - REFERENCE * (1 - loss)
 
 
 def least_squares(xs, ys, powers):
@@ -110,16 +154,38 @@ def least_squares(xs, ys, powers):
     return coefficients
 
 
-def core_expansion(temperatures, currents, t0, i0):
-    """Relative coefficients of I = I0 (1 + c1 dT + c2 dT^2 + c3 dT^3), dT from t0, through the current i0
+def cubic_expansion(temperatures, values, t0, v0):
+    """Relative coefficients of V = V0 (1 + c1 dT + c2 dT^2 + c3 dT^3), dT from t0, through the value v0
     measured at t0, and the worst residual over the sweep in %."""
-    if i0 <= 0 or min(currents, default=0) <= 0:
-        raise ValueError("a core's current is not positive")
+    if v0 <= 0 or min(values, default=0) <= 0:
+        raise ValueError("a current or weight to expand is not positive")
     deltas = [t - t0 for t in temperatures]
-    c1, c2, c3 = least_squares(deltas, [i / i0 - 1 for i in currents], (1, 2, 3))
-    fitted = [i0 * (1 + c1 * d + c2 * d * d + c3 * d ** 3) for d in deltas]
-    residual = max(abs(f / i - 1) for f, i in zip(fitted, currents)) * 100
+    c1, c2, c3 = least_squares(deltas, [v / v0 - 1 for v in values], (1, 2, 3))
+    fitted = [v0 * (1 + c1 * d + c2 * d * d + c3 * d ** 3) for d in deltas]
+    residual = max(abs(f / v - 1) for f, v in zip(fitted, values)) * 100
     return (c1, c2, c3), residual
+
+
+def weight_drift(temperatures, over_temperature, t0, at_t0):
+    """Cubic expansion of each drift weight about t0 through its value there, from the weights at each swept
+    temperature: {name: (c1, c2, c3)} and the worst residual in %."""
+    if len(over_temperature) != len(temperatures):
+        raise ValueError(f"weights at {len(over_temperature)} of {len(temperatures)} temperatures")
+    coefficients, worst = {}, 0.0
+    for name in DRIFTS:
+        series = [values[name] for values in over_temperature]
+        coefficients[name], residual = cubic_expansion(temperatures, series, t0, at_t0[name])
+        worst = max(worst, residual)
+    return coefficients, worst
+
+
+def tc_error_pct(temperatures, model, transistors):
+    """Signed worst of the model's output against the transistors' over a sweep, in % of the transistors'."""
+    if not temperatures or len(model) != len(temperatures) or len(transistors) != len(temperatures):
+        raise ValueError("need the model's and the transistors' output at each temperature of the sweep")
+    if min(transistors) <= 0:
+        raise ValueError("the transistors' output is not positive")
+    return signed_worst([(m / t - 1) * 100 for m, t in zip(model, transistors)])
 
 
 def parameter_text(values):
@@ -137,29 +203,60 @@ def read_model_run(text):
     return int(result.group(1)), float(result.group(3)), float(calibrated.group(1))
 
 
+def read_model_sweep(text):
+    """The output of a one-set model run over TC_SWEEP, as temperatures and currents."""
+    rows = [(float(t), float(i)) for t, i in SWEPT.findall(text)]
+    first, last, every = TC_SWEEP
+    if [t for t, _ in rows] != list(range(first, last + 1, every)):
+        raise ValueError(f"the model sweep printed {len(rows)} temperatures, expected {first} to {last} C")
+    return [t for t, _ in rows], [i for _, i in rows]
+
+
+def read_cal(text):
+    """Code, lock time, calibrated output (A) and saturation of the cal deck's printout."""
+    found = {}
+    for name, value in CAL_FIGURE.findall(text):
+        if name in found:
+            raise ValueError(f"the cal deck printed {name} twice")
+        found[name] = float(value)
+    missing = [name for name in ("lock_us", "error_pct", "code", "saturated") if name not in found]
+    if missing:
+        raise ValueError(f"the cal deck printed no {', '.join(missing)}")
+    code = found["code"]
+    if code != int(code) or not 0 <= code <= 63:
+        raise ValueError(f"the cal deck locked no code: {code}")
+    return int(code), found["lock_us"], REFERENCE * (1 + found["error_pct"] / 100), bool(found["saturated"])
+
+
 # SIMULATION
 
 def blocks_body(vdd):
     low, high = TRIP_RANGE
-    first, last, every = CORE_SWEEP
+    tc_first, tc_last, tc_every = TC_SWEEP
+    first, last, every = WEIGHT_SWEEP
+    stop, sample = EQ_RELEASE + DECISION + 0.2e-6, EQ_RELEASE + DECISION
     # Vectors made before the first operating point live in the constants plot, so later ones still see them.
+    # wrdata writes nine digits where echo gives six, and its file name takes the loop variable only at the end.
     return f""".control
 let low = {low}
 let high = {high}
 let middle = 0
 let halvings = 0
 {trim_sweep.trial_lines(vdd)}
-foreach leg {' '.join(map(str, LEGS))}
+foreach leg {' '.join(map(str, LEGS))} 63
   alter vcode dc = $leg
   op
-  echo "leg $leg $&i(vsense_cmp) $&i(vsense_a) $&i(vsense_b)"
+  wrdata leg_$leg i(vsense_cmp) i(vsense_a) i(vsense_b)
 end
+
+* TIMED TRIP AT THE LOCKED CODE
 alter vcode dc = $&code
 while halvings < {TRIP_STEPS}
   let middle = (low + high) / 2
   alter itest dc = $&middle
-  op
-  if v(cmp) > {vdd / 2}
+  tran 20n {stop:g}
+  meas tran level find v(cmp) at={sample:g}
+  if level > {vdd / 2}
     let high = middle
   else
     let low = middle
@@ -168,19 +265,74 @@ while halvings < {TRIP_STEPS}
 end
 foreach point $&low $&high
   alter itest dc = $point
-  op
-  echo "trip $point $&v(cmp) $&v(iref) $&i(vsense_cmp)"
+  tran 20n {stop:g}
+  meas tran level find v(cmp) at={sample:g}
+  meas tran pin find v(iref) at={sample:g}
+  echo "trip $point $&level $&pin"
 end
+alter itest dc = 0
+
+* WEIGHTS OVER TEMPERATURE
+foreach leg 0 63
+  alter vcode dc = $leg
+  dc temp {first} {last} {every}
+  wrdata drift_leg_$leg i(vsense_cmp) i(vsense_a) i(vsense_b)
+end
+
 alterparam calmode=0
 reset
 foreach out 0 63 $&code
   alter vcode dc = $out
   op
-  echo "out $out $&i(vload) $&i(vsense_a) $&i(vsense_b)"
+  wrdata out_$out i(vload) i(vsense_a) i(vsense_b)
 end
-dc temp {first} {last} {every}
-wrdata cores.txt i(vsense_a) i(vsense_b)
+foreach out 0 63
+  alter vcode dc = $out
+  dc temp {first} {last} {every}
+  wrdata drift_out_$out i(vload) i(vsense_a) i(vsense_b)
+end
+
+* OUTPUT AT THE LOCKED CODE OVER TEMPERATURE
+alter vcode dc = $&code
+dc temp {tc_first} {tc_last} {tc_every}
+wrdata sweep i(vload) i(vsense_a) i(vsense_b)
 .endc"""
+
+
+def cal_body(root):
+    """The cal deck's own text, less its title and its end, with the top level written in and without the
+    cells that the netlist brings. The top level's $ROOT is replaced here, as signoff does for a deck."""
+    lines = (root / "benches/cal.sp").read_text().splitlines()[1:]
+    if not lines or lines[-1].strip().lower() != ".end":
+        raise RuntimeError("benches/cal.sp does not end with .end")
+    top = ".include $root/spice/jacur.spice"
+    if sum(line.strip().lower() == top for line in lines) != 1:
+        raise RuntimeError("benches/cal.sp does not include the top level spice/jacur.spice once")
+    kept = []
+    for line in lines[:-1]:
+        if line.strip().lower() == top:
+            kept.append((root / "spice/jacur.spice").read_text())
+        elif not line.lower().startswith(".include $root/build/"):
+            kept.append(line)
+    return "\n".join(kept).replace("$ROOT", str(root))
+
+
+def read_blocks(folder, code):
+    """Leg currents at t0 (codes LEGS and 63), outputs at codes 0, 63 and the locked code, and the drift
+    weights at each swept temperature."""
+    legs = {leg: read_point(folder / f"leg_{leg}", 3) for leg in (*LEGS, 63)}
+    outputs = {out: read_point(folder / f"out_{out}", 3) for out in (0, 63, code)}
+    sweeps = {(kind, end): trim_sweep.read_table(folder / f"drift_{kind}_{end}", 3)
+              for kind in ("leg", "out") for end in (0, 63)}
+    temperatures = sweeps["leg", 0][0]
+    if any(sweep[0] != temperatures for sweep in sweeps.values()):
+        raise ValueError("the weight sweeps do not share their temperatures")
+    over_temperature = []
+    for k in range(len(temperatures)):
+        at = {key: tuple(column[k] for column in sweep[1:]) for key, sweep in sweeps.items()}
+        over_temperature.append(drift_weights({end: at["leg", end] for end in (0, 63)},
+                                              {end: at["out", end] for end in (0, 63)}))
+    return legs, outputs, temperatures, over_temperature
 
 
 def simulate_model(folder, root, temp, plusargs=(), timeout=120):
@@ -200,10 +352,6 @@ def simulate_model(folder, root, temp, plusargs=(), timeout=120):
     return done.stdout
 
 
-def run_model(folder, root, temp):
-    return read_model_run(simulate_model(folder, root, temp))
-
-
 def main():
     root = Path(__file__).resolve().parent.parent
     folder = Path(os.environ["SIGNOFF_DIR"])
@@ -212,48 +360,64 @@ def main():
     rig = trim_sweep.rig_text(root)
     if f"rref iref 0 {REF_SHUNT / 1e6:g}meg" not in rig:
         raise RuntimeError("the rig's reference source is not the one that REF_SHUNT describes")
+    if f".param teq={EQ_RELEASE * 1e6:g}u" not in rig:
+        raise RuntimeError("the rig's eq release is not the one that EQ_RELEASE describes")
 
-    # TRANSISTORS
+    # BLOCKS
     trim_sweep.simulate(folder, "blocks", blocks_body(vdd), header, netlist, rig)
     log = (folder / "blocks.log").read_text()
     trials, _ = trim_sweep.read_search(log)
     code = trim_sweep.sar_code(trials, vdd)
-    legs, outputs = read_blocks(log)
-    if code not in outputs:
-        raise RuntimeError(f"no output current at the locked code {code}")
-    calibrated = outputs[code][0]
+    legs, outputs, temperatures, over_temperature = read_blocks(folder, code)
+    at_t0 = weight_values(*trim_weights({leg: legs[leg] for leg in LEGS}, outputs))
+    ends = drift_weights({end: legs[end] for end in (0, 63)}, {end: outputs[end] for end in (0, 63)})
+    drift, weight_residual = weight_drift(temperatures, over_temperature, temp, ends)
 
-    base, weights, half, path = trim_weights(legs, outputs)
-    currents, levels, pins, cmp_path = read_trip(log)
-    test, (pin, path_current) = trip_point(currents, levels, vdd / 2, pins, cmp_path)
-    trip = test + path_current
-    loss = pin / REF_SHUNT / REFERENCE
-    temperatures, core_a, core_b = trim_sweep.read_table(folder / "cores.txt", 2)
+    sweep_temperatures, sweep_out, core_a, core_b = trim_sweep.read_table(folder / "sweep", 3)
     # The expansion passes through the cores' currents at the corner's own temperature, so that the model
     # meets the transistors there exactly: a fit through all the sweep misses by 1e-4, enough to move a
     # trial that the transistors decide by 1e-5.
     ia0, ib0 = legs[0][1], legs[0][2]
-    (ia1, ia2, ia3), residual_a = core_expansion(temperatures, core_a, temp, ia0)
-    (ib1, ib2, ib3), residual_b = core_expansion(temperatures, core_b, temp, ib0)
+    (ia1, ia2, ia3), residual_a = cubic_expansion(sweep_temperatures, core_a, temp, ia0)
+    (ib1, ib2, ib3), residual_b = cubic_expansion(sweep_temperatures, core_b, temp, ib0)
+
+    currents, levels, pins = read_trip(log)
+    test, (pin,) = trip_point(currents, levels, vdd / 2, pins)
+    loss = pin / REF_SHUNT / REFERENCE
+    offset = comparator_offset(ia0 + ib0, at_t0, code, test, loss)
 
     values = dict(t0_c=temp, ia0=ia0, ia1=ia1, ia2=ia2, ia3=ia3, ib0=ib0, ib1=ib1, ib2=ib2, ib3=ib3,
-                  g_base=base, g_half=half, path=path, ref_loss=loss, cmp_offset=trip - REFERENCE * (1 - loss))
-    values.update({f"g_leg{k}": weight for k, weight in enumerate(weights)})
+                  ref_loss=loss, cmp_offset=offset, **at_t0)
+    for name, coefficients in drift.items():
+        values.update({f"{name}_t{power}": c for power, c in zip((1, 2, 3), coefficients)})
     (folder / "model_params.txt").write_text(parameter_text(values))
 
+    # WHOLE CIRCUIT
+    trim_sweep.simulate(folder, "cal", cal_body(root), header, netlist, "")
+    cal_code, cal_lock_us, cal_current, _ = read_cal((folder / "cal.log").read_text())
+
     # MODEL
-    model_code, lock_us, model_current = run_model(folder, root, temp)
+    # The model's sweep holds the search's code, as the tc bench does, whatever code the model locked.
+    text = simulate_model(folder, root, temp, ("+sweep", f"+sweep_code={code}"))
+    model_code, lock_us, model_current = read_model_run(text)
+    model_temperatures, model_sweep = read_model_sweep(text)
+    if [round(t, 6) for t in model_temperatures] != [round(t, 6) for t in sweep_temperatures]:
+        raise RuntimeError("the model and the transistors were swept over different temperatures")
 
     print(f"code = {model_code}")
-    print(f"transistor_code = {code}")
+    print(f"transistor_code = {cal_code}")
+    print(f"search_code = {code}")
     print(f"lock_us = {lock_us:.3f}")
+    print(f"transistor_lock_us = {cal_lock_us:.3f}")
     print(f"calibrated_ua = {model_current * 1e6:.5f}")
-    print(f"transistor_ua = {calibrated * 1e6:.5f}")
-    print(f"error_pct = {(model_current / calibrated - 1) * 100:.4f}")
-    print(f"dnl_lsb = {dnl_lsb(base, weights):.4f}")
-    print(f"offset_pct = {values['cmp_offset'] / REFERENCE * 100:.4f}")
+    print(f"transistor_ua = {cal_current * 1e6:.5f}")
+    print(f"error_pct = {(model_current / cal_current - 1) * 100:.4f}")
+    print(f"tc_error_pct = {tc_error_pct(sweep_temperatures, model_sweep, sweep_out):.4f}")
+    print(f"dnl_lsb = {dnl_lsb(at_t0['g_base'], [at_t0[f'g_leg{k}'] for k in range(6)]):.4f}")
+    print(f"offset_pct = {offset / REFERENCE * 100:.4f}")
     print(f"ref_loss_pct = {loss * 100:.4f}")
     print(f"fit_residual_pct = {max(residual_a, residual_b):.4f}")
+    print(f"weight_residual_pct = {weight_residual:.4f}")
 
 
 if __name__ == "__main__":

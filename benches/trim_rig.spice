@@ -38,7 +38,11 @@ rbitb1 bitb1_v trimb1 1k
 rbitb0 bitb0_v trimb0 1k
 rcal cal_v cal 1k
 rcalb calb_v calb 1k
-req 0 eq 1k
+* eq is low at operating points. A transient raises it from there and releases it at teq, as the SAR
+* does in a trial; the model bench's timed trip reads cmp half a clock later.
+.param teq=5u
+veq eq_v 0 dc 0 pwl(0 0 20n {vdd} {teq} {vdd} {teq + 20n} 0)
+req eq_v eq 1k
 
 * ANALOG PATH
 * each core's copy and the comparator's input are read by zero-volt sources, at operating points only

@@ -19,25 +19,40 @@ module jacur_analog (
   localparam real TSETTLE = 2000.0;
 
   // CORNER PARAMETERS
-  real t0_c;                      // temperature of the expansion
+  // The trim's weights at t0 are w0, in the order base, legs 0 to 5, half unit, output path. Each drifts
+  // as (1 + d1 dT + d2 dT^2 + d3 dT^3), with drifts in the order base, every binary leg, half unit, path.
+  localparam int WEIGHTS = 9;
+  localparam int DRIFTS = 4;
+  real t0_c;                      // temperature of the expansions
   real ia0, ia1, ia2, ia3;        // a.Iref1 = ia0 (1 + ia1 dT + ia2 dT^2 + ia3 dT^3)
   real ib0, ib1, ib2, ib3;        // b.Iref2, likewise
-  real g_base;                    // base leg, in output-diode currents
-  real g_leg[0:5];                // binary legs
-  real g_half;                    // half unit, on with cal low
-  real path;                      // output path against the comparator path
+  real w0[0:WEIGHTS-1];           // weights at t0, in output-diode currents
+  real d1[0:DRIFTS-1], d2[0:DRIFTS-1], d3[0:DRIFTS-1];
   real ref_loss;                  // share of iref lost in the source's own impedance at the trip
-  real cmp_offset;                // comparator input offset, A
+  real cmp_offset;                // comparator input offset of a timed decision, A
 
   // EQUATIONS
   real  dt, ia, ib, units, trip;
+  real  g_base;                   // base leg at temp_c
+  real  g_leg[0:5];               // binary legs
+  real  g_half;                   // half unit, on with cal low
+  real  path;                     // output path against the comparator path
   logic decision;
+
+  function automatic real drift(input real c1, input real c2, input real c3, input real d);
+    return 1.0 + c1 * d + c2 * d * d + c3 * d * d * d;
+  endfunction
 
   always @* begin
     dt = temp_c - t0_c;
-    ia = ia0 * (1.0 + ia1 * dt + ia2 * dt * dt + ia3 * dt * dt * dt);
-    ib = ib0 * (1.0 + ib1 * dt + ib2 * dt * dt + ib3 * dt * dt * dt);
+    ia = ia0 * drift(ia1, ia2, ia3, dt);
+    ib = ib0 * drift(ib1, ib2, ib3, dt);
     isum = ia + ib;
+
+    g_base = w0[0] * drift(d1[0], d2[0], d3[0], dt);
+    for (int k = 0; k < 6; k++) g_leg[k] = w0[k+1] * drift(d1[1], d2[1], d3[1], dt);
+    g_half = w0[7] * drift(d1[2], d2[2], d3[2], dt);
+    path = w0[8] * drift(d1[3], d2[3], d3[3], dt);
 
     units = g_base;
     for (int k = 0; k < 6; k++) if (trim[k]) units = units + g_leg[k];
@@ -65,6 +80,9 @@ module jacur_analog (
   endfunction
 
   task automatic load(input integer fd);
+    string names[0:WEIGHTS-1] = '{"g_base", "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5",
+                                   "g_half", "path"};
+    string drifts[0:DRIFTS-1] = '{"g_base", "g_legs", "g_half", "path"};
     t0_c = field(fd, "t0_c");
     ia0 = field(fd, "ia0");
     ia1 = field(fd, "ia1");
@@ -74,17 +92,14 @@ module jacur_analog (
     ib1 = field(fd, "ib1");
     ib2 = field(fd, "ib2");
     ib3 = field(fd, "ib3");
-    g_base = field(fd, "g_base");
-    g_leg[0] = field(fd, "g_leg0");
-    g_leg[1] = field(fd, "g_leg1");
-    g_leg[2] = field(fd, "g_leg2");
-    g_leg[3] = field(fd, "g_leg3");
-    g_leg[4] = field(fd, "g_leg4");
-    g_leg[5] = field(fd, "g_leg5");
-    g_half = field(fd, "g_half");
-    path = field(fd, "path");
+    for (int k = 0; k < WEIGHTS; k++) w0[k] = field(fd, names[k]);
     ref_loss = field(fd, "ref_loss");
     cmp_offset = field(fd, "cmp_offset");
+    for (int k = 0; k < DRIFTS; k++) begin
+      d1[k] = field(fd, {drifts[k], "_t1"});
+      d2[k] = field(fd, {drifts[k], "_t2"});
+      d3[k] = field(fd, {drifts[k], "_t3"});
+    end
   endtask
 
 endmodule

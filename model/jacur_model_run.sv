@@ -27,8 +27,8 @@ module jacur_model_run;
   always #(THALF) clk = ~clk;
 
   string  params;
-  integer fd, sets, clocks;
-  bit     sweep;
+  integer fd, sets, clocks, sweep_code;
+  bit     sweep, hold_code;
 
   initial begin
     if (!$value$plusargs("params=%s", params)) $fatal(1, "model run: no +params=FILE");
@@ -36,6 +36,8 @@ module jacur_model_run;
     iref = 2.0e-6;
     void'($value$plusargs("iref=%f", iref));
     sweep = $test$plusargs("sweep");
+    hold_code = $value$plusargs("sweep_code=%d", sweep_code);
+    if (hold_code && (sweep_code < 0 || sweep_code > 63)) $fatal(1, "model run: sweep_code %0d outside 0 to 63", sweep_code);
     fd = $fopen(params, "r");
     if (fd == 0) $fatal(1, "model run: cannot open %s", params);
 
@@ -65,12 +67,16 @@ module jacur_model_run;
       // cal falls with cal_done, so iout carries the locked code and the half unit here.
       #(THALF);
       $display("calibrated set=%0d iout=%.9e", sets, iout);
-      if (sweep)
+      // +sweep_code=N sweeps at code N in place of the locked one, for a comparison at the transistors' code.
+      if (sweep) begin
+        if (hold_code) force dut.trim = sweep_code[5:0];
         for (int t = -40; t <= 125; t += 5) begin
           temp_c = t;
           #(1);
           $display("sweep set=%0d temp=%0d iout=%.9e", sets, t, iout);
         end
+        release dut.trim;
+      end
       cal_req = 1'b0;
       sets++;
     end

@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "benches"))
 import model_bench  # noqa: E402
 
 
-def binary_array(base, unit, path=1.0, half=0.5, isum=1e-6, errors=None):
+def binary_array(base, unit, path=1.0, half=0.5, isum=1e-6, errors=None, leg_codes=model_bench.LEGS):
     """Leg and output currents of an ideal array, with optional errors (in units) on the binary legs."""
     errors = errors or {}
 
@@ -15,7 +15,7 @@ def binary_array(base, unit, path=1.0, half=0.5, isum=1e-6, errors=None):
         return base + sum((1 << k) + errors.get(k, 0) for k in range(6) if code >> k & 1)
 
     split = (0.3 * isum, 0.7 * isum)
-    legs = {code: (isum * unit * units(code), *split) for code in model_bench.LEGS}
+    legs = {code: (isum * unit * units(code), *split) for code in leg_codes}
     outputs = {code: (isum * unit * path * (units(code) + half), *split) for code in (0, 63, 30)}
     return legs, outputs
 
@@ -89,27 +89,45 @@ class TripPoint(unittest.TestCase):
 
 class ReadTrip(unittest.TestCase):
     def test_two_ends_as_columns(self):
-        text = "trip 1.25e-09 0.02 0.41 1.99e-06\nother\ntrip 1.257e-09 1.78 0.41 1.99e-06\n"
-        currents, levels, pins, path = model_bench.read_trip(text)
+        text = "trip 1.25e-09 0.02 0.91\nother\ntrip 1.257e-09 1.78 0.92\n"
+        currents, levels, pins = model_bench.read_trip(text)
         self.assertEqual(currents, [1.25e-9, 1.257e-9])
         self.assertEqual(levels, [0.02, 1.78])
-        self.assertEqual(path, [1.99e-6, 1.99e-6])
+        self.assertEqual(pins, [0.91, 0.92])
 
     def test_one_end_or_garbled_fails(self):
         with self.assertRaises(ValueError):
-            model_bench.read_trip("trip 1.25e-09 0.02 0.41 1.99e-06\n")
+            model_bench.read_trip("trip 1.25e-09 0.02 0.91\n")
         with self.assertRaises(ValueError):
-            model_bench.read_trip("trip 1.25e-09 0.02 0.41 1.99e-06\ntrip 1.3e-09 high 0.41 1.99e-06\n")
+            model_bench.read_trip("trip 1.25e-09 0.02 0.91\ntrip 1.3e-09 high 0.91\n")
 
 
-class CoreExpansion(unittest.TestCase):
+class ComparatorOffset(unittest.TestCase):
+    weights = dict(g_base=1.6, g_leg0=0.02, g_leg1=0.04, g_leg2=0.08, g_leg3=0.16, g_leg4=0.32, g_leg5=0.64)
+
+    def test_known_offset(self):
+        # code 33: 1.6 + 0.02 + 0.64 = 2.26 units of 1 uA, plus 3 nA, against 2 uA less 0.25%
+        offset = model_bench.comparator_offset(1e-6, self.weights, 33, 3e-9, 0.0025)
+        self.assertAlmostEqual(offset, 2.26e-6 + 3e-9 - 2e-6 * 0.9975, places=17)
+
+    def test_negative_test_current_lowers_the_trip(self):
+        up = model_bench.comparator_offset(1e-6, self.weights, 0, 2e-9, 0.0)
+        down = model_bench.comparator_offset(1e-6, self.weights, 0, -2e-9, 0.0)
+        self.assertAlmostEqual(up - down, 4e-9, places=17)
+
+    def test_code_outside_the_trim_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.comparator_offset(1e-6, self.weights, 64, 0.0, 0.0)
+
+
+class CubicExpansion(unittest.TestCase):
     def cubic(self, t, t0=27):
         return 1e-7 * (1 + 2e-3 * (t - t0) - 3e-6 * (t - t0) ** 2 + 4e-9 * (t - t0) ** 3)
 
     def test_known_cubic(self):
         temperatures = list(range(-40, 126, 15))
         currents = [self.cubic(t) for t in temperatures]
-        (c1, c2, c3), residual = model_bench.core_expansion(temperatures, currents, 27, 1e-7)
+        (c1, c2, c3), residual = model_bench.cubic_expansion(temperatures, currents, 27, 1e-7)
         self.assertAlmostEqual(c1 / 2e-3, 1, places=6)
         self.assertAlmostEqual(c2 / -3e-6, 1, places=5)
         self.assertAlmostEqual(c3 / 4e-9, 1, places=4)
@@ -118,14 +136,14 @@ class CoreExpansion(unittest.TestCase):
     def test_expansion_about_a_cold_corner(self):
         temperatures = list(range(-40, 126, 15))
         currents = [self.cubic(t, t0=-40) for t in temperatures]
-        (c1, c2, c3), residual = model_bench.core_expansion(temperatures, currents, -40, 1e-7)
+        (c1, c2, c3), residual = model_bench.cubic_expansion(temperatures, currents, -40, 1e-7)
         self.assertAlmostEqual(c1 / 2e-3, 1, places=6)
         self.assertAlmostEqual(c3 / 4e-9, 1, places=4)
 
     def test_held_to_the_measured_point(self):
         temperatures = list(range(-40, 126, 15))
         currents = [self.cubic(t) for t in temperatures]
-        _, residual = model_bench.core_expansion(temperatures, currents, 27, 1.002e-7)
+        _, residual = model_bench.cubic_expansion(temperatures, currents, 27, 1.002e-7)
         self.assertGreater(residual, 0.1)
         self.assertLess(residual, 0.4)
 
@@ -135,16 +153,135 @@ class CoreExpansion(unittest.TestCase):
         for index in (0, len(straight) // 2):
             bent = list(straight)
             bent[index] *= 1.01
-            self.assertGreater(model_bench.core_expansion(temperatures, bent, 27, 1e-7)[1], 0.1)
+            self.assertGreater(model_bench.cubic_expansion(temperatures, bent, 27, 1e-7)[1], 0.1)
 
     def test_too_few_points_fail(self):
         with self.assertRaises(ValueError):
-            model_bench.core_expansion([-40, 27, 125], [1e-7, 1e-7, 1e-7], 27, 1e-7)
+            model_bench.cubic_expansion([-40, 27, 125], [1e-7, 1e-7, 1e-7], 27, 1e-7)
 
     def test_negative_current_fails(self):
         with self.assertRaises(ValueError):
-            model_bench.core_expansion(list(range(-40, 126, 15)), [-1e-7] * 12, 27, 1e-7)
+            model_bench.cubic_expansion(list(range(-40, 126, 15)), [-1e-7] * 12, 27, 1e-7)
 
+
+class WeightDrift(unittest.TestCase):
+    temperatures = list(range(-40, 126, 15))
+
+    def weights(self, t, slope=1e-4, bent=None):
+        values = {name: (k + 1) * 0.01 * (1 + slope * (t - 27)) for k, name in enumerate(model_bench.DRIFTS)}
+        if bent and t == bent[1]:
+            values[bent[0]] *= 1.002
+        return values
+
+    def test_known_slope_for_every_weight(self):
+        over = [self.weights(t) for t in self.temperatures]
+        drift, residual = model_bench.weight_drift(self.temperatures, over, 27, self.weights(27))
+        self.assertEqual(set(drift), set(model_bench.DRIFTS))
+        for name in model_bench.DRIFTS:
+            self.assertAlmostEqual(drift[name][0] / 1e-4, 1, places=6)
+            self.assertAlmostEqual(drift[name][1], 0, places=12)
+        self.assertLess(residual, 1e-9)
+
+    def test_worst_residual_of_any_weight(self):
+        # a 0.2% step on one weight at one temperature, first or last weight, cold or hot end
+        for bent in (("g_base", 125), ("path", -40), ("path", 125), ("g_base", -40)):
+            over = [self.weights(t, bent=bent) for t in self.temperatures]
+            residual = model_bench.weight_drift(self.temperatures, over, 27, self.weights(27))[1]
+            self.assertGreater(residual, 0.05, bent)
+            self.assertLess(residual, 0.2, bent)
+
+    def test_missing_temperature_fails(self):
+        over = [self.weights(t) for t in self.temperatures[1:]]
+        with self.assertRaises(ValueError):
+            model_bench.weight_drift(self.temperatures, over, 27, self.weights(27))
+
+    def test_missing_weight_fails(self):
+        over = [self.weights(t) for t in self.temperatures]
+        del over[3]["g_half"]
+        with self.assertRaises(KeyError):
+            model_bench.weight_drift(self.temperatures, over, 27, self.weights(27))
+
+
+class DriftWeights(unittest.TestCase):
+    def test_known_array(self):
+        legs, outputs = binary_array(96, 1 / 59, path=1.002, half=0.5, leg_codes=(0, 63))
+        weights = model_bench.drift_weights(legs, {0: outputs[0], 63: outputs[63]})
+        self.assertAlmostEqual(weights["g_base"], 96 / 59, places=12)
+        self.assertAlmostEqual(weights["g_legs"], 63 / 59, places=12)
+        self.assertAlmostEqual(weights["g_half"], 0.5 / 59, places=12)
+        self.assertAlmostEqual(weights["path"], 1.002, places=12)
+
+    def test_missing_end_or_dead_array_fails(self):
+        legs, outputs = binary_array(96, 1 / 59)
+        with self.assertRaises(ValueError):
+            model_bench.drift_weights({0: legs[0]}, {0: outputs[0], 63: outputs[63]})
+        with self.assertRaises(ValueError):
+            model_bench.drift_weights({0: legs[0], 63: legs[0]}, {0: outputs[0], 63: outputs[63]})
+
+
+class TcError(unittest.TestCase):
+    def test_known_error(self):
+        # the model 0.3% high at one point and 0.1% low at another
+        error = model_bench.tc_error_pct([-40, 0, 125], [2.006e-6, 1.998e-6, 2e-6], [2e-6, 2e-6, 2e-6])
+        self.assertAlmostEqual(error, 0.3, places=9)
+
+    def test_worst_in_both_orders(self):
+        transistors = [2e-6, 2e-6]
+        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [2.002e-6, 1.992e-6], transistors), -0.4, places=9)
+        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [1.992e-6, 2.002e-6], transistors), -0.4, places=9)
+        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [2.008e-6, 1.998e-6], transistors), 0.4, places=9)
+        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [1.998e-6, 2.008e-6], transistors), 0.4, places=9)
+
+    def test_against_the_transistors_not_the_model(self):
+        # 2.2 against 2.0 is +10%; against the model it would read 9.09%
+        self.assertAlmostEqual(model_bench.tc_error_pct([0], [2.2e-6], [2e-6]), 10.0, places=9)
+
+    def test_ragged_or_empty_fails(self):
+        with self.assertRaises(ValueError):
+            model_bench.tc_error_pct([0, 5], [2e-6], [2e-6, 2e-6])
+        with self.assertRaises(ValueError):
+            model_bench.tc_error_pct([], [], [])
+        with self.assertRaises(ValueError):
+            model_bench.tc_error_pct([0], [2e-6], [0.0])
+
+
+class ReadCal(unittest.TestCase):
+    text = ("lock_s              =  1.025260e-04\n"
+            "lock_us = 1.0252600000e+02\nerror_pct = 3.6315000000e-01\ncode = 4.9000000000e+01\n"
+            "saturated = 0.0000000000e+00\n")
+
+    def test_known_printout(self):
+        code, lock_us, current, saturated = model_bench.read_cal(self.text)
+        self.assertEqual(code, 49)
+        self.assertAlmostEqual(lock_us, 102.526, places=9)
+        self.assertAlmostEqual(current, 2.0072630e-6, places=15)
+        self.assertFalse(saturated)
+
+    def test_negative_error_is_below_the_reference(self):
+        current = model_bench.read_cal(self.text.replace("3.6315000000e-01", "-5.0000000000e-01"))[2]
+        self.assertAlmostEqual(current, 1.99e-6, places=15)
+
+    def test_missing_or_garbled_fails(self):
+        for text in (self.text.replace("code = 4.9000000000e+01\n", ""),
+                     self.text.replace("code = 4.9000000000e+01", "code = 4.95e+01"),
+                     self.text.replace("error_pct = 3.6315000000e-01", "error_pct = nope"),
+                     self.text + "code = 4.8000000000e+01\n", ""):
+            with self.assertRaises(ValueError):
+                model_bench.read_cal(text)
+
+
+class CalBody(unittest.TestCase):
+    def test_the_deck_without_its_title_end_and_cells(self):
+        root = Path(__file__).resolve().parents[2]
+        body = model_bench.cal_body(root)
+        deck = (root / "benches/cal.sp").read_text()
+        self.assertNotIn(deck.splitlines()[0], body)
+        self.assertNotIn("build/spice/jacur_core.spice", body)
+        self.assertIn(".subckt jacur vdd vss iref iout", body)
+        self.assertIn(f'simulation="{root}/build/cosim/jacur_sar.so"', body)
+        self.assertIn(".tran 50n 150u uic", body)
+        self.assertNotIn("$ROOT", body)
+        self.assertFalse(body.rstrip().lower().endswith(".end"))
 
 
 class Files(unittest.TestCase):
@@ -163,15 +300,57 @@ class Files(unittest.TestCase):
         with self.assertRaises(ValueError):
             model_bench.parameter_text(values)
 
+    def test_reads_a_point(self):
+        path = self.write(" 1.0e+00  1.5e-06  1.0e+00  2.5e-07  1.0e+00  6.8e-07 \n")
+        self.assertEqual(model_bench.read_point(path, 3), (1.5e-6, 2.5e-7, 6.8e-7))
+        with self.assertRaises(ValueError):
+            model_bench.read_point(path, 2)
+        with self.assertRaises(ValueError):
+            model_bench.read_point(self.write(" 1.0e+00  1.5e-06 \n 1.0e+00  1.6e-06 \n"), 1)
+        with self.assertRaises(ValueError):
+            model_bench.read_point(self.write(" 1.0e+00  nan-ish \n"), 1)
+        with self.assertRaises(ValueError):
+            model_bench.read_point(self.write(""), 1)
+
     def test_reads_blocks(self):
-        text = "".join(f"leg {c} {c}e-8 1e-7 2e-7\n" for c in model_bench.LEGS) + "out 0 1e-6 1e-7 2e-7\nout 63 2e-6 1e-7 2e-7\n"
-        legs, outputs = model_bench.read_blocks(text)
-        self.assertEqual(legs[32], (32e-8, 1e-7, 2e-7))
-        self.assertEqual(outputs[63][0], 2e-6)
+        legs, outputs = binary_array(96, 1 / 59, path=1.001, leg_codes=(*model_bench.LEGS, 63))
+        work = tempfile.TemporaryDirectory()
+        self.addCleanup(work.cleanup)
+        folder = Path(work.name)
+
+        def rows(values, temperatures=(1.0,)):
+            return "".join("".join(f" {t:.4e} {v:.9e}" for v in values) + "\n" for t in temperatures)
+
+        for code, values in legs.items():
+            (folder / f"leg_{code}").write_text(rows(values))
+        for code, values in outputs.items():
+            (folder / f"out_{code}").write_text(rows(values))
+        for code in (0, 63):
+            (folder / f"drift_leg_{code}").write_text(rows(legs[code], (-40, 50, 125)))
+            (folder / f"drift_out_{code}").write_text(rows(outputs[code], (-40, 50, 125)))
+        read_legs, read_outputs, temperatures, over = model_bench.read_blocks(folder, 30)
+        self.assertEqual(temperatures, [-40.0, 50.0, 125.0])
+        self.assertAlmostEqual(read_legs[32][0], legs[32][0], places=15)
+        self.assertAlmostEqual(read_outputs[30][0], outputs[30][0], places=15)
+        self.assertAlmostEqual(over[2]["path"], 1.001, places=7)
+        self.assertAlmostEqual(over[0]["g_legs"], 63 / 59, places=7)
+        self.assertAlmostEqual(over[1]["g_half"], 0.5 / 59, places=7)
+        (folder / "drift_out_63").write_text(rows(outputs[63], (-40, 50, 120)))
         with self.assertRaises(ValueError):
-            model_bench.read_blocks(text.replace("leg 16", "leg x"))
+            model_bench.read_blocks(folder, 30)
+        (folder / "leg_16").unlink()
+        with self.assertRaises(OSError):
+            model_bench.read_blocks(folder, 30)
+
+    def test_reads_a_model_sweep(self):
+        lines = "".join(f"sweep set=0 temp={t} iout={2e-6 + t * 1e-11:.9e}\n" for t in range(-40, 126, 5))
+        temperatures, currents = model_bench.read_model_sweep(lines)
+        self.assertEqual(len(temperatures), 34)
+        self.assertAlmostEqual(currents[0], 2e-6 - 40e-11, places=18)
         with self.assertRaises(ValueError):
-            model_bench.read_blocks(text.replace("out 63", "out 62"))
+            model_bench.read_model_sweep(lines.replace("temp=55 ", "temp=56 "))
+        with self.assertRaises(ValueError):
+            model_bench.read_model_sweep(lines.replace("sweep set=0 temp=125", "sweep set=0 temp=x"))
 
     def test_reads_a_model_run(self):
         text = "result set=0 code=30 sat=0 lock_us=95.000\ncalibrated set=0 iout=2.001e-06\nsets = 1\n"
