@@ -281,7 +281,7 @@ end
 
 alterparam calmode=0
 reset
-foreach out 0 63 $&code
+foreach out 0 63
   alter vcode dc = $out
   op
   wrdata out_$out i(vload) i(vsense_a) i(vsense_b)
@@ -317,11 +317,11 @@ def cal_body(root):
     return "\n".join(kept).replace("$ROOT", str(root))
 
 
-def read_blocks(folder, code):
-    """Leg currents at t0 (codes LEGS and 63), outputs at codes 0, 63 and the locked code, and the drift
-    weights at each swept temperature."""
+def read_blocks(folder):
+    """Leg currents at t0 (codes LEGS and 63), outputs at codes 0 and 63, and the drift weights at each swept
+    temperature."""
     legs = {leg: read_point(folder / f"leg_{leg}", 3) for leg in (*LEGS, 63)}
-    outputs = {out: read_point(folder / f"out_{out}", 3) for out in (0, 63, code)}
+    outputs = {out: read_point(folder / f"out_{out}", 3) for out in (0, 63)}
     sweeps = {(kind, end): trim_sweep.read_table(folder / f"drift_{kind}_{end}", 3)
               for kind in ("leg", "out") for end in (0, 63)}
     temperatures = sweeps["leg", 0][0]
@@ -368,7 +368,7 @@ def main():
     log = (folder / "blocks.log").read_text()
     trials, _ = trim_sweep.read_search(log)
     code = trim_sweep.sar_code(trials, vdd)
-    legs, outputs, temperatures, over_temperature = read_blocks(folder, code)
+    legs, outputs, temperatures, over_temperature = read_blocks(folder)
     at_t0 = weight_values(*trim_weights({leg: legs[leg] for leg in LEGS}, outputs))
     ends = drift_weights({end: legs[end] for end in (0, 63)}, {end: outputs[end] for end in (0, 63)})
     drift, weight_residual = weight_drift(temperatures, over_temperature, temp, ends)

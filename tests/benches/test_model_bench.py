@@ -328,19 +328,19 @@ class Files(unittest.TestCase):
         for code in (0, 63):
             (folder / f"drift_leg_{code}").write_text(rows(legs[code], (-40, 50, 125)))
             (folder / f"drift_out_{code}").write_text(rows(outputs[code], (-40, 50, 125)))
-        read_legs, read_outputs, temperatures, over = model_bench.read_blocks(folder, 30)
+        read_legs, read_outputs, temperatures, over = model_bench.read_blocks(folder)
         self.assertEqual(temperatures, [-40.0, 50.0, 125.0])
         self.assertAlmostEqual(read_legs[32][0], legs[32][0], places=15)
-        self.assertAlmostEqual(read_outputs[30][0], outputs[30][0], places=15)
+        self.assertAlmostEqual(read_outputs[63][0], outputs[63][0], places=15)
         self.assertAlmostEqual(over[2]["path"], 1.001, places=7)
         self.assertAlmostEqual(over[0]["g_legs"], 63 / 59, places=7)
         self.assertAlmostEqual(over[1]["g_half"], 0.5 / 59, places=7)
         (folder / "drift_out_63").write_text(rows(outputs[63], (-40, 50, 120)))
         with self.assertRaises(ValueError):
-            model_bench.read_blocks(folder, 30)
+            model_bench.read_blocks(folder)
         (folder / "leg_16").unlink()
         with self.assertRaises(OSError):
-            model_bench.read_blocks(folder, 30)
+            model_bench.read_blocks(folder)
 
     def test_reads_a_model_sweep(self):
         lines = "".join(f"sweep set=0 temp={t} iout={2e-6 + t * 1e-11:.9e}\n" for t in range(-40, 126, 5))
