@@ -25,6 +25,7 @@ RESULT = re.compile(r"^result set=0 code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
 CALIBRATED = re.compile(r"^calibrated set=0 iout=(\S+)$", re.M)
 SWEPT = re.compile(r"^sweep set=0 temp=(\S+) iout=(\S+)$", re.M)
 CAL_FIGURE = re.compile(r"^(lock_us|error_pct|code|saturated) = (\S+)$", re.M)
+MISMATCH = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.M | re.I)
 
 
 # MEASUREMENTS
@@ -393,8 +394,14 @@ def main():
     (folder / "model_params.txt").write_text(parameter_text(values))
 
     # WHOLE CIRCUIT
-    trim_sweep.simulate(folder, "cal", cal_body(root), header, netlist, "")
-    cal_code, cal_lock_us, cal_current, _ = read_cal((folder / "cal.log").read_text())
+    # Under mismatch the cal deck, with its other device list, draws another part than the blocks deck
+    # for the same seed, so the comparison is made on the nominal corners only.
+    whole = not MISMATCH.search(Path(header).read_text())
+    if whole:
+        trim_sweep.simulate(folder, "cal", cal_body(root), header, netlist, "")
+        cal_code, cal_lock_us, cal_current, _ = read_cal((folder / "cal.log").read_text())
+    else:
+        print("mismatch sample: the whole circuit draws another part, so error_pct is left out")
 
     # MODEL
     # The model's sweep holds the search's code, as the tc bench does, whatever code the model locked.
@@ -405,13 +412,14 @@ def main():
         raise RuntimeError("the model and the transistors were swept over different temperatures")
 
     print(f"code = {model_code}")
-    print(f"transistor_code = {cal_code}")
     print(f"search_code = {code}")
     print(f"lock_us = {lock_us:.3f}")
-    print(f"transistor_lock_us = {cal_lock_us:.3f}")
     print(f"calibrated_ua = {model_current * 1e6:.5f}")
-    print(f"transistor_ua = {cal_current * 1e6:.5f}")
-    print(f"error_pct = {(model_current / cal_current - 1) * 100:.4f}")
+    if whole:
+        print(f"transistor_code = {cal_code}")
+        print(f"transistor_lock_us = {cal_lock_us:.3f}")
+        print(f"transistor_ua = {cal_current * 1e6:.5f}")
+        print(f"error_pct = {(model_current / cal_current - 1) * 100:.4f}")
     print(f"tc_error_pct = {tc_error_pct(sweep_temperatures, model_sweep, sweep_out):.4f}")
     print(f"dnl_lsb = {dnl_lsb(at_t0['g_base'], [at_t0[f'g_leg{k}'] for k in range(6)]):.4f}")
     print(f"offset_pct = {offset / REFERENCE * 100:.4f}")

@@ -168,3 +168,23 @@ The plan's matching budget and floorplan were read against the requirements and 
      - The benches are budgeted as runs times measured time, on the extracted core. The trim search makes the SAR's six trials at operating points instead of sweeping all 64 codes twice, which cut a tc run on the extracted core from about 5 minutes to about 1 minute.
      - The time of CI on a clean clone, given in the closing note of each change.
 
+
+Review of the model
+-------------------
+
+The model was read against the use that `make model` makes of it, after the first sign-off. One case failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W4
+     - The model_agreement row compared the model with the operating points that gave its parameters, so it read 0.0006%. Against the whole circuit's own calibration at ss_cold the model locked code 48 where the transistors locked 49, 0.69% apart, because its comparator tripped at the static point while the SAR decides 5 us after eq falls. Over -40 to 125 C it missed the transistors by up to 0.35% at ff_highrc, because the trim's weights and output path were taken at one temperature.
+     - major
+     - The model bench runs the cal deck's transient itself and takes model.error_pct against it. The comparator's offset comes from a bisection of timed decisions at the search's code. Each trim weight drifts as a cubic about the corner's temperature, and a project row compares the model's output over temperature with the transistors' sweep at the same code. At the five corners the model locks the whole circuit's code, within 0.0016%, and stays within 0.063% over temperature (`signoff sim` of the model bench at each corner at commit 3e53e14, extracted core, design notes section Real-number model).
+     - model bench at every corner (model_agreement against the whole circuit, model_tc_agreement), its unit tests, and the logic bench on the regenerated tt parameters.

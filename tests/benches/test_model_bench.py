@@ -270,6 +270,13 @@ class ReadCal(unittest.TestCase):
                 model_bench.read_cal(text)
 
 
+class Mismatch(unittest.TestCase):
+    def test_reads_the_header_switch(self):
+        self.assertTrue(model_bench.MISMATCH.search("* tt sample 1\n.param MC_MM_SWITCH=1\n.temp 27\n"))
+        self.assertFalse(model_bench.MISMATCH.search("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n"))
+        self.assertFalse(model_bench.MISMATCH.search("* tt\n.param MC_MM_SWITCH=10\n"))
+
+
 class CalBody(unittest.TestCase):
     def test_the_deck_without_its_title_end_and_cells(self):
         root = Path(__file__).resolve().parents[2]

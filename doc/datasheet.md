@@ -104,12 +104,13 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Phase margin, second core's loop | five corners | 72.1 | 73.2 | 75.7 | deg | extracted |
 | Core current after the worst start-up ramp | 10 us and 1 ms ramps, 5 mismatch samples at every corner, share of the operating point | 99.98 | | 100 | % | extracted |
 | Output noise current | 0.1 Hz to 10 kHz, code 32, five corners | 413 | 472 | 542 | pA rms | estimate, extracted |
-| Model against transistors | calibrated current, five corners | -0.0006 | 0 | +0.0003 | % | model |
+| Model against the whole circuit | calibrated current, five corners | -0.0016 | -0.0012 | -0.0009 | % | model |
+| Model against transistors over temperature | at the search's code, -40 to 125 C, worst point, five corners | -0.063 | -0.041 | -0.037 | % | model |
 | Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
 | Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit b8ed638 | | 0.154 | | mm² | layout |
 
-The typical column is the tt corner. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
+The typical column is the tt corner. The two rows of the model against the transistors come from `signoff sim signoff/jacur.toml model` at each of the five corners, one corner a run, at commit 3e53e14 (core extracted), and not from the sign-off run. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
 
 ## Typical characteristics
 
@@ -137,7 +138,7 @@ Output noise current density at each corner with the code held at 32. This is an
 
 ## Real-number model
 
-The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights and half unit, the comparator's offset and the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus and compares its calibrated current with the transistors'. `make model` repeats this for 16 fixed-seed mismatch samples at each corner and runs the model over parts drawn with the samples' spread.
+The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights, half unit and output path, each with a cubic drift about the same temperature, the comparator's offset in a decision made 5 us after eq falls, the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus. It compares the model's calibrated current with the whole circuit's own calibration (the cal deck's transient with the d_cosim SAR), and the model's output from -40 to 125 C with the transistors' at the same code. `make model` repeats the block simulations for 16 fixed-seed mismatch samples at each corner, where the whole-circuit comparison is left out, and runs the model over parts drawn with the samples' spread.
 
 ![Locked code over mismatch](model_codes.png)
 

@@ -157,8 +157,33 @@ At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 
 
 ## Real-number model
 
-The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. Three things failed on the way.
+The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. It then checks the model against transistor runs that gave none of its parameters:
+
+- The cal deck's own transient (benches/cal.sp, whole circuit with the d_cosim SAR, run by the bench in its own folder) gives the calibrated output that model.error_pct is taken against.
+- The output at the search's code from -40 to 125 C in 5 C steps, the tc bench's sweep, gives model.tc_error_pct, the signed worst of the model against the transistors in % of the transistors' output.
+
+The comparator's offset comes from timed decisions. At the search's code, a test current into icmp is bisected over twelve short transients (7 pA at the end). Each transient starts at the operating point with eq low, raises eq for 5 us and reads cmp 5 us after eq falls, as the SAR does in a trial. Each trim weight (base, binary legs, half unit, output path) drifts as a cubic about the corner's temperature, fitted to sweeps at codes 0 and 63 every 15 C and held to the value measured there. The six binary legs share one drift. At tt their own drifts at 125 C lie between -0.16% (leg 0) and -0.31% (leg 5), so the shared one moves the output by at most 1e-5.
+
+Results of `signoff sim signoff/jacur.toml model --corner CORNER --out /tmp/model_runs/v2_CORNER` at commit 3e53e14, one corner a run, core extracted. The code of the search is the operating-point search of the tc bench. The time is the user CPU time of signoff sim, with three runs at once.
+
+| Corner | Model code | Whole-circuit code | Search code | model.error_pct | model.tc_error_pct | CPU time |
+|---|---|---|---|---|---|---|
+| tt | 30 | 30 | 30 | -0.0012 | -0.041 | 115 s |
+| ss_cold | 49 | 49 | 48 | -0.0016 | -0.048 | 123 s |
+| ff_hot | 12 | 12 | 12 | -0.0009 | -0.043 | 115 s |
+| ss_lowrc | 11 | 11 | 11 | -0.0012 | -0.037 | 125 s |
+| ff_highrc | 51 | 51 | 51 | -0.0012 | -0.063 | 126 s |
+
+The bench took 42 s at tt before these changes. About 18 s of each run is signoff's own preparation. The blocks deck takes 75 s at tt (operating points 10 s, the trip's transients 37 s, the temperature sweeps 28 s) and the cal transient 22 s. Under mismatch the cal deck, whose device list differs from the blocks deck's, draws another part for the same seed. Two samples at tt gave model codes 27 and 30 against 29 in both cal runs. The bench therefore compares with the whole circuit at the nominal corners only and leaves error_pct out of mismatch samples, which `make model` runs.
+
+Failures met on the way:
 
 - The comparator's trip point was first read from a 113-point dc sweep of a test current at the locked code, and the bench took 4.3 minutes at tt. A bisection of twelve operating points over the same range (7 pA, 4 ppm of the reference, at the end) takes the bench to 38 s, with the same code and an offset within 0.005% of the reference.
-- At ss_cold the model locked code 49 where the transistors locked 48, an error of 0.68% (inside the 1% row, but one whole code). The transistors' trial at code 49 lies only 1.5e-5 of the reference above the trip, while the cubic fitted through the whole core sweep about 27 C missed the cores' currents at -40 C by 1e-4. The expansion is now taken about the corner's own temperature and passes through the cores' currents measured there, so the fit's residual only acts away from the calibration temperature. All three corners then lock the transistors' code, with errors of 0, -0.0006 and -0.0002% (signoff sim of the model bench at tt, ss_cold and ff_hot).
+- At ss_cold the model locked code 49 where the operating-point search locked 48, an error of 0.68% (inside the 1% row, but one whole code). The transistors' trial at code 49 lies only 1.5e-5 of the reference above the trip, while the cubic fitted through the whole core sweep about 27 C missed the cores' currents at -40 C by 1e-4. The expansion is now taken about the corner's own temperature and passes through the cores' currents measured there, so the fit's residual only acts away from the calibration temperature. All three corners then lock the transistors' code, with errors of 0, -0.0006 and -0.0002% (signoff sim of the model bench at tt, ss_cold and ff_hot).
 - The sign-off options now select KLU, which gave the same figures as the sparse solver in the model bench at tt and ss_cold, about 20% faster. ngspice refuses .noise under KLU ("not (yet) supported"), so benches/noise.sp selects the sparse solver itself.
+- **The model missed the whole circuit's code at ss_cold.** Against the cal deck's transient the model locked 48 where the whole circuit locked 49, 0.69% apart, and the operating-point trials lock 48 as well. The static trip at code 48 lay 1.5e-5 of the reference below the code-49 current, and a decision made 5 us after eq falls trips about 5e-5 higher. With the timed trip the model locks 49, and the trip lies 3.5e-5 of the reference above the code-49 current (v2_ss_cold). At tt the timed and static trips differ by 35 ppm, and no corner's code depends on it.
+- **The model's output over temperature missed by up to 0.35%.** The trim's weights were taken at the corner's temperature only, and every weight falls by about 0.3% between 95 and 125 C at tt and at ff_highrc (scratch sweeps of the blocks). That is what the leakage at the output diode's drain (Extraction against the schematic) would do, but its cause was not examined further. At ff_highrc, calibrated at 125 C, the model was therefore 0.35% off at -40 C. With the drifts the worst is -0.063% at ff_highrc, most of it the cubic's residual on that steep hot end (weight_residual_pct 0.079).
+- **The cal deck lost its SAR inside the model bench.** The first run read the top level through its .include, where signoff does not replace $ROOT, so d_cosim could not load $ROOT/build/cosim/jacur_sar.so, no code was locked and the lock_s measure failed (v1_tt). The bench now writes the top level into its deck with $ROOT replaced, and drops the deck's schematic core, which the netlist brings as extracted.
+- **Leg currents had six digits.** The blocks deck echoed its currents, which ngspice prints to six digits, so each weight was known to 1e-5 of itself, the size of the ss_cold margin above. The bench now writes each operating point with wrdata (nine digits). The DNL at tt moved from 0.0066 to 0.0068 LSB.
+- **Temperature sweeps were slow under signoff.** With signoff's start-up file (ngbehavior=hsa) every point of a dc temperature sweep went through dynamic gmin stepping, about 0.4 s a point on the extracted core, where the same deck run without that file stepped once a sweep. The first drift sweeps at all seven leg codes took the blocks deck to 100 s at tt (v1_tt). Sweeping codes 0 and 63 in each path, with one drift for all binary legs, took it to 75 s. A maximum step of 50 ns in place of 20 ns in the trip's transients moved the trip by one bisection step (3.4 ppm) and saved nothing (v3_tt), so the step stays at 20 ns.
+- **The first timed transients began with a step on eq.** ngspice takes a source's dc value for the transient's operating point ("veq: dc value used for op instead of transient time=0 value"), so a pwl that began at vdd started the run with eq low and stepped it high at once. The rig's eq source now starts at its dc value of 0 and rises over 20 ns.
