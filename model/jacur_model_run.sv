@@ -37,7 +37,8 @@ module jacur_model_run;
     void'($value$plusargs("iref=%f", iref));
     sweep = $test$plusargs("sweep");
     hold_code = $value$plusargs("sweep_code=%d", sweep_code);
-    if (hold_code && (sweep_code < 0 || sweep_code > 63)) $fatal(1, "model run: sweep_code %0d outside 0 to 63", sweep_code);
+    if (hold_code && (sweep_code < 0 || sweep_code > 63))
+      $fatal(1, "model run: sweep_code %0d outside 0 to 63", sweep_code);
     fd = $fopen(params, "r");
     if (fd == 0) $fatal(1, "model run: cannot open %s", params);
 

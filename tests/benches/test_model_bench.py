@@ -1,3 +1,4 @@
+import shutil
 import sys
 import tempfile
 import unittest
@@ -366,6 +367,48 @@ class Files(unittest.TestCase):
             model_bench.read_model_run(text.replace("sets = 1", "sets = 0"))
         with self.assertRaises(ValueError):
             model_bench.read_model_run(text.replace("iout=2.001e-06", "iout="))
+
+
+@unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
+class ModelSweep(unittest.TestCase):
+    """The model's output over temperature against the drift equations, on the logic bench's tt set."""
+    root = Path(__file__).resolve().parents[2]
+
+    def setUp(self):
+        lines = (self.root / "tests/cases/model_params_tt.txt").read_text().splitlines()
+        self.values = {name: float(value) for name, value in (line.split() for line in lines if not line.startswith("#"))}
+        work = tempfile.TemporaryDirectory()
+        self.addCleanup(work.cleanup)
+        self.folder = Path(work.name)
+        (self.folder / "model_params.txt").write_text(model_bench.parameter_text(self.values))
+
+    def expected(self, code, temp, drifts=True):
+        v = self.values
+        d = temp - v["t0_c"]
+
+        def drift(name):
+            if not drifts:
+                return 1.0
+            return 1 + v[f"{name}_t1"] * d + v[f"{name}_t2"] * d * d + v[f"{name}_t3"] * d ** 3
+
+        isum = sum(v[f"{core}0"] * (1 + v[f"{core}1"] * d + v[f"{core}2"] * d * d + v[f"{core}3"] * d ** 3)
+                   for core in ("ia", "ib"))
+        legs = sum(v[f"g_leg{k}"] for k in range(6) if code >> k & 1) * drift("g_legs")
+        units = v["g_base"] * drift("g_base") + legs + v["g_half"] * drift("g_half")
+        return isum * v["path"] * drift("path") * units
+
+    def test_held_code_follows_the_drifts(self):
+        text = model_bench.simulate_model(self.folder, self.root, 27, ("+sweep", "+sweep_code=45"))
+        temperatures, currents = model_bench.read_model_sweep(text)
+        for temp in (-40, 25, 125):
+            current = currents[temperatures.index(temp)]
+            self.assertAlmostEqual(current / self.expected(45, temp), 1, places=8, msg=f"{temp} C")
+        # the weights' drift is large enough to be seen: without it the output at 125 C moves by over 0.1%
+        self.assertGreater(abs(self.expected(45, 125, drifts=False) / self.expected(45, 125) - 1), 1e-3)
+
+    def test_code_outside_the_trim_fails(self):
+        with self.assertRaises(RuntimeError):
+            model_bench.simulate_model(self.folder, self.root, 27, ("+sweep", "+sweep_code=64"))
 
 
 if __name__ == "__main__":
