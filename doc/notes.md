@@ -157,12 +157,12 @@ At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 
 
 ## Real-number model
 
-The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. It then checks the model against transistor runs that gave none of its parameters:
+The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. It then checks the model against two transistor runs:
 
 - The cal deck's own transient (benches/cal.sp, whole circuit with the d_cosim SAR, run by the bench in its own folder) gives the calibrated output that model.error_pct is taken against.
-- The output at the search's code from -40 to 125 C in 5 C steps, the tc bench's sweep, gives model.tc_error_pct, the signed worst of the model against the transistors in % of the transistors' output.
+- The output at the search's code from -40 to 125 C in 5 C steps, the tc bench's sweep, gives model.tc_error_pct, the signed worst of the model against the transistors in % of the transistors' output. The cores' cubics are fitted to the core currents of the same sweep, but the trim's weights and their drift come from other runs.
 
-The comparator's offset comes from timed decisions. At the search's code, a test current into icmp is bisected over twelve short transients (7 pA at the end). Each transient starts at the operating point with eq low, raises eq for 5 us and reads cmp 5 us after eq falls, as the SAR does in a trial. Each trim weight (base, binary legs, half unit, output path) drifts as a cubic about the corner's temperature, fitted to sweeps at codes 0 and 63 every 15 C and held to the value measured there. The six binary legs share one drift. At tt their own drifts at 125 C lie between -0.16% (leg 0) and -0.31% (leg 5), so the shared one moves the output by at most 1e-5.
+The comparator's offset comes from timed decisions. At the search's code, a test current into icmp is bisected over twelve short transients (7 pA at the end). Each transient starts at the operating point with eq low, raises eq for 5 us and reads cmp 5 us after eq falls, as the SAR does in a trial. Each trim weight (base, binary legs, half unit, output path) drifts as a cubic about the corner's temperature, fitted to sweeps at codes 0 and 63 every 15 C and held to the value measured there. The six binary legs share one drift. At tt their own drifts at 125 C lie between -0.16% (leg 0) and -0.31% (leg 5) (scratch sweeps), so the shared one moves the output by about 1e-5.
 
 Results of `signoff sim signoff/jacur.toml model --corner CORNER --out /tmp/model_runs/v2_CORNER` at commit 3e53e14, one corner a run, core extracted. The code of the search is the operating-point search of the tc bench. The time is the user CPU time of signoff sim, with three runs at once.
 
@@ -174,7 +174,7 @@ Results of `signoff sim signoff/jacur.toml model --corner CORNER --out /tmp/mode
 | ss_lowrc | 11 | 11 | 11 | -0.0012 | -0.037 | 125 s |
 | ff_highrc | 51 | 51 | 51 | -0.0012 | -0.063 | 126 s |
 
-The bench took 42 s at tt before these changes. About 18 s of each run is signoff's own preparation. The blocks deck takes 75 s at tt (operating points 10 s, the trip's transients 37 s, the temperature sweeps 28 s) and the cal transient 22 s. Under mismatch the cal deck, whose device list differs from the blocks deck's, draws another part for the same seed. Two samples at tt gave model codes 27 and 30 against 29 in both cal runs. The bench therefore compares with the whole circuit at the nominal corners only and leaves error_pct out of mismatch samples, which `make model` runs.
+The bench took 42 s at tt before these changes. About 18 s of each run is signoff's own preparation. The blocks deck takes 75 s at tt (operating points 10 s, the trip's transients 37 s, the temperature sweeps 28 s) and the cal transient 22 s. The bench compares with the whole circuit at the nominal corners only, and leaves error_pct out of the mismatch samples that `make model` runs.
 
 Failures met on the way:
 
@@ -186,4 +186,5 @@ Failures met on the way:
 - **The cal deck lost its SAR inside the model bench.** The first run read the top level through its .include, where signoff does not replace $ROOT, so d_cosim could not load $ROOT/build/cosim/jacur_sar.so, no code was locked and the lock_s measure failed (v1_tt). The bench now writes the top level into its deck with $ROOT replaced, and drops the deck's schematic core, which the netlist brings as extracted.
 - **Leg currents had six digits.** The blocks deck echoed its currents, which ngspice prints to six digits, so each weight was known to 1e-5 of itself, the size of the ss_cold margin above. The bench now writes each operating point with wrdata (nine digits). The DNL at tt moved from 0.0066 to 0.0068 LSB.
 - **Temperature sweeps were slow under signoff.** With signoff's start-up file (ngbehavior=hsa) every point of a dc temperature sweep went through dynamic gmin stepping, about 0.4 s a point on the extracted core, where the same deck run without that file stepped once a sweep. The first drift sweeps at all seven leg codes took the blocks deck to 100 s at tt (v1_tt). Sweeping codes 0 and 63 in each path, with one drift for all binary legs, took it to 75 s. A maximum step of 50 ns in place of 20 ns in the trip's transients moved the trip by one bisection step (3.4 ppm) and saved nothing (v3_tt), so the step stays at 20 ns.
+- **Mismatch samples compared two different parts.** The cal deck's device list differs from the blocks deck's, so ngspice draws another part for the same seed. Two samples at tt gave model codes 27 and 30 against 29 in both cal runs, with errors of +0.08 and +0.11% that only look small (v3_tt_s2, `--samples 2`). The bench now reads the mismatch switch in the header and leaves the whole circuit out of mismatch samples (v4_tt_s2).
 - **The first timed transients began with a step on eq.** ngspice takes a source's dc value for the transient's operating point ("veq: dc value used for op instead of transient time=0 value"), so a pwl that began at vdd started the run with eq low and stepped it high at once. The rig's eq source now starts at its dc value of 0 and rises over 20 ns.
