@@ -87,7 +87,7 @@ Designer runs:
 | `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
-| `make model` | the model bench at tt, ss_cold and ff_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (about 3 minutes on 8 cores) |
+| `make model` | the model bench at tt, ss_cold and ff_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (77 CPU minutes, 28 minutes with -j 3 on this machine) |
 | `make plots` | the datasheet's benches (tc, line, stb, cal, noise) at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png and plot_noise.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |

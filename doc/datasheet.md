@@ -69,7 +69,7 @@ Unless noted, each figure gives the least, the typical (tt) and the greatest val
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
 - schematic: the block alone as a schematic
-- model: the real-number model, from `make model` at commit f2ad80a
+- model: the real-number model, from the command of `make model` run by hand with -j 3 at commit 98b6bda, then scripts/model_histograms.py
 - RTL: the SAR's RTL, or its netlist from the stock flow
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -87,7 +87,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Calibrated output current | at the calibration temperature, five corners | 1.9965 | 2.0054 | 2.0073 | uA | extracted |
 | Calibrated output error against the reference | at the calibration temperature, five corners | -0.18 | +0.27 | +0.36 | % | extracted |
 | Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.70 | | +1.09 | % | extracted |
-| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner, mean and 3 sigma | -0.78 | +0.13 | +1.03 | % | model |
+| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner, mean and 3 sigma | -0.79 | +0.10 | +1.30 | % | model |
 | Tempco, box method | -40 to 125 C at the locked code, five corners | 17.7 | 22.6 | 36.9 | ppm/C | extracted |
 | Tempco, box method | 3 sigma, mismatch | | | 53.3 | ppm/C | extracted |
 | Line regulation | 1.7 to 1.95 V at the locked code, five corners | +0.28 | +0.42 | +0.64 | %/V | extracted |
@@ -148,11 +148,11 @@ Locked code and calibrated output error of 1000 model parts a corner (model). Th
 
 | Corner | Locked code, mean and 3 sigma | Error over -40 to 125 C, mean and 3 sigma | Worst error of a part, mean + 3 sigma |
 |---|---|---|---|
-| tt | 29.8, 26.6 to 33.1 | +0.13%, -0.59 to +0.84% | 0.77% |
-| ss_cold | 48.5, 44.2 to 52.9 | +0.03%, -0.73 to +0.79% | 0.75% |
-| ff_hot | 12.4, 9.9 to 14.9 | +0.12%, -0.78 to +1.03% | 0.91% |
+| tt | 29.8, 26.6 to 33.1 | +0.10%, -0.68 to +0.87% | 0.84% |
+| ss_cold | 48.6, 44.2 to 52.9 | +0.11%, -0.79 to +1.00% | 1.03% |
+| ff_hot | 12.4, 9.9 to 14.9 | +0.33%, -0.65 to +1.30% | 1.26% |
 
-The figures come from `make model` at commit f2ad80a (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16`, then scripts/model_histograms.py, which prints them with the histograms). The 16 samples' own parameter sets lock the same codes in the model as the draws' range covers (27 to 31 at tt, 45 to 51 at ss_cold and 11 to 14 at ff_hot).
+The figures come from the command of `make model` run by hand at commit 98b6bda (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16 -j 3`, then scripts/model_histograms.py, which prints them with the histograms). The spread over temperature is wider than that of the model before the trim's drift was added (commit f2ad80a: 0.77, 0.75 and 0.91% in the last column), because the trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc). A part calibrated at 125 C therefore reads high when it is cold. The 16 samples' own parameter sets lock the same codes in the model as the draws' range covers (27 to 31 at tt, 45 to 51 at ss_cold and 11 to 14 at ff_hot).
 
 ## Layout
 
