@@ -174,7 +174,7 @@ Results of `signoff sim signoff/jacur.toml model --corner CORNER --out /tmp/mode
 | ss_lowrc | 11 | 11 | 11 | -0.0012 | -0.037 | 125 s |
 | ff_highrc | 51 | 51 | 51 | -0.0012 | -0.063 | 126 s |
 
-The bench took 42 s at tt before these changes. About 18 s of each run is signoff's own preparation. The blocks deck takes 75 s at tt (operating points 10 s, the trip's transients 37 s, the temperature sweeps 28 s) and the cal transient 22 s. The bench compares with the whole circuit at the nominal corners only, and leaves error_pct out of the mismatch samples that `make model` runs.
+The nominal runs of the `make model` command at commit 98b6bda (tt, ss_cold, ff_hot) and runs at ss_lowrc and ff_highrc at commit 53c327c gave the same figures. The bench took 42 s at tt before these changes. About 18 s of each run is signoff's own preparation. The blocks deck takes 75 s at tt (operating points 10 s, the trip's transients 37 s, the temperature sweeps 28 s) and the cal transient 22 s. The bench compares with the whole circuit at the nominal corners only, and leaves error_pct out of the mismatch samples that `make model` runs.
 
 Failures met on the way:
 
