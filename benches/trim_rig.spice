@@ -58,3 +58,8 @@ vload iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
+
+* Each trial's operating point starts from the last one. At the default reltol of 1e-3 Newton stopped
+* with a core's nodes A and B up to 4 mV apart and both cores 1 to 2% low (fs_cold, one mismatch sample),
+* which flipped a trial; at 1e-4 every trial gives the same cores.
+.option reltol=1e-4

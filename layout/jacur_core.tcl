@@ -102,7 +102,13 @@ proc mos {dev w l x y units ring left right} {
     mcon $cx $gy
     set xg [expr {$g eq $s ? $xs : [dict get $right $g]}]
     hwire m1 $cx $xg $gy 0.1
-    via1 $xg $gy
+    # A narrow diode's gate via would sit closer than the via spacing to its own drain via,
+    # so its gate joins the drain via on metal1 instead.
+    if {$g eq $d && $gy - $cy < 0.58} {
+      vwire m1 $xg $cy $gy 0.22
+    } else {
+      via1 $xg $gy
+    }
     incr k
   }
 
@@ -295,8 +301,8 @@ proc rail_dummies {units rail} {
 }
 
 proc pmos_row {core copy_net copy_count} {
-  set order [centroid [list a 40 b 40 tail 10 bias 6 copy $copy_count]]
-  set names [dict create a node_a b node_b tail tail bias vbc copy $copy_net]
+  set order [centroid [list a 40 b 40 tail 10 bias 6 biasc 3 copy $copy_count]]
+  set names [dict create a node_a b node_b tail tail bias vbn biasc vbc copy $copy_net]
   set units {}
   foreach item $order { lappend units [list ${core}_vgp vdd ${core}_[dict get $names $item]] }
   # the copy drains are ports, not core nets
@@ -337,7 +343,7 @@ proc opamp {x y core amp} {
     lappend sinks [list ${p}vbn vss [dict get [list n ${p}vbn s1 ${p}fold1 s2 ${p}fold2] $item]]
   }
   set cascodes [list [list ${p}vbc ${p}fold1 ${p}mirror] [list ${p}vbc ${p}fold2 $amp]]
-  set bias [list [list ${p}vbc ${p}vbn ${p}vbc]]
+  set bias [list [list ${p}vbc vss ${p}vbc]]
   lassign [column $x $y [list \
       [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_1 vdd] \
       [list sky130_fd_pr__pfet_01v8 2 16 [rail_dummies $loads vdd] vdd]]] x1 top1
@@ -345,7 +351,7 @@ proc opamp {x y core amp} {
       [list sky130_fd_pr__pfet_01v8_lvt 28 14 $pair_2 vdd] \
       [list sky130_fd_pr__nfet_01v8 2 20 [rail_dummies $sinks vss] vss] \
       [list sky130_fd_pr__nfet_01v8 2 1 $cascodes vss] \
-      [list sky130_fd_pr__nfet_01v8 1 10 $bias vss]]] x2 top2
+      [list sky130_fd_pr__nfet_01v8 0.5 20 $bias vss]]] x2 top2
   return [list $x2 [expr {max($top1, $top2)}]]
 }
 

@@ -14,9 +14,15 @@ T {10 core units (W=2 L=16), 0.5 uA tail} 40 -260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -240 0 0 {name=Mbias W=2 L=16 nf=1 mult=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -270 0 1 {name=p5 lab=vdd}
 C {lab_pin.sym} 280 -240 0 0 {name=p6 lab=vgp}
-C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=vbc}
+C {lab_pin.sym} 320 -210 0 1 {name=p7 lab=vbn}
 C {lab_pin.sym} 320 -240 0 1 {name=p8 lab=vdd}
-T {6 core units, 0.3 uA for the bias stack} 340 -260 0 0 0.2 0.2 {}
+T {6 core units, 0.3 uA into the sink diode} 340 -260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -240 0 0 {name=Mbias_c W=2 L=16 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -270 0 1 {name=p65 lab=vdd}
+C {lab_pin.sym} 580 -240 0 0 {name=p66 lab=vgp}
+C {lab_pin.sym} 620 -210 0 1 {name=p67 lab=vbc}
+C {lab_pin.sym} 620 -240 0 1 {name=p68 lab=vdd}
+T {3 core units, 0.15 uA for the cascode bias} 640 -260 0 0 0.2 0.2 {}
 T {INPUT PAIR} -40 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -60 0 0 {name=Minp W=28 L=14 nf=1 mult=2 ad=8.12 as=8.12 pd=56.58 ps=56.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -90 0 1 {name=p9 lab=tail}
@@ -30,7 +36,7 @@ C {lab_pin.sym} 280 -60 0 0 {name=p14 lab=inn}
 C {lab_pin.sym} 320 -30 0 1 {name=p15 lab=fold2}
 C {lab_pin.sym} 320 -60 0 1 {name=p16 lab=vdd}
 T {matches Minp} 340 -80 0 0 0.2 0.2 {}
-T {SINKS AND BIAS STACK} -40 60 0 0 0.3 0.3 {}
+T {SINKS AND BIAS} -40 60 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Msink1 W=2 L=20 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=p17 lab=fold1}
 C {lab_pin.sym} -20 160 0 0 {name=p18 lab=vbn}
@@ -49,12 +55,12 @@ C {lab_pin.sym} 580 160 0 0 {name=p26 lab=vbn}
 C {lab_pin.sym} 620 190 0 1 {name=p27 lab=vss}
 C {lab_pin.sym} 620 160 0 1 {name=p28 lab=vss}
 T {3 sink units at 0.3 uA} 640 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=Mbiasc W=1 L=10 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -60 0 0 {name=Mbiasc W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -90 0 1 {name=p29 lab=vbc}
 C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vbc}
-C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vbn}
+C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vss}
 C {lab_pin.sym} 620 -60 0 1 {name=p32 lab=vss}
-T {weak long device: lifts vbc so the sinks stay saturated} 640 -80 0 0 0.2 0.2 {}
+T {Weak diode to ground: vbc sits about 0.2 V above the cascodes' own VGS, so the folding nodes rest at 0.16 to 0.27 V at every corner. Stacked on vbn it held them at 0.5 to 0.76 V, the cascodes fell into triode and the input pair had 66 mV left at fs and 125 C} 640 -80 0 0 0.2 0.2 {}
 T {FOLDING CASCODES} 860 -140 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -60 0 0 {name=Mcas1 W=2 L=1 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -90 0 1 {name=p33 lab=mirror}
