@@ -168,3 +168,28 @@ The plan's matching budget and floorplan were read against the requirements and 
      - The benches are budgeted as runs times measured time, on the extracted core. The trim search makes the SAR's six trials at operating points instead of sweeping all 64 codes twice, which cut a tc run on the extracted core from about 5 minutes to about 1 minute.
      - The time of CI on a clean clone, given in the closing note of each change.
 
+
+Review of the signed-off circuit
+--------------------------------
+
+These cases were found by running the signed-off benches outside CI on the extracted core, with more fixed-seed samples and at the crossings that the supply and temperature ranges allow. A4 is the plan's own review of its supply-ripple section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - W1
+     - Tempco under mismatch at the fs crossing. At fs, 1.7 V and -40 C, 16 samples gave 141 ppm/C at mean + 3 sigma on the default draw and 134 ppm/C on seed 2 (126 and 104 ppm/C at fs, 1.95 V and 125 C), against 47 to 53 ppm/C at the other corners. The bad samples fell by up to 1.3% above 95 C, where each loop let its nodes A and B part by 1 to 2 mV. The op-amp's cascode gate was stacked on the sink diode, so the folding nodes sat at 0.51 to 0.77 V, the cascodes ran in triode and the input pair had 66 mV of VSD left at fs and 125 C.
+     - major
+     - The cascode gate comes from its own weak diode to ground (W=0.5 L=20 at 0.15 uA), which puts the folding nodes at 0.16 to 0.27 V, the cascodes at 0.30 V or more and the input pair at 0.55 V or more at every corner and crossing. At fs the mean + 3 sigma is now 70 and 74 ppm/C on the default draw and 84 and 88 ppm/C on seed 2, and the slope sigma is 12 to 16 ppm/C as at tt, ss_cold and ff_hot (12 to 13 ppm/C). The box figure stays wider at fs because of its own nominal slope of -22 to -25 ppm/C (design notes). The trim rig's operating points now use reltol = 1e-4, because at the default the higher loop gain let Newton stop 1 to 2% off in one sample.
+     - fs_cold and fs_hot are corners of the sign-off configuration, and tempco_mismatch, tc_code_mismatch, cal_code_mismatch and cal_error_mismatch run there with 16 samples (extracted core).
+   * - W2
+     - The stb bench's loop gain at DC was about 50 dB at tt, ss_cold and fs at -40 C and 33.6 dB at ff, 1.7 V and 125 C. A reference's residual error is the op-amp's output swing over temperature divided by that gain.
+     - major
+     - The cause was the cascode bias of W1. With the cascodes in triode the op-amp had no cascode gain (about 50 dB of loop gain where the pair still saturated), and at ff, 1.7 V and 125 C the pair (123 mV) and the cascodes (46 mV) were both squeezed. W1 and W2 share the cause. The loop gain is now 74.2 to 77.8 dB at all seven corners and at ff, 1.7 V and 125 C, with phase margins of 69.4 degrees or more (table in the design notes).
+     - stb bench (phase_margin_core1, phase_margin_core2) at every corner, which also prints dc1_db and dc2_db, and make crossings.

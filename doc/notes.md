@@ -151,6 +151,47 @@ The other crossings that the supply and temperature ranges allow were run once w
 
 The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). Its cause was not examined. The calibrated error and the margins hold there, but the tempco at that crossing was not run.
 
+## Op-amp bias and loop gain
+
+The tempco under mismatch at the fs crossings was far wider than at the other corners. Over 16 fixed-seed samples at fs, 1.7 V and -40 C the tc bench gave 141 ppm/C at mean + 3 sigma with a sigma of 30 ppm/C, and 134 ppm/C on a second draw (seed 2). At fs, 1.95 V and 125 C it gave 126 and 104 ppm/C on the same draws, against 47 to 53 ppm/C at tt, ss_cold and ff_hot. The bad samples were flat to 95 C and then fell by up to 1.3% at 125 C. Probing one of them (sample 1 of the default draw, extracted, -40 to 125 C at its locked code) showed both loops losing their inputs at the hot end: node B minus node A moved by 1.2 mV in core_up and 2.1 mV in core_dn between 80 and 120 C, against microvolts below 80 C.
+
+The cause was the op-amp's cascode bias. vbc was a W=1 L=10 diode stacked on the sink diode vbn, so the folding nodes sat at vbn plus the difference of two gate voltages, 0.51 to 0.77 V. That is above the loads' diode voltage at every corner, and the folding cascodes ran in triode with 1 to 50 mV across them at 27 C (46 mV at ff, 1.7 V, 125 C). The folding node then followed the load diode, which rises with temperature, while the input pair's source falls with node B. At fs and 125 C the input pair had 66 mV of VSD left (schematic, nominal), at the edge of weak-inversion saturation, so the loop gain fell and each sample's own offsets were no longer held.
+
+The same bias set the loop gain. Without working cascodes the op-amp was a folded stage loaded by its sinks and loads, and the loop gain at DC was about 50 dB wherever the cascodes were in triode and the pair saturated (the cold corners), 33.6 dB at ff, 1.7 V and 125 C, where both the pair (123 mV) and the cascodes (46 mV) were squeezed, and 67 dB at ff_hot only because 1.95 V lifted the load diode enough to saturate the cascodes. The same squeeze at the ripple's troughs was a candidate for the shift under supply ripple, which is treated below.
+
+The cascode gate now comes from its own weak diode to ground (W=0.5 L=20, 0.15 uA from three more core units), and the sink diode takes the six units of bias current alone. The folding nodes rest at 0.16 to 0.27 V at every corner and crossing, the cascodes have 0.30 V or more, and the input pair 0.55 V or more (scratch probes of the schematic over -40 to 125 C at tt, ss_cold, ff_hot, ss_lowrc, ff_highrc, fs and sf at both supplies). A W=0.42 diode failed to converge at ss with high resistors at -35 C, so W=0.5 was taken. In the layout the diode's gate joins its drain on metal1, because at W=0.5 its two vias would sit closer than their spacing. jacur_core signs off again (DRC 0, LVS match).
+
+Loop gain at DC and phase margin (stb bench, extracted core, `signoff sim scripts/crossings.toml stb --corner ...`; the old figures from the last signed-off layout):
+
+| Corner | Loop gain before, core_dn / core_up | Loop gain now | Phase margin now | Folding cascode VDS before / now | Input pair VSD before / now |
+|---|---|---|---|---|---|
+| tt | 50.0 / 50.2 dB | 76.8 / 76.8 dB | 72.1 / 72.9 deg | 11 / 513 mV | 426 / 923 mV |
+| ss_cold | 49.5 / 49.5 dB | 77.2 / 77.1 dB | 69.7 / 70.9 deg | 1 / 341 mV | 827 / 1162 mV |
+| ff_hot | 66.8 / 67.1 dB | 74.9 / 74.9 dB | 73.0 / 74.0 deg | 278 / 768 mV | 143 / 627 mV |
+| ss_lowrc | 49.7 / 49.6 dB | 77.4 / 77.3 dB | 69.4 / 70.7 deg | 1 / 304 mV | 865 / 1163 mV |
+| ff_highrc | 47.6 / 48.9 dB | 74.2 / 74.1 dB | 73.4 / 74.3 deg | 95 / 569 mV | 115 / 581 mV |
+| fs_cold | 49.9 / 50.1 dB | 77.6 / 77.8 dB | 69.7 / 70.2 deg | 1 / 374 mV | 624 / 991 mV |
+| fs_hot | 52.9 / 53.4 dB | 76.2 / 76.1 dB | 72.6 / 73.7 deg | 280 / 800 mV | 82 / 590 mV |
+| ff_hot_lv (crossing) | 33.6 / 34.3 dB | 74.6 / 74.5 dB | 72.9 / 73.9 deg | 46 / 520 mV | 123 / 590 mV |
+
+The voltages are core_dn's op-amp at the stb bench's operating point (extracted, 27 C for tt and the corner's temperature elsewhere).
+
+The higher loop gain exposed a numerical fault in the trim search. Each of the SAR's trials is an operating point that starts from the last one, and at ngspice's default reltol of 1e-3 Newton stopped with a core's nodes A and B up to 4 mV apart and both cores 1 to 2% low. In one fs_cold sample that let code 30 pass with the output 3.9% above the reference. With reltol = 1e-4 in the trim rig, every trial of that sample gives the same cores as the output's own operating point (1e-5 and 1e-6 gave the same figures). The cal deck's transient gave the same code and error at tt and fs_cold with reltol at 1e-3 and at 1e-5, so the option is set in the trim rig alone.
+
+Tempco under mismatch with the new bias, 16 samples, extracted core (`signoff sim signoff/jacur.toml tc --corner ... --samples 16`, and `--seed 2` for the second draw):
+
+| Corner | Draw | Mean + 3 sigma before | Now | Sigma before / now | Slope sigma now |
+|---|---|---|---|---|---|
+| fs_cold | default | 141.0 ppm/C | 70.2 ppm/C | 30.2 / 10.3 ppm/C | 11.8 ppm/C |
+| fs_hot | default | 125.9 ppm/C | 74.3 ppm/C | 27.2 / 11.0 ppm/C | 12.0 ppm/C |
+| fs_cold | seed 2 | 134.4 ppm/C | 84.4 ppm/C | 32.4 / 14.4 ppm/C | 15.9 ppm/C |
+| fs_hot | seed 2 | 104.1 ppm/C | 88.2 ppm/C | 23.4 / 15.1 ppm/C | 16.1 ppm/C |
+| tt | default | 53.4 ppm/C | 41.1 ppm/C | 9.6 / 5.5 ppm/C | 12.5 ppm/C |
+| ss_cold | default | 52.3 ppm/C | 39.2 ppm/C | 8.6 / 4.3 ppm/C | 12.8 ppm/C |
+| ff_hot | default | 46.6 ppm/C | 41.1 ppm/C | 7.4 / 6.7 ppm/C | 12.2 ppm/C |
+
+The "before" figures at tt, ss_cold and ff_hot are those of the last sign-off run in CI; those at fs were run on the last signed-off layout here. The slope sigma is that of a straight line fitted through each sample's sweep. It is now 12 to 16 ppm/C at every corner, so the samples spread alike. The box figure still spreads more at fs because fs has its own nominal slope of -22 to -25 ppm/C (core_up's current falls 0.57% over the range there, against a U-shaped 0.2% at tt), and a sample's slope adds to it one for one, where near zero slope the box is set by the curvature. The nominal slope at fs comes from the NMOS threshold's temperature coefficient in both cores' VGS terms, which no a:b weighting removes. Its mean + 3 sigma of 70 to 88 ppm/C stays well inside the 200 ppm/C row.
+
 ## Extraction against the schematic
 
 At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 ppm/C on the schematic (tc bench). The two cores and their sum agree within 1 ppm/C (scratch, core alone). The difference is at the hot end: the extracted output falls by 0.35% from 95 to 125 C, the schematic's by 0.04%. The drawn source and drain regions are larger than the schematic's estimate of W times 0.29 um, and the node between the output diode and its cascodes (out_low) carries 104 um² of p+ diffusion in the n-well with 860 um of edge, against 51 um² and 422 um in the schematic. Its junction leakage at 125 C enters out_low and so takes current from the output diode. Removing that extra diffusion from the extracted netlist brought the ratio of output to sum back to the schematic's drift (scratch). Drawing the output diode and its cascode as stacked devices with shared diffusion would cut it. It is left as it is, because 22.7 ppm/C meets both the 200 ppm/C row and the 60 ppm/C stretch row.
