@@ -38,7 +38,11 @@ rbitb1 bitb1_v trimb1 1k
 rbitb0 bitb0_v trimb0 1k
 rcal cal_v cal 1k
 rcalb calb_v calb 1k
-req 0 eq 1k
+* eq is low at operating points. A transient raises it from there and releases it at teq, as the SAR
+* does in a trial; the model bench's timed trip reads cmp half a clock later.
+.param teq=5u
+veq eq_v 0 dc 0 pwl(0 0 20n {vdd} {teq} {vdd} {teq + 20n} 0)
+req eq_v eq 1k
 
 * ANALOG PATH
 * each core's copy and the comparator's input are read by zero-volt sources, at operating points only
@@ -58,3 +62,8 @@ vload iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
+
+* Each trial's operating point starts from the last one. At the default reltol of 1e-3 Newton stopped
+* with a core's nodes A and B up to 4 mV apart and both cores 1 to 2% low (fs_cold, one mismatch sample),
+* which flipped a trial; at 1e-4 every trial gives the same cores.
+.option reltol=1e-4

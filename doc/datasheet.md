@@ -69,7 +69,7 @@ Unless noted, each figure gives the least, the typical (tt) and the greatest val
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
 - schematic: the block alone as a schematic
-- model: the real-number model, from `make model` at commit f2ad80a
+- model: the real-number model, from the command of `make model` run by hand with -j 3 at commit 98b6bda, then scripts/model_histograms.py
 - RTL: the SAR's RTL, or its netlist from the stock flow
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -87,7 +87,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Calibrated output current | at the calibration temperature, five corners | 1.9965 | 2.0054 | 2.0073 | uA | extracted |
 | Calibrated output error against the reference | at the calibration temperature, five corners | -0.18 | +0.27 | +0.36 | % | extracted |
 | Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.70 | | +1.09 | % | extracted |
-| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner, mean and 3 sigma | -0.78 | +0.13 | +1.03 | % | model |
+| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner, mean and 3 sigma | -0.79 | +0.10 | +1.30 | % | model |
 | Tempco, box method | -40 to 125 C at the locked code, five corners | 17.7 | 22.6 | 36.9 | ppm/C | extracted |
 | Tempco, box method | 3 sigma, mismatch | | | 53.3 | ppm/C | extracted |
 | Line regulation | 1.7 to 1.95 V at the locked code, five corners | +0.28 | +0.42 | +0.64 | %/V | extracted |
@@ -108,14 +108,15 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold and 
 | Phase margin, second core's loop | five corners | 72.1 | 73.2 | 75.7 | deg | extracted |
 | Core current after the worst start-up ramp | 10 us and 1 ms ramps, 5 mismatch samples at every corner, share of the operating point | 99.98 | | 100 | % | extracted |
 | Output noise current | 0.1 Hz to 10 kHz, code 32, five corners | 413 | 472 | 542 | pA rms | estimate, extracted |
-| Model against transistors | calibrated current, five corners | -0.0006 | 0 | +0.0003 | % | model |
+| Model against the whole circuit | calibrated current, five corners | -0.0016 | -0.0012 | -0.0009 | % | model |
+| Model against transistors over temperature | at the search's code, -40 to 125 C, worst point, five corners | -0.063 | -0.041 | -0.037 | % | model |
 | Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
 | Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit e52bd11 | | 0.153 | | mm² | layout |
 
 The three ripple rows and the supply rejection row come from `signoff sim` runs after the op-amp and comparator changes that the ripple check called for (design notes, Supply ripple), and the other rows from the sign-off run before them. A sign-off run after the changes (commit d19b2a8) met every row, and the design notes give the figures that moved. After those changes the tc, line, stb and sleep benches gave 22.7 ppm/C, 0.40 %/V, 74.0 and 74.8 degrees and 15.6 uA at tt, line regulation of at most 0.53 %/V and margins of at least 72.4 degrees at the five corners, and the cal bench errors of -0.31 to +0.27% (extracted).
 
-The typical column is the tt corner. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
+The typical column is the tt corner. The two rows of the model against the transistors come from `signoff sim signoff/jacur.toml model` at each of the five corners, one corner a run, at commit 3e53e14 (core extracted), and not from the sign-off run. The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The noise row is an estimate from .noise with the code held, taken from the run of `make plots` at commit dab6d3b.
 
 ## Typical characteristics
 
@@ -147,7 +148,7 @@ Output current change per volt of supply at each corner, relative to the 2.0 uA 
 
 ## Real-number model
 
-The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights and half unit, the comparator's offset and the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus and compares its calibrated current with the transistors'. `make model` repeats this for 16 fixed-seed mismatch samples at each corner and runs the model over parts drawn with the samples' spread.
+The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights, half unit and output path, each with a cubic drift about the same temperature, the comparator's offset in a decision made 5 us after eq falls, the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus. It compares the model's calibrated current with the whole circuit's own calibration (the cal deck's transient with the d_cosim SAR), and the model's output from -40 to 125 C with the transistors' at the same code. `make model` repeats the block simulations for 16 fixed-seed mismatch samples at each corner, where the whole-circuit comparison is left out, and runs the model over parts drawn with the samples' spread.
 
 ![Locked code over mismatch](model_codes.png)
 
@@ -157,11 +158,11 @@ Locked code and calibrated output error of 1000 model parts a corner (model). Th
 
 | Corner | Locked code, mean and 3 sigma | Error over -40 to 125 C, mean and 3 sigma | Worst error of a part, mean + 3 sigma |
 |---|---|---|---|
-| tt | 29.8, 26.6 to 33.1 | +0.13%, -0.59 to +0.84% | 0.77% |
-| ss_cold | 48.5, 44.2 to 52.9 | +0.03%, -0.73 to +0.79% | 0.75% |
-| ff_hot | 12.4, 9.9 to 14.9 | +0.12%, -0.78 to +1.03% | 0.91% |
+| tt | 29.8, 26.6 to 33.1 | +0.10%, -0.68 to +0.87% | 0.84% |
+| ss_cold | 48.6, 44.2 to 52.9 | +0.11%, -0.79 to +1.00% | 1.03% |
+| ff_hot | 12.4, 9.9 to 14.9 | +0.33%, -0.65 to +1.30% | 1.26% |
 
-The figures come from `make model` at commit f2ad80a (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16`, then scripts/model_histograms.py, which prints them with the histograms). The 16 samples' own parameter sets lock the same codes in the model as the draws' range covers (27 to 31 at tt, 45 to 51 at ss_cold and 11 to 14 at ff_hot).
+The figures come from the command of `make model` run by hand at commit 98b6bda (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16 -j 3`, then scripts/model_histograms.py, which prints them with the histograms). The spread over temperature is wider than that of the model before the trim's drift was added (commit f2ad80a: 0.77, 0.75 and 0.91% in the last column), because the trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc). A part calibrated at 125 C therefore reads high when it is cold. The 16 samples' own parameter sets lock the same codes in the model as the draws' range covers (27 to 31 at tt, 45 to 51 at ss_cold and 11 to 14 at ff_hot).
 
 ## Layout
 
