@@ -186,18 +186,18 @@ These cases were found by running the signed-off benches outside CI on the extra
    * - W1
      - Tempco under mismatch at the fs crossing. At fs, 1.7 V and -40 C, 16 samples gave 141 ppm/C at mean + 3 sigma on the default draw and 134 ppm/C on seed 2 (126 and 104 ppm/C at fs, 1.95 V and 125 C), against 47 to 53 ppm/C at the other corners. The bad samples fell by up to 1.3% above 95 C, where each loop let its nodes A and B part by 1 to 2 mV. The op-amp's cascode gate was stacked on the sink diode, so the folding nodes sat at 0.51 to 0.77 V, the cascodes ran in triode and the input pair had 66 mV of VSD left at fs and 125 C.
      - major
-     - The cascode gate comes from its own weak diode to ground (W=0.5 L=20 at 0.15 uA), which puts the folding nodes at 0.16 to 0.27 V, the cascodes at 0.30 V or more and the input pair at 0.55 V or more at every corner and crossing. At fs the mean + 3 sigma is now 70 and 74 ppm/C on the default draw and 84 and 88 ppm/C on seed 2, and the slope sigma is 12 to 16 ppm/C as at tt, ss_cold and ff_hot (12 to 13 ppm/C). The box figure stays wider at fs because of its own nominal slope of -22 to -25 ppm/C (design notes). The trim rig's operating points now use reltol = 1e-4, because at the default the higher loop gain let Newton stop 1 to 2% off in one sample.
+     - The cascode gate comes from its own weak diode to ground (W=0.5 L=20 at 0.15 uA), which puts the folding nodes at 0.16 to 0.27 V, the cascodes at 0.30 V or more and the input pair at 0.35 V or more (with its well on tail, W3) at every corner and crossing. At fs the mean + 3 sigma is now 70 and 74 ppm/C on the default draw and 84 and 88 ppm/C on seed 2, and the slope sigma is 12 to 16 ppm/C as at tt, ss_cold and ff_hot (12 to 13 ppm/C). The box figure stays wider at fs because of its own nominal slope of -22 to -25 ppm/C (design notes). The trim rig's operating points now use reltol = 1e-4, because at the default the higher loop gain let Newton stop 1 to 2% off in one sample.
      - fs_cold and fs_hot are corners of the sign-off configuration, and tempco_mismatch, tc_code_mismatch, cal_code_mismatch and cal_error_mismatch run there with 16 samples (extracted core).
    * - W2
      - The stb bench's loop gain at DC was about 50 dB at tt, ss_cold and fs at -40 C and 33.6 dB at ff, 1.7 V and 125 C. A reference's residual error is the op-amp's output swing over temperature divided by that gain.
      - major
-     - The cause was the cascode bias of W1. With the cascodes in triode the op-amp had no cascode gain (about 50 dB of loop gain where the pair still saturated), and at ff, 1.7 V and 125 C the pair (123 mV) and the cascodes (46 mV) were both squeezed. W1 and W2 share the cause. The loop gain is now 74.2 to 77.8 dB at all seven corners and at ff, 1.7 V and 125 C, with phase margins of 69.4 degrees or more (table in the design notes).
+     - The cause was the cascode bias of W1. With the cascodes in triode the op-amp had no cascode gain (about 50 dB of loop gain where the pair still saturated), and at ff, 1.7 V and 125 C the pair (123 mV) and the cascodes (46 mV) were both squeezed. W1 and W2 share the cause. The loop gain is now 73.5 to 77.3 dB at all seven corners and at ff, 1.7 V and 125 C, with phase margins of 72.0 degrees or more (table in the design notes).
      - stb bench (phase_margin_core1, phase_margin_core2) at every corner, which also prints dc1_db and dc2_db, and make crossings.
    * - W3
      - With 50 mV at 1 MHz on the supply through the whole calibration, the cal deck gave -1.59% at tt, -1.98% at ss_cold and -0.81% at ff_hot, with the code moved by one at most. The ripple moved the locked output's mean by -1.05% at tt, and the comparator's decision by about 1.5% the other way.
      - major
-     - Each op-amp's input pair sits in its own n-well tied to tail, because the gate-to-well capacitance on vdd put the ripple on nodes A and B, whose diodes rectified it. The cascode bias device became a low-VT W=8 L=1 device, so that the pair keeps at least 0.21 V of VSD at ff and 125 C without its body effect. A 0.3 pF MIM capacitor across the comparator's first stage stops n1 swinging with the ripple near balance, where the clamp MKD had rectified it. The design notes give the runs.
-     - ripple_shift_cal, ripple_error_cal and ripple_shift_lock at every corner (at most 0.027% and -0.18 to +0.38%), the cal and stb benches at every corner, and DRC and LVS of the drawn core (signoff/jacur_core.toml).
+     - Each op-amp's input pair sits in its own n-well tied to tail, because the gate-to-well capacitance on vdd put the ripple on nodes A and B, whose diodes rectified it. Without its body effect the pair needs the lower folding nodes of W1's cascode bias, which leave it 0.35 V or more at every corner and crossing. A 0.3 pF MIM capacitor across the comparator's first stage stops n1 swinging with the ripple near balance, where the clamp MKD had rectified it. The design notes give the runs.
+     - ripple_shift_cal, ripple_error_cal and ripple_shift_lock at all seven corners (shifts at most 0.017%, quiet errors -0.18 to +0.38%), the cal and stb benches at every corner, and DRC and LVS of the drawn core (signoff/jacur_core.toml).
    * - W4
      - The model_agreement row compared the model with the operating points that gave its parameters, so it read 0.0006%. Against the whole circuit's own calibration at ss_cold the model locked code 48 where the transistors locked 49, 0.69% apart, because its comparator tripped at the static point while the SAR decides 5 us after eq falls. Over -40 to 125 C it missed the transistors by up to 0.35% at ff_highrc, because the trim's weights and output path were taken at one temperature.
      - major

@@ -159,22 +159,22 @@ The cause was the op-amp's cascode bias. vbc was a W=1 L=10 diode stacked on the
 
 The same bias set the loop gain. Without working cascodes the op-amp was a folded stage loaded by its sinks and loads, and the loop gain at DC was about 50 dB wherever the cascodes were in triode and the pair saturated (the cold corners), 33.6 dB at ff, 1.7 V and 125 C, where both the pair (123 mV) and the cascodes (46 mV) were squeezed, and 67 dB at ff_hot only because 1.95 V lifted the load diode enough to saturate the cascodes. The same squeeze at the ripple's troughs was a candidate for the shift under supply ripple, which is treated below.
 
-The cascode gate now comes from its own weak diode to ground (W=0.5 L=20, 0.15 uA from three more core units), and the sink diode takes the six units of bias current alone. The folding nodes rest at 0.16 to 0.27 V at every corner and crossing, the cascodes have 0.30 V or more, and the input pair 0.55 V or more (scratch probes of the schematic over -40 to 125 C at tt, ss_cold, ff_hot, ss_lowrc, ff_highrc, fs and sf at both supplies). A W=0.42 diode failed to converge at ss with high resistors at -35 C, so W=0.5 was taken. In the layout the diode's gate joins its drain on metal1, because at W=0.5 its two vias would sit closer than their spacing. jacur_core signs off again (DRC 0, LVS match).
+The cascode gate now comes from its own weak diode to ground (W=0.5 L=20, 0.15 uA from three more core units), and the sink diode takes the six units of bias current alone. The folding nodes rest at 0.16 to 0.27 V at every corner and crossing, the cascodes have 0.30 V or more, and the input pair 0.55 V or more (scratch probes of the schematic over -40 to 125 C at tt, ss_cold, ff_hot, ss_lowrc, ff_highrc, fs and sf at both supplies). Once the pair's well was tied to tail for the supply ripple, the pair kept 0.35 V or more in the same probes. A W=0.42 diode failed to converge at ss with high resistors at -35 C, so W=0.5 was taken. In the layout the diode's gate joins its drain on metal1, because at W=0.5 its two vias would sit closer than their spacing. jacur_core signs off again (DRC 0, LVS match).
 
-Loop gain at DC and phase margin (stb bench, extracted core, `signoff sim scripts/crossings.toml stb --corner ...`; the old figures from the last signed-off layout):
+Loop gain at DC and phase margin (stb bench, extracted core, `signoff sim scripts/crossings.toml stb --corner ...`). "Before" is the last signed-off layout, "now" the merged circuit at commit 7444d7c, with the cascode bias above and the input pair's well on tail (section Supply ripple).
 
 | Corner | Loop gain before, core_dn / core_up | Loop gain now | Phase margin now | Folding cascode VDS before / now | Input pair VSD before / now |
 |---|---|---|---|---|---|
-| tt | 50.0 / 50.2 dB | 76.8 / 76.8 dB | 72.1 / 72.9 deg | 11 / 513 mV | 426 / 923 mV |
-| ss_cold | 49.5 / 49.5 dB | 77.2 / 77.1 dB | 69.7 / 70.9 deg | 1 / 341 mV | 827 / 1162 mV |
-| ff_hot | 66.8 / 67.1 dB | 74.9 / 74.9 dB | 73.0 / 74.0 deg | 278 / 768 mV | 143 / 627 mV |
-| ss_lowrc | 49.7 / 49.6 dB | 77.4 / 77.3 dB | 69.4 / 70.7 deg | 1 / 304 mV | 865 / 1163 mV |
-| ff_highrc | 47.6 / 48.9 dB | 74.2 / 74.1 dB | 73.4 / 74.3 deg | 95 / 569 mV | 115 / 581 mV |
-| fs_cold | 49.9 / 50.1 dB | 77.6 / 77.8 dB | 69.7 / 70.2 deg | 1 / 374 mV | 624 / 991 mV |
-| fs_hot | 52.9 / 53.4 dB | 76.2 / 76.1 dB | 72.6 / 73.7 deg | 280 / 800 mV | 82 / 590 mV |
-| ff_hot_lv (crossing) | 33.6 / 34.3 dB | 74.6 / 74.5 dB | 72.9 / 73.9 deg | 46 / 520 mV | 123 / 590 mV |
+| tt | 50.0 / 50.2 dB | 76.3 / 76.4 dB | 73.9 / 74.7 deg | 11 / 513 mV | 426 / 772 mV |
+| ss_cold | 49.5 / 49.5 dB | 76.9 / 76.9 dB | 72.3 / 73.3 deg | 1 / 342 mV | 827 / 1075 mV |
+| ff_hot | 66.8 / 67.1 dB | 74.2 / 74.1 dB | 74.3 / 75.3 deg | 278 / 768 mV | 143 / 395 mV |
+| ss_lowrc | 49.7 / 49.6 dB | 77.1 / 77.0 dB | 72.0 / 73.1 deg | 1 / 304 mV | 865 / 1081 mV |
+| ff_highrc | 47.6 / 48.9 dB | 73.6 / 73.5 dB | 74.8 / 75.6 deg | 95 / 569 mV | 115 / 381 mV |
+| fs_cold | 49.9 / 50.1 dB | 77.1 / 77.3 dB | 72.2 / 72.7 deg | 1 / 374 mV | 624 / 873 mV |
+| fs_hot | 52.9 / 53.4 dB | 75.3 / 75.2 dB | 74.0 / 75.0 deg | 280 / 800 mV | 82 / 352 mV |
+| ff_hot_lv (crossing) | 33.6 / 34.3 dB | 73.9 / 73.9 dB | 74.3 / 75.3 deg | 46 / 520 mV | 123 / 396 mV |
 
-The voltages are core_dn's op-amp at the stb bench's operating point (extracted, 27 C for tt and the corner's temperature elsewhere).
+The voltages are core_dn's op-amp at the stb bench's operating point (extracted, 27 C for tt and the corner's temperature elsewhere). Every device of the op-amp now saturates at every corner, and the loop gain moves by 3.5 dB over them. The output node sees the uncascoded PMOS load beside the cascoded sink, and we did not separate their shares further. Before the fix the first thing to give was the cascode, and at ff, 1.7 V and 125 C the input pair as well.
 
 The higher loop gain exposed a numerical fault in the trim search. Each of the SAR's trials is an operating point that starts from the last one, and at ngspice's default reltol of 1e-3 Newton stopped with a core's nodes A and B up to 4 mV apart and both cores 1 to 2% low. In one fs_cold sample that let code 30 pass with the output 3.9% above the reference. With reltol = 1e-4 in the trim rig, every trial of that sample gives the same cores as the output's own operating point (1e-5 and 1e-6 gave the same figures). The cal deck's transient gave the same code and error at tt and fs_cold with reltol at 1e-3 and at 1e-5, so the option is set in the trim rig alone.
 
@@ -241,18 +241,20 @@ The ripple benches add a sine of 50 mV amplitude (100 mV peak to peak) at 1 MHz 
 Three failures were met on the way.
 
 - **The op-amp input pair's well rectified the ripple.** The first runs gave a shift of -1.05% in both decks at tt, and a quiet error of -0.52% at code 29 after a calibration under ripple, where the quiet calibration locked code 30 (`signoff sim signoff/jacur.toml ripple_cal ripple_lock --corner tt`, extracted core). With the code fixed and the output steered to its load, the ripple moved the first core's current by -0.98%, the second's by -1.08% and the output by -1.04% (scratch, tt, extracted), so the shift came from the cores. The gate lines followed vdd to within 1.8 mV peak to peak (vgp1, vgp2) and 2.5 mV (vgo), but nodes A and B of the first core carried 32 and 53 mV peak to peak. Each op-amp's low-VT input pair had its n-well on vdd, and the gate-to-well capacitance of its two W=28 L=14 devices a side coupled the supply into nodes A and B. Node B has the higher impedance, so the two nodes carried different ripple, and the weak-inversion diodes under them rectified it differently, which moved the PTAT balance. On the schematic core the output's shift was -0.80%. It fell to -0.002% with the pair's well on a quiet supply and to +0.01% with the well tied to tail (scratch, tt). Each half of the pair now sits in its own well tied to tail through its guard ring, in the schematic and in the layout.
-- **The pair then left saturation at ff and 125 C.** Without the body effect the pair's common source (tail) fell by 0.1 to 0.15 V, and at ff_hot and ff_highrc it sat only 20 mV above the folding nodes (operating points, schematic core). The folding nodes sat at 0.70 to 0.74 V, set through the folding cascodes by the long W=1 L=10 device under vbc, which had been chosen to keep the sinks saturated. The cal bench at ff_highrc locked code 47 with an error of -2.19% (`signoff sim signoff/jacur.toml cal --corner ff_highrc`, extracted). The device under vbc is now a low-VT W=8 L=1 device. The folding nodes then sit at 0.39 to 0.49 V, the pair keeps at least 0.21 V of VSD and the sinks at least 0.39 V at the five corners (operating points, schematic core), and the cascodes run saturated at tt and ff, which raised each loop's DC gain at tt from 50 to 77 dB (stb bench, extracted).
+- **The pair then left saturation at ff and 125 C.** Without the body effect the pair's common source (tail) fell by 0.1 to 0.15 V, and at ff_hot and ff_highrc it sat only 20 mV above the folding nodes (operating points, schematic core). The folding nodes sat at 0.70 to 0.74 V, set through the folding cascodes by the long W=1 L=10 device under vbc, which had been chosen to keep the sinks saturated. The cal bench at ff_highrc locked code 47 with an error of -2.19% (`signoff sim signoff/jacur.toml cal --corner ff_highrc`, extracted). The device under vbc is now a low-VT W=8 L=1 device. The folding nodes then sit at 0.39 to 0.49 V, the pair keeps at least 0.21 V of VSD and the sinks at least 0.39 V at the five corners (operating points, schematic core), and the cascodes run saturated at tt and ff, which raised each loop's DC gain at tt from 50 to 77 dB (stb bench, extracted). This change and the one in the section on the op-amp's bias were made apart on the same line. In the merged circuit the cascode gate comes from its own weak diode to ground, as described there, because with the pair's well on tail it still leaves the pair 0.35 V or more, the cascodes 0.30 V or more and the folding nodes at 0.16 to 0.27 V at every corner and crossing, fs and sf at both supplies included (scratch probes of the merged schematic over -40 to 125 C), where the low-VT device had been run at five corners only.
 - **The comparator's clamp rectified the ripple.** After the core fixes the shifts were at most 0.03% at tt, but a calibration under ripple still locked lower codes than a quiet one: 28 against 30 at tt (quiet error -1.31%), 46 against 49 at ss_cold and 9 against 11 at ss_lowrc (-1.70% and -1.85%), all before the bias change, and 11 against 12 at ff_hot and 49 against 51 at ff_highrc after it (-1.09% and -1.47%) (signoff sim of ripple_cal and ripple_lock, extracted). At a fixed code the comparator's trip point moved from -0.26% on a quiet supply to +1.20% under ripple (scratch search above, extracted core). Near balance the first inverter's trip point moves with the supply while icmp does not follow it, so n1 swung between 0.57 and 1.39 V every period with icmp near 0.71 V, cmp toggled at 1 MHz, and the clamp MKD conducted on the peaks and pumped charge into icmp. With both clamps removed the trip point moved by only -0.02%, but the clamps keep the next decision from starting at a rail. Capacitors of 10 pF from vgo and 3 pF from vco to vdd cut the move only to 0.98%, and 1 pF from n1 to ground to 0.81%. A MIM capacitor of 0.3 pF across the first stage (n1 to icmp) holds icmp on the stage's trip point at 1 MHz and leaves the decision's 5 us integration of the difference current unchanged. Near balance under ripple n1 then stays within 0.69 to 0.77 V, the move is -0.05%, and the quiet trip point stays at -0.26% (same search, extracted core).
 
-The comparator and the trim array are schematics, so the last fix has no layout yet. After the three fixes both decks give the figures below (`signoff sim signoff/jacur.toml ripple_cal ripple_lock cal --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc -j 3`, core extracted, trim array and comparator schematic). The code under ripple equals the quiet cal bench's code at every corner except ss_cold, where it is one higher.
+The comparator and the trim array are schematics, so the last fix has no layout yet. With the well on tail, the diode-to-ground cascode bias and the comparator's capacitor, both decks give the figures below at all seven corners (`signoff sim signoff/jacur.toml ripple_cal ripple_lock cal --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot -j 8` at commit 7444d7c, core extracted, trim array and comparator schematic). The code under ripple equals the quiet cal bench's code at every corner except ss_cold, where it is one higher, so the comparator path still moves by a fraction of a code there.
 
 | Corner | ripple_cal code | ripple_cal shift | Quiet error after ripple_cal | ripple_lock code | ripple_lock shift | cal bench code, error |
 |---|---|---|---|---|---|---|
-| tt | 30 | -0.0005% | +0.27% | 30 | 0.000% | 30, +0.27% |
-| ss_cold | 49 | -0.027% | +0.38% | 48 | -0.025% | 48, -0.31% |
-| ff_hot | 12 | -0.001% | -0.18% | 12 | -0.001% | 12, -0.18% |
-| ss_lowrc | 11 | -0.014% | +0.04% | 11 | -0.014% | 11, +0.04% |
-| ff_highrc | 51 | 0.000% | -0.12% | 51 | +0.001% | 51, -0.12% |
+| tt | 30 | -0.006% | +0.27% | 30 | -0.005% | 30, +0.27% |
+| ss_cold | 49 | +0.005% | +0.38% | 48 | +0.008% | 48, -0.30% |
+| ff_hot | 12 | -0.005% | -0.18% | 12 | -0.004% | 12, -0.18% |
+| ss_lowrc | 11 | +0.016% | +0.05% | 11 | +0.017% | 11, +0.05% |
+| ff_highrc | 51 | -0.004% | -0.12% | 51 | -0.003% | 51, -0.12% |
+| fs_cold | 26 | -0.002% | -0.12% | 26 | -0.001% | 26, -0.12% |
+| fs_hot | 27 | -0.004% | +0.13% | 27 | -0.003% | 27, +0.13% |
 
 Each deck runs 144 us with the d_cosim SAR. The CPU times below (user plus system) come from rerunning the run folders of that command by hand under /usr/bin/time, one run a core on this machine, and gave the same figures. The two benches add about 6 CPU minutes to a sign-off run.
 
@@ -261,7 +263,7 @@ Each deck runs 144 us with the d_cosim SAR. The CPU times below (user plus syste
 | ripple_cal | 40.7 s | 44.2 s | 32.2 s | 37.3 s | 37.5 s |
 | ripple_lock | 33.8 s | 36.1 s | 32.0 s | 36.7 s | 35.0 s |
 
-The other benches were run again after the changes, one configuration run each on the extracted core (`signoff sim signoff/jacur.toml BENCH --corner ...`). Every row they feed is met.
+The other benches were run again on the intermediate circuit with the low-VT cascode bias (commit d19b2a8), one configuration run each on the extracted core (`signoff sim signoff/jacur.toml BENCH --corner ...`). Every row they feed was met. The merged circuit's figures are those of the sign-off run in the README.
 
 | Bench | Corners | After the changes | Before (sign-off run at f781bf9) |
 |---|---|---|---|
