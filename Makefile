@@ -56,7 +56,7 @@ crossings: all
 # plots_run.txt records the command and the commit (+changes for a dirty tree) for the footnotes; the plots
 # are drawn even when signoff sim reports a missed row, and make plots then exits with its status.
 # make plots-draw redraws from the last run (or PLOTS_RUN=FOLDER) without simulating.
-PLOTS_CORNERS := tt,ss_cold,ff_hot,ss_lowrc,ff_highrc
+PLOTS_CORNERS := tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot
 PLOTS_RUN ?= build/plots/run
 PLOTS_SIM := signoff sim scripts/datasheet.toml tc line stb cal noise psrr --corner $(PLOTS_CORNERS) --samples 0 -j 8 --out build/plots/run
 VENV := build/venv
@@ -110,13 +110,14 @@ drc: netlists layout
 # MODEL
 # The model bench at each sign-off corner with 16 fixed-seed mismatch samples, then the real-number model
 # over parts drawn with the samples' spread: code and error histograms, printed and as PNGs in doc/.
-MODEL_RUN := signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot --samples 16 -j 8 --out build/model/run
+MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,fs_hot
+MODEL_RUN := signoff sim signoff/jacur.toml model --corner $(MODEL_CORNERS) --samples 16 -j 8 --out build/model/run
 
 model: all $(VENV)/plots.stamp
 	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
 	echo "$(MODEL_RUN)"; \
 	$(MODEL_RUN); status=$$?; \
-	$(VENV)/bin/python3 scripts/model_histograms.py build/model/run --command '$(MODEL_RUN)' --commit "$$commit" \
+	$(VENV)/bin/python3 scripts/model_histograms.py build/model/run --corners $(MODEL_CORNERS) --command '$(MODEL_RUN)' --commit "$$commit" \
 	  --work build/model/parts --png doc || exit 1; \
 	exit $$status
 

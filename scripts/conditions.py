@@ -1,6 +1,6 @@
 import sys
 
-CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+CORNERS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot", "fs": "fs_cold"}
 TEMPERATURE = (-40.0, 125.0)
 SUPPLY = (1.7, 1.95)
 

@@ -13,7 +13,7 @@ import rawfile  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 PLOTS = ("tc", "line", "startup", "loops", "noise", "psrr")
 TYPICAL = "tt"  # the start-up and the loops are drawn at the typical corner alone
-ORDER = ("tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_highrc")
+ORDER = ("tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_highrc", "fs_cold", "fs_hot")
 RECORD = "plots_run.txt"
 MAX_BYTES = 100_000
 REFERENCE_UA = 2.0

@@ -14,11 +14,15 @@ class Conditions(unittest.TestCase):
         self.assertEqual(conditions.options("ss", "-40", "1.7"),
                          ["--corner", "ss_cold", "--at", "temp=-40", "--at", "vdd=1.7"])
 
+    def test_skewed_process_picks_its_corner(self):
+        self.assertEqual(conditions.options("fs", "125", "1.95"),
+                         ["--corner", "fs_cold", "--at", "temp=125", "--at", "vdd=1.95"])
+
     def test_edges_are_allowed(self):
         self.assertEqual(conditions.options("tt", "125", "1.95")[-1], "vdd=1.95")
 
     def test_unknown_corner_fails(self):
-        with self.assertRaisesRegex(ValueError, "tt, ss, ff"):
+        with self.assertRaisesRegex(ValueError, "tt, ss, ff, fs"):
             conditions.options("nokit")
 
     def test_out_of_range_fails(self):
