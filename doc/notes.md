@@ -138,18 +138,22 @@ The tempco of 586 ppm/C at ff_highrc was not the circuit's. The sweep lay betwee
 
 The settle bench (msb_settle) gave 0 to 0.0002% at all five corners on the schematics, the largest at ss_cold.
 
-The other crossings that the supply and temperature ranges allow were run once with `make crossings` (scripts/crossings.toml: cal, stb, startup and offset, two fixed-seed samples where a bench has mismatch), on the first extracted layout (before it was compacted and before R_ptat was redrawn at 1760 and 403 um). Every row held.
+The fs crossings (fs, 1.7 V, -40 C and fs, 1.95 V, 125 C) are now corners of the sign-off configuration, fs_cold and fs_hot, with the mismatch rows of tempco, code and calibrated error (section Op-amp bias and loop gain).
 
-| Crossing | cal code, error | cal over 2 samples | stb margins | start-up | comparator offset |
-|---|---|---|---|---|---|
-| ss, 1.95 V, -40 C, res high (ss_cold_hv) | 48, +0.20% | 46 to 50, +0.17 to +0.40% | 70.9, 71.8 deg | 100% | -0.22% |
-| ff, 1.7 V, 125 C, res low (ff_hot_lv) | 12, +0.26% | 11 to 13, +0.49 to +0.58% | 76.2, 76.9 deg | 100% | -0.23% |
-| sf, 1.7 V, -40 C (sf_cold) | 33, -0.13% | 31 to 35, -0.10 to +0.31% | 71.8, 72.2 deg | 100% | -0.21% |
-| sf, 1.95 V, 125 C (sf_hot) | 33, +0.29% | 31 to 34, +0.06 to +0.38% | 73.6, 74.5 deg | 100% | -0.22% |
-| fs, 1.7 V, -40 C (fs_cold) | 26, +0.13% | 24 to 27, -0.16 to -0.01% | 72.7, 72.8 deg | 100% | -0.23% |
-| fs, 1.95 V, 125 C (fs_hot) | 26, -0.17% | 25 to 27, -0.04 to +0.29% | 76.7, 77.4 deg | 100% | -0.24% |
+The other crossings that the supply and temperature ranges allow were run with `make crossings` on the circuit of commit 7444d7c (scripts/crossings.toml: cal, stb, startup, offset and tc, eight fixed-seed samples where a bench has mismatch, core extracted, 11.8 minutes on 8 cores). They are the slow corner at the high supply and the fast corner at the low supply, each with its sign-off resistor corner, and both skewed processes at both temperature ends and both supplies with typical passives. Every binding row held. The untrimmed stretch row misses at ss_cold_hv (-11.2%) and ff_hot_lv (+18.0%), as at ss_cold and ff_hot. We did not run tt at the supply and temperature ends, the skewed processes with the resistor corners, nor the line, settle, sleep, model and ripple benches at these crossings.
 
-The loop gain at ff_hot_lv is only 33.6 dB (74 dB at sf_hot). Its cause was not examined. The calibrated error and the margins hold there, but the tempco at that crossing was not run.
+| Crossing | cal code, error | cal over 8 samples | tc, tempco | tc over 8 samples, mean + 3 sigma | tc code, mean ± 3 sigma | stb margins | start-up, least | comparator offset |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.95 V, -40 C, res high (ss_cold_hv) | 48, -0.18% | -0.36 to +0.39% | 24.7 ppm/C | 44.7 ppm/C | 44.3 to 53.2 | 72.3, 73.4 deg | 100% | -0.30 to -0.07% |
+| ff, 1.7 V, 125 C, res low (ff_hot_lv) | 13, +0.66% | -0.08 to +0.49% | 19.7 ppm/C | 54.2 ppm/C | 9.6 to 15.9 | 74.3, 75.3 deg | 100% | -0.29 to -0.12% |
+| sf, 1.7 V, -40 C (sf_cold) | 34, +0.35% | -0.30 to +0.38% | 23.4 ppm/C | 62.5 ppm/C | 30.1 to 37.6 | 73.0, 73.6 deg | 100% | -0.29 to -0.06% |
+| sf, 1.95 V, -40 C (sf_cold_hv) | 33, -0.29% | -0.18 to +0.51% | 21.4 ppm/C | 58.8 ppm/C | 29.3 to 38.2 | 73.0, 73.6 deg | 100% | -0.29 to -0.06% |
+| sf, 1.95 V, 125 C (sf_hot) | 34, +0.53% | +0.04 to +0.53% | 21.4 ppm/C | 58.1 ppm/C | 30.6 to 36.9 | 74.6, 75.6 deg | 100% | -0.29 to -0.11% |
+| sf, 1.7 V, 125 C (sf_hot_lv) | 34, +0.44% | -0.04 to +0.44% | 23.4 ppm/C | 61.9 ppm/C | 30.6 to 36.9 | 74.6, 75.6 deg | 100% | -0.29 to -0.12% |
+| fs, 1.95 V, -40 C (fs_cold_hv) | 26, -0.003% | -0.24 to +0.49% | 40.9 ppm/C | 75.0 ppm/C | 22.6 to 30.4 | 72.2, 72.8 deg | 100% | -0.30 to -0.07% |
+| fs, 1.7 V, 125 C (fs_hot_lv) | 27, +0.05% | -0.09 to +0.64% | 38.5 ppm/C | 72.4 ppm/C | 24.7 to 30.3 | 74.0, 75.0 deg | 100% | -0.30 to -0.14% |
+
+The calibrated error over samples is taken from the least and greatest output of the eight cal runs against 2.0 uA. The start-up figure is the least share over eight samples of both cores after the worst ramp (99.995% at fs_hot_lv). The largest calibrated error of any crossing is +0.66% at ff_hot_lv (code 13).
 
 ## Op-amp bias and loop gain
 
