@@ -194,7 +194,9 @@ Tempco under mismatch with the new bias, 16 samples, extracted core (`signoff si
 | ss_cold | default | 52.3 ppm/C | 39.2 ppm/C | 8.6 / 4.3 ppm/C | 12.8 ppm/C |
 | ff_hot | default | 46.6 ppm/C | 41.1 ppm/C | 7.4 / 6.7 ppm/C | 12.2 ppm/C |
 
-The "before" figures at tt, ss_cold and ff_hot are those of the last sign-off run in CI; those at fs were run on the last signed-off layout here. The slope sigma is that of a straight line fitted through each sample's sweep. It is now 12 to 16 ppm/C at every corner, so the samples spread alike. The box figure still spreads more at fs because fs has its own nominal slope of -22 to -25 ppm/C (core_up's current falls 0.57% over the range there, against a U-shaped 0.2% at tt), and a sample's slope adds to it one for one, where near zero slope the box is set by the curvature. The nominal slope at fs comes from the NMOS threshold's temperature coefficient in both cores' VGS terms, which no a:b weighting removes. Its mean + 3 sigma of 70 to 88 ppm/C stays well inside the 200 ppm/C row.
+The "before" figures at tt, ss_cold and ff_hot are those of the last sign-off run in CI; those at fs were run on the last signed-off layout here. The slope sigma is that of a straight line fitted through each sample's sweep. In these runs it is 12 to 16 ppm/C at every corner, so the samples spread alike. The box figure still spreads more at fs because fs has its own nominal slope of -22 to -25 ppm/C (core_up's current falls 0.57% over the range there, against a U-shaped 0.2% at tt), and a sample's slope adds to it one for one, where near zero slope the box is set by the curvature. sf has the mirror image, +20 to +23 ppm/C (make crossings below), so the nominal slope follows the skew between NMOS and PMOS and no a:b weighting removes it. At fs the sweep also falls by about 0.3% between 95 and 125 C in the output path (section Extraction against the schematic), which adds to a negative slope and partly cancels a positive one. That is why the nominal box is 39 to 41 ppm/C at fs against 21 to 23 ppm/C at sf.
+
+The sign-off run at commit 2fa6f04 (below, and the README) draws other values for the same seeds, because the pair's well tie changed the extracted netlist's device order. There the slope sigma is 21 to 22 ppm/C at all five mismatch corners, and the tempco at mean + 3 sigma is 71.3, 65.3 and 55.1 ppm/C at tt, ss_cold and ff_hot and 99.1 and 102.1 ppm/C at fs_cold and fs_hot. The well tie itself does not move the spread: the tc bench on the schematics, whose device order is the same with and without it, gave 49.55 and 49.70 ppm/C at tt at mean + 3 sigma over the same 16 samples, with a slope sigma of 20.0 and 20.1 ppm/C (`signoff sim signoff/jacur.toml tc --corner tt --samples 16 --schematic`, at commits 05681da and 2fa6f04). A slope sigma taken from 16 samples therefore moves by a factor of about 1.8 from one draw to another here, and the fs rows keep about half of their 200 ppm/C limit on every draw run so far.
 
 ## Extraction against the schematic
 
