@@ -22,52 +22,51 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml -j 3` at commit d19b2a8, run in a working copy on this machine (spec/table.md of the run, SIGNOFF PASS, 21.5 minutes on 3 cores). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
-
-The last three rows, calibration under 50 mV of 1 MHz supply ripple, are the project's own. The design notes (Supply ripple) give their figures at each corner and the changes that they called for.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 2fa6f04, run in a working copy on this machine (spec/table.md of the run, SIGNOFF PASS, 23 minutes on 8 cores, the three planted faults caught). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.26735 | % | tt | 0.26735 | 0.26735 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.2667 | % | tt | 0.2667 | 0.2667 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 102.53 | us | tt | 102.53 | 102.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | -0.30975 | % | ss_cold | -0.30975 | 0.26735 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | -0.3041 | % | ss_cold | -0.3041 | 0.2667 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.33984 | % | ss_cold sample 18 | -0.33984 | -0.066406 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 35.022 | ppm/C | ss_lowrc | 17.805 | 35.022 | met on the schematic |
-| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.5344 | %/V | ss_cold | 0.3061 | 0.5344 | met on the schematic |
-| Phase margin of the first core's op-amp loop | at least 50 | 72.356 | deg | ss_lowrc | 72.356 | 74.816 | met on the schematic |
-| Phase margin of the second core's op-amp loop | at least 50 | 73.457 | deg | ss_lowrc | 73.457 | 75.713 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 4 | 99.999 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.996 | % | ss_cold sample 2 | 99.996 | 100 | met on the schematic |
-| Supply current with the comparator and logic off, output delivered | at most 23 | 15.576 | uA | tt | 15.576 | 15.576 | met on the schematic |
-| Calibrated current of the model against the transistors | at least -1, at most 1 | 0.0006 | % | ss_cold | -0.0003 | 0.0006 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 40.85 | ppm/C | fs_hot | 17.824 | 40.85 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.5085 | %/V | ss_cold | 0.3062 | 0.5085 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 71.986 | deg | ss_lowrc | 71.986 | 74.775 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 72.728 | deg | fs_cold | 72.728 | 75.646 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 5 | 99.999 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 100 | % | ss_cold sample 5 | 100 | 100 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 15.851 | uA | tt | 15.851 | 15.851 | met on the schematic |
+| Calibrated current of the model against the transistors | at least -1, at most 1 | -0.0016 | % | ss_cold | -0.0016 | -0.0009 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Checks made by the self-checking logic bench | at least 100 | 11180 |  | tt | 11180 | 11180 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2996.6 | ns | tt | 2996.6 | 2996.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 22.728 | ppm/C | tt | 22.728 | 22.728 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.523 | % | ss_lowrc | -12.94 | 19.523 | missed on the schematic (stretch) |
-| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 45.518 | ppm/C | ff_hot, 3sigma of 16 samples | -1.988 | 45.518 | met on the schematic |
-| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.603 |  | ff_hot, 3sigma of 16 samples | 10.603 | 51.454 | met on the schematic |
-| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.255 |  | ff_hot, 3sigma of 16 samples | 10.255 | 52.237 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0695 | % | ff_hot, 3sigma of 16 samples | -0.70038 | 1.0695 | met on the schematic |
-| Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0094 | LSB | ss_cold | -0.0011 | 0.0094 | met on the schematic |
-| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.00045412 | % | ss_cold | 0 | 0.00045412 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 2 | 100 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings of passives against transistors | at least 90 | 100 | % | ff_highrc sample 3 | 100 | 100 | met on the schematic |
-| Locked output's mean with 50 mV of 1 MHz supply ripple against its quiet mean, after a calibration under ripple | at least -0.5, at most 0.5 | -0.026849 | % | ss_cold | -0.026849 | 0 | met on the schematic |
-| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of 1 MHz supply ripple | at least -2, at most 2 | 0.3771 | % | ss_cold | -0.1771 | 0.3771 | met on the schematic |
-| Locked output's mean with 50 mV of 1 MHz supply ripple switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | -0.025379 | % | ss_cold | -0.025379 | 0.00065078 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 22.718 | ppm/C | tt | 22.718 | 22.718 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.532 | % | ss_lowrc | -12.941 | 19.532 | missed on the schematic (stretch) |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 102.14 | ppm/C | fs_hot, 3sigma of 16 samples | -20.283 | 102.14 | met on the schematic |
+| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 8.4444 |  | ff_hot, 3sigma of 16 samples | 8.4444 | 53.995 | met on the schematic |
+| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 8.8736 |  | ff_hot, 3sigma of 16 samples | 8.8736 | 52.863 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.1284 | % | fs_hot, 3sigma of 16 samples | -0.75376 | 1.1284 | met on the schematic |
+| Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0078 | LSB | ss_cold | -0 | 0.0078 | met on the schematic |
+| Output of the model against the transistors at the locked code, -40 to 125 C, worst point | at least -0.5, at most 0.5 | -0.0637 | % | ff_highrc | -0.0637 | -0.0364 | met on the schematic |
+| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.00039733 | % | ss_cold | 0 | 0.00039733 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 100 | % | ff_highrc sample 4 | 100 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 100 | % | ff_highrc sample 4 | 100 | 100 | met on the schematic |
+| Locked output's mean with 50 mV of 1 MHz supply ripple against its quiet mean, after a calibration under ripple | at least -0.5, at most 0.5 | 0.016142 | % | ss_lowrc | -0.0057347 | 0.016142 | met on the schematic |
+| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of 1 MHz supply ripple | at least -2, at most 2 | 0.38275 | % | ss_cold | -0.1774 | 0.38275 | met on the schematic |
+| Locked output's mean with 50 mV of 1 MHz supply ripple switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | 0.016792 | % | ss_lowrc | -0.0053358 | 0.016792 | met on the schematic |
 
-Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold and ff_hot, and the table gives mean - 3 sigma and mean + 3 sigma. ss_lowrc and ff_highrc are the crossings of passives against transistors (ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones). The open items are listed in `signoff/pending`, which CI prints.
+The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The three ripple rows put 50 mV of 1 MHz ripple on the supply (design notes, Supply ripple). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
 ![jacur_core layout](doc/jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,210 um² (403.5 x 379 um), from `signoff run signoff/jacur_core.toml`, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,209 um² (403.5 x 379.2 um), from `signoff run signoff/jacur_core.toml` at commit 2fa6f04, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
 
 - Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
 - Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.
@@ -92,12 +91,13 @@ Designer runs:
 | `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
-| `make model` | the model bench at tt, ss_cold and ff_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (77 CPU minutes, 28 minutes with -j 3 on this machine) |
-| `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at tt, ss_cold, ff_hot, ss_lowrc and ff_highrc in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
+| `make model` | the model bench at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (MODEL_MINUTES) |
+| `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at the seven sign-off corners in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |
+| `make crossings` | cal, stb, startup, offset and tc at eight crossings beyond the sign-off corners, eight fixed-seed samples where a bench has mismatch, in build/crossings (12 minutes on 8 cores) |
 
-CORNER is tt, ss or ff and picks the sign-off corner of that process with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make crossings` runs each block's shortest bench at the supply and temperature crossings beyond the sign-off corners. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) and the PSRR bench (an estimate from .ac) to the sign-off configuration, and CI does not run it. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
+CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs picks fs_cold) with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) and the PSRR bench (an estimate from .ac) to the sign-off configuration, and CI does not run it. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
 
 ## Pins
 
