@@ -201,7 +201,7 @@ These cases were found by running the signed-off benches outside CI on the extra
    * - W4
      - The model_agreement row compared the model with the operating points that gave its parameters, so it read 0.0006%. Against the whole circuit's own calibration at ss_cold the model locked code 48 where the transistors locked 49, 0.69% apart, because its comparator tripped at the static point while the SAR decides 5 us after eq falls. Over -40 to 125 C it missed the transistors by up to 0.35% at ff_highrc, because the trim's weights and output path were taken at one temperature.
      - major
-     - The model bench runs the cal deck's transient itself and takes model.error_pct against it. The comparator's offset comes from a bisection of timed decisions at the search's code. Each trim weight drifts as a cubic about the corner's temperature, and a project row compares the model's output over temperature with the transistors' sweep at the same code. At the five corners the model locks the whole circuit's code, within 0.0016%, and stays within 0.063% over temperature (`signoff sim` of the model bench at each corner at commit 3e53e14, extracted core, design notes section Real-number model).
+     - The model bench runs the cal deck's transient itself and takes model.error_pct against it. The comparator's offset comes from a bisection of timed decisions at the search's code. Each trim weight drifts as a cubic about the corner's temperature, and a project row compares the model's output over temperature with the transistors' sweep at the same code. At the five corners the model then locked the whole circuit's code, within 0.0016%, and stayed within 0.063% over temperature (`signoff sim` of the model bench at each corner at commit 3e53e14, extracted core, design notes section Real-number model). In the sign-off run at commit 2fa6f04 it locks the whole circuit's code at all seven corners, within 0.0016%, and stays within 0.064% over temperature.
      - model bench at every corner (model_agreement against the whole circuit, model_tc_agreement), its unit tests, and the logic bench on the regenerated tt parameters.
    * - A4
      - A ripple check on the error alone cannot see a shift that calibration absorbs. A shift common to the comparator path and the output moves the code and leaves the error small, yet a part calibrated under ripple that then sleeps on a quiet supply moves by the whole shift.
