@@ -242,6 +242,7 @@ The ripple benches add a sine of 50 mV amplitude (100 mV peak to peak) at 1 MHz 
 
 - The windows start 1.5 us after the lock and 20 us after the ripple starts or stops. With the ripple switched on at a fixed code, the output's mean settled with a time constant of about 3 us and was within 0.1% of its final shift after 20 us (scratch, locked path, schematic core, tt).
 - The step is 25 ns, 40 points a period. The shift read 5% larger at 50 ns than at 10 ns, and 0.3% larger at 20 ns (same scratch deck).
+- The 1 MHz ripple is a whole multiple of the 100 kHz clock and starts with it, so every clock edge and every comparator decision falls at the same phase of the ripple. Ripple that is not locked to the clock, or at other frequencies, was not run.
 - The trip points quoted below come from a bisection of a test current drawn from icmp at a fixed code, eight timed decisions from an equalised start after a trial 25% low, as in the offset bench (scratch, core, trim array at code 30 and comparator, tt). Its resolution is 0.016% of 2.0 uA.
 
 Three failures were met on the way.
