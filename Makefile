@@ -52,7 +52,7 @@ crossings: all
 	signoff sim scripts/crossings.toml cal stb startup offset tc --corner $(CROSSINGS) --samples 8 -j 8 --out build/crossings
 
 # DATASHEET PLOTS
-# One named run of the datasheet's benches at the five corners, then small PNGs in doc/ drawn from it alone.
+# One named run of the datasheet's benches at the seven sign-off corners, then small PNGs in doc/ drawn from it alone.
 # plots_run.txt records the command and the commit (+changes for a dirty tree) for the footnotes; the plots
 # are drawn even when signoff sim reports a missed row, and make plots then exits with its status.
 # make plots-draw redraws from the last run (or PLOTS_RUN=FOLDER) without simulating.
