@@ -48,19 +48,28 @@ def check_blocks(legs, outputs):
         raise ValueError(f"output currents at codes {sorted(outputs)}, expected 0 and 63 among them")
 
 
+def shares(currents):
+    """Each code's current as a share of the two copies (code to current, copy a, copy b)."""
+    return {code: current / (a + b) for code, (current, a, b) in currents.items()}
+
+
+def output_path(base, legs, outputs):
+    """The half unit and the output path's gain, from the legs' total weight and the output's shares at codes 0
+    and 63."""
+    if legs <= 0 or outputs[0] <= 0:
+        raise ValueError("the trim legs carry no current")
+    path = (outputs[63] - outputs[0]) / legs
+    return outputs[0] / path - base, path
+
+
 def trim_weights(legs, outputs):
     """Leg weights in output-diode currents: the base, the six binary legs, the half unit and the output path's gain.
     legs: code to (comparator path, copy a, copy b); outputs: code to (output, copy a, copy b)."""
     check_blocks(legs, outputs)
-    ratio = {code: current / (a + b) for code, (current, a, b) in legs.items()}
+    ratio = shares(legs)
     base = ratio[0]
     weights = [ratio[1 << k] - base for k in range(6)]
-    low = outputs[0][0] / (outputs[0][1] + outputs[0][2])
-    high = outputs[63][0] / (outputs[63][1] + outputs[63][2])
-    if sum(weights) <= 0 or low <= 0:
-        raise ValueError("the trim legs carry no current")
-    path = (high - low) / sum(weights)
-    half = low / path - base
+    half, path = output_path(base, sum(weights), shares({code: outputs[code] for code in (0, 63)}))
     return base, weights, half, path
 
 
@@ -70,13 +79,10 @@ def drift_weights(comparator, outputs):
     for name, currents in (("comparator path", comparator), ("output", outputs)):
         if set(currents) != {0, 63}:
             raise ValueError(f"{name} currents at codes {sorted(currents)}, expected 0 and 63")
-    ratio = {code: current / (a + b) for code, (current, a, b) in comparator.items()}
-    out = {code: current / (a + b) for code, (current, a, b) in outputs.items()}
+    ratio = shares(comparator)
     legs = ratio[63] - ratio[0]
-    if legs <= 0 or out[0] <= 0:
-        raise ValueError("the trim legs carry no current")
-    path = (out[63] - out[0]) / legs
-    return dict(g_base=ratio[0], g_legs=legs, g_half=out[0] / path - ratio[0], path=path)
+    half, path = output_path(ratio[0], legs, shares(outputs))
+    return dict(g_base=ratio[0], g_legs=legs, g_half=half, path=path)
 
 
 def weight_values(base, weights, half, path):
