@@ -186,7 +186,7 @@ These cases were found by running the signed-off benches outside CI on the extra
    * - W1
      - Tempco under mismatch at the fs crossing. At fs, 1.7 V and -40 C, 16 samples gave 141 ppm/C at mean + 3 sigma on the default draw and 134 ppm/C on seed 2 (126 and 104 ppm/C at fs, 1.95 V and 125 C), against 47 to 53 ppm/C at the other corners. The bad samples fell by up to 1.3% above 95 C, where each loop let its nodes A and B part by 1 to 2 mV. The op-amp's cascode gate was stacked on the sink diode, so the folding nodes sat at 0.51 to 0.77 V, the cascodes ran in triode and the input pair had 66 mV of VSD left at fs and 125 C.
      - major
-     - The cascode gate comes from its own weak diode to ground (W=0.5 L=20 at 0.15 uA), which puts the folding nodes at 0.16 to 0.27 V, the cascodes at 0.30 V or more and the input pair at 0.35 V or more (with its well on tail, W3) at every corner and crossing. On the circuit before the well tie of W3, at fs the mean + 3 sigma fell to 70 and 74 ppm/C on the default draw and 84 and 88 ppm/C on seed 2, with a slope sigma of 12 to 16 ppm/C as at tt, ss_cold and ff_hot (12 to 13 ppm/C). In the sign-off run of the merged circuit, whose extraction draws other values for the same seeds, the slope sigma is 21 to 22 ppm/C at all five mismatch corners, and the mean + 3 sigma is 99 and 102 ppm/C at fs against 55 to 71 ppm/C at the others. The box figure stays wider at fs because of its own nominal slope of -22 to -25 ppm/C, the mirror image of sf's +20 to +23 ppm/C, on top of the output path's 0.3% fall above 95 C (design notes). The trim rig's operating points now use reltol = 1e-4, because at the default the higher loop gain let Newton stop 1 to 2% off in one sample.
+     - The cascode gate comes from its own weak diode to ground (W=0.5 L=20 at 0.15 uA), which puts the folding nodes at 0.16 to 0.27 V, the cascodes at 0.30 V or more and the input pair at 0.35 V or more (with its well on tail, W3) at every corner and crossing. On the circuit before the well tie of W3, at fs the mean + 3 sigma of 16 samples fell to 70 and 74 ppm/C on the default draw and 84 and 88 ppm/C on seed 2, with a slope sigma of 12 to 16 ppm/C as at tt, ss_cold and ff_hot (12 to 13 ppm/C). In the sign-off run of the merged circuit (16 samples a corner), whose extraction draws other values for the same seeds, the slope sigma is 21 to 22 ppm/C at all five mismatch corners, and the mean + 3 sigma is 99 and 102 ppm/C at fs against 55 to 71 ppm/C at the others. The box figure stays wider at fs because of its own nominal slope of -22 to -25 ppm/C, the mirror image of sf's +20 to +23 ppm/C, on top of the output path's 0.3% fall above 95 C (design notes). The trim rig's operating points now use reltol = 1e-4, because at the default the higher loop gain let Newton stop 1 to 2% off in one sample.
      - fs_cold and fs_hot are corners of the sign-off configuration, and tempco_mismatch, tc_code_mismatch, cal_code_mismatch and cal_error_mismatch run there with 16 samples (extracted core).
    * - W2
      - The stb bench's loop gain at DC was about 50 dB at tt, ss_cold and fs at -40 C and 33.6 dB at ff, 1.7 V and 125 C. A reference's residual error is the op-amp's output swing over temperature divided by that gain.

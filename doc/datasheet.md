@@ -69,6 +69,7 @@ We take the reference in every bench as a cascoded mirror output of 200 Mohm and
 Unless noted, each figure gives the least, the typical (tt) and the greatest value over the seven corners below, which span vdd from 1.7 to 1.95 V and the junction from -40 to 125 C, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit 2fa6f04, run in a working copy on this machine (SIGNOFF PASS, 23 minutes on 8 cores). Their source is marked as follows.
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
+- schematic: the block alone as a schematic (the comparator in the offset bench)
 - model: the real-number model, from the run of `make model` at commit 2fa6f04, except the two rows against the transistors, which come from the sign-off run
 - estimate: a small-signal analysis (.noise or .ac) from the run of `make plots` at commit 2fa6f04, core extracted
 - RTL: the SAR's RTL, or its netlist from the stock flow
@@ -105,7 +106,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 | Trim step (LSB) | tt, leg weight from the model bench | | 15.8 | | nA | extracted |
 | Trim DNL | seven corners | 0 | +0.0068 | +0.0078 | LSB | extracted |
 | Lock time | from the start of a 10 us supply ramp, seven corners | | 102.5 | | us | extracted |
-| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA, the reference source's loss included | -0.34 | | -0.07 | % | extracted |
+| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA, the reference source's loss included | -0.34 | | -0.07 | % | schematic |
 | Current into the comparator at the MSB sample | against its settled value, power-up from 0 V, seven corners | | | 0.0004 | % | extracted |
 | Supply current, sleep | tt, comparator and logic off, output delivered | | 15.9 | | uA | extracted |
 | Loop gain at DC, each core's loop | Tian's method, seven corners | 73.5 | 76.3 | 77.3 | dB | extracted |
