@@ -25,18 +25,33 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
-.ac dec 20 10 10meg
 
+* DECISION WINDOW
+* eq falls on the falling clock edge and cmp is sampled on the next rising edge, so each decision
+* integrates iout - iref over half the 100 kHz period: |H(f)| = |sin(pi f T)/(pi f T)|
 .control
-run
+let window = 5e-6
+
 * PSRR
 * output current change per volt of supply, relative to the 2.0 uA output: 0 dB is 100% per volt,
 * and -40 dB is 1% per volt
+ac dec 200 10k 3meg
+let frequency_hz = real(frequency)
+let angle = pi*frequency_hz*window
+let window_gain = abs(sin(angle)/angle)
+let weighted_db = db(abs(i(vsense))*window_gain/2u)
+let psrr_weighted_db = vecmax(weighted_db)
+let peak = vecmax(weighted_db) eq weighted_db
+let psrr_peak_khz = vecmax(peak*frequency_hz)/1e3
+print psrr_weighted_db psrr_peak_khz
+
+ac dec 20 10 10meg
 let psrr_db = db(i(vsense)/2u)
 meas ac psrr_10hz_db find psrr_db at=10
-meas ac psrr_1khz_db find psrr_db at=1k
+meas ac psrr_10khz_db find psrr_db at=10k
+meas ac psrr_100khz_db find psrr_db at=100k
 meas ac psrr_1mhz_db find psrr_db at=1meg
-print psrr_10hz_db psrr_1khz_db psrr_1mhz_db
+print psrr_10hz_db psrr_10khz_db psrr_100khz_db psrr_1mhz_db
 
 * CURVE
 * for make plots: frequency in Hz and PSRR in dB, one line a point; not printed as a figure

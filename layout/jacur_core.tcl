@@ -300,13 +300,15 @@ proc rail_dummies {units rail} {
   return [concat [list $d] $units [list $d]]
 }
 
-proc pmos_row {core copy_net copy_count} {
-  set order [centroid [list a 40 b 40 tail 10 bias 6 biasc 3 copy $copy_count]]
-  set names [dict create a node_a b node_b tail tail bias vbn biasc vbc copy $copy_net]
+proc pmos_row {core copy_net copy_count {shield_count 0}} {
+  set counts [list a 40 b 40 tail 10 bias 6 biasc 3 copy $copy_count]
+  if {$shield_count} { lappend counts shield $shield_count }
+  set order [centroid $counts]
+  set names [dict create a node_a b node_b tail tail bias vbn biasc vbc copy $copy_net shield vsh]
   set units {}
   foreach item $order { lappend units [list ${core}_vgp vdd ${core}_[dict get $names $item]] }
-  # the copy drains are ports, not core nets
-  set units [lmap unit $units { string map [list ${core}_$copy_net $copy_net] $unit }]
+  # the copy drains are ports and the shield bias belongs to the sum, so neither is a core net
+  set units [lmap unit $units { string map [list ${core}_$copy_net $copy_net ${core}_vsh vsh] $unit }]
   return [rail_dummies $units vdd]
 }
 
@@ -374,7 +376,7 @@ set base 4.0
 set x 4.0
 set tops {}
 
-lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5] vdd]]] x top
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5 3] vdd]]] x top
 lappend tops $top
 lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
 lappend tops $top
@@ -388,12 +390,12 @@ lassign [column $x $base [list \
     [list sky130_fd_pr__pfet_01v8 1 20 [list {vco vdd vco}] vdd]]] x top
 lappend tops $top
 
-# summing mirror, NMOS side
+# summing mirror, NMOS side, with the shield between the copy's cascodes and vgo
 set cas_order [centroid {s 10 c 10}]
 set cas_a {}
 set low {}
 foreach item $cas_order {
-  lappend cas_a [expr {$item eq "s" ? {isum sum_low isum} : {isum copy_low vgo}}]
+  lappend cas_a [expr {$item eq "s" ? {isum sum_low isum} : {isum copy_low copy_high}}]
   lappend low [expr {$item eq "s" ? {isum vss sum_low} : {isum vss copy_low}}]
 }
 lassign [column $x $base [list \
@@ -401,13 +403,16 @@ lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 0 9] {{isum vss vco_low}}] vss] vss] \
     [list sky130_fd_pr__nfet_01v8 4 1 {{isum vco_low vco} {isum vco_low vco}} vss]]] x top
 lappend tops $top
-lassign [column $x $base [list [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 5 9] vss] vss]]] x top
+lassign [column $x $base [list \
+    [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 5 9] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 20 1 {{vsh copy_high vgo}} vss]]] x top
 lappend tops $top
 lassign [column $x $base [list [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 10 14] vss] vss]]] x top
 lappend tops $top
 lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 15 end] vss] vss] \
-    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss]]] x top
+    [list sky130_fd_pr__nfet_01v8 4 16 [rail_dummies [concat [lrange $low 10 end] {{isum vss vco_low}}] vss] vss] \
+    [list sky130_fd_pr__nfet_01v8 0.5 20 {{vsh vss vsh}} vss]]] x top
 lappend tops $top
 
 # op-amps, weak-inversion pairs, start-ups

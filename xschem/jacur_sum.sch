@@ -31,7 +31,7 @@ C {lab_pin.sym} 20 130 0 1 {name=p15 lab=vss}
 C {lab_pin.sym} 20 100 0 1 {name=p16 lab=vss}
 T {10 units of 0.1 uA, W=4 L=16 (640 um2 a side) for a sum ratio within 0.3%} 40 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mcopy_cas W=40 L=4 nf=1 mult=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 -90 0 1 {name=p17 lab=vgo}
+C {lab_pin.sym} 320 -90 0 1 {name=p17 lab=copy_high}
 C {lab_pin.sym} 280 -60 0 0 {name=p18 lab=isum}
 C {lab_pin.sym} 320 -30 0 1 {name=p19 lab=copy_low}
 C {lab_pin.sym} 320 -60 0 1 {name=p20 lab=vss}
@@ -55,6 +55,25 @@ C {lab_pin.sym} 580 -60 0 0 {name=p30 lab=vco}
 C {lab_pin.sym} 620 -30 0 1 {name=p31 lab=vgo}
 C {lab_pin.sym} 620 -60 0 1 {name=p32 lab=vdd}
 T {the trim cascode, one per unit} 640 -80 0 0 0.2 0.2 {}
+T {SHIELD} 260 -500 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -420 0 0 {name=Mshield W=20 L=1 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -450 0 1 {name=p60 lab=vgo}
+C {lab_pin.sym} 280 -420 0 0 {name=p61 lab=vsh}
+C {lab_pin.sym} 320 -390 0 1 {name=p62 lab=copy_high}
+C {lab_pin.sym} 320 -420 0 1 {name=p63 lab=vss}
+T {common gate between the copy's cascode and the output diode: the W=400 um cascode's drain and overlap put 0.5 pF to ground on vgo, which the 14 uS diode turned into -21 dB of supply rejection at 10 kHz. Only this device's 20 um edge faces vgo, and copy_high stays at 0.19 to 0.28 V} 340 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -420 0 0 {name=Msh_bias W=2 L=16 nf=1 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -450 0 1 {name=p64 lab=vdd}
+C {lab_pin.sym} 580 -420 0 0 {name=p65 lab=vgp1}
+C {lab_pin.sym} 620 -390 0 1 {name=p66 lab=vsh}
+C {lab_pin.sym} 620 -420 0 1 {name=p67 lab=vdd}
+T {3 of the first core's units, 0.15 uA} 640 -440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -420 0 0 {name=Msh_diode W=0.5 L=20 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -450 0 1 {name=p68 lab=vsh}
+C {lab_pin.sym} 880 -420 0 0 {name=p69 lab=vsh}
+C {lab_pin.sym} 920 -390 0 1 {name=p70 lab=vss}
+C {lab_pin.sym} 920 -420 0 1 {name=p71 lab=vss}
+T {weak diode, as the op-amps' cascode bias: vsh sits a weak-inversion VGS above the shield's gate-source drop} 940 -440 0 0 0.2 0.2 {}
 T {CASCODE BIAS} 860 -340 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -240 0 0 {name=Mvco_diode W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -270 0 1 {name=p33 lab=vdd}
