@@ -19,7 +19,7 @@ Cref iref 0 1p
 
 * TEST CURRENT, STANDS IN FOR THE TRIM OUTPUT
 * A trial 25% low from 5 to 10 us leaves icmp at its low rail, as the SAR's
-* previous bit does, so the timed decision from 15 to 20 us starts from there.
+* previous bit does, so the timed decision from 15 to 25 us starts from there.
 Itest 0 icmp pwl(0 {2u*(1+x/100)} 5u {2u*(1+x/100)} 5.02u {2u*(0.75+x/100)} 10u {2u*(0.75+x/100)} 10.02u {2u*(1+x/100)})
 Ctest icmp 0 50f
 
@@ -38,16 +38,16 @@ let step = 0
 * BRACKET
 alterparam x = $&low
 reset
-tran 20n 20.2u
-meas tran cmp_low find v(cmp) at=20u
+tran 20n 25.2u
+meas tran cmp_low find v(cmp) at=25u
 if cmp_low > v(vdd)[0]/2
   echo "offset search: cmp is high at x = $&low"
   let fault = 1
 end
 alterparam x = $&high
 reset
-tran 20n 20.2u
-meas tran cmp_high find v(cmp) at=20u
+tran 20n 25.2u
+meas tran cmp_high find v(cmp) at=25u
 if cmp_high < v(vdd)[0]/2
   echo "offset search: cmp is low at x = $&high"
   let fault = 1
@@ -58,9 +58,9 @@ while step < 9
   let middle = (low + high)/2
   alterparam x = $&middle
   reset
-  tran 20n 20.2u
-  meas tran cmp_read find v(cmp) at=20u
-  meas tran pin_read find v(iref) at=20u
+  tran 20n 25.2u
+  meas tran cmp_read find v(cmp) at=25u
+  meas tran pin_read find v(iref) at=25u
   if cmp_read > v(vdd)[0]/2
     let high = middle
   else

@@ -27,10 +27,10 @@ xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
 
 * DECISION WINDOW
-* eq falls on the falling clock edge and cmp is sampled on the next rising edge, so each decision
-* integrates iout - iref over half the 100 kHz period: |H(f)| = |sin(pi f T)/(pi f T)|
+* cmp is sampled a whole 100 kHz period after eq falls, so each decision integrates iout - iref
+* over T = 10 us: |H(f)| = |sin(pi f T)/(pi f T)|
 .control
-let window = 5e-6
+let window = 10e-6
 
 * PSRR
 * output current change per volt of supply, relative to the 2.0 uA output: 0 dB is 100% per volt,

@@ -47,7 +47,7 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 run
 let icmp_in = (v(icmp_trim) - v(icmp))/1k
 * the MSB sample of the cal bench, and a time long after it
-meas tran icmp_msb find icmp_in at=52.4u
+meas tran icmp_msb find icmp_in at=57.4u
 meas tran icmp_end find icmp_in at=300u
 let icmp_msb_ua = icmp_msb*1e6
 let icmp_end_ua = icmp_end*1e6

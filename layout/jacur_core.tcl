@@ -43,6 +43,7 @@ set serial 0
 # A trunk is a metal2 line that rises to its net's track; pins record where each one starts
 # and, for a column, its topmost via, which can lie above the track.
 set trunks {}
+set lowest {}
 set trunk_pitch 0.6
 proc trunk {net x y {top 0}} { lappend ::trunks [list $net $x $y $top] }
 
@@ -92,12 +93,14 @@ proc mos {dev w l x y units ring left right} {
     set xs [dict get $left $s]
     hwire m1 $xs $sx $cy 0.15
     via1 $xs $cy
+    lowest $s $cy
     if {$d eq $s} {
       hwire m1 $xs $dx $cy 0.15
     } else {
       set xd [dict get $right $d]
       hwire m1 $dx $xd $cy 0.15
       via1 $xd $cy
+      lowest $d $cy
     }
     mcon $cx $gy
     set xg [expr {$g eq $s ? $xs : [dict get $right $g]}]
@@ -109,6 +112,7 @@ proc mos {dev w l x y units ring left right} {
     } else {
       via1 $xg $gy
     }
+    lowest $g $gy
     incr k
   }
 
@@ -118,12 +122,20 @@ proc mos {dev w l x y units ring left right} {
   set xr [dict get $left $ring]
   hwire m1 $xr $cx $ry 0.15
   via1 $xr $ry
+  lowest $ring $ry
   return [expr {$y + $height}]
+}
+
+# The lowest via of each net in the column being placed, where its trunk starts.
+proc lowest {net y} {
+  if {![dict exists $::lowest $net] || $y < [dict get $::lowest $net]} { dict set ::lowest $net $y }
 }
 
 # A column of MOS groups stacked upwards, with trunks on both sides.
 # groups: {dev w l units ring}
-proc column {x y groups} {
+# Nets named in outer take the outermost trunks on the right, one pitch further out, so that a gate
+# line tied to vdd does not run beside a drain trunk referred to ground for the column's height.
+proc column {x y groups {outer {}}} {
   set nets_left {}
   set nets_right {}
   set widest 0
@@ -135,10 +147,12 @@ proc column {x y groups} {
       lassign $unit g s d
       if {$s ni $nets_left} { lappend nets_left $s }
       foreach t [list $g $d] {
-        if {$t ne $s && $t ni $nets_right} { lappend nets_right $t }
+        if {$t ne $s && $t ni $nets_right && $t ni $outer} { lappend nets_right $t }
       }
     }
   }
+  set inner [llength $nets_right]
+  foreach net $outer { if {$net ni $nets_left} { lappend nets_right $net } }
 
   # Trunks of the blocks below rise through this column on metal2, so it moves right
   # until its own trunks clear them.
@@ -150,7 +164,11 @@ proc column {x y groups} {
     set x0 [expr {$x + $::trunk_pitch * $i + 0.8}]
     set right {}
     set i 0
-    foreach net $nets_right { dict set right $net [expr {$x0 + $widest + 0.8 + $::trunk_pitch * $i}]; incr i }
+    foreach net $nets_right {
+      if {$i == $inner && $inner > 0} { incr i }
+      dict set right $net [expr {$x0 + $widest + 0.8 + $::trunk_pitch * $i}]
+      incr i
+    }
     set clash 0
     foreach tx [concat [dict values $left] [dict values $right]] {
       foreach bx $below { if {abs($tx - $bx) < 0.7} { set clash 1 } }
@@ -160,14 +178,17 @@ proc column {x y groups} {
   }
   if {$clash} { error "no clear place for a column at $y" }
   set top $y
+  set ::lowest {}
   foreach group $groups {
     lassign $group dev w l units ring
     set gx [expr {$x0 + ($widest - $l - 1.96) / 2.0}]
     set top [expr {[mos $dev $w $l $gx $top $units $ring $left $right] + 2.0}]
   }
-  dict for {net tx} $left { trunk $net $tx $y [expr {$top - 2.0}] }
-  dict for {net tx} $right { trunk $net $tx $y [expr {$top - 2.0}] }
-  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * [llength $nets_right]}] $top]
+  # each trunk starts at its net's lowest via rather than at the column's foot, so it runs past no
+  # more of the substrate than it must
+  dict for {net tx} $left { trunk $net $tx [expr {[dict get $::lowest $net] - 0.3}] [expr {$top - 2.0}] }
+  dict for {net tx} $right { trunk $net $tx [expr {[dict get $::lowest $net] - 0.3}] [expr {$top - 2.0}] }
+  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * ([llength $nets_right] + ($inner < [llength $nets_right] && $inner > 0))}] $top]
 }
 
 # RESISTOR BLOCKS
@@ -375,10 +396,11 @@ set release_gap 10
 set base 4.0
 set x 4.0
 set tops {}
+set pmos_left $x
 
-lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5 3] vdd]]] x top
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row dn ia 5 3] vdd]] dn_vgp] x top
 lappend tops $top
-lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]]] x top
+lassign [column $x $base [list [list sky130_fd_pr__pfet_01v8 2 16 [pmos_row up ib 14] vdd]] up_vgp] x top
 lappend tops $top
 
 # summing mirror, PMOS side: output diode, its cascodes, the vco diode
@@ -389,6 +411,10 @@ lassign [column $x $base [list \
     [list sky130_fd_pr__pfet_01v8 1 2 $cas_units vdd] \
     [list sky130_fd_pr__pfet_01v8 1 20 [list {vco vdd vco}] vdd]]] x top
 lappend tops $top
+
+# One n-well under the three PMOS columns and their trunks, so that the gate lines vgp1, vgp2 and vgo
+# couple to the well on vdd rather than to the substrate along their trunks.
+rect nwell $pmos_left [expr {$base - 0.5}] [expr {$x - 0.6}] [expr {[tcl::mathfunc::max {*}$tops] - 1.5}]
 
 # summing mirror, NMOS side, with the shield between the copy's cascodes and vgo
 set cas_order [centroid {s 10 c 10}]
@@ -405,7 +431,7 @@ lassign [column $x $base [list \
 lappend tops $top
 lassign [column $x $base [list \
     [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 5 9] vss] vss] \
-    [list sky130_fd_pr__nfet_01v8 20 1 {{vsh copy_high vgo}} vss]]] x top
+    [list sky130_fd_pr__nfet_01v8 20 1 {{vsh copy_high vgo}} vss]] vgo] x top
 lappend tops $top
 lassign [column $x $base [list [list sky130_fd_pr__nfet_01v8 40 4 [rail_dummies [lrange $cas_a 10 14] vss] vss]]] x top
 lappend tops $top
@@ -448,7 +474,7 @@ capacitor [expr {$right_edge - 63}] 140 up_vgp vdd
 # over the tops of the taller columns. Nets share a metal3 track when their spans along
 # the channel do not overlap; ports come first and run to the left edge. Trunks and
 # capacitor risers end on their net's track.
-set ports {vdd vss amp1 dn_vgp amp2 up_vgp ia ib isum vgo vco}
+set ports {vss ia ib isum vdd amp1 dn_vgp amp2 up_vgp vgo vco}
 set nets $ports
 foreach t $trunks { if {[lindex $t 0] ni $nets} { lappend nets [lindex $t 0] } }
 set spans {}
@@ -477,7 +503,7 @@ foreach span $spans {
 foreach t $trunks {
   lassign $t net tx ty top
   set yy [dict get $track $net]
-  vwire m2 $tx $ty [expr {max($yy, $top)}] 0.15
+  vwire m2 $tx [expr {min($ty, $yy)}] [expr {max($yy, $top)}] 0.15
   via2 $tx $yy
 }
 foreach r $risers {

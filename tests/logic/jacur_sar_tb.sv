@@ -5,7 +5,7 @@ module jacur_sar_tb;
 
   localparam real THALF = 5000.0;  // 100 kHz clock
   localparam real TLOOK = 100.0;  // outputs are checked this long after an edge
-  localparam int LOCK_CLOCKS = 10;  // cal_req before e1, lock at e10
+  localparam int LOCK_CLOCKS = 13;  // cal_req before e1, lock at e13
   localparam int CODES = 64;
   localparam real ROOM_C = 27.0;
 
@@ -175,9 +175,8 @@ module jacur_sar_tb;
   endtask
 
   // EQ MONITOR
-  // eq moves only on clock edges, rises only on an edge that sets a trial
-  // (the bench opens trial_window there) and is low otherwise.
-  bit  trial_window = 0;  // set by the bench on e4..e9 until the falling edge
+  // eq moves only on clock edges, either edge, and rises only in a calibration; search() checks
+  // the edge of every rise and fall.
   real last_edge = 0.0;
   int  eq_rises = 0;
 
@@ -185,12 +184,11 @@ module jacur_sar_tb;
 
   always @(posedge eq) begin
     eq_rises++;
-    check(trial_window, "eq rose outside a trial");
-    check($realtime == last_edge && clk === 1'b1, "eq rose off a rising clock edge");
+    check($realtime == last_edge, "eq rose off a clock edge");
+    #1 check(cal === 1'b1, "eq rose outside a calibration");
   end
   always @(negedge eq) begin
-    check(($realtime == last_edge && clk === 1'b0) || rst_n === 1'b0,
-          "eq fell off a falling clock edge");
+    check($realtime == last_edge || rst_n === 1'b0, "eq fell off a clock edge");
   end
 
   // cal_done's rise time, for the lock time in clocks.
@@ -214,6 +212,13 @@ module jacur_sar_tb;
     #(THALF - TLOOK);
     clk = 1'b0;
     #(TLOOK);
+  endtask
+
+  // the next edge, whichever it is; true for a rising edge
+  task automatic step(output bit rising);
+    rising = (clk !== 1'b1);
+    if (rising) rise();
+    else fall();
   endtask
 
   // Checks that nothing moves: n clocks with the code, cal_done and cal_sat
@@ -262,36 +267,44 @@ module jacur_sar_tb;
       check(eq === 1'b0, $sformatf("e%0d: eq low after the falling edge", e));
       if (drop_req_at == e) cal_req = 1'b0;
     end
-    // e4..e9: trials from the MSB
+    // e4..e13: trials from the MSB, three half periods each, so they alternate between rising
+    // and falling edges: the bit is set with eq high, eq falls on the next edge, and the decision
+    // is taken a whole period later, on the edge that sets the next bit
     code = 6'b000000;
     for (int b = 5; b >= 0; b--) begin
+      bit rising;
+      string at;
       trial = code | (6'b1 << b);
-      trial_window = 1;
-      rise();
-      check(trim === trial, $sformatf("e%0d: trial code %0d", 9 - b, trial));
+      step(rising);
+      at = $sformatf("%s after e%0d", rising ? "rise" : "fall", edges);
+      check(trim === trial, $sformatf("%s: trial code %0d", at, trial));
       check(eq === 1'b1 && cal === 1'b1 && cal_done === 1'b0,
-            $sformatf("e%0d: eq and cal high in the trial", 9 - b));
-      fall();
-      trial_window = 0;
-      check(eq === 1'b0 && trim === trial, $sformatf("e%0d: eq low after the falling edge", 9 - b));
-      if (drop_req_at == 9 - b) cal_req = 1'b0;
-      // the model's decision, as the SAR must take it
+            $sformatf("%s: eq and cal high in the trial", at));
+      if (rising && drop_req_at == edges) cal_req = 1'b0;
+      step(rising);
+      check(eq === 1'b0 && cal === 1'b1 && trim === trial, $sformatf("bit %0d: eq low on the next edge", b));
+      if (rising && drop_req_at == edges) cal_req = 1'b0;
+      step(rising);
+      check(eq === 1'b0 && cal === 1'b1 && trim === trial,
+            $sformatf("bit %0d: nothing moves in the middle of the window", b));
+      if (rising && drop_req_at == edges) cal_req = 1'b0;
+      // the model's decision, as the SAR must take it on the next edge
       code = (icmp_at(int'(trial)) > trip_of(iref)) ? code : trial;
     end
-    // e10: lock
+    // e13: lock
     rise();
     ok = (trim === code);
-    check(ok, $sformatf("e10: locked %0d, SAR model %0d", trim, code));
+    check(ok, $sformatf("e13: locked %0d, SAR model %0d", trim, code));
     check(int'(trim) == exp_code, $sformatf("locked %0d, largest code not above the trip %0d",
                                             trim, exp_code));
-    check(cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0, "e10: cal_done high, cal and eq low");
-    check(cal_sat === ((code == 6'd0) || (code == 6'd63)), "e10: cal_sat");
+    check(cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0, "e13: cal_done high, cal and eq low");
+    check(cal_sat === ((code == 6'd0) || (code == 6'd63)), "e13: cal_sat");
     check(done_at == edge_at[LOCK_CLOCKS], $sformatf(
           "lock time: cal_done rose %0.1f us after e1, not %0d clocks from the request",
           (done_at - edge_at[1]) / 1000.0, LOCK_CLOCKS));
     check(eq_rises == 6, $sformatf("%0d eq pulses, not 6", eq_rises));
     fall();
-    check(eq === 1'b0 && cal_done === 1'b1 && trim === code, "after e10: held");
+    check(eq === 1'b0 && cal_done === 1'b1 && trim === code, "after e13: held");
     locked = trim;
   endtask
 
@@ -470,7 +483,7 @@ module jacur_sar_tb;
     check(eq_rises == 0, "no eq from a request lowered before e2");
 
     // ---- cal_req dropped mid-search: the search completes
-    for (int d = 2; d <= 9; d++) begin
+    for (int d = 2; d <= 12; d++) begin
       aim(ROOM_C, 5 * d, 0.5);
       request($sformatf("cal_req dropped after e%0d", d), d, code, done, sat);
       idle_clocks(12, code, done, sat, "no second search after a dropped cal_req");
@@ -486,33 +499,27 @@ module jacur_sar_tb;
       cal_req = 1'b1;
       edges = 0;
       for (int e = 1; e <= 5; e++) begin
-        trial_window = (e >= 4);
         rise();
         fall();
-        trial_window = 0;
       end
       cal_req = 1'b0;  // lowered and raised between two edges
       #(THALF / 4);
       cal_req = 1'b1;
       // the search restarts: the previous state was a running search
-      trial_window = 1;
-      rise();  // e1 of the new request: the old search still runs a trial
-      // bits 5 and 4 decided, bit 3 on trial
-      check(cal === 1'b1 && eq === 1'b1 && trim === (decided_code(2) | 6'b001000),
+      rise();  // e1 of the new request: the old search still runs, bit 4 in its window
+      check(cal === 1'b1 && eq === 1'b0 && trim === (decided_code(1) | 6'b010000),
             "old search still running at the new e1");
       fall();
-      trial_window = 0;
       rise();  // e2: restart, back to settling with the trial code kept
-      check(cal === 1'b1 && eq === 1'b0 && cal_done === 1'b0, "restart: settling");
+      check(cal === 1'b1 && eq === 1'b0 && cal_done === 1'b0 && trim === (decided_code(1) | 6'b010000),
+            "restart: settling");
       fall();
-      for (int e = 3; e <= 10; e++) begin
-        trial_window = (e >= 4 && e <= 9);
+      for (int e = 3; e <= LOCK_CLOCKS; e++) begin
         rise();
         fall();
-        trial_window = 0;
       end
       check(trim === 6'(expected_code()) && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
-            "restarted search locks 10 clocks after the new request");
+            "restarted search locks 13 clocks after the new request");
       code = trim;
       done = 1'b1;
       sat = (code == 6'd0) || (code == 6'd63);
@@ -521,7 +528,7 @@ module jacur_sar_tb;
     end
 
     // ---- rst_n mid-search, after each edge and in each half of the clock
-    for (int k = 1; k <= 10; k++) begin
+    for (int k = 1; k <= LOCK_CLOCKS; k++) begin
       for (int half = 0; half < 2; half++) begin
         logic [5:0] locked;
         case_name = $sformatf("rst_n after e%0d (%s half), cal_req %s at release", k,
@@ -532,12 +539,8 @@ module jacur_sar_tb;
         cal_req = 1'b1;
         edges = 0;
         for (int e = 1; e <= k; e++) begin
-          trial_window = (e >= 4 && e <= 9);
           rise();
-          if (e < k || half == 1) begin
-            fall();
-            trial_window = 0;
-          end
+          if (e < k || half == 1) fall();
         end
         // asynchronous reset: outputs at their reset values at once
         #(THALF / 5);
@@ -545,7 +548,6 @@ module jacur_sar_tb;
         #(TLOOK);
         check(trim === 6'b100000 && cal === 1'b0 && eq === 1'b0 && cal_done === 1'b0 &&
               cal_sat === 1'b0, "reset values at once mid-search");
-        trial_window = 0;
         if (half == 0) fall();
         rise();
         fall();

@@ -63,7 +63,7 @@ Bcmp  cmp_s 0 V = v(code) > {THRESH} + 0.5 ? {VDD} : 0
 Rcmp  cmp_s cmp 1k
 Ccmp  cmp   0 5f
 
-.tran 20n 140u
+.tran 20n 170u
 
 .control
 set noaskquit
@@ -75,15 +75,16 @@ meas tran eq_first when v(eq)=0.9 rise=1
 meas tran eq_last  when v(eq)=0.9 rise=6
 meas tran lock_s   when v(cal_done)=0.9 rise=1
 meas tran cal_dn   when v(cal)=0.9 fall=1
-meas tran code_end find v(code) at=135u
-meas tran sat_end  find v(cal_sat) at=135u
-meas tran eq_max   max v(eq) from=105u to=135u
+meas tran code_end find v(code) at=165u
+meas tran sat_end  find v(cal_sat) at=165u
+meas tran eq_max   max v(eq) from=135u to=165u
 let code = floor(code_end + 0.5)
 let lock_us = lock_s*1e6
 echo "code = $&code"
 echo "lock_us = $&lock_us"
 * cal_req rises before e1 = 12.5 us: cal at e2 = 22.5 us, MSB trial at
-* e4 = 42.5 us, bit 0 set at e9 = 92.5 us, lock at e10 = 102.5 us
+* e4 = 42.5 us, then a trial every 15 us on alternate edges, bit 0 set on the
+* falling edge at 117.5 us, lock at e13 = 132.5 us
 let bad = 0
 if abs(code_rst - 32) > 0.01
   echo "FAIL: code in reset $&code_rst, not 32"
@@ -93,8 +94,8 @@ if code <> 37
   echo "FAIL: locked code $&code, not 37"
   let bad = bad + 1
 end
-if abs(lock_us - 102.5) > 0.1
-  echo "FAIL: lock_us $&lock_us, not 102.5"
+if abs(lock_us - 132.5) > 0.1
+  echo "FAIL: lock_us $&lock_us, not 132.5"
   let bad = bad + 1
 end
 if abs(cal_up*1e6 - 22.5) > 0.1
@@ -109,8 +110,8 @@ if abs(eq_first*1e6 - 42.5) > 0.1
   echo "FAIL: first eq at $&eq_first, not 42.5 us"
   let bad = bad + 1
 end
-if abs(eq_last*1e6 - 92.5) > 0.1
-  echo "FAIL: sixth eq at $&eq_last, not 92.5 us"
+if abs(eq_last*1e6 - 117.5) > 0.1
+  echo "FAIL: sixth eq at $&eq_last, not 117.5 us"
   let bad = bad + 1
 end
 if eq_max > 0.1

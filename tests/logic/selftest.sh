@@ -42,17 +42,21 @@ bench_mutant() {  # NAME OLD NEW
   else bad "bench misses $name: $(printf '%s' "$out" | tail -2 | tr '\n' ' ')"; fi
 }
 bench_mutant cmp_polarity 'trim & ~(bit_sel & {6{cmp}})' 'trim & ~(bit_sel & {6{~cmp}})'
-bench_mutant eq_no_negedge 'assign eq = eq_tok ^ eq_neg;' 'assign eq = eq_tok;'
-bench_mutant one_settle_clock 'state_nx   = SETTLE1;' 'state_nx   = SETTLE2;'
+bench_mutant eq_rising_only 'assign eq       = eq_r ^ eq_f;' 'assign eq       = eq_r;'
+bench_mutant no_falling_edge 'state_f   <= state_nx ^ state_r;' 'state_f   <= state_f;'
+bench_mutant half_window '        state_nx = WINDOW1;' '        state_nx = WINDOW2;'
+bench_mutant one_settle_clock 'state_rise   = SETTLE1;' 'state_rise   = SETTLE2;'
 bench_mutant sync_not_cleared 'assign req_clr_n = rst_n & cal_req;' 'assign req_clr_n = rst_n;'
 bench_mutant level_start 'assign start = req_s1 & ~req_s2;' 'assign start = req_s1 & ~cal;'
 bench_mutant sat_63 "(decided == 6'b111111)" "(decided == 6'b111110)"
-bench_mutant reset_code "      trim     <= MID_CODE;" "      trim     <= 6'b000000;"
-bench_mutant done_late "            done_nx    = 1'b1;" "            done_nx    = cal_done;"
+bench_mutant reset_code "      trim_r    <= MID_CODE;" "      trim_r    <= 6'b000000;"
+bench_mutant done_late "          done_nx    = 1'b1;" "          done_nx    = cal_done;"
 
 # 3. the reset test catches a register left out of reset
-if mutant no_sat_reset "      cal_sat  <= 1'b0;
-      eq_tok" "      eq_tok"; then
+if mutant no_sat_reset "      sat_r     <= 1'b0;
+    end else begin
+      state_r" "    end else begin
+      state_r"; then
   out=$(SAR_RTL="$work/no_sat_reset.sv" LOGIC_OUT="$work/reset_no_sat" bash "$here/run_reset.sh" 2>&1)
   n=$(printf '%s\n' "$out" | sed -n 's/^unknown_bits = \([0-9][0-9]*\)$/\1/p')
   if [ -n "$n" ] && [ "$n" -gt 0 ]; then ok "reset test catches cal_sat out of reset (unknown_bits = $n)"
@@ -73,7 +77,7 @@ then bad "run_bench.sh passes without a model parameter file"; else ok "run_benc
 sed 's/^g_leg3 .*/g_leg3 0.136 0.5/' "$root/tests/cases/model_params_tt.txt" >"$work/garbled_params.txt"
 if MODEL_PARAMS="$work/garbled_params.txt" LOGIC_OUT="$work/bench_garbled_params" bash "$here/run_bench.sh" >/dev/null 2>&1
 then bad "run_bench.sh passes a garbled model parameter file"; else ok "run_bench.sh fails a garbled model parameter file"; fi
-if mutant crash "  assign eq = eq_tok ^ eq_neg;" "  assign eq = eq_tok ^ eq_neg;
+if mutant crash "  assign eq       = eq_r ^ eq_f;" "  assign eq       = eq_r ^ eq_f;
   initial \$fatal(1, \"planted crash\");"; then
   if SAR_RTL="$work/crash.sv" LOGIC_OUT="$work/bench_crash" bash "$here/run_bench.sh" >"$work/crash_bench.out" 2>&1
   then bad "run_bench.sh passes a crashing simulation"; else ok "run_bench.sh fails a crashing simulation"; fi
