@@ -7,9 +7,10 @@ set_clock_uncertainty -setup 1.0 [get_clocks clk]
 set_clock_uncertainty -hold 0.3 [get_clocks clk]
 
 # cal_req and rst_n are asynchronous to clk (two-flop synchroniser, asynchronous
-# reset); cmp comes from the comparator, which settles within the half clock
-# after eq falls. All are timed against clk with a fifth of the period, as are
-# the outputs, which drive kit inverters and analog switches.
+# reset); cmp comes from the comparator and is sampled a whole period after eq
+# falls, on either edge. All are timed against clk with a fifth of the period,
+# as are the outputs, which drive kit inverters and analog switches; paths
+# between the rising-edge and falling-edge flops get half the period.
 set io_delay [expr {$clk_period * 0.2}]
 set_input_delay  $io_delay -clock clk [list [get_ports rst_n] [get_ports cal_req] [get_ports cmp]]
 set_output_delay $io_delay -clock clk [all_outputs]

@@ -165,7 +165,7 @@ proc column {x y groups {outer {}}} {
     set right {}
     set i 0
     foreach net $nets_right {
-      if {$i == $inner && $inner > 0} { incr i }
+      if {$i == $inner && $inner > 0} { incr i 2 }
       dict set right $net [expr {$x0 + $widest + 0.8 + $::trunk_pitch * $i}]
       incr i
     }
@@ -188,7 +188,7 @@ proc column {x y groups {outer {}}} {
   # more of the substrate than it must
   dict for {net tx} $left { trunk $net $tx [expr {[dict get $::lowest $net] - 0.3}] [expr {$top - 2.0}] }
   dict for {net tx} $right { trunk $net $tx [expr {[dict get $::lowest $net] - 0.3}] [expr {$top - 2.0}] }
-  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * ([llength $nets_right] + ($inner < [llength $nets_right] && $inner > 0))}] $top]
+  return [list [expr {$x0 + $widest + 1.0 + $::trunk_pitch * ([llength $nets_right] + 2 * ($inner < [llength $nets_right] && $inner > 0))}] $top]
 }
 
 # RESISTOR BLOCKS
