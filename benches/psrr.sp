@@ -32,21 +32,30 @@ xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 .control
 let window = 10e-6
 
+* OUTPUT AT MID CODE
+* Every path that moves the output scales with the trim units in use, so the rejection is taken as a
+* share of the output's own current: that is the figure of a part whose search has brought it to 2.0 uA,
+* where the untrimmed mid code is 13% low or 20% high at the resistor corners.
+op
+let output = i(vsense)
+let output_ua = output*1e6
+print output_ua
+
 * PSRR
-* output current change per volt of supply, relative to the 2.0 uA output: 0 dB is 100% per volt,
+* output current change per volt of supply as a share of the output: 0 dB is 100% per volt,
 * and -40 dB is 1% per volt
 ac dec 200 10k 3meg
 let frequency_hz = real(frequency)
 let angle = pi*frequency_hz*window
 let window_gain = abs(sin(angle)/angle)
-let weighted_db = db(abs(i(vsense))*window_gain/2u)
+let weighted_db = db(abs(i(vsense))*window_gain/op1.output)
 let psrr_weighted_db = vecmax(weighted_db)
 let peak = vecmax(weighted_db) eq weighted_db
 let psrr_peak_khz = vecmax(peak*frequency_hz)/1e3
 print psrr_weighted_db psrr_peak_khz
 
 ac dec 20 10 10meg
-let psrr_db = db(i(vsense)/2u)
+let psrr_db = db(i(vsense)/op1.output)
 meas ac psrr_10hz_db find psrr_db at=10
 meas ac psrr_10khz_db find psrr_db at=10k
 meas ac psrr_100khz_db find psrr_db at=100k
@@ -57,7 +66,7 @@ print psrr_10hz_db psrr_10khz_db psrr_100khz_db psrr_1mhz_db
 * for make plots: frequency in Hz and PSRR in dB, one line a point; not printed as a figure
 let frequency_hz = real(frequency)
 let points = length(frequency_hz)
-echo "# output current change per volt of supply relative to 2.0 uA, in dB, from .ac at the operating point" > psrr_curve.csv
+echo "# output current change per volt of supply as a share of the output, in dB, from .ac at the operating point" > psrr_curve.csv
 echo "frequency_hz,psrr_db" >> psrr_curve.csv
 let k = 0
 while k < points
