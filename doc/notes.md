@@ -288,3 +288,52 @@ The other benches were run again on the intermediate circuit with the low-VT cas
 `signoff run signoff/jacur_core.toml` gives SIGNOFF PASS for the changed layout (DRC 0 in KLayout and Magic, LVS match, area 153,210 um²). Every planted fault's patch still applies. With opamp_inputs_swapped applied to a copy of the tree, the sleep bench gives 198 uA at tt against the 23 uA row (signoff sim, extracted), so the fault is still caught. A full `signoff run signoff/jacur.toml -j 3` at commit d19b2a8 then gave SIGNOFF PASS, with every row met except the untrimmed stretch row, which gates nothing, and all three planted faults caught, in 21.5 minutes and 57 CPU minutes. The crossings of `make crossings`, `make model`'s histograms and the other plots of `make plots` were not run again.
 
 The small-signal PSRR of the output (benches/psrr.sp, in the datasheet) runs under the sign-off options, KLU included; only .noise needs the sparse solver. It gives -8.9 dB at 1 MHz at tt (output change per volt relative to 2.0 uA) and cannot see the rectification above, which is why the ripple check is a transient.
+
+## Supply rejection and the decision window
+
+The ripple decks above ran 1 MHz locked to the clock, which sits in a null of the comparator's window. Run outside CI at other frequencies, 50 mV within 3% of the 100 kHz clock moved the code by one to three and left the quiet error after calibration at up to +2.3% (fs_cold). A decision integrates iout - iref from the fall of eq to the sample, so ripple of amplitude A moves it by up to A·|Y(f)|·|H(f)|, where Y is the output's supply rejection and H the window's response, |sin(pi f T)/(pi f T)| for a window of length T. The psrr bench now prints the largest |Y|·|H| from 10 kHz to 3 MHz, and the row psrr_decision holds it at -24 dB against 2.0 uA/V (0.33% for 50 mV) at every corner. The bench runs .ac at code 32 and takes Y as a share of the output's own current, because every path that moves the output scales with the trim units in use, and the mid code is up to 20% off 2.0 uA before the search.
+
+### Where the supply entered
+
+Scratch .ac probes of the circuit at f5b80b1 (extracted core, trim array and comparator as schematics, code 32): a zero-volt source in each branch that meets the sum node and the output diode's node, and the nodes' voltages. Currents are a share of their own DC current per volt of supply, voltages are volts per volt.
+
+| Probe | tt, 10 kHz | tt, 100 kHz | fs_cold, 10 kHz | fs_cold, 100 kHz |
+|---|---|---|---|---|
+| output current | -21.3 dB | -6.1 dB | -21.2 dB | -4.8 dB |
+| output diode's current, through its cascodes into vgo | -22.0 dB | -6.7 dB | -21.9 dB | -5.4 dB |
+| NMOS copy's current out of vgo | -25.3 dB | -7.4 dB | -25.0 dB | -6.5 dB |
+| first core's copy into the sum node (ia) | -40.3 dB | -22.3 dB | -41.0 dB | -22.1 dB |
+| second core's copy into the sum node (ib) | -37.1 dB | -20.7 dB | -38.0 dB | -20.3 dB |
+| sum node (isum) | -54.9 dB | -37.2 dB | -56.8 dB | -38.4 dB |
+| vdd - vgo | -45.8 dB | -30.6 dB | -47.6 dB | -31.2 dB |
+| vdd - vco | -38.3 dB | -22.9 dB | -38.8 dB | -23.1 dB |
+| vdd - vgp1 | -64.6 dB | -48.4 dB | -66.2 dB | -49.6 dB |
+| vdd - vgp2 | -61.1 dB | -45.7 dB | -63.3 dB | -46.7 dB |
+
+The output followed the output diode's current, and that current followed the NMOS copy's, which moved 15 dB more than the cores' copies into the sum node. The output rose at 20 dB a decade up to about 50 kHz and then flattened, which is a current injected into vgo from a capacitance to ground against the diode's 14 uS, with the pole that the trim array's 40 pF of gate capacitance to vdd sets. About 0.5 pF did it. vgo was the drain of the copy's cascode, ten W=40 L=4 units (400 um of edge), whose gate-drain overlap and drain junction face the sum node and the substrate, and the extracted vgo ran 166 fF beside isum, 107 fF to vss, 51 fF to copy_low and 44 fF to sum_low. Each path was removed in turn in the extracted netlist (tt, 10 and 100 kHz):
+
+- vgo's wiring to nets referred to ground removed: -25.8 and -11.2 dB (fs_cold -25.5 and -9.5 dB)
+- the cascode's drain junctions removed: -22.2 and -7.2 dB
+- the copy's gates held at the sum node's DC level: -26.1 and -9.4 dB. The copy's current out of vgo still moved by -24 dB at 50 kHz, about 180 fF of gate-drain overlap of the cascode alone.
+
+The sum node moved about 10 dB more than the cores' currents explain because vgo drove it through the same overlap and the 166 fF of wiring, and the copy then returned that current into vgo. Capacitors of 10 to 20 pF from vgo to vdd did not help at 10 kHz, where 1/gm of the diode (70 kohm) is below their impedance.
+
+### Fixes
+
+- **A shield between the copy and vgo.** A W=20 L=1 NMOS in common gate now sits between the copy's cascodes and vgo, so only its own 20 um of edge faces vgo, and the cascodes' drain (copy_high) stays at 0.19 to 0.28 V. Its gate vsh comes from a weak W=0.5 L=20 diode fed by three of the first core's units (0.15 uA), like the op-amps' cascode bias. A gate on isum with a low-VT device left copy_high at 0.14 to 0.16 V, with the cascodes in triode, and a native device put it at 0.55 to 0.78 V, above vgo at the cold corners (scratch). The shield also holds the cascodes' drains still, so the line regulation fell from 0.40 to 0.21 %/V at tt and from 0.51 to 0.24 %/V at ss_cold (line bench, extracted). With the half-period window the built circuit then gave -16.9 (ss_lowrc) to -20.6 dB (ff_highrc) at the seven corners, against -7.3 to -10.9 dB before (psrr bench, extracted, at 7d2f4a5).
+- **What was left came from the cores' gate lines.** Below the loops' crossover, a current that a capacitance to ground injects into vgp moves the branch current by that current over the op-amp's transconductance times the core's error gain, so it scales with the capacitance and a larger compensation capacitor does not remove it (20 pF more on each line moved the copies by 2.6 dB at 50 kHz, scratch). The extracted vgp1 and vgp2 carried 100 to 150 fF of wiring to nets referred to ground: each gate trunk ran one pitch from node A's trunk for the height of its column (46 and 73 fF), its metal2 lay over the substrate (40 and 35 fF), and vgp2's channel track ran beside up_node_a. In the layout script the gate trunk of each core's PMOS row now stands two pitches outside the drain trunks, every trunk starts at its net's lowest via rather than at the column's foot, the ports' tracks are ordered so that vgp1, vgp2 and vgo lie between tracks referred to vdd, and one n-well on vdd lies under the three PMOS columns and their trunks. vgp1 and vgp2 now carry 20 to 24 fF to node A, 20 fF to node B and 21 fF to vss, and vgo 7 fF to vss.
+- **A decision over a whole clock period.** Removing all of that wiring in the extracted netlist still left -21.7 (ss_cold) to -23.6 dB with the half-period window (scratch), because the window passes 0.9 of the ripple near 50 kHz and 0.64 near 100 kHz. A window of one period nulls every multiple of 100 kHz and passes 0.64 near 50 kHz. The SAR now sets each bit with eq high on one edge, lets eq fall on the next and samples the comparator a whole period later, on the edge that sets the next bit, so the trials alternate between rising and falling edges (1.5 clocks a trial). The lock moves from 102.5 to 132.5 us. Each of its registers is the XOR of a rising-edge flop and a falling-edge flop, only one of which changes on an edge, so every output is still glitch free. The logic bench checks every edge of the new sequence, and the self-test's mutants now include a half-period window, eq from the rising-edge flop alone and a falling-edge bank that never moves. The stock flow routes it with no violation (setup slack 2996 ns, hold slack 0.098 ns). The comparator's offset bench, the model bench's timed trip and the settle bench's MSB sample follow the new timing.
+
+With all three, the psrr bench gives the figures below (`signoff sim signoff/jacur.toml psrr --corner ...` at 12f55a8, extracted core). The figures before the changes come from the scratch probes above with the half-period window of the old SAR, on the same share of the output's own current. Y itself at 10 kHz is now -32.4 to -35.2 dB and at 100 kHz -19.4 to -23.9 dB. The worst corner has 0.5 dB to spare.
+
+| Corner | Before (f5b80b1, half-period window) | Now (one-period window) | Peak now at |
+|---|---|---|---|
+| tt | -9.1 dB | -26.1 dB | 41 kHz |
+| ss_cold | -7.3 dB | -24.5 dB | 42 kHz |
+| ff_hot | -10.9 dB | -27.5 dB | 40 kHz |
+| ss_lowrc | -8.8 dB | -26.1 dB | 45 kHz |
+| ff_highrc | -9.4 dB | -25.7 dB | 36 kHz |
+| fs_cold | -8.1 dB | -25.8 dB | 44 kHz |
+| fs_hot | -9.9 dB | -26.9 dB | 39 kHz |
+
+The other benches at the seven corners on the circuit of ce5823a (extracted core, one run of `signoff sim scripts/datasheet.toml cal tc line stb startup settle sleep offset` with -j 4): codes 30, 49, 13, 11, 51, 26 and 27 with calibrated errors of -0.29 to +0.62%, lock at 132.53 us, tempco 19.0 to 37.3 ppm/C and at most 75.8 ppm/C at mean + 3 sigma of 16 samples, line regulation 0.18 to 0.24 %/V, phase margins 73.0 to 76.2 deg, start-up at least 99.996%, comparator offset -0.33 to -0.08%, MSB settling at most 0.00006%, and 16.0 uA of sleep current at tt. The codes at ss_cold and ff_hot are one higher than before the shield (49 and 13 against 48 and 12) and the errors +0.22% and +0.62%.
