@@ -208,3 +208,38 @@ These cases were found by running the signed-off benches outside CI on the extra
      - major
      - The check runs both ways, each in one deck: a calibration under ripple with the ripple stopped after the lock, and a quiet calibration with ripple after the lock. Each compares the locked output's mean over ten whole periods with ripple against its quiet mean at the same code, and the error is read on the quiet supply.
      - ripple_shift_cal and ripple_shift_lock at every corner.
+
+Review of the supply ripple plan
+--------------------------------
+
+A review of the signed-off circuit found that 50 mV of ripple near the clock frequency left the calibration at +2.3% at fs_cold. The plan then gained its section on supply ripple and supply dips, which was reviewed against the whole plan, the as-built netlists, the SAR and the datasheet. The cases on ripple are below. P4, the code's hold through a supply dip, is not built yet and is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - P1
+     - A limit on the plain rejection at 1 MHz could not pass, and did not need to. What is left there is the trim array's drain junctions on iout, which an integrating decision averages away, and in the active range the limit would be ten times too tight.
+     - major
+     - The row holds the rejection that the decision sees, the largest |Y|·|H| from 10 kHz to 3 MHz with H of the built window, at -24 dB against 2.0 uA/V. The plain rejection at 10 Hz, 10 kHz, 100 kHz and 1 MHz is printed. Y is taken as a share of the output's own current at code 32, which is the figure of a part calibrated to 2.0 uA.
+     - psrr bench (psrr_decision) at every corner, extracted core: -24.5 dB at ss_cold to -27.5 dB at ff_hot (design notes, Supply rejection and the decision window).
+   * - P2
+     - A decision window of a whole clock period on the rising-edge SAR takes two clocks a trial and a lock near 162 us.
+     - major
+     - The SAR acts on both edges: a bit is set with eq high on one edge, eq falls on the next, and the comparator is sampled a whole period later on the edge that sets the next bit, 1.5 clocks a trial. Each register is the XOR of a rising-edge and a falling-edge flop, so the outputs stay glitch free. The lock is at 132.5 us.
+     - lock_time and lock_time_typical at every corner, the logic bench and its self-test (mutants with a half-period window and with a frozen falling-edge bank), the reset test, the d_cosim deck (lock at 132.5 us) and the flow's slack.
+   * - P3
+     - Ripple rows at the window's nulls could pass while the part fails, and a sine that starts at t = 0 places its zero crossings on the decisions, so one run sees anything from nothing to the worst case.
+     - major
+     - CI runs the ripple decks at the two frequencies where |Y|·|H| of the built circuit peaks (43 kHz and 141 kHz, not locked to the clock), each at two start phases 90 degrees apart. The sweep from 10 kHz to 3 MHz is a make target whose results are recorded.
+     - ripple_shift_cal, ripple_error_cal and ripple_shift_lock at every corner, and make ripple (design notes).
+   * - P5
+     - Ripple was missing from the error and headroom budgets. At 10 kHz neither window averages, and the troughs of 50 mV on 1.7 V reach 1.65 V.
+     - major
+     - The error budget has a ripple term of 0.33%, from which the -24 dB limit comes. The new devices keep their headroom at 1.65 V: at ss_lowrc, ss_cold and fs_cold the shield has 0.30 V or more across it and the copy's cascodes 0.09 V or more, 4.4 VT at -40 C (scratch operating points of the extracted core).
+     - psrr_decision, the ripple rows at the four corners that run at 1.7 V, and the cal bench at 1.65 V at ss_cold, ss_lowrc, fs_cold and ff_highrc (design notes).
