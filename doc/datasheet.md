@@ -50,15 +50,16 @@ During calibration the output is steered to the comparator node icmp, where a 1:
 
 ## Calibration sequence
 
-The PMIC ramps vdd, releases rst_n and raises cal_req. The SAR steers the output into the comparator and waits three clocks, synchroniser included, for the cores to settle. It then tries one bit a clock from the MSB. Each trial sets its bit on the rising edge with eq high, so that the comparator's first inverter starts at its trip point. eq falls on the falling edge and the comparator is sampled on the next rising edge. A bit is cleared when the output exceeds iref. After bit 0 the comparator is powered down, the output and the half unit are steered to iout, and cal_done rises.
+The PMIC ramps vdd, releases rst_n and raises cal_req. The SAR steers the output into the comparator and waits three clocks, synchroniser included, for the cores to settle. It then tries one bit every one and a half clocks from the MSB. Each trial sets its bit with eq high on a clock edge, so that the comparator's first inverter starts at its trip point. eq falls on the next edge, and the comparator integrates the difference of the two currents for a whole clock period until the edge that decides the bit and sets the next one. The trials therefore alternate between rising and falling edges. A window of one period nulls supply ripple at every multiple of the clock frequency. A bit is cleared when the output exceeds iref. After bit 0 the comparator is powered down, the output and the half unit are steered to iout, and cal_done rises on a rising edge.
 
 | Step | Time | Elapsed |
 |---|---|---|
 | supply ramp | 10 us | 10 us |
 | first clock edge after rst_n | up to 10 us | 20 us |
 | synchroniser and settling, three clocks | 30 us | 50 us |
-| six bit trials | 60 us | 110 us |
-| done edge | 10 us | 120 us |
+| six bit trials, 15 us each, the last one ending on the done edge | 90 us | 140 us |
+
+The worst case above has the first clock edge a whole period after rst_n. In the benches cal_done rises 132.5 us after the start of the ramp.
 
 The PMIC must keep its reference on until cal_done has risen. cal_req may stay high after the lock. Each rising edge of cal_req starts one search from the MSB, also one that interrupts a search under way, and cal_done falls as the search starts and rises as it ends. The code is held by the SAR's flops while vdd is present, so the clock can stop after cal_done. After reset the code is 32, the middle of the range. cal_sat flags a search that ended at either end of the range, where the output may lie outside the limits.
 

@@ -338,4 +338,4 @@ With all three, the psrr bench gives the figures below (`signoff sim signoff/jac
 
 The other benches at the seven corners on the circuit of ce5823a (extracted core, one run of `signoff sim scripts/datasheet.toml cal tc line stb startup settle sleep offset` with -j 4): codes 30, 49, 13, 11, 51, 26 and 27 with calibrated errors of -0.29 to +0.62%, lock at 132.53 us, tempco 19.0 to 37.3 ppm/C and at most 75.8 ppm/C at mean + 3 sigma of 16 samples, line regulation 0.18 to 0.24 %/V, phase margins 73.0 to 76.2 deg, start-up at least 99.996%, comparator offset -0.33 to -0.08%, MSB settling at most 0.00006%, and 16.0 uA of sleep current at tt. The codes at ss_cold and ff_hot are one higher than before the shield (49 and 13 against 48 and 12) and the errors +0.22% and +0.62%.
 
-At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc.
+At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc. The cal bench at 1.65 V locks codes 49, 11, 27 and 51 at ss_cold, ss_lowrc, fs_cold and ff_highrc, with errors of +0.21, -0.10, +0.51 and -0.21% (`signoff sim signoff/jacur.toml cal --corner ss_cold,ss_lowrc,fs_cold,ff_highrc --at vdd=1.65` at 12f55a8, extracted core).
