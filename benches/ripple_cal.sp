@@ -2,13 +2,42 @@
 .include $ROOT/spice/jacur.spice
 .include $ROOT/build/spice/jacur_core.spice
 
+* RIPPLE
+* The rows set the frequency and the start phase (degrees of the sine at t = 0) with their own at = {...}.
+.param ripple_amplitude = 50m
+.param ripple_hz = 63e3
+.param ripple_phase = 0
+.param waveforms = 0
+
+* WINDOWS
+* The ripple window holds whole periods, at least one and at least 40 us, and ends where the ripple stops.
+* The stop is the first zero crossing that leaves the whole window after 104 us (the lock is at 102.5 us).
+* The quiet window has the same length and starts 20 us after the stop, when the loops have settled.
+.param period = {1/ripple_hz}
+.param periods = {max(1, ceil(40u*ripple_hz - 1e-6))}
+.param window = {periods*period}
+.param half_cycles = {ceil(2*((104u + window)*ripple_hz + ripple_phase/360))}
+.param stop_time = {(half_cycles/2 - ripple_phase/360)*period}
+.param stop_sign = {1 - 2*(half_cycles - 2*floor(half_cycles/2))}
+.param quiet_from = {stop_time + 20u}
+.param end_time = {quiet_from + window}
+
+* The step keeps at least 40 points a ripple period: at 1 MHz, 20 points read the mean shift 5% larger.
+* It is never above the cal bench's 50 ns.
+.param step = {min(50n, period/40)}
+
+.csparam ripple_from = {stop_time - window}
+.csparam ripple_to = stop_time
+.csparam quiet_from = quiet_from
+.csparam quiet_to = end_time
+.csparam write_waveforms = waveforms
+
 * SUPPLY AND CONTROLS
-* The ripple is 50 mV in amplitude (100 mV peak to peak) at 1 MHz, in series with the ramp from t = 0.
-* vstop adds the same sine inverted from 114 us, a whole number of periods, so the ripple ends at a
-* zero crossing and the supply is quiet from there on.
+* The ripple is in series with the ramp from t = 0. vstop adds the same sine inverted from the stop, a zero
+* crossing of the ripple, with the sign that cancels it, so the supply is quiet from there on.
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
-vripple vdd_ripple vdd_ramp sin(0 50m 1meg 0)
-vstop vdd vdd_ripple sin(0 -50m 1meg 114u)
+vripple vdd_ripple vdd_ramp sin(0 {ripple_amplitude} {ripple_hz} 0 0 {ripple_phase})
+vstop vdd vdd_ripple sin(0 {-stop_sign*ripple_amplitude} {ripple_hz} {stop_time})
 vclk clk_src 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u)
 vrst rst_src 0 pwl(0 0 10u 0 10.02u {vdd})
 vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
@@ -29,39 +58,47 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
-* The 25 ns step keeps 40 points a ripple period: at 50 ns the mean shift read 5% larger.
-.tran 25n 144u uic
+.tran {step} {end_time} uic
 
 .control
 run
 let iout = (v(iout) - v(load))/1k
 
-* WINDOWS
-* The ripple window holds the ten periods before the stop (104 to 114 us), after the lock at 102.5 us.
-* The quiet window holds ten periods from 134 us, 20 us after the stop, when the loops have settled.
+* MEASURES
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
+let ripple_bits_at = ripple_to - 1u
+let quiet_bits_at = quiet_to - 1u
 foreach name lock_s ripple_mean quiet_mean vdd_ripple vdd_quiet a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
-meas tran ripple_mean avg iout from=104u to=114u
-meas tran quiet_mean avg iout from=134u to=144u
-meas tran vdd_ripple find v(vdd_ramp) at=113u
-meas tran vdd_quiet find v(vdd_ramp) at=143u
-meas tran a5 find v(trim5) at=113u
-meas tran a4 find v(trim4) at=113u
-meas tran a3 find v(trim3) at=113u
-meas tran a2 find v(trim2) at=113u
-meas tran a1 find v(trim1) at=113u
-meas tran a0 find v(trim0) at=113u
-meas tran b5 find v(trim5) at=143u
-meas tran b4 find v(trim4) at=143u
-meas tran b3 find v(trim3) at=143u
-meas tran b2 find v(trim2) at=143u
-meas tran b1 find v(trim1) at=143u
-meas tran b0 find v(trim0) at=143u
+meas tran ripple_mean avg iout from=$&ripple_from to=$&ripple_to
+meas tran quiet_mean avg iout from=$&quiet_from to=$&quiet_to
+meas tran vdd_ripple find v(vdd_ramp) at=$&ripple_bits_at
+meas tran vdd_quiet find v(vdd_ramp) at=$&quiet_bits_at
+meas tran a5 find v(trim5) at=$&ripple_bits_at
+meas tran a4 find v(trim4) at=$&ripple_bits_at
+meas tran a3 find v(trim3) at=$&ripple_bits_at
+meas tran a2 find v(trim2) at=$&ripple_bits_at
+meas tran a1 find v(trim1) at=$&ripple_bits_at
+meas tran a0 find v(trim0) at=$&ripple_bits_at
+meas tran b5 find v(trim5) at=$&quiet_bits_at
+meas tran b4 find v(trim4) at=$&quiet_bits_at
+meas tran b3 find v(trim3) at=$&quiet_bits_at
+meas tran b2 find v(trim2) at=$&quiet_bits_at
+meas tran b1 find v(trim1) at=$&quiet_bits_at
+meas tran b0 find v(trim0) at=$&quiet_bits_at
 
-* The figures are printed only when every measure above holds and the code is the same in both windows.
+* WAVEFORMS
+* make sim sets waveforms = 1: the cal bench's vectors, with the rippled supply in v(vdd)
+if write_waveforms > 0
+  settype current iout
+  set filetype=binary
+  write jacur_ripple_cal.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) iout
+end
+
+* FIGURES
+* They are printed only when every measure holds and the code is the same in both windows.
 let ok = 1
 foreach name lock_s ripple_mean quiet_mean vdd_ripple vdd_quiet a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0
   if $name = 1e30
@@ -80,7 +117,7 @@ if code_ripple ne code
   echo "ripple_cal: the code moved from $&code_ripple to $&code between the windows"
   quit 1
 end
-if lock_s gt 104u
+if lock_s gt ripple_from
   echo "ripple_cal: no lock before the ripple window"
   quit 1
 end
