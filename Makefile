@@ -11,6 +11,9 @@ all: netlists layout build/cosim/jacur_sar.so
 CORNER ?= tt
 TEMP ?=
 VDD ?=
+RIPPLE_MV ?=
+RIPPLE_HZ ?=
+RIPPLE_PHASE ?=
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -27,17 +30,21 @@ build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xsch
 
 # DESIGNER RUNS
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
+# RIPPLE_MV (amplitude), RIPPLE_HZ and RIPPLE_PHASE (degrees at t = 0, default 0) run the calibration under
+# supply ripple (ripple_cal bench) in place of the cal bench.
 # The bench writes its waveforms into its run folder; they are copied to build/sim even when a row is missed.
 SIM_RUN := build/sim/run
 sim: all
-	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') || exit 1; \
-	rm -f build/sim/jacur_cal.raw; \
-	signoff sim signoff/jacur.toml cal $$options --out $(SIM_RUN); status=$$?; \
-	raws=$$(find $(SIM_RUN)/spec/cal -name jacur_cal.raw 2>/dev/null); \
+	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RIPPLE_MV)' '$(RIPPLE_HZ)' '$(RIPPLE_PHASE)') || exit 1; \
+	if [ -n '$(RIPPLE_MV)' ]; then bench=ripple_cal; else bench=cal; fi; \
+	raw=jacur_$$bench.raw; \
+	rm -f build/sim/$$raw; \
+	signoff sim signoff/jacur.toml $$bench $$options --out $(SIM_RUN); status=$$?; \
+	raws=$$(find $(SIM_RUN)/spec/$$bench -name $$raw 2>/dev/null); \
 	if [ "$$(echo "$$raws" | grep -c .)" -ne 1 ]; then \
-	  echo "make sim: expected one jacur_cal.raw under $(SIM_RUN)/spec/cal, found: $${raws:-none}"; exit 1; fi; \
-	mkdir -p build/sim && cp "$$raws" build/sim/jacur_cal.raw && \
-	echo "waveforms: build/sim/jacur_cal.raw (gaw, or xschem raw_read)"; \
+	  echo "make sim: expected one $$raw under $(SIM_RUN)/spec/$$bench, found: $${raws:-none}"; exit 1; fi; \
+	mkdir -p build/sim && cp "$$raws" build/sim/$$raw && \
+	echo "waveforms: build/sim/$$raw (gaw, or xschem raw_read)"; \
 	exit $$status
 
 tc: all

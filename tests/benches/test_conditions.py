@@ -36,5 +36,47 @@ class Conditions(unittest.TestCase):
             conditions.options("tt", "hot")
 
 
+class Ripple(unittest.TestCase):
+    def test_known_good(self):
+        self.assertEqual(conditions.ripple_options("50", "63e3", "90"),
+                         ["--at", "ripple_amplitude=0.05", "--at", "ripple_hz=63000", "--at", "ripple_phase=90",
+                          "--at", "waveforms=1"])
+
+    def test_phase_defaults_to_zero(self):
+        self.assertIn("ripple_phase=0", conditions.ripple_options("50", "297000"))
+
+    def test_no_ripple_without_amplitude(self):
+        self.assertEqual(conditions.ripple_options(), [])
+        self.assertEqual(conditions.ripple_options("", "", ""), [])
+
+    def test_frequency_or_phase_alone_fails(self):
+        with self.assertRaisesRegex(ValueError, "need RIPPLE_MV"):
+            conditions.ripple_options("", "63e3")
+        with self.assertRaisesRegex(ValueError, "need RIPPLE_MV"):
+            conditions.ripple_options("", "", "90")
+
+    def test_amplitude_without_frequency_fails(self):
+        with self.assertRaisesRegex(ValueError, "needs RIPPLE_HZ"):
+            conditions.ripple_options("50")
+
+    def test_out_of_range_fails(self):
+        with self.assertRaisesRegex(ValueError, "RIPPLE_MV=500 is outside"):
+            conditions.ripple_options("500", "63e3")
+        with self.assertRaisesRegex(ValueError, "RIPPLE_MV=0 is outside"):
+            conditions.ripple_options("0", "63e3")
+        with self.assertRaisesRegex(ValueError, "RIPPLE_HZ=5e\\+07 is outside"):
+            conditions.ripple_options("50", "50e6")
+        with self.assertRaisesRegex(ValueError, "RIPPLE_PHASE=-90 is outside"):
+            conditions.ripple_options("50", "63e3", "-90")
+
+    def test_garbled_values_fail(self):
+        with self.assertRaisesRegex(ValueError, "RIPPLE_HZ='63k' is not a number"):
+            conditions.ripple_options("50", "63k")
+        with self.assertRaisesRegex(ValueError, "RIPPLE_MV='50mV' is not a number"):
+            conditions.ripple_options("50mV", "63e3")
+        with self.assertRaisesRegex(ValueError, "RIPPLE_MV=nan is outside"):
+            conditions.ripple_options("nan", "63e3")
+
+
 if __name__ == "__main__":
     unittest.main()
