@@ -5,7 +5,7 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc crossings plots plots-draw test unit layout layout-png drc lvs pex model flow
+.PHONY: all netlists sim tc crossings plots plots-draw ripple ripple-draw test unit layout layout-png drc lvs pex model flow
 all: netlists layout build/cosim/jacur_sar.so
 
 CORNER ?= tt
@@ -88,6 +88,36 @@ plots: all $(VENV)/plots.stamp
 
 plots-draw: $(VENV)/plots.stamp
 	$(VENV)/bin/python3 scripts/plots.py $(PLOTS_RUN) --corners $(PLOTS_CORNERS)
+
+# SUPPLY RIPPLE SWEEP
+# The calibration under 50 mV of supply ripple (ripple_cal bench) from 10 kHz to 3 MHz at two start phases, in one
+# run outside CI, then a table of quiet error and shift (ripple_table.md in the run) and doc/plot_ripple.png from it.
+# The frequencies avoid multiples and whole fractions of the 100 kHz clock, which would lock to it. ripple_run.txt
+# records the command and the commit as plots_run.txt does; make ripple-draw redraws from the last run.
+RIPPLE_CORNERS := tt,ss_cold,fs_cold,ff_hot
+RIPPLE_SWEEP_HZ := 10.3e3,21e3,33e3,47e3,63e3,81e3,97e3,130e3,170e3,230e3,297e3,410e3,630e3,1.03e6,1.57e6,2.93e6
+RIPPLE_PHASES := 0,90
+RIPPLE_JOBS ?= 8
+RIPPLE_SIM = signoff sim signoff/jacur.toml ripple_cal --corner $(RIPPLE_CORNERS) --at ripple_hz=$(RIPPLE_SWEEP_HZ) \
+  --at ripple_phase=$(RIPPLE_PHASES) -j $(RIPPLE_JOBS) --out build/ripple/run
+RIPPLE_DRAW = $(VENV)/bin/python3 scripts/ripple_sweep.py build/ripple/run --corners $(RIPPLE_CORNERS) \
+  --hz $(RIPPLE_SWEEP_HZ) --phases $(RIPPLE_PHASES)
+
+ripple: all $(VENV)/plots.stamp
+	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
+	start=$$(date +%s); \
+	echo "$(RIPPLE_SIM)"; \
+	$(RIPPLE_SIM); status=$$?; \
+	echo "make ripple: signoff sim took $$(( $$(date +%s) - start )) s"; \
+	if [ -d build/ripple/run ]; then \
+	  printf 'command = %s\ncommit = %s\n' "$(RIPPLE_SIM)" "$$commit" >build/ripple/run/ripple_run.txt; fi; \
+	$(RIPPLE_DRAW) || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make ripple: signoff sim exited $$status: a run failed or a row was missed (above, and in the table)"; fi; \
+	exit $$status
+
+ripple-draw: $(VENV)/plots.stamp
+	$(RIPPLE_DRAW)
 
 # DRAWN CORE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
