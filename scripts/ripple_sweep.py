@@ -155,6 +155,7 @@ def table(results, corners, phases):
     failed = [result for result in every if result.failure is not None]
     lines += ["", f"Failed runs: {len(failed)} of {len(every)}."]
     lines += [f"- {where_text(result)}: {result.failure}" for result in failed]
+    lines.append("")
     for name, what in (("error_pct", "error"), ("shift_pct", "shift")):
         found = worst(every, name)
         if found is not None:
