@@ -179,15 +179,17 @@ def plot(results, corners, phases, out, footnote):
                     linestyle=styles[phase_index % len(styles)], marker=".", markersize=4,
                     label=f"{corner}, {phase:g} deg")
     for limit in (-ERROR_LIMIT, ERROR_LIMIT):
-        ax.axhline(limit, color="C3", linestyle=":", linewidth=1)
+        ax.axhline(limit, color="C3", linestyle=":", linewidth=1, label=f"limit +-{ERROR_LIMIT:g} %" if limit > 0 else None)
     ax.axvline(CLOCK_HZ / 1e3, color="0.6", linewidth=0.8)
     ax.text(CLOCK_HZ / 1e3, 0.02, " clock", transform=ax.get_xaxis_transform(), fontsize=7, color="0.4")
     ax.set(xlabel="Ripple frequency (kHz)", ylabel="Error on the quiet supply (%)",
-           title=f"Calibrated output after a calibration under 50 mV of supply ripple (limit +-{ERROR_LIMIT:g} %)")
+           title="Output after a calibration under 50 mV of supply ripple")
     from matplotlib.ticker import FuncFormatter
     ax.xaxis.set_major_formatter(FuncFormatter(lambda value, _: f"{value:g}"))
     ax.grid(True, which="both", alpha=0.3)
-    ax.legend(fontsize=7, ncol=2)
+    # the traces cross everywhere, so the legend sits to the right of the axes
+    fig.subplots_adjust(right=0.8)
+    ax.legend(fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0))
     return plots.save(fig, out, footnote)
 
 
