@@ -23,7 +23,7 @@
 .param end_time = {quiet_from + window}
 
 * The step keeps at least 40 points a ripple period: at 1 MHz, 20 points read the mean shift 5% larger.
-* It is never above the cal bench's 50 ns.
+* Below 500 kHz it stays at the cal bench's 50 ns, because 100 and 200 ns at 63 kHz saved no time.
 .param step = {min(50n, period/40)}
 
 .csparam ripple_from = {stop_time - window}

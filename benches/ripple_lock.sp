@@ -26,7 +26,7 @@
 .param second_to = {second_from + second_periods/ripple_second_hz}
 
 * The step keeps at least 40 points a period of either ripple: at 1 MHz, 20 points read the mean shift 5%
-* larger. It is never above the cal bench's 50 ns.
+* larger. It is never above the cal bench's 50 ns, because larger steps saved no time in ripple_cal.
 .param step = {min(50n, 1/(40*max(ripple_hz, ripple_second_hz)))}
 
 .csparam first_hz = ripple_hz
