@@ -5,12 +5,15 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc crossings plots plots-draw test unit layout layout-png drc lvs pex model flow
+.PHONY: all netlists sim tc crossings plots plots-draw ripple ripple-draw test unit layout layout-png drc lvs pex model flow
 all: netlists layout build/cosim/jacur_sar.so
 
 CORNER ?= tt
 TEMP ?=
 VDD ?=
+RIPPLE_MV ?=
+RIPPLE_HZ ?=
+RIPPLE_PHASE ?=
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -27,17 +30,21 @@ build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xsch
 
 # DESIGNER RUNS
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
+# RIPPLE_MV (amplitude), RIPPLE_HZ and RIPPLE_PHASE (degrees at t = 0, default 0) run the calibration under
+# supply ripple (ripple_cal bench) in place of the cal bench.
 # The bench writes its waveforms into its run folder; they are copied to build/sim even when a row is missed.
 SIM_RUN := build/sim/run
 sim: all
-	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)') || exit 1; \
-	rm -f build/sim/jacur_cal.raw; \
-	signoff sim signoff/jacur.toml cal $$options --out $(SIM_RUN); status=$$?; \
-	raws=$$(find $(SIM_RUN)/spec/cal -name jacur_cal.raw 2>/dev/null); \
+	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RIPPLE_MV)' '$(RIPPLE_HZ)' '$(RIPPLE_PHASE)') || exit 1; \
+	if [ -n '$(RIPPLE_MV)' ]; then bench=ripple_cal; else bench=cal; fi; \
+	raw=jacur_$$bench.raw; \
+	rm -f build/sim/$$raw; \
+	signoff sim signoff/jacur.toml $$bench $$options --out $(SIM_RUN); status=$$?; \
+	raws=$$(find $(SIM_RUN)/spec/$$bench -name $$raw 2>/dev/null); \
 	if [ "$$(echo "$$raws" | grep -c .)" -ne 1 ]; then \
-	  echo "make sim: expected one jacur_cal.raw under $(SIM_RUN)/spec/cal, found: $${raws:-none}"; exit 1; fi; \
-	mkdir -p build/sim && cp "$$raws" build/sim/jacur_cal.raw && \
-	echo "waveforms: build/sim/jacur_cal.raw (gaw, or xschem raw_read)"; \
+	  echo "make sim: expected one $$raw under $(SIM_RUN)/spec/$$bench, found: $${raws:-none}"; exit 1; fi; \
+	mkdir -p build/sim && cp "$$raws" build/sim/$$raw && \
+	echo "waveforms: build/sim/$$raw (gaw, or xschem raw_read)"; \
 	exit $$status
 
 tc: all
@@ -81,6 +88,36 @@ plots: all $(VENV)/plots.stamp
 
 plots-draw: $(VENV)/plots.stamp
 	$(VENV)/bin/python3 scripts/plots.py $(PLOTS_RUN) --corners $(PLOTS_CORNERS)
+
+# SUPPLY RIPPLE SWEEP
+# The calibration under 50 mV of supply ripple (ripple_cal bench) from 10 kHz to 3 MHz at two start phases, in one
+# run outside CI, then a table of quiet error and shift (ripple_table.md in the run) and doc/plot_ripple.png from it.
+# The frequencies avoid multiples and whole fractions of the 100 kHz clock, which would lock to it. ripple_run.txt
+# records the command and the commit as plots_run.txt does; make ripple-draw redraws from the last run.
+RIPPLE_CORNERS := tt,ss_cold,fs_cold,ff_hot
+RIPPLE_SWEEP_HZ := 10.3e3,21e3,33e3,47e3,63e3,81e3,97e3,130e3,170e3,230e3,297e3,410e3,630e3,1.03e6,1.57e6,2.93e6
+RIPPLE_PHASES := 0,90
+RIPPLE_JOBS ?= 8
+RIPPLE_SIM = signoff sim signoff/jacur.toml ripple_cal --corner $(RIPPLE_CORNERS) --at ripple_hz=$(RIPPLE_SWEEP_HZ) \
+  --at ripple_phase=$(RIPPLE_PHASES) -j $(RIPPLE_JOBS) --out build/ripple/run
+RIPPLE_DRAW = $(VENV)/bin/python3 scripts/ripple_sweep.py build/ripple/run --corners $(RIPPLE_CORNERS) \
+  --hz $(RIPPLE_SWEEP_HZ) --phases $(RIPPLE_PHASES)
+
+ripple: all $(VENV)/plots.stamp
+	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
+	start=$$(date +%s); \
+	echo "$(RIPPLE_SIM)"; \
+	$(RIPPLE_SIM); status=$$?; \
+	echo "make ripple: signoff sim took $$(( $$(date +%s) - start )) s"; \
+	if [ -d build/ripple/run ]; then \
+	  printf 'command = %s\ncommit = %s\n' "$(RIPPLE_SIM)" "$$commit" >build/ripple/run/ripple_run.txt; fi; \
+	$(RIPPLE_DRAW) || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make ripple: signoff sim exited $$status: a run failed or a row was missed (above, and in the table)"; fi; \
+	exit $$status
+
+ripple-draw: $(VENV)/plots.stamp
+	$(RIPPLE_DRAW)
 
 # DRAWN CORE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
