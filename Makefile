@@ -95,7 +95,7 @@ plots-draw: $(VENV)/plots.stamp
 # The frequencies avoid multiples and whole fractions of the 100 kHz clock, which would lock to it. ripple_run.txt
 # records the command and the commit as plots_run.txt does; make ripple-draw redraws from the last run.
 RIPPLE_CORNERS := tt,ss_cold,fs_cold,ff_hot
-RIPPLE_SWEEP_HZ := 10.3e3,21e3,33e3,47e3,63e3,81e3,97e3,130e3,170e3,230e3,297e3,410e3,630e3,1.03e6,1.57e6,2.93e6
+RIPPLE_SWEEP_HZ := 10.3e3,21e3,33e3,43e3,63e3,81e3,97e3,141e3,170e3,230e3,297e3,410e3,630e3,1.03e6,1.57e6,2.93e6
 RIPPLE_PHASES := 0,90
 RIPPLE_JOBS ?= 8
 RIPPLE_SIM = signoff sim signoff/jacur.toml ripple_cal --corner $(RIPPLE_CORNERS) --at ripple_hz=$(RIPPLE_SWEEP_HZ) \

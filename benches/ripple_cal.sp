@@ -5,18 +5,18 @@
 * RIPPLE
 * The rows set the frequency and the start phase (degrees of the sine at t = 0) with their own at = {...}.
 .param ripple_amplitude = 50m
-.param ripple_hz = 63e3
+.param ripple_hz = 43e3
 .param ripple_phase = 0
 .param waveforms = 0
 
 * WINDOWS
 * The ripple window holds whole periods, at least one and at least 40 us, and ends where the ripple stops.
-* The stop is the first zero crossing that leaves the whole window after 104 us (the lock is at 102.5 us).
+* The stop is the first zero crossing that leaves the whole window after 134 us (the lock is at 132.5 us).
 * The quiet window has the same length and starts 20 us after the stop, when the loops have settled.
 .param period = {1/ripple_hz}
 .param periods = {max(1, ceil(40u*ripple_hz - 1e-6))}
 .param window = {periods*period}
-.param half_cycles = {ceil(2*((104u + window)*ripple_hz + ripple_phase/360))}
+.param half_cycles = {ceil(2*((134u + window)*ripple_hz + ripple_phase/360))}
 .param stop_time = {(half_cycles/2 - ripple_phase/360)*period}
 .param stop_sign = {1 - 2*(half_cycles - 2*floor(half_cycles/2))}
 .param quiet_from = {stop_time + 20u}

@@ -6,15 +6,15 @@
 * The rows set both frequencies with their own at = {...}. The code is held after the lock, so one
 * calibration serves both, and the start phase cannot move a mean over whole periods.
 .param ripple_amplitude = 50m
-.param ripple_hz = 63e3
-.param ripple_second_hz = 297e3
+.param ripple_hz = 43e3
+.param ripple_second_hz = 141e3
 
 * WINDOWS
-* The quiet window is the clock period before the first ripple starts at 114 us (the lock is at 102.5 us).
+* The quiet window is the clock period before the first ripple starts at 144 us (the lock is at 132.5 us).
 * Each ripple window starts 20 us after its ripple, when the loops have settled, and holds whole periods,
 * at least one and at least 40 us. The first ripple stops at its first zero crossing after its window,
 * and the second starts there.
-.param first_start = 114u
+.param first_start = 144u
 .param first_periods = {max(1, ceil(40u*ripple_hz - 1e-6))}
 .param first_from = {first_start + 20u}
 .param first_to = {first_from + first_periods/ripple_hz}
@@ -72,14 +72,14 @@ let iout = (v(iout) - v(load))/1k
 * MEASURES
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
 * The code is read 1 us before the end of each window.
-let quiet_bits_at = 113u
+let quiet_bits_at = 143u
 let first_bits_at = first_to - 1u
 let second_bits_at = second_to - 1u
 foreach name lock_s quiet_mean first_mean second_mean vdd_quiet vdd_first vdd_second q5 q4 q3 q2 q1 q0 f5 f4 f3 f2 f1 f0 s5 s4 s3 s2 s1 s0
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
-meas tran quiet_mean avg iout from=104u to=114u
+meas tran quiet_mean avg iout from=134u to=144u
 meas tran first_mean avg iout from=$&first_from to=$&first_to
 meas tran second_mean avg iout from=$&second_from to=$&second_to
 meas tran vdd_quiet find v(vdd_ramp) at=$&quiet_bits_at
@@ -130,7 +130,7 @@ if code_second ne code
   echo "ripple_lock: the code moved from $&code to $&code_second under the second ripple"
   quit 1
 end
-if lock_s gt 104u
+if lock_s gt 134u
   echo "ripple_lock: no lock before the quiet window"
   quit 1
 end
