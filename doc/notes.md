@@ -338,4 +338,30 @@ With all three, the psrr bench gives the figures below (`signoff sim signoff/jac
 
 The other benches at the seven corners on the circuit of ce5823a (extracted core, one run of `signoff sim scripts/datasheet.toml cal tc line stb startup settle sleep offset` with -j 4): codes 30, 49, 13, 11, 51, 26 and 27 with calibrated errors of -0.29 to +0.62%, lock at 132.53 us, tempco 19.0 to 37.3 ppm/C and at most 75.8 ppm/C at mean + 3 sigma of 16 samples, line regulation 0.18 to 0.24 %/V, phase margins 73.0 to 76.2 deg, start-up at least 99.996%, comparator offset -0.33 to -0.08%, MSB settling at most 0.00006%, and 16.0 uA of sleep current at tt. The codes at ss_cold and ff_hot are one higher than before the shield (49 and 13 against 48 and 12) and the errors +0.22% and +0.62%.
 
+
+### Ripple benches at the peaks of |Y|·|H|
+
+The ripple decks now put 50 mV on the supply at frequencies that are not locked to the clock, set once as ripple_main_khz and ripple_next_khz in [vars] of signoff/jacur.toml. They are 43 kHz and 141 kHz, the main lobe and the next lobe of |Y|·|H| with the one-period window (the psrr bench's peaks lie at 36 to 45 kHz over the corners, scratch curves put the next lobe at 141 kHz). Each row passes them with `at = {...}`, which signoff writes as .param overrides after the deck's own defaults, so one deck serves every frequency and start phase.
+
+- benches/ripple_cal.sp keeps the ripple on from t = 0 through the ramp and the calibration, at start phases of 0 and 90 degrees (the sine's phase at t = 0). The ripple window holds N whole periods, N = max(1, ceil(40 us × f)), and ends where the ripple stops, at the first zero crossing that leaves the whole window after 134 us (the lock is at 132.5 us). At that instant a second source adds the same sine with the sign that cancels it. The quiet window has the same length and starts 20 us after the stop.
+- benches/ripple_lock.sp calibrates on a quiet supply, takes the quiet mean from 134 to 144 us, then runs 43 kHz from 144 us and 141 kHz from the next zero crossing after its window, each window 20 us after its start. The code is held after the lock, so one calibration serves both frequencies, and the deck prints a shift for each (the line above each value in run.log names its frequency).
+- Both decks fail when any measure fails or the code differs between windows. The step is min(50 ns, period/40). A meas avg window that runs past the end of the transient does not fail in ngspice, so both decks end the transient exactly at the last window.
+- `make sim RIPPLE_MV=50 RIPPLE_HZ=43e3 RIPPLE_PHASE=90` runs one calibration under ripple (ripple_cal) and copies its waveforms to build/sim/jacur_ripple_cal.raw. `make ripple` runs ripple_cal at 16 frequencies from 10.3 kHz to 2.93 MHz, both phases, at tt, ss_cold, fs_cold and ff_hot, and writes ripple_table.md in its run and doc/plot_ripple.png. The sweep's frequencies avoid multiples and whole fractions of the clock.
+
+Failures met on the way: a comma in `--at ripple_hz=63e3,ripple_phase=0` made a sweep of one parameter over two values, and the second run got `.param ripple_hz=ripple_phase=0` and hung until signoff's time-out, so each parameter gets its own `--at`. A list in one [vars] entry reached ngspice as one value and stopped it, so the two frequencies are two entries.
+
+On the circuit before the shield and the SAR change, `make ripple RIPPLE_JOBS=3` (at 2e22860, extracted core, 128 runs, none failed, 23.5 minutes with other work on the machine) found the fault that the 1 MHz decks could not: at fs_cold, 97 kHz and a start phase of 0 the calibration locked code 29 where a quiet one locks 26, a quiet error of +2.32%. Between 21 and 130 kHz the code moved by up to three steps at every corner, while the shift of the locked output stayed below 0.04% at every frequency, so the error came from the decisions and not from the output path. The ripple rows then ran at 63 and 297 kHz (the peaks with the half-period window) and were met at all seven corners with quiet errors of -1.09 to +1.07%, already up to one code off the quiet calibration.
+
+On the present circuit the rows give the figures below (`signoff sim signoff/jacur.toml ripple_cal ripple_lock --corner ...` at 2ed0fe5, extracted core, four ripple_cal runs and one ripple_lock run a corner). Every row is met. At five corners every calibration under ripple locks the quiet cal bench's code. At fs_cold all four lock 27 where the quiet calibration locks 26, and at ff_highrc both runs with a start phase of 90 degrees lock 52 against 51, so the quiet error after them is +0.52% and +0.47%. A shift that appears at both frequencies and, at fs_cold, at both phases is not the linear path through |Y|·|H|, which depends on the phase, but a small move of the comparator's trip under ripple, a fraction of a code. It was not examined further here. The shift of the locked output is at most 0.003% either way.
+
+| Corner | Codes under ripple | Quiet cal bench | Quiet error after ripple_cal | ripple_cal shift | ripple_lock shift, 43 and 141 kHz |
+|---|---|---|---|---|---|
+| tt | 30 | 30 | +0.10% | -0.0019 to 0.0000% | -0.0003, -0.0018% |
+| ss_cold | 49 | 49 | +0.22% | -0.0027 to -0.0000% | -0.0005, -0.0023% |
+| ff_hot | 13 | 13 | +0.62% | -0.0013 to 0.0000% | -0.0002, -0.0012% |
+| ss_lowrc | 11 | 11 | -0.09% | -0.0016 to +0.0001% | -0.0004, -0.0011% |
+| ff_highrc | 51, 52 | 51 | -0.20 to +0.47% | -0.0020 to -0.0000% | -0.0004, -0.0018% |
+| fs_cold | 27 | 26 | +0.52% | -0.0022 to +0.0001% | -0.0004, -0.0020% |
+| fs_hot | 27 | 27 | +0.04% | -0.0016 to 0.0000% | -0.0002, -0.0013% |
+
 At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc. The cal bench at 1.65 V locks codes 49, 11, 27 and 51 at ss_cold, ss_lowrc, fs_cold and ff_highrc, with errors of +0.21, -0.10, +0.51 and -0.21% (`signoff sim signoff/jacur.toml cal --corner ss_cold,ss_lowrc,fs_cold,ff_highrc --at vdd=1.65` at 12f55a8, extracted core).
