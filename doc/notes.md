@@ -352,7 +352,7 @@ Failures met on the way: a comma in `--at ripple_hz=63e3,ripple_phase=0` made a 
 
 On the circuit before the shield and the SAR change, `make ripple RIPPLE_JOBS=3` (at 2e22860, extracted core, 128 runs, none failed, 23.5 minutes with other work on the machine) found the fault that the 1 MHz decks could not: at fs_cold, 97 kHz and a start phase of 0 the calibration locked code 29 where a quiet one locks 26, a quiet error of +2.32%. Between 21 and 130 kHz the code moved by up to three steps at every corner, while the shift of the locked output stayed below 0.04% at every frequency, so the error came from the decisions and not from the output path. The ripple rows then ran at 63 and 297 kHz (the peaks with the half-period window) and were met at all seven corners with quiet errors of -1.09 to +1.07%, already up to one code off the quiet calibration.
 
-On the present circuit the rows give the figures below (`signoff sim signoff/jacur.toml ripple_cal ripple_lock --corner ...` at 2ed0fe5, extracted core, four ripple_cal runs and one ripple_lock run a corner). Every row is met. At five corners every calibration under ripple locks the quiet cal bench's code. At fs_cold all four lock 27 where the quiet calibration locks 26, and at ff_highrc both runs with a start phase of 90 degrees lock 52 against 51, so the quiet error after them is +0.52% and +0.47%. A shift that appears at both frequencies and, at fs_cold, at both phases is not the linear path through |Y|·|H|, which depends on the phase, but a small move of the comparator's trip under ripple, a fraction of a code. It was not examined further here. The shift of the locked output is at most 0.003% either way.
+On the present circuit the rows give the figures below (`signoff sim signoff/jacur.toml ripple_cal ripple_lock --corner ...` at 2ed0fe5, extracted core, four ripple_cal runs and one ripple_lock run a corner). Every row is met. At five corners every calibration under ripple locks the quiet cal bench's code. At fs_cold all four lock 27 where the quiet calibration locks 26, and at ff_highrc both runs with a start phase of 90 degrees lock 52 against 51, so the quiet error after them is +0.52% and +0.47%. 50 mV through |Y|·|H| moves a decision by up to 0.26% at fs_cold's 43 kHz peak and about 0.1% at 141 kHz, inside the budget's 0.33%, so one code moves wherever the quiet trip lies that close to a code's current. Whether that is all of it, or whether a small rectification adds to it, was not separated here. The comparator alone moved by less than 0.01% under the same ripple (the offset bench's deck with 50 mV at 43 and 141 kHz added to its supply, fs_cold, sample 1, scratch). The shift of the locked output is at most 0.003% either way.
 
 | Corner | Codes under ripple | Quiet cal bench | Quiet error after ripple_cal | ripple_cal shift | ripple_lock shift, 43 and 141 kHz |
 |---|---|---|---|---|---|
