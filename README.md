@@ -89,15 +89,17 @@ Designer runs:
 |---|---|
 | `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search; its waveforms in build/sim/jacur_cal.raw (gaw, or xschem raw_read) |
 | `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
+| `make sim CORNER=fs TEMP=-40 VDD=1.7 RIPPLE_MV=50 RIPPLE_HZ=43e3 RIPPLE_PHASE=90` | the calibration under supply ripple of that amplitude, frequency and start phase (ripple_cal bench), stopped after the lock; its waveforms in build/sim/jacur_ripple_cal.raw, with the rippled supply in v(vdd) |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
 | `make model` | the model bench at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (156 CPU minutes, 23 minutes on 8 cores) |
 | `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at the seven sign-off corners in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |
-| `make crossings` | cal, stb, startup, offset and tc at eight crossings beyond the sign-off corners, eight fixed-seed samples where a bench has mismatch, in build/crossings (12 minutes on 8 cores) |
+| `make ripple` | the calibration under 50 mV of supply ripple at 16 frequencies from 10.3 kHz to 2.93 MHz, start phases of 0 and 90 degrees, at tt, ss_cold, fs_cold and ff_hot, in build/ripple/run, then its table (ripple_table.md in the run) and doc/plot_ripple.png (128 runs, about 70 CPU minutes) |
+| `make crossings` | cal, stb, startup, offset, tc and psrr at eight crossings beyond the sign-off corners, eight fixed-seed samples where a bench has mismatch, in build/crossings (12 minutes on 8 cores) |
 
-CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs picks fs_cold) with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) and the PSRR bench (an estimate from .ac) to the sign-off configuration, and CI does not run it. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
+CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs picks fs_cold) with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) to the sign-off configuration, and CI does not run it. The PSRR bench (an estimate from .ac) is part of the sign-off configuration, because its rejection weighted by the decision window is a row. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
 
 ## Pins
 
