@@ -155,6 +155,8 @@ The other crossings that the supply and temperature ranges allow were run with `
 
 The calibrated error over samples is taken from the least and greatest output of the eight cal runs against 2.0 uA. The start-up figure is the least share over eight samples of both cores after the worst ramp (99.995% at fs_hot_lv). The largest calibrated error of any crossing is +0.66% at ff_hot_lv (code 13).
 
+After the shield, the gate lines' wiring and the one-period window, the same crossings were run again with the psrr bench added (`signoff sim scripts/crossings.toml cal stb startup offset tc psrr --corner ... --samples 8 -j 6` at bce7b6c, extracted core). Every binding row and psrr_decision held. The cal bench locked 49, 13, 34, 34, 34, 34, 26 and 27 with errors of -0.24 to +0.58% (ff_hot_lv) and the lock at 132.5 us, the tempco was 20.4 to 32.3 ppm/C and at most 70.6 ppm/C at mean + 3 sigma of 8 samples (fs_hot_lv), the margins 73.2 degrees or more, the start-up 99.995% or more and the comparator offset -0.29 to -0.07%. psrr_decision lay between -24.7 dB (sf_cold, -24.6 dB at the worst of its 8 samples) and -27.3 dB (ff_hot_lv). The untrimmed stretch row missed at ss_cold_hv (-11.4%) and ff_hot_lv (+18.0%), as before.
+
 ## Op-amp bias and loop gain
 
 The tempco under mismatch at the fs crossings was far wider than at the other corners. Over 16 fixed-seed samples at fs, 1.7 V and -40 C the tc bench gave 141 ppm/C at mean + 3 sigma with a sigma of 30 ppm/C, and 134 ppm/C on a second draw (seed 2). At fs, 1.95 V and 125 C it gave 126 and 104 ppm/C on the same draws, against 47 to 53 ppm/C at tt, ss_cold and ff_hot. The bad samples were flat to 95 C and then fell by up to 1.3% at 125 C. Probing one of them (sample 1 of the default draw, extracted, -40 to 125 C at its locked code) showed both loops losing their inputs at the hot end: node B minus node A moved by 1.2 mV in core_up and 2.1 mV in core_dn between 80 and 120 C, against microvolts below 80 C.
