@@ -14,8 +14,10 @@ TRIP_RANGE = (-4e-9, 24e-9)  # test current at the locked code, ends of the bise
 TRIP_STEPS = 12  # halvings: 7 pA, 4 ppm of the reference
 EQ_RELEASE = 5e-6  # eq falls in the rig's transients (teq), s
 DECISION = 5e-6  # eq low to the comparator's sample, half the 100 kHz clock, s
-WEIGHT_SWEEP = (-40, 125, 15)  # C
 TC_SWEEP = (-40, 125, 5)  # C, as jacur_model_run.sv steps it
+# The cubics of the cores and the weights are fitted on a grid that falls between the comparison's points,
+# so the comparison tests them where they were not fitted. The fit reaches to 2.5 C of either end.
+FIT_SWEEP = (-37.5, 122.5, 10)  # C
 WEIGHTS = ("g_base", "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path")
 DRIFTS = ("g_base", "g_legs", "g_half", "path")  # the binary legs share one drift
 PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", *WEIGHTS, "ref_loss",
@@ -186,13 +188,43 @@ def weight_drift(temperatures, over_temperature, t0, at_t0):
     return coefficients, worst
 
 
-def tc_error_pct(temperatures, model, transistors):
-    """Signed worst of the model's output against the transistors' over a sweep, in % of the transistors'."""
-    if not temperatures or len(model) != len(temperatures) or len(transistors) != len(temperatures):
-        raise ValueError("need the model's and the transistors' output at each temperature of the sweep")
-    if min(transistors) <= 0:
-        raise ValueError("the transistors' output is not positive")
-    return signed_worst([(m / t - 1) * 100 for m, t in zip(model, transistors)])
+def sweep_points(sweep):
+    """The temperatures of an ngspice dc sweep (first, last, step), rounded to the millidegree."""
+    first, last, every = sweep
+    return [round(first + k * every, 3) for k in range(round((last - first) / every) + 1)]
+
+
+def nearby_codes(code):
+    """The locked code and one step either side, inside the trim."""
+    if not 0 <= code <= 63:
+        raise ValueError(f"code {code} outside the trim")
+    return sorted({min(max(code + step, 0), 63) for step in (-1, 0, 1)})
+
+
+def compared_temperatures(swept, fitted):
+    """The swept temperatures that no fit used. Both ends of the sweep must be among them."""
+    used = {round(t, 3) for t in fitted}
+    kept = [round(t, 3) for t in swept if round(t, 3) not in used]
+    if not kept or min(kept) > min(swept) or max(kept) < max(swept):
+        raise ValueError("the fit takes an end of the sweep, so the comparison does not reach it")
+    return kept
+
+
+def tc_error_pct(model, transistors, temperatures):
+    """Signed worst of the model's output against the transistors' at every code and temperature compared, in %
+    of the transistors'. model and transistors map each code to its sweep, {temperature: current}."""
+    if not transistors or not temperatures or set(model) != set(transistors):
+        raise ValueError("need the model's and the transistors' sweeps at the same codes")
+    errors = []
+    for code, swept in transistors.items():
+        for t in temperatures:
+            key = round(t, 3)
+            if key not in swept or key not in model[code]:
+                raise ValueError(f"no output at code {code} and {t:g} C")
+            if swept[key] <= 0:
+                raise ValueError(f"the transistors' output at code {code} and {t:g} C is not positive")
+            errors.append((model[code][key] / swept[key] - 1) * 100)
+    return signed_worst(errors)
 
 
 def parameter_text(values):
@@ -211,12 +243,20 @@ def read_model_run(text):
 
 
 def read_model_sweep(text):
-    """The output of a one-set model run over TC_SWEEP, as temperatures and currents."""
-    rows = [(float(t), float(i)) for t, i in SWEPT.findall(text)]
-    first, last, every = TC_SWEEP
-    if [t for t, _ in rows] != list(range(first, last + 1, every)):
-        raise ValueError(f"the model sweep printed {len(rows)} temperatures, expected {first} to {last} C")
-    return [t for t, _ in rows], [i for _, i in rows]
+    """The output of a one-set model run over TC_SWEEP, {temperature: current}."""
+    rows = [(round(float(t), 3), float(i)) for t, i in SWEPT.findall(text)]
+    if [t for t, _ in rows] != sweep_points(TC_SWEEP):
+        raise ValueError(f"the model sweep printed {len(rows)} temperatures, expected {TC_SWEEP[0]} to {TC_SWEEP[1]} C")
+    return dict(rows)
+
+
+def read_transistor_sweep(path):
+    """The transistors' output over TC_SWEEP from a wrdata file, {temperature: current}."""
+    temperatures, currents = trim_sweep.read_table(path, 1)
+    temperatures = [round(t, 3) for t in temperatures]
+    if temperatures != sweep_points(TC_SWEEP):
+        raise ValueError(f"{path}: {len(temperatures)} temperatures, expected {TC_SWEEP[0]} to {TC_SWEEP[1]} C")
+    return dict(zip(temperatures, currents))
 
 
 def read_cal(text):
@@ -237,24 +277,41 @@ def read_cal(text):
 
 # SIMULATION
 
+def leg_lines(codes):
+    """Operating points of the comparator path at each code, written one file a code."""
+    return f"""foreach leg {' '.join(map(str, codes))}
+  alter vcode dc = $leg
+  op
+  wrdata leg_$leg i(vsense_cmp) i(vsense_a) i(vsense_b)
+end"""
+
+
+def output_lines():
+    """Operating points of the output at codes 0 and 63, cal low from here on."""
+    return """alterparam calmode=0
+reset
+foreach out 0 63
+  alter vcode dc = $out
+  op
+  wrdata out_$out i(vload) i(vsense_a) i(vsense_b)
+end"""
+
+
 def blocks_body(vdd):
     low, high = TRIP_RANGE
     tc_first, tc_last, tc_every = TC_SWEEP
-    first, last, every = WEIGHT_SWEEP
+    first, last, every = FIT_SWEEP
     stop, sample = EQ_RELEASE + DECISION + 0.2e-6, EQ_RELEASE + DECISION
     # Vectors made before the first operating point live in the constants plot, so later ones still see them.
-    # wrdata writes nine digits where echo gives six, and its file name takes the loop variable only at the end.
+    # wrdata writes nine digits where echo gives six, and its file name takes a variable only at the end.
     return f""".control
 let low = {low}
 let high = {high}
 let middle = 0
 let halvings = 0
+let near = 0
 {trim_sweep.trial_lines(vdd)}
-foreach leg {' '.join(map(str, LEGS))} 63
-  alter vcode dc = $leg
-  op
-  wrdata leg_$leg i(vsense_cmp) i(vsense_a) i(vsense_b)
-end
+{leg_lines((*LEGS, 63))}
 
 * TIMED TRIP AT THE LOCKED CODE
 alter vcode dc = $&code
@@ -279,30 +336,30 @@ foreach point $&low $&high
 end
 alter itest dc = 0
 
-* WEIGHTS OVER TEMPERATURE
+* WEIGHTS AND CORES OVER TEMPERATURE
 foreach leg 0 63
   alter vcode dc = $leg
   dc temp {first} {last} {every}
   wrdata drift_leg_$leg i(vsense_cmp) i(vsense_a) i(vsense_b)
 end
-
-alterparam calmode=0
-reset
-foreach out 0 63
-  alter vcode dc = $out
-  op
-  wrdata out_$out i(vload) i(vsense_a) i(vsense_b)
-end
+{output_lines()}
 foreach out 0 63
   alter vcode dc = $out
   dc temp {first} {last} {every}
   wrdata drift_out_$out i(vload) i(vsense_a) i(vsense_b)
 end
 
-* OUTPUT AT THE LOCKED CODE OVER TEMPERATURE
-alter vcode dc = $&code
-dc temp {tc_first} {tc_last} {tc_every}
-wrdata sweep i(vload) i(vsense_a) i(vsense_b)
+* OUTPUT NEAR THE LOCKED CODE OVER TEMPERATURE
+foreach step -1 0 1
+  let near = code + $step
+  if near >= 0
+    if near <= 63
+      alter vcode dc = $&near
+      dc temp {tc_first} {tc_last} {tc_every}
+      wrdata sweep_$&near i(vload)
+    end
+  end
+end
 .endc"""
 
 
@@ -324,26 +381,37 @@ def cal_body(root):
     return "\n".join(kept).replace("$ROOT", str(root))
 
 
-def read_blocks(folder):
-    """Leg currents at t0 (codes LEGS and 63), outputs at codes 0 and 63, and the drift weights at each swept
-    temperature."""
-    legs = {leg: read_point(folder / f"leg_{leg}", 3) for leg in (*LEGS, 63)}
+def read_weights(folder, codes=(*LEGS, 63)):
+    """The comparator path at each code and the output at codes 0 and 63, at t0: code to (current, copy a,
+    copy b)."""
+    legs = {leg: read_point(folder / f"leg_{leg}", 3) for leg in codes}
     outputs = {out: read_point(folder / f"out_{out}", 3) for out in (0, 63)}
+    return legs, outputs
+
+
+def read_blocks(folder):
+    """Leg currents at t0 (codes LEGS and 63), outputs at codes 0 and 63, and over FIT_SWEEP the drift weights
+    and both cores' currents."""
+    legs, outputs = read_weights(folder)
     sweeps = {(kind, end): trim_sweep.read_table(folder / f"drift_{kind}_{end}", 3)
               for kind in ("leg", "out") for end in (0, 63)}
-    temperatures = sweeps["leg", 0][0]
-    if any(sweep[0] != temperatures for sweep in sweeps.values()):
+    temperatures = [round(t, 3) for t in sweeps["leg", 0][0]]
+    if any([round(t, 3) for t in sweep[0]] != temperatures for sweep in sweeps.values()):
         raise ValueError("the weight sweeps do not share their temperatures")
+    if temperatures != sweep_points(FIT_SWEEP):
+        raise ValueError(f"the weight sweeps have {len(temperatures)} temperatures, expected {FIT_SWEEP}")
     over_temperature = []
     for k in range(len(temperatures)):
         at = {key: tuple(column[k] for column in sweep[1:]) for key, sweep in sweeps.items()}
         over_temperature.append(drift_weights({end: at["leg", end] for end in (0, 63)},
                                               {end: at["out", end] for end in (0, 63)}))
-    return legs, outputs, temperatures, over_temperature
+    # the cores' copies do not depend on the code or on cal, and are read from the output's sweep at code 0
+    cores = sweeps["out", 0][2:]
+    return legs, outputs, temperatures, over_temperature, cores
 
 
-def simulate_model(folder, root, temp, plusargs=(), timeout=120):
-    """Builds the model's run harness in Icarus and runs it on folder/model_params.txt; its output, kept in model.log."""
+def simulate_model(folder, root, temp, plusargs=(), timeout=120, log="model.log"):
+    """Builds the model's run harness in Icarus and runs it on folder/model_params.txt; its output, kept in log."""
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-Wno-sensitivity-entire-array", "-s", "jacur_model_run",
          "-o", str(folder / "model.vvp"), str(root / "rtl/jacur_sar.sv"), str(root / "model/jacur_model.sv"),
@@ -353,17 +421,22 @@ def simulate_model(folder, root, temp, plusargs=(), timeout=120):
         raise RuntimeError(f"iverilog failed:\n{build.stdout}{build.stderr}")
     done = subprocess.run(["vvp", "-n", str(folder / "model.vvp"), f"+params={folder / 'model_params.txt'}",
                            f"+temp={temp:g}", *plusargs], capture_output=True, text=True, timeout=timeout)
-    (folder / "model.log").write_text(done.stdout + done.stderr)
+    (folder / log).write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        raise RuntimeError(f"the model run failed; see {folder / 'model.log'}")
+        raise RuntimeError(f"the model run failed; see {folder / log}")
     return done.stdout
 
 
-def main():
+def environment():
     root = Path(__file__).resolve().parent.parent
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    return root, folder, header, netlist, vdd, temp
+
+
+def main():
+    root, folder, header, netlist, vdd, temp = environment()
     rig = trim_sweep.rig_text(root)
     if f"rref iref 0 {REF_SHUNT / 1e6:g}meg" not in rig:
         raise RuntimeError("the rig's reference source is not the one that REF_SHUNT describes")
@@ -375,18 +448,17 @@ def main():
     log = (folder / "blocks.log").read_text()
     trials, _ = trim_sweep.read_search(log)
     code = trim_sweep.sar_code(trials, vdd)
-    legs, outputs, temperatures, over_temperature = read_blocks(folder)
+    legs, outputs, fit_temperatures, over_temperature, (core_a, core_b) = read_blocks(folder)
     at_t0 = weight_values(*trim_weights({leg: legs[leg] for leg in LEGS}, outputs))
     ends = drift_weights({end: legs[end] for end in (0, 63)}, {end: outputs[end] for end in (0, 63)})
-    drift, weight_residual = weight_drift(temperatures, over_temperature, temp, ends)
+    drift, weight_residual = weight_drift(fit_temperatures, over_temperature, temp, ends)
 
-    sweep_temperatures, sweep_out, core_a, core_b = trim_sweep.read_table(folder / "sweep", 3)
     # The expansion passes through the cores' currents at the corner's own temperature, so that the model
     # meets the transistors there exactly: a fit through all the sweep misses by 1e-4, enough to move a
     # trial that the transistors decide by 1e-5.
     ia0, ib0 = legs[0][1], legs[0][2]
-    (ia1, ia2, ia3), residual_a = cubic_expansion(sweep_temperatures, core_a, temp, ia0)
-    (ib1, ib2, ib3), residual_b = cubic_expansion(sweep_temperatures, core_b, temp, ib0)
+    (ia1, ia2, ia3), residual_a = cubic_expansion(fit_temperatures, core_a, temp, ia0)
+    (ib1, ib2, ib3), residual_b = cubic_expansion(fit_temperatures, core_b, temp, ib0)
 
     currents, levels, pins = read_trip(log)
     test, (pin,) = trip_point(currents, levels, vdd / 2, pins)
@@ -410,12 +482,17 @@ def main():
         print("mismatch sample: the whole circuit draws another part, so error_pct is left out")
 
     # MODEL
-    # The model's sweep holds the search's code, as the tc bench does, whatever code the model locked.
-    text = simulate_model(folder, root, temp, ("+sweep", f"+sweep_code={code}"))
-    model_code, lock_us, model_current = read_model_run(text)
-    model_temperatures, model_sweep = read_model_sweep(text)
-    if [round(t, 6) for t in model_temperatures] != [round(t, 6) for t in sweep_temperatures]:
-        raise RuntimeError("the model and the transistors were swept over different temperatures")
+    # The model's sweeps hold the search's code and its neighbours, as the tc bench holds its code, whatever
+    # code the model locked.
+    codes = nearby_codes(code)
+    transistors, model = {}, {}
+    for near in codes:
+        transistors[near] = read_transistor_sweep(folder / f"sweep_{near}")
+        text = simulate_model(folder, root, temp, ("+sweep", f"+sweep_code={near}"), log=f"model_{near}.log")
+        model[near] = read_model_sweep(text)
+        if near == code:
+            model_code, lock_us, model_current = read_model_run(text)
+    compared = compared_temperatures(sweep_points(TC_SWEEP), fit_temperatures)
 
     print(f"code = {model_code}")
     print(f"search_code = {code}")
@@ -426,7 +503,8 @@ def main():
         print(f"transistor_lock_us = {cal_lock_us:.3f}")
         print(f"transistor_ua = {cal_current * 1e6:.5f}")
         print(f"error_pct = {(model_current / cal_current - 1) * 100:.4f}")
-    print(f"tc_error_pct = {tc_error_pct(sweep_temperatures, model_sweep, sweep_out):.4f}")
+    print(f"tc_error_pct = {tc_error_pct(model, transistors, compared):.4f}")
+    print(f"tc_error_locked_pct = {tc_error_pct({code: model[code]}, {code: transistors[code]}, compared):.4f}")
     print(f"dnl_lsb = {dnl_lsb(at_t0['g_base'], [at_t0[f'g_leg{k}'] for k in range(6)]):.4f}")
     print(f"offset_pct = {offset / REFERENCE * 100:.4f}")
     print(f"ref_loss_pct = {loss * 100:.4f}")

@@ -220,30 +220,95 @@ class DriftWeights(unittest.TestCase):
             model_bench.drift_weights({0: legs[0], 63: legs[0]}, {0: outputs[0], 63: outputs[63]})
 
 
+class SweepGrids(unittest.TestCase):
+    def test_points_of_a_sweep(self):
+        self.assertEqual(model_bench.sweep_points((-40, 125, 5))[:3], [-40, -35, -30])
+        self.assertEqual(len(model_bench.sweep_points(model_bench.TC_SWEEP)), 34)
+        fit = model_bench.sweep_points(model_bench.FIT_SWEEP)
+        self.assertEqual((fit[0], fit[1], fit[-1], len(fit)), (-37.5, -27.5, 122.5, 17))
+
+    def test_the_fit_and_the_comparison_share_no_temperature(self):
+        swept = model_bench.sweep_points(model_bench.TC_SWEEP)
+        fitted = model_bench.sweep_points(model_bench.FIT_SWEEP)
+        self.assertEqual(model_bench.compared_temperatures(swept, fitted), swept)
+
+    def test_fitted_points_are_left_out(self):
+        swept = model_bench.sweep_points((-40, 125, 5))
+        compared = model_bench.compared_temperatures(swept, swept[1:-1:2])
+        self.assertEqual(compared[:3], [-40, -30, -20])
+        self.assertEqual(compared[-2:], [120, 125])
+        self.assertEqual(len(compared), 18)
+
+    def test_a_fitted_end_fails(self):
+        swept = model_bench.sweep_points((-40, 125, 5))
+        for fitted in (swept[::2], swept[1::2], swept):
+            with self.assertRaises(ValueError):
+                model_bench.compared_temperatures(swept, fitted)
+
+
+class NearbyCodes(unittest.TestCase):
+    def test_either_side(self):
+        self.assertEqual(model_bench.nearby_codes(30), [29, 30, 31])
+
+    def test_clamped_to_the_trim(self):
+        self.assertEqual(model_bench.nearby_codes(0), [0, 1])
+        self.assertEqual(model_bench.nearby_codes(63), [62, 63])
+
+    def test_code_outside_the_trim_fails(self):
+        for code in (-1, 64):
+            with self.assertRaises(ValueError):
+                model_bench.nearby_codes(code)
+
+
 class TcError(unittest.TestCase):
+    temperatures = [-40, 0, 125]
+
+    def flat(self, current=2e-6, codes=(29, 30, 31)):
+        return {code: {t: current for t in self.temperatures} for code in codes}
+
     def test_known_error(self):
-        # the model 0.3% high at one point and 0.1% low at another
-        error = model_bench.tc_error_pct([-40, 0, 125], [2.006e-6, 1.998e-6, 2e-6], [2e-6, 2e-6, 2e-6])
-        self.assertAlmostEqual(error, 0.3, places=9)
+        # the model 0.3% high at code 29 and 0 C, and 0.1% low at code 31 and 125 C
+        model = self.flat()
+        model[29][0] = 2.006e-6
+        model[31][125] = 1.998e-6
+        self.assertAlmostEqual(model_bench.tc_error_pct(model, self.flat(), self.temperatures), 0.3, places=9)
 
     def test_worst_in_both_orders(self):
-        transistors = [2e-6, 2e-6]
-        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [2.002e-6, 1.992e-6], transistors), -0.4, places=9)
-        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [1.992e-6, 2.002e-6], transistors), -0.4, places=9)
-        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [2.008e-6, 1.998e-6], transistors), 0.4, places=9)
-        self.assertAlmostEqual(model_bench.tc_error_pct([0, 5], [1.998e-6, 2.008e-6], transistors), 0.4, places=9)
+        # the larger error at either code and either temperature, with either sign
+        for first, second, worst in ((2.002e-6, 1.992e-6, -0.4), (1.992e-6, 2.002e-6, -0.4),
+                                     (2.008e-6, 1.998e-6, 0.4), (1.998e-6, 2.008e-6, 0.4)):
+            across = self.flat()
+            across[29][-40], across[31][125] = first, second
+            self.assertAlmostEqual(model_bench.tc_error_pct(across, self.flat(), self.temperatures), worst, places=9)
+            along = self.flat()
+            along[30][-40], along[30][125] = first, second
+            self.assertAlmostEqual(model_bench.tc_error_pct(along, self.flat(), self.temperatures), worst, places=9)
+
+    def test_only_the_compared_temperatures_count(self):
+        model = self.flat()
+        model[30][0] = 2.2e-6
+        self.assertAlmostEqual(model_bench.tc_error_pct(model, self.flat(), [-40, 125]), 0, places=12)
 
     def test_against_the_transistors_not_the_model(self):
         # 2.2 against 2.0 is +10%; against the model it would read 9.09%
-        self.assertAlmostEqual(model_bench.tc_error_pct([0], [2.2e-6], [2e-6]), 10.0, places=9)
+        model = self.flat(2.2e-6, codes=(30,))
+        self.assertAlmostEqual(model_bench.tc_error_pct(model, self.flat(codes=(30,)), [0]), 10.0, places=9)
 
-    def test_ragged_or_empty_fails(self):
-        with self.assertRaises(ValueError):
-            model_bench.tc_error_pct([0, 5], [2e-6], [2e-6, 2e-6])
-        with self.assertRaises(ValueError):
-            model_bench.tc_error_pct([], [], [])
-        with self.assertRaises(ValueError):
-            model_bench.tc_error_pct([0], [2e-6], [0.0])
+    def test_missing_or_garbled_fails(self):
+        transistors = self.flat()
+        short = self.flat()
+        del short[31][125]
+        dead = self.flat()
+        dead[30][0] = 0.0
+        for model, swept, temperatures in ((self.flat(codes=(29, 30)), transistors, self.temperatures),
+                                           (short, transistors, self.temperatures),
+                                           (self.flat(), short, self.temperatures),
+                                           (self.flat(), dead, self.temperatures),
+                                           (self.flat(), transistors, [-40, 5]),
+                                           (self.flat(), transistors, []),
+                                           ({}, {}, self.temperatures)):
+            with self.assertRaises(ValueError):
+                model_bench.tc_error_pct(model, swept, temperatures)
 
 
 class ReadCal(unittest.TestCase):
@@ -333,28 +398,70 @@ class Files(unittest.TestCase):
             (folder / f"leg_{code}").write_text(rows(values))
         for code, values in outputs.items():
             (folder / f"out_{code}").write_text(rows(values))
+        fit = model_bench.sweep_points(model_bench.FIT_SWEEP)
         for code in (0, 63):
-            (folder / f"drift_leg_{code}").write_text(rows(legs[code], (-40, 50, 125)))
-            (folder / f"drift_out_{code}").write_text(rows(outputs[code], (-40, 50, 125)))
-        read_legs, read_outputs, temperatures, over = model_bench.read_blocks(folder)
-        self.assertEqual(temperatures, [-40.0, 50.0, 125.0])
+            (folder / f"drift_leg_{code}").write_text(rows(legs[code], fit))
+            (folder / f"drift_out_{code}").write_text(rows(outputs[code], fit))
+        read_legs, read_outputs, temperatures, over, (core_a, core_b) = model_bench.read_blocks(folder)
+        self.assertEqual(temperatures, fit)
         self.assertAlmostEqual(read_legs[32][0], legs[32][0], places=15)
         self.assertAlmostEqual(read_outputs[63][0], outputs[63][0], places=15)
         self.assertAlmostEqual(over[2]["path"], 1.001, places=7)
         self.assertAlmostEqual(over[0]["g_legs"], 63 / 59, places=7)
         self.assertAlmostEqual(over[1]["g_half"], 0.5 / 59, places=7)
-        (folder / "drift_out_63").write_text(rows(outputs[63], (-40, 50, 120)))
-        with self.assertRaises(ValueError):
-            model_bench.read_blocks(folder)
+        self.assertEqual(len(core_a), 17)
+        self.assertAlmostEqual(core_a[5], 0.3e-6, places=15)
+        self.assertAlmostEqual(core_b[5], 0.7e-6, places=15)
+        # the weights on the comparison's grid, or on another grid in one sweep, fail
+        for temperatures in (model_bench.sweep_points((-40, 40, 5)), [t + 1 for t in fit]):
+            (folder / "drift_out_63").write_text(rows(outputs[63], temperatures))
+            with self.assertRaises(ValueError):
+                model_bench.read_blocks(folder)
+        (folder / "drift_out_63").write_text(rows(outputs[63], fit))
         (folder / "leg_16").unlink()
         with self.assertRaises(OSError):
             model_bench.read_blocks(folder)
 
+    def test_reads_the_weights_alone(self):
+        legs, outputs = binary_array(96, 1 / 59, errors={5: -1})
+        work = tempfile.TemporaryDirectory()
+        self.addCleanup(work.cleanup)
+        folder = Path(work.name)
+        for name, currents in (("leg", legs), ("out", outputs)):
+            for code, values in currents.items():
+                (folder / f"{name}_{code}").write_text("".join(f" 1.0e+00 {v:.9e}" for v in values) + "\n")
+        read_legs, read_outputs = model_bench.read_weights(folder, model_bench.LEGS)
+        self.assertEqual(set(read_legs), set(model_bench.LEGS))
+        self.assertEqual(set(read_outputs), {0, 63})
+        # a 31-unit MSB: the step from 31 to 32 is zero, -1 LSB against the mean step of 62/63 unit
+        weights = model_bench.weight_values(*model_bench.trim_weights(read_legs, read_outputs))
+        dnl = model_bench.dnl_lsb(weights["g_base"], [weights[f"g_leg{k}"] for k in range(6)])
+        self.assertAlmostEqual(dnl, -1, places=7)
+        (folder / "out_63").write_text(" 1.0e+00 2e-06 1.0e+00 3e-07\n")
+        with self.assertRaises(ValueError):
+            model_bench.read_weights(folder, model_bench.LEGS)
+        (folder / "out_63").unlink()
+        with self.assertRaises(OSError):
+            model_bench.read_weights(folder, model_bench.LEGS)
+
+    def test_reads_a_transistor_sweep(self):
+        swept = model_bench.sweep_points(model_bench.TC_SWEEP)
+        path = self.write("".join(f" {t:.10e}  {2e-6 + t * 1e-11:.10e} \n" for t in swept))
+        currents = model_bench.read_transistor_sweep(path)
+        self.assertEqual(list(currents), swept)
+        self.assertAlmostEqual(currents[125], 2e-6 + 125e-11, places=18)
+        for text in ("".join(f" {t:.10e}  2e-06 \n" for t in swept[:-1]),
+                     "".join(f" {t + 2.5:.10e}  2e-06 \n" for t in swept),
+                     "".join(f" {t:.10e}  2e-06  {t:.10e}  3e-07 \n" for t in swept),
+                     "".join(f" {t:.10e}  high \n" for t in swept)):
+            with self.assertRaises(ValueError):
+                model_bench.read_transistor_sweep(self.write(text))
+
     def test_reads_a_model_sweep(self):
         lines = "".join(f"sweep set=0 temp={t} iout={2e-6 + t * 1e-11:.9e}\n" for t in range(-40, 126, 5))
-        temperatures, currents = model_bench.read_model_sweep(lines)
-        self.assertEqual(len(temperatures), 34)
-        self.assertAlmostEqual(currents[0], 2e-6 - 40e-11, places=18)
+        currents = model_bench.read_model_sweep(lines)
+        self.assertEqual(len(currents), 34)
+        self.assertAlmostEqual(currents[-40], 2e-6 - 40e-11, places=18)
         with self.assertRaises(ValueError):
             model_bench.read_model_sweep(lines.replace("temp=55 ", "temp=56 "))
         with self.assertRaises(ValueError):
@@ -399,9 +506,9 @@ class ModelSweep(unittest.TestCase):
 
     def test_held_code_follows_the_drifts(self):
         text = model_bench.simulate_model(self.folder, self.root, 27, ("+sweep", "+sweep_code=45"))
-        temperatures, currents = model_bench.read_model_sweep(text)
+        currents = model_bench.read_model_sweep(text)
         for temp in (-40, 25, 125):
-            current = currents[temperatures.index(temp)]
+            current = currents[temp]
             self.assertAlmostEqual(current / self.expected(45, temp), 1, places=8, msg=f"{temp} C")
         # the weights' drift is large enough to be seen: without it the output at 125 C moves by over 0.1%
         self.assertGreater(abs(self.expected(45, 125, drifts=False) / self.expected(45, 125) - 1), 1e-3)
