@@ -297,6 +297,13 @@ foreach out 0 63
 end"""
 
 
+def weights_body():
+    return f""".control
+{leg_lines(LEGS)}
+{output_lines()}
+.endc"""
+
+
 def blocks_body(vdd):
     low, high = TRIP_RANGE
     tc_first, tc_last, tc_every = TC_SWEEP
@@ -435,6 +442,15 @@ def environment():
     return root, folder, header, netlist, vdd, temp
 
 
+def weights_main():
+    """The trim's DNL from the leg operating points alone, as the model takes its weights."""
+    root, folder, header, netlist, _, _ = environment()
+    trim_sweep.simulate(folder, "weights", weights_body(), header, netlist, trim_sweep.rig_text(root))
+    legs, outputs = read_weights(folder, LEGS)
+    at_t0 = weight_values(*trim_weights(legs, outputs))
+    print(f"dnl_lsb = {dnl_lsb(at_t0['g_base'], [at_t0[f'g_leg{k}'] for k in range(6)]):.4f}")
+
+
 def main():
     root, folder, header, netlist, vdd, temp = environment()
     rig = trim_sweep.rig_text(root)
@@ -513,6 +529,9 @@ def main():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 1:
-        raise SystemExit("usage: model_bench.py (run by signoff, with SIGNOFF_DIR and the rest set)")
-    main()
+    if sys.argv[1:] == ["weights"]:
+        weights_main()
+    elif len(sys.argv) == 1:
+        main()
+    else:
+        raise SystemExit("usage: model_bench.py [weights] (run by signoff, with SIGNOFF_DIR and the rest set)")

@@ -357,6 +357,23 @@ class CalBody(unittest.TestCase):
         self.assertFalse(body.rstrip().lower().endswith(".end"))
 
 
+class Decks(unittest.TestCase):
+    def test_weights_deck_takes_the_model_benchs_points(self):
+        weights, blocks = model_bench.weights_body(), model_bench.blocks_body(1.8)
+        self.assertIn("foreach leg 0 1 2 4 8 16 32\n", weights)
+        self.assertIn("foreach leg 0 1 2 4 8 16 32 63\n", blocks)
+        self.assertIn(model_bench.output_lines(), weights)
+        self.assertIn(model_bench.output_lines(), blocks)
+        for analysis in ("tran", "dc temp", "trial"):
+            self.assertNotIn(analysis, weights)
+
+    def test_blocks_deck_sweeps_the_fit_and_the_comparison(self):
+        blocks = model_bench.blocks_body(1.8)
+        self.assertEqual(blocks.count("dc temp -37.5 122.5 10\n"), 2)
+        self.assertEqual(blocks.count("dc temp -40 125 5\n"), 1)
+        self.assertIn("foreach step -1 0 1\n", blocks)
+
+
 class Files(unittest.TestCase):
     def write(self, text):
         handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
