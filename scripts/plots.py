@@ -327,17 +327,17 @@ def plot_psrr(run, corners, out, note):
     curves = []
     for corner, folder in pick_corners(run, "psrr", corners):
         _, curve = read_curve(folder / "psrr_curve.csv", ("frequency_hz", "psrr_db"))
-        curves.append((corner, curve, figure(folder / "run.log", "psrr_1mhz_db")))
+        curves.append((corner, curve, figure(folder / "run.log", "psrr_weighted_db")))
     fig, (ax,) = new_figure()
-    for corner, curve, at_1mhz in curves:
-        ax.semilogx(curve["frequency_hz"], curve["psrr_db"], label=f"{corner}: {at_1mhz:.1f} dB at 1 MHz")
-    ax.set(xlabel="Frequency (Hz)", ylabel="Output change per volt of supply (dB re 2.0 uA/V)",
+    for corner, curve, weighted in curves:
+        ax.semilogx(curve["frequency_hz"], curve["psrr_db"], label=f"{corner}: {weighted:.1f} dB through the window")
+    ax.set(xlabel="Frequency (Hz)", ylabel="Output change per volt of supply (dB re output)",
            title="Supply rejection of the output current: an estimate (small-signal .ac)")
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=7)
     return save(fig, out, note([corner for corner, _, _ in curves]) + "\nEstimate: .ac at the operating point, code held at "
-                "mid code (32), output steered to its load; 0 dB is a change of 2.0 uA per volt of supply, -40 dB is 1% per "
-                "volt. It cannot show a shift of the mean under large ripple, which the ripple benches measure.")
+                "mid code (32), output steered to its load; 0 dB is a change of the whole output per volt of supply. The "
+                "legend gives the largest product with the one-period decision window's response from 10 kHz to 3 MHz.")
 
 
 DRAW = {"tc": plot_tc, "line": plot_line, "startup": plot_startup, "loops": plot_loops, "noise": plot_noise,

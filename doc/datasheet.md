@@ -44,7 +44,7 @@ The figures above are those of the characteristics table, which names its runs.
 
 Each core forces its single weak-inversion diode and its eight-fold diode under R_ptat to the same voltage with its own op-amp, so its branch current is a PTAT term plus a VGS term. The first core (core_dn) takes the PTAT term on res_generic_po and the VGS term on res_high_po, the second (core_up) the other way round. Their slopes are each nulled near the middle of the range and their curvatures have opposite signs, so the summing mirror adds 5/40 of the first and 14/40 of the second. Both cores have a start-up that holds the gate line low until the single diode carries 30% of its nominal current.
 
-The sum drives a cascoded output diode, which the trim array copies. The array holds a base leg of 96 units, binary legs of 1 to 32 units and a half-unit leg. The half unit is steered to a dump while cal is high and to the output afterwards, which centres the quantisation error of the search on zero. One unit carries about 15.8 nA, 0.79% of the output, and the code range covers 1.53 to 2.53 uA at the typical corner (model parameters of the tt run of `make model`).
+The sum drives a cascoded output diode, which the trim array copies. The NMOS copy of the sum reaches the diode through a small common-gate shield, so that only that device's edge, and not the copy's wide cascodes, faces the diode's gate line: a capacitance to ground there turns supply ripple into output current, because the diode runs at 0.93 uA. The array holds a base leg of 96 units, binary legs of 1 to 32 units and a half-unit leg. The half unit is steered to a dump while cal is high and to the output afterwards, which centres the quantisation error of the search on zero. One unit carries about 15.8 nA, 0.79% of the output, and the code range covers 1.53 to 2.53 uA at the typical corner (model parameters of the tt run of `make model`).
 
 During calibration the output is steered to the comparator node icmp, where a 1:1 NMOS mirror of iref sinks the reference. An inverter chain with an equalising switch across its first stage decides which current is larger. The comparator is powered down while cal is low.
 
@@ -149,11 +149,15 @@ Output noise current density at each corner with the code held at 32. This is an
 
 ![Supply rejection of the output current](plot_psrr.png)
 
-Output current change per volt of supply at each corner, relative to the 2.0 uA output (0 dB is 2.0 uA per volt), with the code held at 32 and the output steered to its load. This is an estimate from a small-signal .ac analysis of the core and the trim array: it leaves out the comparator and the SAR, and it cannot show a shift of the output's mean under large ripple, which the ripple benches measure. It is -48 to -59 dB at 10 Hz and -40 to -41 dB at 1 kHz. At 1 MHz the output moves by 25 to 51% of 2.0 uA per volt, 1.3 to 2.5% peak at 50 mV of ripple. Most of that comes through the trim array's junctions to its n-well: with both of its gate lines made to follow vdd exactly, the figure at tt improved only from -8.9 to -12.0 dB (scratch). The figures come from benches/psrr.sp in the run of `make plots` named above, at the seven corners, core extracted.
+Output current change per volt of supply at each corner, as a share of the output's own current (0 dB is the whole output per volt), with the code held at 32 and the output steered to its load. This is an estimate from a small-signal .ac analysis of the core and the trim array: it leaves out the comparator and the SAR, and it cannot show a shift of the output's mean under large ripple, which the ripple benches measure. A decision of the search integrates the output against the reference for one clock period, so ripple reaches the code through this rejection times the window's response, sin(pi f T)/(pi f T) with T = 10 us. The legend gives the largest product from 10 kHz to 3 MHz, which the row psrr_decision holds at -24 dB or less. It peaks at 36 to 45 kHz. At 1 MHz, where the window nulls the ripple, most of what is left comes through the trim array's junctions to its n-well.
+
+![Calibration under supply ripple](plot_ripple.png)
+
+Output error on a quiet supply after a calibration under 50 mV of supply ripple, against the ripple's frequency, at tt, ss_cold, fs_cold and ff_hot and at start phases of 0 and 90 degrees (whole circuit with the SAR RTL through d_cosim, core extracted). The ripple is stopped after the lock, so a code that the ripple moved shows as an error. The code moves by one step at most, and the error stays between -0.46 and +0.62%. From `make ripple` at commit 854f434 (128 runs), whose table is in the design notes.
 
 ## Real-number model
 
-The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights, half unit and output path, each with a cubic drift about the same temperature, the comparator's offset in a decision made 5 us after eq falls, the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus. It compares the model's calibrated current with the whole circuit's own calibration (the cal deck's transient with the d_cosim SAR), and the model's output from -40 to 125 C with the transistors' at the same code. `make model` repeats the block simulations for 16 fixed-seed mismatch samples at each corner, where the whole-circuit comparison is left out, and runs the model over parts drawn with the samples' spread.
+The model (model/jacur_model.sv) holds each core's current as a cubic in temperature about the corner's temperature, the a:b sum, the trim array's measured leg weights, half unit and output path, each with a cubic drift about the same temperature, the comparator's offset in a decision made 10 us after eq falls, the share of the reference lost in the source, and the SAR's own RTL. The model bench (benches/model_bench.py) simulates the blocks at the corner and writes those parameters, then runs the model in Icarus. It compares the model's calibrated current with the whole circuit's own calibration (the cal deck's transient with the d_cosim SAR), and the model's output from -40 to 125 C with the transistors' at the same code. `make model` repeats the block simulations for 16 fixed-seed mismatch samples at each corner, where the whole-circuit comparison is left out, and runs the model over parts drawn with the samples' spread.
 
 ![Locked code over mismatch](model_codes.png)
 
