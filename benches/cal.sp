@@ -26,21 +26,21 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
-.tran 50n 170u uic
+.tran 50n 150u uic
 
 .control
 run
 meas tran lock_s when v(cal_done)=v(half) rise=1
 let iout = (v(iout) - v(load))/1k
-meas tran iout_end avg iout from=160u to=170u
-meas tran t5 find v(trim5) at=168u
-meas tran t4 find v(trim4) at=168u
-meas tran t3 find v(trim3) at=168u
-meas tran t2 find v(trim2) at=168u
-meas tran t1 find v(trim1) at=168u
-meas tran t0 find v(trim0) at=168u
-meas tran sat find v(cal_sat) at=168u
-meas tran vdd_end find v(vdd) at=168u
+meas tran iout_end avg iout from=140u to=150u
+meas tran t5 find v(trim5) at=148u
+meas tran t4 find v(trim4) at=148u
+meas tran t3 find v(trim3) at=148u
+meas tran t2 find v(trim2) at=148u
+meas tran t1 find v(trim1) at=148u
+meas tran t0 find v(trim0) at=148u
+meas tran sat find v(cal_sat) at=148u
+meas tran vdd_end find v(vdd) at=148u
 let lock_us = lock_s*1e6
 let error_pct = (iout_end - 2u)/2u*100
 let half = vdd_end/2

@@ -352,7 +352,7 @@ class CalBody(unittest.TestCase):
         self.assertNotIn("build/spice/jacur_core.spice", body)
         self.assertIn(".subckt jacur vdd vss iref iout", body)
         self.assertIn(f'simulation="{root}/build/cosim/jacur_sar.so"', body)
-        self.assertIn(".tran 50n 170u uic", body)
+        self.assertIn(".tran 50n 150u uic", body)
         self.assertNotIn("$ROOT", body)
         self.assertFalse(body.rstrip().lower().endswith(".end"))
 
