@@ -68,7 +68,7 @@ The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss
 
 ![jacur_core layout](doc/jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 153,209 um² (403.5 x 379.2 um), from `signoff run signoff/jacur_core.toml` at commit 2fa6f04, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 157,230 um² (414.1 x 379.2 um), from `signoff run signoff/jacur_core.toml` at commit afb6f97, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
 
 - Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
 - Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.

@@ -7,7 +7,7 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 - 1.7 to 1.95 V supply, 15.9 uA of supply current in sleep at the typical corner
 - calibration holds under 50 mV of 1 MHz supply ripple, with the output's mean moved by at most 0.02%
 - lock within 103 us of the start of the supply ramp, on a 100 kHz clock
-- drawn core of 403.5 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
+- drawn core of 414.1 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
 
 The figures above are those of the characteristics table, which names its runs.
 
@@ -119,7 +119,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 | Model against transistors over temperature | at the locked code, -40 to 125 C, worst point, seven corners | -0.064 | -0.042 | -0.036 | % | model |
 | Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
-| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit 2fa6f04 | | 0.153 | | mm² | layout |
+| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit afb6f97 | | 0.157 | | mm² | layout |
 
 The typical column is the tt corner. The two rows of the model against the transistors come from the model bench of the same sign-off run, which compares the model with the whole circuit's own calibration and with the transistors' sweep at the locked code. The tempco under mismatch is wider at the fs corners because fs has a nominal slope of its own, about -23 ppm/C, on which each part's slope adds (design notes, Op-amp bias and loop gain). The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The ripple is a 50 mV sine (100 mV peak to peak) on the supply, and its rows compare the locked output's mean over ten periods with and without it at the same code.
 
@@ -179,4 +179,4 @@ The figures come from `make model` at commit 2fa6f04 (`signoff sim signoff/jacur
 
 ![Drawn core](jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 403.5 x 379 um (0.153 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 414.1 x 379 um (0.157 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
