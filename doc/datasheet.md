@@ -3,10 +3,10 @@
 jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a fixed a:b summing mirror, so that their curvatures cancel over -40 to 125 C. A 6-bit PMOS trim on the output is set at every wake by a SAR, which compares the output with the PMIC's main reference current. The code then holds with the clock stopped while that reference sleeps.
 
 - 2.0 uA sourced, within ±2% of the reference source at the calibration temperature at every corner
-- tempco 18 to 41 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
-- 1.7 to 1.95 V supply, 15.9 uA of supply current in sleep at the typical corner
-- calibration holds under 50 mV of 1 MHz supply ripple, with the output's mean moved by at most 0.02%
-- lock within 103 us of the start of the supply ramp, on a 100 kHz clock
+- tempco 19 to 37 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
+- 1.7 to 1.95 V supply, 16.0 uA of supply current in sleep at the typical corner
+- calibration holds under 50 mV of supply ripple at any frequency from 10 kHz to 3 MHz, within one code of a quiet calibration
+- lock within 133 us of the start of the supply ramp, on a 100 kHz clock
 - drawn core of 414.1 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
 
 The figures above are those of the characteristics table, which names its runs.
@@ -67,12 +67,12 @@ We take the reference in every bench as a cascoded mirror output of 200 Mohm and
 
 ## Electrical characteristics
 
-Unless noted, each figure gives the least, the typical (tt) and the greatest value over the seven corners below, which span vdd from 1.7 to 1.95 V and the junction from -40 to 125 C, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit 2fa6f04, run in a working copy on this machine (SIGNOFF PASS, 23 minutes on 8 cores). Their source is marked as follows.
+Unless noted, each figure gives the least, the typical (tt) and the greatest value over the seven corners below, which span vdd from 1.7 to 1.95 V and the junction from -40 to 125 C, with the reference source of 200 Mohm and 1 pF. The transistor figures come from `signoff run signoff/jacur.toml` at commit ea817f7, run in a working copy on this machine (SIGNOFF PASS, 30 minutes on 8 cores with other simulations sharing the machine). Their source is marked as follows.
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
 - schematic: the block alone as a schematic (the comparator in the offset bench)
 - model: the real-number model, from the run of `make model` at commit 2fa6f04, except the two rows against the transistors, which come from the sign-off run
-- estimate: a small-signal analysis (.noise or .ac) from the run of `make plots` at commit 2fa6f04, core extracted
+- estimate: a small-signal analysis (.noise or .ac), from the run of `make plots` named below or, for the supply rejection, from the psrr bench of the sign-off run, core extracted
 - RTL: the SAR's RTL, or its netlist from the stock flow
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
@@ -89,43 +89,46 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Calibrated output current | at the calibration temperature, seven corners | 1.9939 | 2.0053 | 2.0053 | uA | extracted |
-| Calibrated output error against the reference | at the calibration temperature, seven corners | -0.30 | +0.27 | +0.27 | % | extracted |
-| Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.75 | | +1.13 | % | extracted |
+| Calibrated output current | at the calibration temperature, seven corners | 1.9943 | 2.0021 | 2.0125 | uA | extracted |
+| Calibrated output error against the reference | at the calibration temperature, seven corners | -0.29 | +0.10 | +0.62 | % | extracted |
+| Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.65 | | +1.02 | % | extracted |
 | Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner at tt, ss_cold, ff_hot, fs_cold and fs_hot, mean and 3 sigma | -1.13 | +0.10 | +1.74 | % | model |
-| Tempco, box method | -40 to 125 C at the locked code, seven corners | 17.8 | 22.7 | 40.9 | ppm/C | extracted |
-| Tempco, box method | 3 sigma, mismatch, at tt, ss_cold and ff_hot | | | 71.3 | ppm/C | extracted |
-| Tempco, box method | 3 sigma, mismatch, at fs_cold and fs_hot | | | 102.1 | ppm/C | extracted |
-| Line regulation | 1.7 to 1.95 V at the locked code, seven corners | +0.31 | +0.40 | +0.51 | %/V | extracted |
-| Shift of the output under supply ripple | 50 mV at 1 MHz, calibrated under ripple, then the ripple stopped, seven corners | -0.006 | -0.006 | +0.016 | % | extracted |
-| Shift of the output under supply ripple | 50 mV at 1 MHz switched on after a quiet calibration, seven corners | -0.005 | -0.005 | +0.017 | % | extracted |
-| Calibrated output error after calibration under ripple | 50 mV at 1 MHz, read on a quiet supply, seven corners | -0.18 | +0.27 | +0.38 | % | extracted |
-| Output change per volt of supply at 1 MHz | .ac at code 32, relative to 2.0 uA, seven corners | -11.9 | -8.9 | -5.9 | dB | estimate |
-| Untrimmed output at code 32 | seven corners | -12.9 | +1.8 | +19.5 | % | extracted |
+| Tempco, box method | -40 to 125 C at the locked code, seven corners | 19.0 | 19.0 | 37.3 | ppm/C | extracted |
+| Tempco, box method | 3 sigma, mismatch, at tt, ss_cold and ff_hot | | | 55.3 | ppm/C | extracted |
+| Tempco, box method | 3 sigma, mismatch, at fs_cold and fs_hot | | | 67.0 | ppm/C | extracted |
+| Line regulation | 1.7 to 1.95 V at the locked code, seven corners | +0.18 | +0.21 | +0.24 | %/V | extracted |
+| Shift of the output under supply ripple | 50 mV at 43 and 141 kHz, start phases of 0 and 90 deg, calibrated under ripple, then the ripple stopped, seven corners | -0.003 | -0.002 | +0.000 | % | extracted |
+| Shift of the output under supply ripple | 50 mV at 43 and then 141 kHz switched on after a quiet calibration, seven corners | -0.002 | -0.002 | -0.000 | % | extracted |
+| Calibrated output error after calibration under ripple | 50 mV at 43 and 141 kHz, start phases of 0 and 90 deg, read on a quiet supply, seven corners | -0.20 | +0.10 | +0.62 | % | extracted |
+| Supply rejection through the decision window | largest product with the one-period window's response, 10 kHz to 3 MHz, share of the output at code 32, seven corners | -27.5 | -26.1 | -24.5 | dB | estimate |
+| Output change per volt of supply | at 10 kHz, share of the output at code 32, seven corners | -35.2 | -34.1 | -32.4 | dB | estimate |
+| Output change per volt of supply | at 100 kHz, share of the output at code 32, seven corners | -23.9 | -21.6 | -19.4 | dB | estimate |
+| Output change per volt of supply | at 1 MHz, share of the output at code 32, seven corners | -14.7 | -12.2 | -8.2 | dB | estimate |
+| Untrimmed output at code 32 | seven corners | -13.0 | +1.7 | +19.4 | % | extracted |
 | Locked code | seven corners, whole circuit | 11 | 30 | 51 | | extracted |
-| Locked code | 3 sigma, mismatch, whole circuit | 8.9 | | 52.9 | | extracted |
+| Locked code | 3 sigma, mismatch, whole circuit | 11.0 | | 51.9 | | extracted |
 | Trim step (LSB) | tt, leg weight from the model bench | | 15.8 | | nA | extracted |
 | Trim DNL | seven corners | 0 | +0.0068 | +0.0078 | LSB | extracted |
-| Lock time | from the start of a 10 us supply ramp, seven corners | | 102.5 | | us | extracted |
-| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA, the reference source's loss included | -0.34 | | -0.07 | % | schematic |
-| Current into the comparator at the MSB sample | against its settled value, power-up from 0 V, seven corners | | | 0.0004 | % | extracted |
-| Supply current, sleep | tt, comparator and logic off, output delivered | | 15.9 | | uA | extracted |
+| Lock time | from the start of a 10 us supply ramp, seven corners | | 132.5 | | us | extracted |
+| Comparator input offset | 20 mismatch samples at tt, ss_cold and ff_hot, share of 2.0 uA, the reference source's loss included, decision 10 us after eq falls | -0.32 | | -0.08 | % | schematic |
+| Current into the comparator at the MSB sample | against its settled value, power-up from 0 V, seven corners | | | 0.00006 | % | extracted |
+| Supply current, sleep | tt, comparator and logic off, output delivered | | 16.0 | | uA | extracted |
 | Loop gain at DC, each core's loop | Tian's method, seven corners | 73.5 | 76.3 | 77.3 | dB | extracted |
-| Phase margin, first core's loop | seven corners | 72.0 | 73.9 | 74.8 | deg | extracted |
-| Phase margin, second core's loop | seven corners | 72.7 | 74.7 | 75.6 | deg | extracted |
-| Core current after the worst start-up ramp | 10 us and 1 ms ramps, 5 mismatch samples at every corner, share of the operating point | 99.999 | | 100 | % | extracted |
-| Output noise current | 0.1 Hz to 10 kHz, code 32, seven corners | 414 | 475 | 548 | pA rms | estimate |
-| Model against the whole circuit | calibrated current, seven corners | -0.0016 | -0.0012 | -0.0009 | % | model |
-| Model against transistors over temperature | at the locked code, -40 to 125 C, worst point, seven corners | -0.064 | -0.042 | -0.036 | % | model |
-| Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate | 2997 | | | ns | RTL |
-| Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.09 | | | ns | RTL |
+| Phase margin, first core's loop | seven corners | 73.0 | 74.8 | 75.7 | deg | extracted |
+| Phase margin, second core's loop | seven corners | 73.3 | 75.2 | 76.2 | deg | extracted |
+| Core current after the worst start-up ramp | 10 us and 1 ms ramps, 5 mismatch samples at every corner, share of the operating point | 99.996 | | 100 | % | extracted |
+| Output noise current | 0.1 Hz to 10 kHz, code 32, seven corners | 413 | 474 | 547 | pA rms | estimate |
+| Model against the whole circuit | calibrated current, seven corners | -0.0015 | -0.0012 | -0.0009 | % | model |
+| Model against transistors over temperature | at the locked code and one code either side, -40 to 125 C between the fit's temperatures, worst point, seven corners | -0.052 | +0.048 | +0.064 | % | model |
+| Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate, both clock edges | 2996 | | | ns | RTL |
+| Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.098 | | | ns | RTL |
 | Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit afb6f97 | | 0.157 | | mm² | layout |
 
-The typical column is the tt corner. The two rows of the model against the transistors come from the model bench of the same sign-off run, which compares the model with the whole circuit's own calibration and with the transistors' sweep at the locked code. The tempco under mismatch is wider at the fs corners because fs has a nominal slope of its own, about -23 ppm/C, on which each part's slope adds (design notes, Op-amp bias and loop gain). The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The ripple is a 50 mV sine (100 mV peak to peak) on the supply, and its rows compare the locked output's mean over ten periods with and without it at the same code.
+The typical column is the tt corner. The two rows of the model against the transistors come from the model bench of the same sign-off run, which compares the model with the whole circuit's own calibration and with the transistors' sweep at the locked code. The tempco under mismatch is wider at the fs corners because fs has a nominal slope of its own, about -23 ppm/C, on which each part's slope adds (design notes, Op-amp bias and loop gain). The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The ripple is a 50 mV sine (100 mV peak to peak) on the supply at the two frequencies where the supply rejection through the decision window peaks, and its rows compare the locked output's mean over whole periods with and without it at the same code. Under ripple at fs_cold the calibration locks one code above a quiet one (27 against 26), and at ff_highrc with a start phase of 90 degrees 52 against 51, which the error rows include.
 
 ## Typical characteristics
 
-Each plot names its run and commit in its footnote. They come from one run of `make plots` at commit 2fa6f04 (`signoff sim scripts/datasheet.toml tc line stb cal noise psrr` at the seven corners, without mismatch).
+Each plot names its run and commit in its footnote. They come from one run of `make plots` at commit b61fc93 (`signoff sim scripts/datasheet.toml tc line stb cal noise psrr` at the seven corners, without mismatch, 103 s on 8 cores).
 
 ![Output current against temperature](plot_tc.png)
 
@@ -145,7 +148,7 @@ Gain and phase of both op-amp loops at tt, each broken by Tian's method (core ex
 
 ![Output noise current density](plot_noise.png)
 
-Output noise current density at each corner with the code held at 32. This is an estimate from a small-signal .noise analysis: ngspice has no periodic noise analysis, so the clocked comparator and the SAR are left out. The noise integrates to 414 to 548 pA rms from 0.1 Hz to 10 kHz, about 0.025% of the output, and is 60 to 80 pA/sqrt(Hz) at 1 Hz (run of `make plots`, core extracted).
+Output noise current density at each corner with the code held at 32. This is an estimate from a small-signal .noise analysis: ngspice has no periodic noise analysis, so the clocked comparator and the SAR are left out. The noise integrates to 413 to 547 pA rms from 0.1 Hz to 10 kHz, about 0.025% of the output, and is 60 to 80 pA/sqrt(Hz) at 1 Hz (run of `make plots`, core extracted).
 
 ![Supply rejection of the output current](plot_psrr.png)
 
