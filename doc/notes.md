@@ -238,6 +238,39 @@ Failures met on the way:
 - **Mismatch samples compared two different parts.** The cal deck's device list differs from the blocks deck's, so ngspice draws another part for the same seed. Two samples at tt gave model codes 27 and 30 against 29 in both cal runs, with errors of +0.08 and +0.11% that only look small (v3_tt_s2, `--samples 2`). The bench now reads the mismatch switch in the header and leaves the whole circuit out of mismatch samples (v4_tt_s2).
 - **The first timed transients began with a step on eq.** ngspice takes a source's dc value for the transient's operating point ("veq: dc value used for op instead of transient time=0 value"), so a pwl that began at vdd started the run with eq low and stepped it high at once. The rig's eq source now starts at its dc value of 0 and rises over 20 ns.
 
+
+### The model checked where it is used
+
+model_tc_agreement compared the model with the transistors' sweep at the temperatures to which each core's cubic had been fitted, and at the locked code alone, so it checked the output path's drift but not the cubics between their fit points. The cubics of both cores and the four trim drifts are now fitted every 10 C from -37.5 to 122.5 C, and the model is compared every 5 C from -40 to 125 C, at the locked code and one code either side (clamped to 0 and 63). No compared temperature was used by a fit, both ends are compared, and the fit stops 2.5 C short of each end. The cores' currents are taken from the output's drift sweep at code 0; their copies do not move with the code or with cal (the four sweeps agree to 1e-10 at tt). At the corner's own temperature the cores' expansion still passes through the measured currents. model.tc_error_pct is the signed worst over all those points, and the bench also prints tc_error_locked_pct, the same figure at the locked code alone, which no row judges. model.error_pct and model.dnl_lsb did not change at any corner.
+
+| Corner | Old tc_error_pct (f5b80b1) | New (model-check branch, before the shield) | Where | Sign-off run at ea817f7 |
+|---|---|---|---|---|
+| tt | -0.0420% | +0.0578% | 125 C, code 30 | +0.0475% |
+| ss_cold | -0.0481% | +0.0764% | 125 C, code 48 | +0.0638% |
+| ff_hot | -0.0434% | -0.0414% | 110 C, code 12 | -0.0341% |
+| ss_lowrc | -0.0364% | +0.0487% | 125 C, code 12 | +0.0392% |
+| ff_highrc | -0.0637% | -0.0619% | 110 C, code 52 | -0.0522% |
+| fs_cold | -0.0418% | +0.0595% | 125 C, code 26 | +0.0486% |
+| fs_hot | -0.0505% | -0.0492% | 110 C, code 28 | -0.0408% |
+
+Where the calibration is cold or at tt, the worst point is now at 125 C, 2.5 C past the fit's last point on the steep hot end where every trim weight falls. Away from the ends the worst is -0.023 to -0.033%, at 105 C. At the hot corners the expansion is pinned at 125 C and the worst lies at 110 C, between fit points. The neighbouring codes differ from the locked code by at most 0.0014%. The middle column comes from `signoff sim signoff/jacur.toml model --corner CORNER` on the branch that made the change, before the shield and the SAR change were merged, and the last from the sign-off run.
+
+The fit's grid costs 88 more sweep points (two neighbouring codes of 34 points each, and 17 points instead of 12 in each of the four drift sweeps, about 0.4 s a point), and the timed trip's transients now last 15.2 us for the one-period window. The blocks deck takes 163 s at tt and the whole model bench 204 s, of which signoff's own preparation is about 18 s (`signoff sim signoff/jacur.toml model --corner tt` alone on an idle machine, at ea817f7).
+
+Failure met on the way: the neighbouring-code sweeps first stopped with "&near: no such variable" after the first sweep. A vector made after the first analysis lives in that analysis's plot, and each new dc sweep hides it. It is now declared at the top of the control block, with the bisection's vectors, which sit in the constants plot.
+
+### A shorter fault stage
+
+The fault trim_msb_short reran the whole model bench (block simulations, timed trip, temperature sweeps, the cal transient and the model) at seven corners, so the fault stage took 8 to 13 minutes of CI. It now names trim_dnl_legs, the row of a short command bench, trim_legs (`benches/model_bench.py weights`), which runs the model bench's leg operating points with the same lines (codes 0, 1, 2, 4, 8, 16 and 32 with cal high, and the output at codes 0 and 63 with cal low) and prints dnl_lsb through the same weight and DNL functions that the model's parameters come from. At every corner its figure equals model.dnl_lsb, and trim_dnl stays on the model bench. The fault still moves a figure of the model, the DNL of its leg weights (-1 to -0.992 LSB against ±0.5).
+
+| Fault | Row | Before | After |
+|---|---|---|---|
+| opamp_inputs_swapped | sleep_current, tt | 26 s, 195.8 uA | 28 to 33 s, 195.8 uA |
+| sar_comparator_sense | logic_failures | 1 s, 3150 failures | 1 to 2 s, 3150 failures |
+| trim_msb_short | trim_dnl, then trim_dnl_legs, seven corners | 826 s | 61 to 76 s |
+
+Each fault ran at -j 1, which is what signoff gives each of three faults under -j 3, on the branch that made the change. In the sign-off run at ea817f7 the fault stage took 50 s and caught all three. `signoff run --only faults` cannot time the stage on its own: with no spec results to compare against, it first reruns every row on a clean copy at one core under -j 3, which hit signoff's 60-minute time-out. The fault patches were regenerated against the present sources, because the SAR's patch applied only with fuzz after the RTL change.
+
 ## Supply ripple
 
 The ripple benches add a sine of 50 mV amplitude (100 mV peak to peak) at 1 MHz in series with the supply ramp. benches/ripple_cal.sp keeps it on from the start of the ramp through the calibration and stops it at 114 us, on a zero crossing, with a second source that adds the same sine inverted from there. benches/ripple_lock.sp calibrates on a quiet supply and starts the ripple at 114 us. Each deck takes the locked output's mean over ten whole periods with ripple and over ten periods on the quiet supply, at the same code, and gives their difference (shift_pct) and the error on the quiet supply against the reference source's 2.0 uA (error_pct). A deck fails when any of its measures fails or when the code differs between the two windows.
