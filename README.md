@@ -94,7 +94,7 @@ Designer runs:
 | `make sim CORNER=fs TEMP=-40 VDD=1.7 RIPPLE_MV=50 RIPPLE_HZ=43e3 RIPPLE_PHASE=90` | the calibration under supply ripple of that amplitude, frequency and start phase (ripple_cal bench), stopped after the lock; its waveforms in build/sim/jacur_ripple_cal.raw, with the rippled supply in v(vdd) |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
-| `make model` | the model bench at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (156 CPU minutes, 23 minutes on 8 cores) |
+| `make model` | the model bench at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (33 minutes on 8 cores) |
 | `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at the seven sign-off corners in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, self-checking bench and reset test of the SAR |

@@ -71,7 +71,7 @@ Unless noted, each figure gives the least, the typical (tt) and the greatest val
 
 - extracted: the drawn core as extracted by Magic, with the trim array, the comparator and the kit inverters as schematics (signoff prints such rows as "met on the schematic", because part of the circuit is schematic)
 - schematic: the block alone as a schematic (the comparator in the offset bench)
-- model: the real-number model, from the run of `make model` at commit 2fa6f04, except the two rows against the transistors, which come from the sign-off run
+- model: the real-number model, from the run of `make model` at commit 5025122, except the two rows against the transistors, which come from the sign-off run
 - estimate: a small-signal analysis (.noise or .ac), from the run of `make plots` named below or, for the supply rejection, from the psrr bench of the sign-off run, core extracted
 - RTL: the SAR's RTL, or its netlist from the stock flow
 
@@ -92,7 +92,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 | Calibrated output current | at the calibration temperature, seven corners | 1.9943 | 2.0021 | 2.0125 | uA | extracted |
 | Calibrated output error against the reference | at the calibration temperature, seven corners | -0.29 | +0.10 | +0.62 | % | extracted |
 | Calibrated output error against the reference | 3 sigma, mismatch, whole circuit | -0.65 | | +1.02 | % | extracted |
-| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner at tt, ss_cold, ff_hot, fs_cold and fs_hot, mean and 3 sigma | -1.13 | +0.10 | +1.74 | % | model |
+| Calibrated output error over temperature | calibrated at the corner's temperature, then -40 to 125 C, 1000 parts a corner at tt, ss_cold, ff_hot, fs_cold and fs_hot, mean and 3 sigma | -0.93 | +0.12 | +1.50 | % | model |
 | Tempco, box method | -40 to 125 C at the locked code, seven corners | 19.0 | 19.0 | 37.3 | ppm/C | extracted |
 | Tempco, box method | 3 sigma, mismatch, at tt, ss_cold and ff_hot | | | 55.3 | ppm/C | extracted |
 | Tempco, box method | 3 sigma, mismatch, at fs_cold and fs_hot | | | 67.0 | ppm/C | extracted |
@@ -170,13 +170,13 @@ Locked code and calibrated output error of 1000 model parts a corner (model). Th
 
 | Corner | Locked code, mean and 3 sigma | Error over -40 to 125 C, mean and 3 sigma | Worst error of a part, mean + 3 sigma |
 |---|---|---|---|
-| tt | 29.8, 25.2 to 34.4 | +0.10%, -0.74 to +0.93% | 0.93% |
-| ss_cold | 48.5, 42.5 to 54.5 | +0.10%, -0.90 to +1.09% | 1.18% |
-| ff_hot | 12.4, 9.0 to 15.8 | +0.32%, -0.72 to +1.36% | 1.34% |
-| fs_cold | 26.3, 21.3 to 31.2 | -0.07%, -1.13 to +1.00% | 1.52% |
-| fs_hot | 27.1, 23.2 to 30.9 | +0.68%, -0.39 to +1.74% | 2.12% |
+| tt | 30.0, 27.2 to 32.9 | +0.12%, -0.65 to +0.88% | 0.81% |
+| ss_cold | 48.8, 45.0 to 52.6 | +0.15%, -0.69 to +0.99% | 0.99% |
+| ff_hot | 12.6, 10.3 to 14.8 | +0.25%, -0.74 to +1.23% | 1.15% |
+| fs_cold | 26.5, 23.4 to 29.7 | -0.03%, -0.93 to +0.87% | 1.14% |
+| fs_hot | 27.2, 24.8 to 29.7 | +0.60%, -0.29 to +1.50% | 1.72% |
 
-The figures come from `make model` at commit 2fa6f04 (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 156 CPU minutes, 23 minutes on 8 cores). The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
+The figures come from `make model` at commit 5025122, with uncommitted edits to this datasheet only (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 33 minutes on 8 cores). The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
 
 ## Layout
 
