@@ -259,6 +259,8 @@ The fit's grid costs 88 more sweep points (two neighbouring codes of 34 points e
 
 Failure met on the way: the neighbouring-code sweeps first stopped with "&near: no such variable" after the first sweep. A vector made after the first analysis lives in that analysis's plot, and each new dc sweep hides it. It is now declared at the top of the control block, with the bisection's vectors, which sit in the constants plot.
 
+`make model` on the present circuit (at 5025122, 80 block simulations with 16 fixed-seed samples a corner and 1000 model parts a corner, 1962 s on 8 cores, against 23 minutes at 2fa6f04) gives a calibrated error over -40 to 125 C of -0.93 to +1.50% at mean ± 3 sigma (fs_cold and fs_hot), and locked codes of 10.3 to 52.6. Each model run now takes about 200 s, because of the fit's grid, the neighbouring codes and the longer timed trip.
+
 ### A shorter fault stage
 
 The fault trim_msb_short reran the whole model bench (block simulations, timed trip, temperature sweeps, the cal transient and the model) at seven corners, so the fault stage took 8 to 13 minutes of CI. It now names trim_dnl_legs, the row of a short command bench, trim_legs (`benches/model_bench.py weights`), which runs the model bench's leg operating points with the same lines (codes 0, 1, 2, 4, 8, 16 and 32 with cal high, and the output at codes 0 and 63 with cal low) and prints dnl_lsb through the same weight and DNL functions that the model's parameters come from. At every corner its figure equals model.dnl_lsb, and trim_dnl stays on the model bench. The fault still moves a figure of the model, the DNL of its leg weights (-1 to -0.992 LSB against ±0.5).
