@@ -22,7 +22,7 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit ea817f7, run in a working copy on this machine (spec/table.md of the run, SIGNOFF PASS, 30 minutes on 8 cores while other simulations shared the machine, the three planted faults caught). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit a06a4ed, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the three planted faults caught; make test took 18 minutes on 8 cores). A run at ea817f7 in a working copy, which the datasheet cites, gave the same table. Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
