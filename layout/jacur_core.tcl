@@ -133,7 +133,7 @@ proc lowest {net y} {
 
 # A column of MOS groups stacked upwards, with trunks on both sides.
 # groups: {dev w l units ring}
-# Nets named in outer take the outermost trunks on the right, one pitch further out, so that a gate
+# Nets named in outer take the outermost trunks on the right, two pitches further out, so that a gate
 # line tied to vdd does not run beside a drain trunk referred to ground for the column's height.
 proc column {x y groups {outer {}}} {
   set nets_left {}
