@@ -5,7 +5,7 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 - 2.0 uA sourced, within ±2% of the reference source at the calibration temperature at every corner
 - tempco 19 to 37 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
 - 1.7 to 1.95 V supply, 16.0 uA of supply current in sleep at the typical corner
-- calibration holds under 50 mV of supply ripple at any frequency from 10 kHz to 3 MHz, within one code of a quiet calibration
+- calibration holds under 50 mV of supply ripple at the 16 frequencies from 10 kHz to 3 MHz that were run, within one code of a quiet calibration
 - lock within 133 us of the start of the supply ramp, on a 100 kHz clock
 - drawn core of 414.1 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
 

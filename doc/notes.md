@@ -402,7 +402,7 @@ On the present circuit the rows give the figures below (`signoff sim signoff/jac
 | fs_hot | 27 | 27 | +0.04% | -0.0016 to 0.0000% | -0.0002, -0.0013% |
 
 
-`make ripple RIPPLE_JOBS=7` on the present circuit (at 854f434, extracted core, 128 runs, none failed, 977 s) gives the table below. Each cell gives the quiet error against 2.0 uA after the calibration under ripple, then the locked output's shift under ripple, both in %, and the locked code. Every run lies within ±2% and ±0.5%. The code moves by one step at most, at fs_cold, ss_cold and ff_hot, at frequencies from 10.3 kHz to 630 kHz, and the quiet error stays between -0.46 and +0.62%, against up to three steps and +2.32% before the changes. The shift of the locked output rises above 600 kHz to +0.11% at 2.93 MHz (fs_cold), where the old circuit read -0.03% at most. It stays well inside the ±0.5% of the rows, and we did not look for its source.
+`make ripple RIPPLE_JOBS=7` on the present circuit (at 854f434, extracted core, 128 runs, none failed, 977 s) gives the table below. Each cell gives the quiet error against 2.0 uA after the calibration under ripple, then the locked output's shift under ripple, both in %, and the locked code. Every run lies within ±2% and ±0.5%. The code moves by one step at most, at fs_cold, ss_cold and ff_hot, at frequencies from 10.3 kHz to 630 kHz, and the quiet error stays between -0.46 and +0.62%, against up to three steps and +2.32% before the changes. The shift of the locked output rises above 600 kHz to +0.11% at 2.93 MHz (fs_cold), where the old circuit read -0.03% at most. It stays well inside the ±0.5% of the rows, and we did not look for its source. The sweep did not run ss_lowrc, ff_highrc or fs_hot, amplitudes other than 50 mV, or ripple that starts after the ramp, and make crossings runs no ripple bench.
 
 | Ripple | tt 0 deg | tt 90 deg | ss_cold 0 deg | ss_cold 90 deg | fs_cold 0 deg | fs_cold 90 deg | ff_hot 0 deg | ff_hot 90 deg |
 |---|---|---|---|---|---|---|---|---|
