@@ -358,7 +358,7 @@ The sum node moved about 10 dB more than the cores' currents explain because vgo
 ### Fixes
 
 - **A shield between the copy and vgo.** A W=20 L=1 NMOS in common gate now sits between the copy's cascodes and vgo, so only its own 20 um of edge faces vgo, and the cascodes' drain (copy_high) stays at 0.19 to 0.28 V. Its gate vsh comes from a weak W=0.5 L=20 diode fed by three of the first core's units (0.15 uA), like the op-amps' cascode bias. A gate on isum with a low-VT device left copy_high at 0.14 to 0.16 V, with the cascodes in triode, and a native device put it at 0.55 to 0.78 V, above vgo at the cold corners (scratch). The shield also holds the cascodes' drains still, so the line regulation fell from 0.40 to 0.21 %/V at tt and from 0.51 to 0.24 %/V at ss_cold (line bench, extracted). With the half-period window the built circuit then gave -16.9 (ss_lowrc) to -20.6 dB (ff_highrc) at the seven corners, against -7.3 to -10.9 dB before (psrr bench, extracted, at 7d2f4a5).
-- **What was left came from the cores' gate lines.** Below the loops' crossover, a current that a capacitance to ground injects into vgp moves the branch current by that current over the op-amp's transconductance times the core's error gain, so it scales with the capacitance and a larger compensation capacitor does not remove it (20 pF more on each line moved the copies by 2.6 dB at 50 kHz, scratch). The extracted vgp1 and vgp2 carried 100 to 150 fF of wiring to nets referred to ground: each gate trunk ran one pitch from node A's trunk for the height of its column (46 and 73 fF), its metal2 lay over the substrate (40 and 35 fF), and vgp2's channel track ran beside up_node_a. In the layout script the gate trunk of each core's PMOS row now stands two pitches outside the drain trunks, every trunk starts at its net's lowest via rather than at the column's foot, the ports' tracks are ordered so that vgp1, vgp2 and vgo lie between tracks referred to vdd, and one n-well on vdd lies under the three PMOS columns and their trunks. vgp1 and vgp2 now carry 20 to 24 fF to node A, 20 fF to node B and 21 fF to vss, and vgo 7 fF to vss.
+- **What was left came from the cores' gate lines.** Below the loops' crossover, a current that a capacitance to ground injects into vgp moves the branch current by that current over the op-amp's transconductance times the core's error gain, so it scales with the capacitance and a larger compensation capacitor does not remove it (20 pF more on each line moved the copies by 2.6 dB at 50 kHz, scratch). The extracted vgp1 and vgp2 carried 100 to 150 fF of wiring to nets referred to ground: each gate trunk ran one pitch from node A's trunk for the height of its column (46 and 73 fF), its metal2 lay over the substrate (40 and 35 fF), and vgp2's channel track ran beside up_node_a. In the layout script the gate trunk of each core's PMOS row now stands two pitches outside the drain trunks, every trunk starts at its net's lowest via rather than at the column's foot, the ports' tracks are ordered so that vgp1, vgp2 and vgo lie between tracks referred to vdd, and one n-well on vdd lies under the three PMOS columns and their trunks. vgp1 and vgp2 now carry 24 fF to node A, 20 fF to node B and 21 fF to vss, and vgo 7 fF to vss. In all, the wiring from vgp1 and vgp2 to nets referred to ground went from 122 and 155 fF to 118 and 130 fF, because a number of small couplings remain (to the op-amps' bias nodes and tail, to ia and ib, and 14 fF from vgp1 to the shield's bias vsh), while vgo's went from 371 to 15 fF (extracted netlists of f5b80b1 and a06a4ed).
 - **A decision over a whole clock period.** Removing all of that wiring in the extracted netlist still left -21.7 (ss_cold) to -23.6 dB with the half-period window (scratch), because the window passes 0.9 of the ripple near 50 kHz and 0.64 near 100 kHz. A window of one period nulls every multiple of 100 kHz and passes 0.64 near 50 kHz. The SAR now sets each bit with eq high on one edge, lets eq fall on the next and samples the comparator a whole period later, on the edge that sets the next bit, so the trials alternate between rising and falling edges (1.5 clocks a trial). The lock moves from 102.5 to 132.5 us. Each of its registers is the XOR of a rising-edge flop and a falling-edge flop, only one of which changes on an edge, so every output is still glitch free. The logic bench checks every edge of the new sequence, and the self-test's mutants now include a half-period window, eq from the rising-edge flop alone and a falling-edge bank that never moves. The stock flow routes it with no violation (setup slack 2996 ns, hold slack 0.098 ns). The comparator's offset bench, the model bench's timed trip and the settle bench's MSB sample follow the new timing.
 
 With all three, the psrr bench gives the figures below (`signoff sim signoff/jacur.toml psrr --corner ...` at 12f55a8, extracted core). The figures before the changes come from the scratch probes above with the half-period window of the old SAR, on the same share of the output's own current. Y itself at 10 kHz is now -32.4 to -35.2 dB and at 100 kHz -19.4 to -23.9 dB. The worst corner has 0.5 dB to spare.
