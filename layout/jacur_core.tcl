@@ -384,7 +384,7 @@ proc startup {x y core} {
   set p ${core}_
   lassign [column $x $y [list \
       [list sky130_fd_pr__nfet_01v8 20 2 [list [list ${p}node_a vss ${p}release]] vss] \
-      [list sky130_fd_pr__nfet_01v8 1 2 [list [list ${p}release vss ${p}vgp]] vss]]] x1 top1
+      [list sky130_fd_pr__nfet_01v8 1 20 [list [list ${p}release vss ${p}vgp]] vss]]] x1 top1
   return [list $x1 $top1]
 }
 

@@ -17,12 +17,12 @@ C {lab_pin.sym} 20 -30 0 1 {name=p6 lab=vss}
 C {lab_pin.sym} 20 -60 0 1 {name=p7 lab=vss}
 T {same size as the single diode, so it copies the diode's own current} 40 -80 0 0 0.2 0.2 {}
 T {GATE LINE PULL-DOWN} 260 -340 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mpull W=1 L=2 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=Mpull W=1 L=20 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -90 0 1 {name=p8 lab=vgp}
 C {lab_pin.sym} 280 -60 0 0 {name=p9 lab=release}
 C {lab_pin.sym} 320 -30 0 1 {name=p10 lab=vss}
 C {lab_pin.sym} 320 -60 0 1 {name=p11 lab=vss}
-T {L=2 keeps the off leakage below 1 nA at 125 C} 340 -80 0 0 0.2 0.2 {}
+T {L=20 limits the pull to about 6 uA, a tenth of L=2: with L=2 the gate line overshot by 150 mV after a supply dip before the op-amp could take over} 340 -80 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p14 lab=vdd}
 C {iopin.sym} -300 -270 0 0 {name=p15 lab=vss}
 C {iopin.sym} -300 -240 0 0 {name=p16 lab=vgp}
