@@ -27,6 +27,9 @@ RESULT = re.compile(r"^result set=0 code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
 CALIBRATED = re.compile(r"^calibrated set=0 iout=(\S+)$", re.M)
 SWEPT = re.compile(r"^sweep set=0 temp=(\S+) iout=(\S+)$", re.M)
 CAL_FIGURE = re.compile(r"^(lock_us|error_pct|code|saturated) = (\S+)$", re.M)
+INCLUDE = re.compile(r"^\.include\s+\$root/(\S+)$", re.I)
+# written into the model bench's cal deck
+CAL_INLINED = ("spice/jacur.spice", "benches/cal_rig.spice", "benches/cal_readout.spice")
 MISMATCH = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.M | re.I)
 
 
@@ -371,20 +374,22 @@ end
 
 
 def cal_body(root):
-    """The cal deck's own text, less its title and its end, with the top level written in and without the
-    cells that the netlist brings. The top level's $ROOT is replaced here, as signoff does for a deck."""
+    """The cal deck's own text, less its title and its end, with the top level and the calibration rig written
+    in and without the cells that the netlist brings. $ROOT is replaced here, as signoff does for a deck."""
     lines = (root / "benches/cal.sp").read_text().splitlines()[1:]
     if not lines or lines[-1].strip().lower() != ".end":
         raise RuntimeError("benches/cal.sp does not end with .end")
-    top = ".include $root/spice/jacur.spice"
-    if sum(line.strip().lower() == top for line in lines) != 1:
-        raise RuntimeError("benches/cal.sp does not include the top level spice/jacur.spice once")
-    kept = []
+    kept, inlined = [], []
     for line in lines[:-1]:
-        if line.strip().lower() == top:
-            kept.append((root / "spice/jacur.spice").read_text())
-        elif not line.lower().startswith(".include $root/build/"):
+        included = INCLUDE.match(line.strip())
+        if included and included[1] in CAL_INLINED:
+            kept.append((root / included[1]).read_text())
+            inlined.append(included[1])
+        elif not (included and included[1].startswith("build/")):
             kept.append(line)
+    for path in CAL_INLINED:
+        if inlined.count(path) != 1:
+            raise RuntimeError(f"benches/cal.sp does not include {path} once")
     return "\n".join(kept).replace("$ROOT", str(root))
 
 

@@ -32,31 +32,18 @@
 .csparam quiet_to = end_time
 .csparam write_waveforms = waveforms
 
-* SUPPLY AND CONTROLS
+* SUPPLY
 * The ripple is in series with the ramp from t = 0. vstop adds the same sine inverted from the stop, a zero
 * crossing of the ripple, with the sign that cancels it, so the supply is quiet from there on.
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
 vripple vdd_ripple vdd_ramp sin(0 {ripple_amplitude} {ripple_hz} 0 0 {ripple_phase})
 vstop vdd vdd_ripple sin(0 {-stop_sign*ripple_amplitude} {ripple_hz} {stop_time})
-vclk clk_src 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u)
-vrst rst_src 0 pwl(0 0 10u 0 10.02u {vdd})
-vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
-rclk clk_src clk 1k
-rrst rst_src rst_n 1k
-rreq req_src cal_req 1k
-ehalf half 0 vdd 0 0.5
 
-* REFERENCE
-* Norton model of a cascoded PMIC mirror output
-iref 0 iref 2u
-rref iref 0 200meg
-cref iref 0 1p
-
-* LOAD
-rsense iout load 1k
-xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+.include $ROOT/benches/cal_rig.spice
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+
+.include $ROOT/benches/cal_readout.spice
 
 .tran {step} {end_time} uic
 
@@ -68,26 +55,14 @@ let iout = (v(iout) - v(load))/1k
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
 let ripple_bits_at = ripple_to - 1u
 let quiet_bits_at = quiet_to - 1u
-foreach name lock_s ripple_mean quiet_mean vdd_ripple vdd_quiet a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0
+foreach name lock_s ripple_mean quiet_mean code_ripple code
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
 meas tran ripple_mean avg iout from=$&ripple_from to=$&ripple_to
 meas tran quiet_mean avg iout from=$&quiet_from to=$&quiet_to
-meas tran vdd_ripple find v(vdd_ramp) at=$&ripple_bits_at
-meas tran vdd_quiet find v(vdd_ramp) at=$&quiet_bits_at
-meas tran a5 find v(trim5) at=$&ripple_bits_at
-meas tran a4 find v(trim4) at=$&ripple_bits_at
-meas tran a3 find v(trim3) at=$&ripple_bits_at
-meas tran a2 find v(trim2) at=$&ripple_bits_at
-meas tran a1 find v(trim1) at=$&ripple_bits_at
-meas tran a0 find v(trim0) at=$&ripple_bits_at
-meas tran b5 find v(trim5) at=$&quiet_bits_at
-meas tran b4 find v(trim4) at=$&quiet_bits_at
-meas tran b3 find v(trim3) at=$&quiet_bits_at
-meas tran b2 find v(trim2) at=$&quiet_bits_at
-meas tran b1 find v(trim1) at=$&quiet_bits_at
-meas tran b0 find v(trim0) at=$&quiet_bits_at
+meas tran code_ripple find v(trim_code) at=$&ripple_bits_at
+meas tran code find v(trim_code) at=$&quiet_bits_at
 
 * WAVEFORMS
 * make sim sets waveforms = 1: the cal bench's vectors, with the rippled supply in v(vdd)
@@ -100,7 +75,7 @@ end
 * FIGURES
 * They are printed only when every measure holds and the code is the same in both windows.
 let ok = 1
-foreach name lock_s ripple_mean quiet_mean vdd_ripple vdd_quiet a5 a4 a3 a2 a1 a0 b5 b4 b3 b2 b1 b0
+foreach name lock_s ripple_mean quiet_mean code_ripple code
   if $name = 1e30
     echo "ripple_cal: measure $name failed"
     let ok = 0
@@ -109,10 +84,6 @@ end
 if ok = 0
   quit 1
 end
-let half_ripple = vdd_ripple/2
-let half_quiet = vdd_quiet/2
-let code_ripple = 32*(a5 gt half_ripple) + 16*(a4 gt half_ripple) + 8*(a3 gt half_ripple) + 4*(a2 gt half_ripple) + 2*(a1 gt half_ripple) + (a0 gt half_ripple)
-let code = 32*(b5 gt half_quiet) + 16*(b4 gt half_quiet) + 8*(b3 gt half_quiet) + 4*(b2 gt half_quiet) + 2*(b1 gt half_quiet) + (b0 gt half_quiet)
 if code_ripple ne code
   echo "ripple_cal: the code moved from $&code_ripple to $&code between the windows"
   quit 1

@@ -36,32 +36,19 @@
 .csparam second_from = second_from
 .csparam second_to = second_to
 
-* SUPPLY AND CONTROLS
+* SUPPLY
 * Each ripple is in series with the ramp and starts on a zero crossing. vstop adds the first sine
 * inverted from its stop, a zero crossing, with the sign that cancels it.
 vsupply vdd_ramp 0 pwl(0 0 10u {vdd})
 vfirst vdd_first vdd_ramp sin(0 {ripple_amplitude} {ripple_hz} {first_start})
 vstop vdd_stop vdd_first sin(0 {-first_stop_sign*ripple_amplitude} {ripple_hz} {second_start})
 vsecond vdd vdd_stop sin(0 {ripple_amplitude} {ripple_second_hz} {second_start})
-vclk clk_src 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u)
-vrst rst_src 0 pwl(0 0 10u 0 10.02u {vdd})
-vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
-rclk clk_src clk 1k
-rrst rst_src rst_n 1k
-rreq req_src cal_req 1k
-ehalf half 0 vdd 0 0.5
 
-* REFERENCE
-* Norton model of a cascoded PMIC mirror output
-iref 0 iref 2u
-rref iref 0 200meg
-cref iref 0 1p
-
-* LOAD
-rsense iout load 1k
-xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+.include $ROOT/benches/cal_rig.spice
 
 xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+
+.include $ROOT/benches/cal_readout.spice
 
 .tran {step} {second_to} uic
 
@@ -75,39 +62,21 @@ let iout = (v(iout) - v(load))/1k
 let quiet_bits_at = 143u
 let first_bits_at = first_to - 1u
 let second_bits_at = second_to - 1u
-foreach name lock_s quiet_mean first_mean second_mean vdd_quiet vdd_first vdd_second q5 q4 q3 q2 q1 q0 f5 f4 f3 f2 f1 f0 s5 s4 s3 s2 s1 s0
+foreach name lock_s quiet_mean first_mean second_mean code code_first code_second
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
 meas tran quiet_mean avg iout from=134u to=144u
 meas tran first_mean avg iout from=$&first_from to=$&first_to
 meas tran second_mean avg iout from=$&second_from to=$&second_to
-meas tran vdd_quiet find v(vdd_ramp) at=$&quiet_bits_at
-meas tran vdd_first find v(vdd_ramp) at=$&first_bits_at
-meas tran vdd_second find v(vdd_ramp) at=$&second_bits_at
-meas tran q5 find v(trim5) at=$&quiet_bits_at
-meas tran q4 find v(trim4) at=$&quiet_bits_at
-meas tran q3 find v(trim3) at=$&quiet_bits_at
-meas tran q2 find v(trim2) at=$&quiet_bits_at
-meas tran q1 find v(trim1) at=$&quiet_bits_at
-meas tran q0 find v(trim0) at=$&quiet_bits_at
-meas tran f5 find v(trim5) at=$&first_bits_at
-meas tran f4 find v(trim4) at=$&first_bits_at
-meas tran f3 find v(trim3) at=$&first_bits_at
-meas tran f2 find v(trim2) at=$&first_bits_at
-meas tran f1 find v(trim1) at=$&first_bits_at
-meas tran f0 find v(trim0) at=$&first_bits_at
-meas tran s5 find v(trim5) at=$&second_bits_at
-meas tran s4 find v(trim4) at=$&second_bits_at
-meas tran s3 find v(trim3) at=$&second_bits_at
-meas tran s2 find v(trim2) at=$&second_bits_at
-meas tran s1 find v(trim1) at=$&second_bits_at
-meas tran s0 find v(trim0) at=$&second_bits_at
+meas tran code find v(trim_code) at=$&quiet_bits_at
+meas tran code_first find v(trim_code) at=$&first_bits_at
+meas tran code_second find v(trim_code) at=$&second_bits_at
 
 * FIGURES
 * They are printed only when every measure holds and the code is the same in all three windows.
 let ok = 1
-foreach name lock_s quiet_mean first_mean second_mean vdd_quiet vdd_first vdd_second q5 q4 q3 q2 q1 q0 f5 f4 f3 f2 f1 f0 s5 s4 s3 s2 s1 s0
+foreach name lock_s quiet_mean first_mean second_mean code code_first code_second
   if $name = 1e30
     echo "ripple_lock: measure $name failed"
     let ok = 0
@@ -116,12 +85,6 @@ end
 if ok = 0
   quit 1
 end
-let half_quiet = vdd_quiet/2
-let code = 32*(q5 gt half_quiet) + 16*(q4 gt half_quiet) + 8*(q3 gt half_quiet) + 4*(q2 gt half_quiet) + 2*(q1 gt half_quiet) + (q0 gt half_quiet)
-let half_first = vdd_first/2
-let code_first = 32*(f5 gt half_first) + 16*(f4 gt half_first) + 8*(f3 gt half_first) + 4*(f2 gt half_first) + 2*(f1 gt half_first) + (f0 gt half_first)
-let half_second = vdd_second/2
-let code_second = 32*(s5 gt half_second) + 16*(s4 gt half_second) + 8*(s3 gt half_second) + 4*(s2 gt half_second) + 2*(s1 gt half_second) + (s0 gt half_second)
 if code_first ne code
   echo "ripple_lock: the code moved from $&code to $&code_first under the first ripple"
   quit 1

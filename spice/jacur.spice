@@ -1,9 +1,13 @@
 * jacur top level, hand-written
 * The netlist of jacur_core is written by xschem into build/spice (make netlists).
 
-.subckt jacur vdd vss iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0
+* ANALOG PART
+* Everything but the SAR, so that a top level with the SAR as transistor cells can reuse it. Fixed-seed
+* mismatch draws follow the device order, so keep this order and add devices after the existing ones.
+.subckt jacur_analog vdd vss iref iout cmp sar_eq sar_cal sar_trim5 sar_trim4 sar_trim3 sar_trim2 sar_trim1
++ sar_trim0 trim5 trim4 trim3 trim2 trim1 trim0
 
-* ANALOG
+* CORES, TRIM AND COMPARATOR
 * loop breaks and the sum node are joined here; the drawn core keeps them apart for the benches
 xcore vdd vss vgp1 vgp1 vgp2 vgp2 isum isum isum vgo vco jacur_core
 xtrim vdd vss vgo vco trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
@@ -28,6 +32,12 @@ xinv_cala sar_cal vss vss vdd vdd calb sky130_fd_sc_hd__inv_1
 xinv_calb calb vss vss vdd vdd cal sky130_fd_sc_hd__inv_1
 xinv_eqa sar_eq vss vss vdd vdd eqb sky130_fd_sc_hd__inv_1
 xinv_eqb eqb vss vss vdd vdd eq sky130_fd_sc_hd__inv_1
+.ends jacur_analog
+
+* TOP LEVEL
+.subckt jacur vdd vss iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0
+xanalog vdd vss iref iout cmp sar_eq sar_cal sar_trim5 sar_trim4 sar_trim3 sar_trim2 sar_trim1 sar_trim0
++ trim5 trim4 trim3 trim2 trim1 trim0 jacur_analog
 
 * SAR LOGIC
 * d_cosim runs the RTL through Verilator. The ports are one vector each way, MSB first:

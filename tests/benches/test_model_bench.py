@@ -351,10 +351,36 @@ class CalBody(unittest.TestCase):
         self.assertNotIn(deck.splitlines()[0], body)
         self.assertNotIn("build/spice/jacur_core.spice", body)
         self.assertIn(".subckt jacur vdd vss iref iout", body)
+        self.assertIn(".subckt jacur_analog vdd vss iref iout cmp", body)
+        self.assertIn("bcode trim_code 0", body)
+        self.assertNotIn(".include", body.lower())
         self.assertIn(f'simulation="{root}/build/cosim/jacur_sar.so"', body)
         self.assertIn(".tran 50n 150u uic", body)
         self.assertNotIn("$ROOT", body)
         self.assertFalse(body.rstrip().lower().endswith(".end"))
+
+    def test_the_rig_before_the_dut_and_the_readout_after(self):
+        body = model_bench.cal_body(Path(__file__).resolve().parents[2])
+        self.assertLess(body.index("vsupply vdd 0"), body.index("xload load load 0 0"))
+        self.assertLess(body.index("xload load load 0 0"), body.index("xdut vdd 0 iref iout"))
+        self.assertLess(body.index("xdut vdd 0 iref iout"), body.index("bcode trim_code 0"))
+
+    def test_each_inlined_file_once(self):
+        root = Path(tempfile.mkdtemp())
+        self.addCleanup(shutil.rmtree, root)
+        source = Path(__file__).resolve().parents[2]
+        for path in (*model_bench.CAL_INLINED, "benches/cal.sp"):
+            (root / path).parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy(source / path, root / path)
+        deck = root / "benches/cal.sp"
+        text = deck.read_text()
+        deck.write_text(text.replace(".include $ROOT/benches/cal_rig.spice\n", ""))
+        with self.assertRaisesRegex(RuntimeError, "cal_rig.spice once"):
+            model_bench.cal_body(root)
+        deck.write_text(text.replace(".include $ROOT/benches/cal_rig.spice\n",
+                                     ".include $ROOT/benches/cal_rig.spice\n" * 2))
+        with self.assertRaisesRegex(RuntimeError, "cal_rig.spice once"):
+            model_bench.cal_body(root)
 
 
 class Decks(unittest.TestCase):

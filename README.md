@@ -125,10 +125,10 @@ The PMIC raises cal_req once a wake, after rst_n, and must wait for cal_done to 
 |---|---|
 | xschem/ | leaf cells and jacur_core (the trim array is written by its script) |
 | layout/ | Magic script of the drawn core and its plot script |
-| spice/ | top level jacur, hand-written |
+| spice/ | top level jacur and its analog part jacur_analog, hand-written |
 | rtl/ | SAR and its d_cosim wrapper |
 | model/ | real-number SystemVerilog model of the analog path around the SAR, and its run harness |
-| benches/ | ngspice decks, the trim-search script and the model bench |
+| benches/ | ngspice decks, the rigs that they share, the trim-search script and the model bench |
 | signoff/ | configurations (jacur, and jacur_core for the drawn core), locked limits, pending list |
 | scripts/ | make's condition checks, the crossings and datasheet configurations, the plot and model histogram scripts, the raw file reader |
 | tests/ | unit tests, logic benches, planted faults, the model parameters that the logic bench reads (tests/cases/) |
