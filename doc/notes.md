@@ -204,6 +204,14 @@ The sign-off run at commit 2fa6f04 (below, and the README) draws other values fo
 
 At tt the extracted core gives a tempco of 22.7 ppm/C at the output against 9.6 ppm/C on the schematic (tc bench). The two cores and their sum agree within 1 ppm/C (scratch, core alone). The difference is at the hot end: the extracted output falls by 0.35% from 95 to 125 C, the schematic's by 0.04%. The drawn source and drain regions are larger than the schematic's estimate of W times 0.29 um, and the node between the output diode and its cascodes (out_low) carries 104 um² of p+ diffusion in the n-well with 860 um of edge, against 51 um² and 422 um in the schematic. Its junction leakage at 125 C enters out_low and so takes current from the output diode. Removing that extra diffusion from the extracted netlist brought the ratio of output to sum back to the schematic's drift (scratch). Drawing the output diode and its cascode as stacked devices with shared diffusion would cut it. It is left as it is, because 22.7 ppm/C meets both the 200 ppm/C row and the 60 ppm/C stretch row.
 
+## Calibration rig
+
+The cal, ripple_cal and ripple_lock decks share benches/cal_rig.spice, and cal_mismatch reaches it through cal.sp. The rig holds the controls (clock, rst_n and cal_req through 1 kohm, driven from the parameter vdd), the half-supply node, the reference's Norton model and the load (1 kohm sense and a diode-connected nfet). Each deck keeps its own supply source, shaped as that deck needs, and its own DUT line, so a deck can name another top level. The top level is now jacur_analog (cores, trim, comparator and gate drivers, in their former order) inside jacur, which adds the d_cosim SAR.
+
+benches/cal_readout.spice puts the locked code on node trim_code as a behavioural voltage, each bit against half the supply, so a deck reads the code with one measure. It is included after the DUT line. Placed ahead of the DUT, its nodes were numbered before the circuit's, and the cal transient at tt took 4270 time points instead of 4267.
+
+The change was checked by running cal at the seven corners, cal_mismatch at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 samples, ripple_cal's four rows at tt and ripple_lock at tt and ss_cold, at 94f53f4 and at 5f8475e (`signoff sim signoff/jacur.toml BENCH --corner ... -j 3`, core extracted). Every printed figure is equal, and so are the rows' verdicts and statistics. The seven nominal cal runs give waveforms equal to the last bit. Under mismatch the readout still moves the transient's steps slightly: 21 of the 80 cal_mismatch runs differ in their waveforms and 4 of them by a few time points, with no printed figure moved. With the readout taken out, the split top level gave tt sample 6, one of those 4, equal to the last bit (scratch).
+
 ## Real-number model
 
 The model bench (benches/model_bench.py) simulates the blocks at the corner through signoff, with the core extracted and the trim array and comparator as schematics. It writes the model's parameters and runs model/jacur_model.sv in Icarus. It then checks the model against two transistor runs:
