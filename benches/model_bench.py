@@ -288,8 +288,7 @@ end"""
 
 def output_lines():
     """Operating points of the output at codes 0 and 63, cal low from here on."""
-    return """alterparam calmode=0
-reset
+    return """alter vcalmode dc = 0
 foreach out 0 63
   alter vcode dc = $out
   op
@@ -317,6 +316,12 @@ let high = {high}
 let middle = 0
 let halvings = 0
 let near = 0
+let level_low = 0
+let level_high = 0
+let pin_low = 0
+let pin_high = 0
+let done_low = 0
+let done_high = 0
 {trim_sweep.trial_lines(vdd)}
 {leg_lines((*LEGS, 63))}
 
@@ -327,20 +332,37 @@ while halvings < {TRIP_STEPS}
   alter itest dc = $&middle
   tran 20n {stop:g}
   meas tran level find v(cmp) at={sample:g}
+  meas tran pin find v(iref) at={sample:g}
   if level > {vdd / 2}
     let high = middle
+    let level_high = level
+    let pin_high = pin
+    let done_high = 1
   else
     let low = middle
+    let level_low = level
+    let pin_low = pin
+    let done_low = 1
   end
   let halvings = halvings + 1
 end
-foreach point $&low $&high
-  alter itest dc = $point
+
+* ENDS OF THE BRACKET
+* each end was simulated by a halving unless it is still an end of TRIP_RANGE
+if done_low < 0.5
+  alter itest dc = $&low
   tran 20n {stop:g}
-  meas tran level find v(cmp) at={sample:g}
-  meas tran pin find v(iref) at={sample:g}
-  echo "trip $point $&level $&pin"
+  meas tran level_low find v(cmp) at={sample:g}
+  meas tran pin_low find v(iref) at={sample:g}
 end
+if done_high < 0.5
+  alter itest dc = $&high
+  tran 20n {stop:g}
+  meas tran level_high find v(cmp) at={sample:g}
+  meas tran pin_high find v(iref) at={sample:g}
+end
+echo "trip $&low $&level_low $&pin_low"
+echo "trip $&high $&level_high $&pin_high"
 alter itest dc = 0
 
 * WEIGHTS AND CORES OVER TEMPERATURE

@@ -22,8 +22,10 @@ bbitb3 bitb3_v 0 v = v(vdd) - v(bit3_v)
 bbitb2 bitb2_v 0 v = v(vdd) - v(bit2_v)
 bbitb1 bitb1_v 0 v = v(vdd) - v(bit1_v)
 bbitb0 bitb0_v 0 v = v(vdd) - v(bit0_v)
-bcal cal_v 0 v = {calmode}*v(vdd)
-bcalb calb_v 0 v = (1 - {calmode})*v(vdd)
+* calmode is a source, so that a search can leave cal without a reset and a second netlist load
+vcalmode calmode_v 0 {calmode}
+bcal cal_v 0 v = v(calmode_v)*v(vdd)
+bcalb calb_v 0 v = (1 - v(calmode_v))*v(vdd)
 rbit5 bit5_v trim5 1k
 rbit4 bit4_v trim4 1k
 rbit3 bit3_v trim3 1k
@@ -63,7 +65,11 @@ xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
 
-* Each trial's operating point starts from the last one. At the default reltol of 1e-3 Newton stopped
-* with a core's nodes A and B up to 4 mV apart and both cores 1 to 2% low (fs_cold, one mismatch sample),
-* which flipped a trial; at 1e-4 every trial gives the same cores.
+* At the default reltol of 1e-3 Newton stopped with a core's nodes A and B up to 4 mV apart and both cores
+* 1 to 2% low (fs_cold, one mismatch sample), which flipped a trial; at 1e-4 every trial gives the same cores.
 .option reltol=1e-4
+
+* Newton from the previous point or from the junction guesses failed at nearly every operating point and at
+* 33 of the 34 points of the tc sweep (tt), so noopiter goes to gmin stepping directly. Gmin stepping starts
+* from zero either way, so the points that failed before give the same solution.
+.option noopiter

@@ -120,19 +120,24 @@ foreach bit {' '.join(map(str, BITS))}
 end"""
 
 
-def search(folder, header, netlist, rig, vdd):
-    """The SAR's six trials at operating points, then the output at code 32 and at the locked code."""
-    body = f""".control
+def search_body(vdd, sweep=""):
+    """The SAR's six trials at operating points, the output at code 32 and at the locked code, then any sweep
+    lines at the locked code with cal low, all in one session."""
+    return f""".control
 {trial_lines(vdd)}
-alterparam calmode=0
-reset
+alter vcalmode dc = 0
 foreach trial 32 $&code
   alter vcode dc = $trial
   op
   echo "output $trial $&i(vload)"
 end
+alter vcode dc = $&code
+{sweep}
 .endc"""
-    simulate(folder, "search", body, header, netlist, rig)
+
+
+def search(folder, header, netlist, rig, vdd, sweep=""):
+    simulate(folder, "search", search_body(vdd, sweep), header, netlist, rig)
     trials, outputs = read_search((folder / "search.log").read_text())
     code = sar_code(trials, vdd)
     if set(outputs) != {32, code}:
@@ -145,33 +150,31 @@ def main(mode):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    rig = rig_text(root)
+    corner = os.environ.get("SIGNOFF_CORNER", "?")
+    if mode == "tc":
+        low, high = TEMPERATURES
+        sweep = f"dc temp {low} {high} 5"
+    elif mode == "line":
+        low, high = SUPPLIES
+        sweep = f"dc vsupply {low} {high} 0.05"
+    else:
+        raise SystemExit(f"trim_sweep: unknown mode {mode!r}, use tc or line")
 
-    code, outputs = search(folder, header, netlist, rig, vdd)
+    code, outputs = search(folder, header, netlist, rig_text(root), vdd, f"{sweep}\nwrdata sweep.txt i(vload)")
     print(f"code = {code}")
     print(f"locked_error_pct = {(outputs[code] / REFERENCE - 1) * 100:.4f}")
     print(f"untrimmed_pct = {(outputs[32] / REFERENCE - 1) * 100:.4f}")
 
-    fixed = f".param code={code} calmode=0"
     if mode == "tc":
-        low, high = TEMPERATURES
-        body = f"{fixed}\n.control\ndc temp {low} {high} 5\nwrdata sweep.txt i(vload)\n.endc"
-        simulate(folder, "tc", body, header, netlist, rig)
         temperatures, currents = read_columns(folder / "sweep.txt", (high - low) // 5 + 1)
         print(f"tc_ppm = {box_tempco_ppm(temperatures, currents):.3f}")
-        write_curve(folder / "tc_curve.csv", f"output current at the locked code {code}, {vdd:g} V, corner "
-                    f"{os.environ.get('SIGNOFF_CORNER', '?')}", ("temp_c", "iout_a"), temperatures, currents)
-    elif mode == "line":
-        low, high = SUPPLIES
-        body = f"{fixed}\n.control\ndc vsupply {low} {high} 0.05\nwrdata sweep.txt i(vload)\n.endc"
-        simulate(folder, "line", body, header, netlist, rig)
+        write_curve(folder / "tc_curve.csv", f"output current at the locked code {code}, {vdd:g} V, corner {corner}",
+                    ("temp_c", "iout_a"), temperatures, currents)
+    else:
         supplies, currents = read_columns(folder / "sweep.txt", round((high - low) / 0.05) + 1)
         print(f"reg_pct_per_v = {line_regulation_pct_per_volt(supplies, currents, outputs[code]):.4f}")
         write_curve(folder / "line_curve.csv", f"output current at the locked code {code}, "
-                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C, corner {os.environ.get('SIGNOFF_CORNER', '?')}",
-                    ("vdd_v", "iout_a"), supplies, currents)
-    else:
-        raise SystemExit(f"trim_sweep: unknown mode {mode!r}, use tc or line")
+                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C, corner {corner}", ("vdd_v", "iout_a"), supplies, currents)
 
 
 if __name__ == "__main__":

@@ -373,6 +373,14 @@ class Decks(unittest.TestCase):
         self.assertEqual(blocks.count("dc temp -40 125 5\n"), 1)
         self.assertIn("foreach step -1 0 1\n", blocks)
 
+    def test_bracket_ends_rerun_only_if_no_halving_reached_them(self):
+        blocks = model_bench.blocks_body(1.8)
+        self.assertEqual(blocks.count("tran 20n 1.52e-05\n"), 3)
+        self.assertIn("if done_low < 0.5\n", blocks)
+        self.assertIn("if done_high < 0.5\n", blocks)
+        self.assertIn('echo "trip $&low $&level_low $&pin_low"', blocks)
+        self.assertNotIn("reset", blocks)
+
 
 class Files(unittest.TestCase):
     def write(self, text):

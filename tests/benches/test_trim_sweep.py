@@ -146,5 +146,20 @@ class WriteCurve(unittest.TestCase):
             trim_sweep.write_curve(Path(tempfile.mkdtemp()) / "x.csv", "x", ("a", "b"), [1.0, 2.0], [1e-6])
 
 
+class SearchBody(unittest.TestCase):
+    def test_one_session_with_the_sweep_at_the_locked_code(self):
+        body = trim_sweep.search_body(1.8, "dc temp -40 125 5\nwrdata sweep.txt i(vload)")
+        self.assertNotIn("reset", body)
+        self.assertNotIn("alterparam", body)
+        self.assertLess(body.index("alter vcalmode dc = 0"), body.index("foreach trial 32"))
+        self.assertLess(body.index("alter vcode dc = $&code"), body.index("dc temp -40 125 5"))
+        self.assertTrue(body.endswith("wrdata sweep.txt i(vload)\n.endc"))
+
+    def test_the_rig_drives_cal_from_its_source(self):
+        rig = (Path(__file__).resolve().parents[2] / "benches/trim_rig.spice").read_text()
+        self.assertIn("vcalmode calmode_v 0 {calmode}", rig)
+        self.assertIn(".option noopiter", rig)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -424,3 +424,22 @@ On the present circuit the rows give the figures below (`signoff sim signoff/jac
 | 2.93 MHz | +0.10 / +0.103 (30) | +0.10 / +0.103 (30) | +0.22 / +0.039 (49) | +0.22 / +0.039 (49) | +0.52 / +0.112 (27) | +0.52 / +0.110 (27) | +0.62 / +0.081 (13) | +0.62 / +0.081 (13) |
 
 At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc. The cal bench at 1.65 V locks codes 49, 11, 27 and 51 at ss_cold, ss_lowrc, fs_cold and ff_highrc, with errors of +0.21, -0.10, +0.51 and -0.21% (`signoff sim signoff/jacur.toml cal --corner ss_cold,ss_lowrc,fs_cold,ff_highrc --at vdd=1.65` at 12f55a8, extracted core).
+
+## Bench run time
+
+Most of the time of the tc, line, model and trim_legs benches goes into operating points of the rig. Newton failed at nearly every point, both from the previous point of a sweep and from the junction guesses (33 of the 34 points of the tc sweep at tt), so each point ran two failed attempts of 50 and 100 iterations before dynamic gmin stepping. Gmin stepping clears the node voltages and device states before it starts, so a point that needed it gives the same solution with or without the failed attempts. We made these cuts, and none of them changes a condition, a sample or a row:
+
+- `.option noopiter` in the rig sends every operating point straight to gmin stepping.
+- cal is driven from a source (vcalmode) in place of a parameter, so a search leaves cal without alterparam and reset, and the tc or line sweep runs in the trim search's own session. The tc and line benches now load the netlist once a run in place of three times.
+- The model bench's trip bisection keeps the comparator level and reference pin of every halving, and simulates an end of the bracket again only if no halving reached it (12 transients in place of 14).
+
+Compiling the model in Icarus takes milliseconds, so the three compiles of a model run were left as they are.
+
+| Bench | Before (s a run) | After (s a run) |
+|---|---|---|
+| tc | 24.7 | 16.2 |
+| line | 11.1 | 7.9 |
+| model | 186 | 154 |
+| trim_legs | 8.8 | 6.5 |
+
+The times are the mean wall time of a run at the seven corners of `signoff sim signoff/jacur.toml tc line trim_legs model --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot --samples 0 -j 2`, run before and after the cuts. Every figure that these runs print, and the mismatch figures of `signoff sim signoff/jacur.toml tc --corner tt,fs_hot --samples 4 -j 2`, came out equal to the last printed digit, except the tempco at fs_cold, which went from 32.263 to 32.264 ppm/C. That sweep and four others had one or two points that moved, by 7e-7 of their value at most, where a direct Newton attempt had converged before.
