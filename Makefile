@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
 .PHONY: all netlists sim tc crossings plots plots-draw ripple ripple-draw test unit layout layout-png drc lvs pex model flow
-all: netlists layout build/cosim/jacur_sar.so
+all: netlists layout build/cosim/jacur_sar.so build/spice/jacur_sar_cells.spice
 
 CORNER ?= tt
 TEMP ?=

@@ -2,10 +2,13 @@ SAR_RTL   := rtl/jacur_sar.sv
 SAR_COSIM := rtl/jacur_sar_cosim.sv
 SAR_SO    := build/cosim/jacur_sar.so
 SAR_OBJ   := build/cosim/jacur_sar_obj
+SAR_CELLS := build/spice/jacur_sar_cells.spice
+SAR_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SAR_KIT   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: logic sar-cosim sar-lint sar-cosim-deck logic-bench logic-bench-verilator logic-reset logic-selftest logic-flow
+.PHONY: logic sar-cosim sar-lint sar-cosim-deck sar-cells-deck logic-bench logic-bench-verilator logic-reset logic-selftest logic-flow
 
-logic: sar-lint $(SAR_SO) sar-cosim-deck logic-selftest logic-bench logic-reset
+logic: sar-lint $(SAR_SO) sar-cosim-deck sar-cells-deck logic-selftest logic-bench logic-reset
 
 sar-cosim: $(SAR_SO)
 
@@ -30,6 +33,20 @@ sar-lint:
 # The d_cosim deck: prints code = N and lock_us = T, exits non-zero on a miss.
 sar-cosim-deck: $(SAR_SO)
 	bash tests/logic/run_cosim.sh
+
+# GATE-LEVEL NETLIST
+# The SAR as the kit's transistor cells, for decks where the logic's own supply moves.
+# Yosys reads the liberty through a link, because its scripts do not expand PDK_ROOT.
+$(SAR_CELLS): $(SAR_RTL) flow/sar_cells.ys scripts/sar_cells.py
+	@mkdir -p build/spice
+	@rm -f $@ build/spice/jacur_sar_cells.json
+	ln -sfn $(SAR_LIB) build/spice/sar_cells.lib
+	yosys -q -l build/spice/sar_cells.yosys.log flow/sar_cells.ys
+	python3 scripts/sar_cells.py build/spice/jacur_sar_cells.json $(SAR_KIT) $@
+
+# The cells at 1.8 V and tt: prints code = N and lock_us = T for two thresholds.
+sar-cells-deck: $(SAR_CELLS)
+	bash tests/logic/run_cells.sh
 
 logic-selftest: $(SAR_SO)
 	bash tests/logic/selftest.sh
