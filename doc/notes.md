@@ -424,3 +424,36 @@ On the present circuit the rows give the figures below (`signoff sim signoff/jac
 | 2.93 MHz | +0.10 / +0.103 (30) | +0.10 / +0.103 (30) | +0.22 / +0.039 (49) | +0.22 / +0.039 (49) | +0.52 / +0.112 (27) | +0.52 / +0.110 (27) | +0.62 / +0.081 (13) | +0.62 / +0.081 (13) |
 
 At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc. The cal bench at 1.65 V locks codes 49, 11, 27 and 51 at ss_cold, ss_lowrc, fs_cold and ff_highrc, with errors of +0.21, -0.10, +0.51 and -0.21% (`signoff sim signoff/jacur.toml cal --corner ss_cold,ss_lowrc,fs_cold,ff_highrc --at vdd=1.65` at 12f55a8, extracted core).
+
+## SAR on transistor cells
+
+The d_cosim SAR takes its logic levels from bridge parameters, so it cannot see its own supply move. For decks where that supply matters, `make build/spice/jacur_sar_cells.spice` synthesises rtl/jacur_sar.sv with Yosys (flow/sar_cells.ys) on the tt 25 C 1.80 V liberty of sky130_fd_sc_hd, without the probe, lpflow and clkinvlp cells that the stock flow also leaves out. scripts/sar_cells.py then writes the subcircuit jacur_sar_cells from Yosys's JSON netlist. Each cell's pins follow the kit's own .subckt line in sky130_fd_sc_hd.spice, with VPWR and VPB on vdd and VGND and VNB on vss. The script stops with a message on a cell that the kit's SPICE lacks, an unconnected pin or port, an undriven net, a constant or a garbled netlist (tests/benches/test_sar_cells.py).
+
+| Port order of jacur_sar_cells |
+|---|
+| vdd vss clk rst_n cal_req cmp cal_sat cal_done eq cal trim5 trim4 trim3 trim2 trim1 trim0 |
+
+The netlist has 183 cells and 2195 transistors. The 40 flops are 20 dfrtp_1, 19 dfrtn_1 and one dfstp_1 (trim_r[5], which resets to 1), and 56 of the gates are XOR or XNOR cells. No constant is left after mapping, so no conb cell is placed. The netlist has no clock buffer.
+
+tests/logic/sar_cells.sp (`make sar-cells-deck`, part of `make logic`) runs the cells at tt, 27 C and 1.8 V with the inputs and the comparator stand-in of sar_cosim.sp, for THRESH = 37 and then 12. Both lock their code at 132.501 us, against 132.5 us for the d_cosim deck, with cal at 22.5 us, the first eq at 42.5 us and the sixth at 117.5 us. Each run takes about 225 s of CPU (6630 time points), and the whole deck 459 s when it runs alone.
+
+Two hazards were met while building the deck:
+
+- **Clock edges.** With the 20 ns clock edges of sar_cosim.sp (and chgtol=1e-16) the state flops missed SETTLE1 at 22.5 us, and the search stalled. The deck's clock source has 1 ns edges, which pass through the same 1 kohm and 5 fF. OpenSTA on the same netlist (scratch, tt liberty, ideal clock) gives hold slacks of at least 0.37 ns, and still 0.45 ns with a 3 ns clock transition, so the slow edge lies well outside what the liberty describes. A deck that drives this netlist must give its clock pin edges of a few ns at most, or place a kit clock buffer in front of it.
+- **Time step.** With ngspice's default chgtol of 1e-14 C, larger than the charge on a cell's node, the step control took nanosecond steps through the clock edges. The THRESH = 12 run then lost a falling-edge flop's state at 47.5 us and locked 16. The deck sets chgtol=1e-16. 1e-15 gave the same codes and lock times in two thirds of the time.
+
+### Supply dips with the code locked
+
+We dipped the cells' supply (VPWR and VPB) after the lock while clk, rst_n and cal_req stayed high from a steady 1.8 V source through their 1 kohm (scratch decks built on sar_cells.sp, chgtol=1e-15, THRESH = 37). The clock stopped high after its rising edge at 142.5 us. The supply fell to 1.0 V at 145 us and to 0.6 V at 172 us, with 1 us edges and 20 us at the low level each time. The clock then ran again for a falling, a rising and a falling edge (197.5 to 207.5 us). We compared all 40 flop outputs, the code and cal_done before the first dip (144 us), after each dip (170 and 197 us) and after the edges (209.9 us).
+
+| Corner | Lock | Code before, after 1.0 V, after 0.6 V, after edges | cal_done | Flops that changed | Supply current at 1.8, 1.0, 0.6 V | CPU time |
+|---|---|---|---|---|---|---|
+| tt, 27 C | 132.501 us | 37, 37, 37, 37 | high at every check | none | 2.5, 0.9, 0.55 nA | 208 s |
+| ss, -40 C | 132.501 us | 37, 37, 37, 37 | high at every check | none | 2.4, 0.9, 0.24 nA | 208 s |
+| ff, 125 C | 132.501 us | 37, 37, 37, 37 | high at every check | none | 174, 58, 34 nA | 185 s |
+| fs, -40 C | 132.501 us | 37, 37, 37, 37 | high at every check | none | 2.4, 0.9, 0.54 nA | 206 s |
+| sf, 125 C | 132.501 us | 37, 37, 37, 37 | high at every check | none | 33, 17, 11 nA | 160 s |
+
+No corner lost state. At 0.6 V every flop output stayed within 0.03% of the dipped supply's rails, and with the clock held high no edge reached the flops while the supply was low. eq and cal stayed below 3 mV through both dips. The currents are averaged over time with the clock stopped, so they are the cells' leakage. The CPU time is that of a whole 210 us run, with two runs at once (sf ran alone).
+
+Not run: dips with the clock running, dips below 0.6 V or shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch.
