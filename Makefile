@@ -5,7 +5,7 @@ CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_t
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-.PHONY: all netlists sim tc crossings plots plots-draw ripple ripple-draw test unit layout layout-png drc lvs pex model flow
+.PHONY: all netlists sim tc crossings plots plots-draw ripple ripple-draw dip dip-draw test unit layout layout-png drc lvs pex model flow
 all: netlists layout build/cosim/jacur_sar.so build/spice/jacur_sar_cells.spice
 
 CORNER ?= tt
@@ -118,6 +118,35 @@ ripple: all $(VENV)/plots.stamp
 
 ripple-draw: $(VENV)/plots.stamp
 	$(RIPPLE_DRAW)
+
+# SUPPLY DIPS
+# Both dip benches (the SAR through d_cosim, and as transistor cells) at the seven sign-off corners in one run
+# outside CI, then a table of code, recovery and overshoot (dip_table.md in the run) and doc/plot_dip.png, drawn
+# for the bench DIP_BENCH at tt and at the corner with the largest recovery error after the 0.6 V dip. dip_run.txt
+# records the command and the commit as plots_run.txt does; make dip-draw redraws from the last run. The cells
+# bench takes about 12 CPU minutes a corner. DIP_BENCHES=dip_recovery DIP_BENCH=dip_recovery keeps to the d_cosim bench.
+DIP_BENCHES ?= dip dip_recovery
+DIP_BENCH ?= dip
+DIP_JOBS ?= 8
+DIP_SIM = signoff sim signoff/jacur.toml $(DIP_BENCHES) --corner $(PLOTS_CORNERS) -j $(DIP_JOBS) --out build/dip/run
+DIP_DRAW = $(VENV)/bin/python3 scripts/dip_plot.py build/dip/run --corners $(PLOTS_CORNERS) --benches $(DIP_BENCHES) \
+  --bench $(DIP_BENCH)
+
+dip: all $(VENV)/plots.stamp
+	@commit=$$(python3 scripts/plots.py --tree-commit) || exit 1; \
+	start=$$(date +%s); \
+	echo "$(DIP_SIM)"; \
+	$(DIP_SIM); status=$$?; \
+	echo "make dip: signoff sim took $$(( $$(date +%s) - start )) s"; \
+	if [ -d build/dip/run ]; then \
+	  printf 'command = %s\ncommit = %s\n' "$(DIP_SIM)" "$$commit" >build/dip/run/dip_run.txt; fi; \
+	$(DIP_DRAW) || exit 1; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make dip: signoff sim exited $$status: a run failed or a row was missed (above)"; fi; \
+	exit $$status
+
+dip-draw: $(VENV)/plots.stamp
+	$(DIP_DRAW)
 
 # DRAWN CORE
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
