@@ -2,7 +2,8 @@
 * Driven from the parameter vdd, not from the supply node, so that the supply's ramp, ripple or dips
 * reach the circuit through its supply pin alone. clock_pulses = 0 runs the clock throughout.
 .param clock_pulses = 0
-vclk clk_src 0 pulse(0 {vdd} 2.5u 20n 20n 4.98u 10u {clock_pulses})
+.param clock_edge = 20n
+vclk clk_src 0 pulse(0 {vdd} 2.5u {clock_edge} {clock_edge} {5u - clock_edge} 10u {clock_pulses})
 vrst rst_src 0 pwl(0 0 10u 0 10.02u {vdd})
 vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
 rclk clk_src clk 1k
