@@ -212,7 +212,7 @@ These cases were found by running the signed-off benches outside CI on the extra
 Review of the supply ripple plan
 --------------------------------
 
-A review of the signed-off circuit found that 50 mV of ripple near the clock frequency left the calibration at +2.3% at fs_cold. The plan then gained its section on supply ripple and supply dips, which was reviewed against the whole plan, the as-built netlists, the SAR and the datasheet. The cases on ripple are below. P4, the code's hold through a supply dip, is not built yet and is listed in signoff/pending.
+A review of the signed-off circuit found that 50 mV of ripple near the clock frequency left the calibration at +2.3% at fs_cold. The plan then gained its section on supply ripple and supply dips, which was reviewed against the whole plan, the as-built netlists, the SAR and the datasheet. The cases on ripple and on supply dips are below.
 
 .. list-table::
    :header-rows: 1
@@ -238,6 +238,11 @@ A review of the signed-off circuit found that 50 mV of ripple near the clock fre
      - major
      - CI runs the ripple decks at the two frequencies where |Y|·|H| of the built circuit peaks (43 kHz and 141 kHz, not locked to the clock), each at two start phases 90 degrees apart. The sweep from 10 kHz to 3 MHz is a make target whose results are recorded.
      - ripple_shift_cal, ripple_error_cal and ripple_shift_lock at every corner, and make ripple (design notes).
+   * - P4
+     - The dip's code hold could not fail. The SAR ran behind d_cosim, whose bridges take the parameter vdd and not the supply node, so no dip reached the code. cal_done also stays high through a dip, while iout falls and then overshoots to about twice its value, against a pin table that called iout valid whenever cal_done is high.
+     - major
+     - The dip bench runs the SAR as its synthesised netlist of sky130_fd_sc_hd transistor cells (generated from the RTL at build time), powered from the dipping supply, with rst_n and cal_req held high from the always-on domain. The overshoot came from the start-up's pull-down, which held the gate line down after the supply returned until node A caught up. At L=20 it no longer overshoots the gate line (design notes, Supply dips). The pin table makes iout valid 20 us after the supply is back above 1.7 V.
+     - dip_recovery_1v0 and dip_recovery_0v6 at every corner (SAR through d_cosim), and the dip bench with the SAR as cells (dip_code_held, its code against the cal bench's, and its own recovery rows) at the corners listed in signoff/jacur.toml. make dip runs both at the seven corners.
    * - P5
      - Ripple was missing from the error and headroom budgets. At 10 kHz neither window averages, and the troughs of 50 mV on 1.7 V reach 1.65 V.
      - major

@@ -31,11 +31,11 @@ The figures above are those of the characteristics table, which names its runs.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
-| iout | out | 2.0 uA sourced into the load, valid while cal_done is high |
+| iout | out | 2.0 uA sourced into the load, valid while cal_done is high, and from 20 us after the supply is back above 1.7 V after a dip below it |
 | iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock |
-| rst_n | in | asynchronous reset, active low |
-| cal_req | in | a rising edge starts one calibration, synchronised by two flops |
+| rst_n | in | asynchronous reset, active low; driven from the always-on domain, so that it stays high through a supply dip |
+| cal_req | in | a rising edge starts one calibration, synchronised by two flops; driven from the always-on domain and held high after it |
 | cal_done | out | code locked, output steered to iout |
 | cal_sat | out | the search ended at code 0 or 63 |
 | trim[5:0] | out | locked code |

@@ -433,6 +433,31 @@ On the present circuit the rows give the figures below (`signoff sim signoff/jac
 
 At 1.65 V, the trough of 50 mV of ripple on 1.7 V, the shield has 0.30 V (ss_lowrc), 0.33 V (ss_cold) and 0.37 V (fs_cold) across it, and the copy's cascodes 0.11, 0.09 and 0.10 V, which is 4.4 VT or more at -40 C (scratch operating points of the extracted core at 12f55a8). The output diode keeps 0.30 V of VSD at ss_lowrc. The cal bench at 1.65 V locks codes 49, 11, 27 and 51 at ss_cold, ss_lowrc, fs_cold and ff_highrc, with errors of +0.21, -0.10, +0.51 and -0.21% (`signoff sim signoff/jacur.toml cal --corner ss_cold,ss_lowrc,fs_cold,ff_highrc --at vdd=1.65` at 12f55a8, extracted core).
 
+## Supply dips
+
+A dip of the supply after the lock is a start-up from a partly charged state. We traced it with a scratch copy of the cal deck whose supply fell to 0.6 V or 1.0 V at 140 us for 20 us, with 1 us edges (extracted core, SAR through d_cosim, the seven sign-off corners, circuit of 94f53f4). At ff_highrc after the 0.6 V dip the sequence was:
+
+- During the dip both cores stop. The start-up's sense device sees node A near 0 V, and its pull-down (W=1 L=2) holds the gate line vgp at ground.
+- When the supply returns, vgp rises with it through the 5 pF compensation capacitor and the cores' gate area, to 0.80 V against its operating 0.79 V. The pull-down is still on, because node A lags: it carries the op-amp's input pair (W=28 L=14, two units, about 6 pF) and charges from the core current. At L=2 the pull-down sinks about 55 uA at 1.7 V of gate, and it took vgp 150 mV below its operating value within 0.2 us.
+- The op-amp then pulls vgp back at its slew rate, about 0.2 uA of its fold current into some 25 pF, 0.04 V/us. For about 4 us both cores run at up to twice their current, node B rises to 1.04 V and the sum node rises by 75 mV.
+- The output mirror follows the sum. Its gate line vgo carries about 60 pF of gate (218 units of W=2 L=16) on the 0.93 uA of its diode, a time constant near 3 us, and the cascode line vco recovers at a similar rate. The output peaked at 1.7 to 2.2 times its value and took 10 to 15 us more to settle.
+
+The pull-down is now L=20 (W=1). It sinks about 6 uA at 1.7 V of gate, so vgp moves at about 0.24 V/us and the op-amp takes over as node A comes up. At ff_highrc the peak after the 0.6 V dip fell from +88% to +0.7%. With `signoff sim signoff/jacur.toml startup settle cal` at the seven corners (8faeb72), the start-up rows still hold (worst 99.92% of the operating current after the fast ramp against at least 90%, where it was 99.996%), the settle row reads at most 0.0003%, and the cal bench locks the same codes at the same time. Its errors moved by at most 0.0033% (ff_highrc), at the hot corners only, where the longer pull-down leaks less onto vgp. The core grew by 18 um in one column, to 157,990 um² (`signoff run signoff/jacur_core.toml`, DRC and LVS clean).
+
+| Corner | 0.6 V dip, peak before / after (%) | 0.6 V dip, 20 us after the return, before / after (%) | 1.0 V dip, peak before / after (%) |
+|---|---|---|---|
+| tt | +115.9 / +0.17 | -0.01 / +0.05 | +33.2 / +0.02 |
+| ss_cold | +73.1 / 0.0 | +0.02 / -0.07 | +107.3 / +8.5 |
+| ff_hot | +78.6 / +1.0 | +0.10 / +0.09 | +33.2 / +33.2 |
+| ss_lowrc | +46.0 / 0.0 | 0.00 / 0.00 | +61.5 / +2.3 |
+| ff_highrc | +88.3 / +0.72 | +0.71 / +0.38 | +40.8 / +40.8 |
+| fs_cold | +70.4 / 0.0 | 0.00 / -0.01 | +79.9 / +6.4 |
+| fs_hot | +89.5 / +1.26 | +0.28 / +0.17 | +42.7 / +42.7 |
+
+Peaks in this table are taken from the end of the dip onwards, edge included, and the 20 us point from the end of the rise (scratch probe deck at 94f53f4 and at 8faeb72). The dip benches read the overshoot only from the moment the supply is back above 1.7 V.
+
+What is left is slow by design. The core loops cross unity gain near 35 kHz, a settling time constant of 3 to 4 us, and vgo adds its own 3 us. At ff_hot, ff_highrc and fs_hot the cores keep running through a 1.0 V dip, and the overshoot is vgo lagging the 1 us supply edge by about 9 mV, +16% as the supply passes 1.7 V, which decays with vgo's time constant. A faster vgo needs a larger share of the output current in its diode or a buffered gate line, and both move the trim's calibration. Neither was needed for the 1% limit.
+
 ## Bench run time
 
 Most of the time of the tc, line, model and trim_legs benches goes into operating points of the rig. Newton failed at nearly every point, both from the previous point of a sweep and from the junction guesses (33 of the 34 points of the tc sweep at tt), so each point ran two failed attempts of 50 and 100 iterations before dynamic gmin stepping. Gmin stepping clears the node voltages and device states before it starts, so a point that needed it gives the same solution with or without the failed attempts. We made these cuts, and none of them changes a condition, a sample or a row:
