@@ -12,7 +12,9 @@ xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 
 .include $ROOT/benches/cal_readout.spice
 
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
-.tran 50n 150u uic
+* The step is capped at 250 ns, not at the 50 ns print step: it halves the time points and gives the same codes,
+* lock times and errors at the seven corners and under mismatch.
+.tran 50n 150u 0 250n uic
 
 .control
 run

@@ -14,6 +14,7 @@ TRIP_RANGE = (-4e-9, 24e-9)  # test current at the locked code, ends of the bise
 TRIP_STEPS = 12  # halvings: 7 pA, 4 ppm of the reference
 EQ_RELEASE = 5e-6  # eq falls in the rig's transients (teq), s
 DECISION = 10e-6  # eq low to the comparator's sample, a whole 100 kHz period, s
+TRIP_MAX_STEP = 250e-9  # largest step of the trip transients, which the 20 ns print step capped before, s
 TC_SWEEP = (-40, 125, 5)  # C, as jacur_model_run.sv steps it
 # The cubics of the cores and the weights are fitted on a grid that falls between the comparison's points,
 # so the comparison tests them where they were not fitted. The fit reaches to 2.5 C of either end.
@@ -333,7 +334,7 @@ alter vcode dc = $&code
 while halvings < {TRIP_STEPS}
   let middle = (low + high) / 2
   alter itest dc = $&middle
-  tran 20n {stop:g}
+  tran 20n {stop:g} 0 {TRIP_MAX_STEP:g}
   meas tran level find v(cmp) at={sample:g}
   meas tran pin find v(iref) at={sample:g}
   if level > {vdd / 2}
@@ -354,13 +355,13 @@ end
 * each end was simulated by a halving unless it is still an end of TRIP_RANGE
 if done_low < 0.5
   alter itest dc = $&low
-  tran 20n {stop:g}
+  tran 20n {stop:g} 0 {TRIP_MAX_STEP:g}
   meas tran level_low find v(cmp) at={sample:g}
   meas tran pin_low find v(iref) at={sample:g}
 end
 if done_high < 0.5
   alter itest dc = $&high
-  tran 20n {stop:g}
+  tran 20n {stop:g} 0 {TRIP_MAX_STEP:g}
   meas tran level_high find v(cmp) at={sample:g}
   meas tran pin_high find v(iref) at={sample:g}
 end

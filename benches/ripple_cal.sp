@@ -22,9 +22,10 @@
 .param quiet_from = {stop_time + 20u}
 .param end_time = {quiet_from + window}
 
-* The step keeps at least 40 points a ripple period: at 1 MHz, 20 points read the mean shift 5% larger.
-* Below 500 kHz it stays at the cal bench's 50 ns, because 100 and 200 ns at 63 kHz saved no time.
+* The largest step keeps at least 40 points a ripple period: at 1 MHz, 20 points read the mean shift 5%
+* larger. Below 100 kHz it is the cal bench's 250 ns.
 .param step = {min(50n, period/40)}
+.param max_step = {min(250n, period/40)}
 
 .csparam ripple_from = {stop_time - window}
 .csparam ripple_to = stop_time
@@ -45,7 +46,7 @@ xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 
 
 .include $ROOT/benches/cal_readout.spice
 
-.tran {step} {end_time} uic
+.tran {step} {end_time} 0 {max_step} uic
 
 .control
 run

@@ -25,9 +25,10 @@
 .param second_from = {second_start + 20u}
 .param second_to = {second_from + second_periods/ripple_second_hz}
 
-* The step keeps at least 40 points a period of either ripple: at 1 MHz, 20 points read the mean shift 5%
-* larger. It is never above the cal bench's 50 ns, because larger steps saved no time in ripple_cal.
+* The largest step keeps at least 40 points a period of either ripple: at 1 MHz, 20 points read the mean
+* shift 5% larger. It is never above the cal bench's 250 ns.
 .param step = {min(50n, 1/(40*max(ripple_hz, ripple_second_hz)))}
+.param max_step = {min(250n, 1/(40*max(ripple_hz, ripple_second_hz)))}
 
 .csparam first_hz = ripple_hz
 .csparam first_from = first_from
@@ -50,7 +51,7 @@ xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 
 
 .include $ROOT/benches/cal_readout.spice
 
-.tran {step} {second_to} uic
+.tran {step} {second_to} 0 {max_step} uic
 
 .control
 run

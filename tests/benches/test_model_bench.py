@@ -355,7 +355,7 @@ class CalBody(unittest.TestCase):
         self.assertIn("bcode trim_code 0", body)
         self.assertNotIn(".include", body.lower())
         self.assertIn(f'simulation="{root}/build/cosim/jacur_sar.so"', body)
-        self.assertIn(".tran 50n 150u uic", body)
+        self.assertIn(".tran 50n 150u 0 250n uic", body)
         self.assertNotIn("$ROOT", body)
         self.assertFalse(body.rstrip().lower().endswith(".end"))
 
@@ -401,7 +401,7 @@ class Decks(unittest.TestCase):
 
     def test_bracket_ends_rerun_only_if_no_halving_reached_them(self):
         blocks = model_bench.blocks_body(1.8)
-        self.assertEqual(blocks.count("tran 20n 1.52e-05\n"), 3)
+        self.assertEqual(blocks.count("tran 20n 1.52e-05 0 2.5e-07\n"), 3)
         self.assertIn("if done_low < 0.5\n", blocks)
         self.assertIn("if done_high < 0.5\n", blocks)
         self.assertIn('echo "trip $&low $&level_low $&pin_low"', blocks)

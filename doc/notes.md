@@ -452,6 +452,18 @@ Compiling the model in Icarus takes milliseconds, so the three compiles of a mod
 
 The times are the mean wall time of a run at the seven corners of `signoff sim signoff/jacur.toml tc line trim_legs model --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot --samples 0 -j 2`, run before and after the cuts. Every figure that these runs print, and the mismatch figures of `signoff sim signoff/jacur.toml tc --corner tt,fs_hot --samples 4 -j 2`, came out equal to the last printed digit, except the tempco at fs_cold, which went from 32.263 to 32.264 ppm/C. That sweep and four others had one or two points that moved, by 7e-7 of their value at most, where a direct Newton attempt had converged before.
 
+The calibration decks and the model bench's trip transients gave ngspice no maximum step, so it took the print step as one (50 ns in the cal decks, 20 ns in the trips), even while the circuit sat still between clock edges. Each `.tran` now sets a maximum step of 250 ns, which halves the time points of a cal run (4280 to 2171 at tt) and takes the trip search at tt, with its operating points, from 47040 to 31898 iterations. The ripple decks cap it at a fortieth of the ripple period, so that they keep 40 points a period (ripple_lock takes 177 ns from its 141 kHz ripple). A cap of 500 ns or 1 us took off 5% more iterations of a cal run at most, so it was left at 250 ns.
+
+| Deck | Runs in CI | Before (s a run) | After (s a run) | CPU saved in CI (s) |
+|---|---|---|---|---|
+| cal | 7 | 23.0 | 17.5 | 39 |
+| cal_mismatch | 80 | 23.6 | 17.9 | 456 |
+| model | 7 | 187 | 144 | 302 |
+| ripple_cal | 28 | 36.1 | 26.1 | 280 |
+| ripple_lock | 7 | 35.9 | 23.7 | 85 |
+
+The cal, model and ripple times were taken at tt with the old and the new deck running side by side, so that both saw the same load. cal and model were timed through `signoff sim`, the ripple decks with ngspice alone on the run's deck (ripple_cal at 43 kHz, mean of both phases). cal_mismatch gives the mean of its 80 runs, before and after, each at `-j 3`. The saving in CI is about 1160 s of CPU, or 19 minutes. The mean times of the seven-corner runs at `-j 3`, which shared the machine with other work, show less for the model bench (139 to 131 s), so its saving is the least certain figure here. Every code and lock time came out equal in `signoff sim signoff/jacur.toml cal ripple_lock model --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot --samples 0`, in `signoff sim signoff/jacur.toml cal_mismatch --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16` and in the ripple_cal rows at tt and fs_cold. The figures of the cal, cal_mismatch and model benches were equal to the last printed digit. The ripple shifts moved by 0.003% of the output at most (ripple_lock at ss_lowrc, -0.0011 to +0.0018%), against a limit of 0.5%, and the ripple_cal error at fs_cold moved from 0.52375 to 0.5238%.
+
 ## SAR on transistor cells
 
 The d_cosim SAR takes its logic levels from bridge parameters, so it cannot see its own supply move. For decks where that supply matters, `make build/spice/jacur_sar_cells.spice` synthesises rtl/jacur_sar.sv with Yosys (flow/sar_cells.ys) on the tt 25 C 1.80 V liberty of sky130_fd_sc_hd, without the probe, lpflow and clkinvlp cells that the stock flow also leaves out. scripts/sar_cells.py then writes the subcircuit jacur_sar_cells from Yosys's JSON netlist. Each cell's pins follow the kit's own .subckt line in sky130_fd_sc_hd.spice, with VPWR and VPB on vdd and VGND and VNB on vss. The script stops with a message on a cell that the kit's SPICE lacks, an unconnected pin or port, an undriven net, a constant or a garbled netlist (tests/benches/test_sar_cells.py).
