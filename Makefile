@@ -56,7 +56,7 @@ flow: logic-flow
 # each block's shortest bench once at the crossings beyond the sign-off corners, outside CI
 CROSSINGS := ss_cold_hv,ff_hot_lv,sf_cold,sf_cold_hv,sf_hot,sf_hot_lv,fs_cold_hv,fs_hot_lv
 crossings: all
-	signoff sim scripts/crossings.toml cal stb startup offset tc psrr --corner $(CROSSINGS) --samples 8 -j 8 --out build/crossings
+	signoff sim scripts/crossings.toml cal stb startup offset tc psrr dip_recovery --corner $(CROSSINGS) --samples 8 -j 8 --out build/crossings
 
 # DATASHEET PLOTS
 # One named run of the datasheet's benches at the seven sign-off corners, then small PNGs in doc/ drawn from it alone.

@@ -20,7 +20,8 @@ let lock_read = first_fall - 1u
 foreach name lock_s first_before second_before first_high first_low first_peak second_high second_low second_peak code code_first code_second done done_first done_second
   let $name = 1e30
 end
-meas tran lock_s when v(cal_done)=v(half) rise=1
+* from cal_req's rise: the cells' outputs can cross half the supply early in its ramp
+meas tran lock_s when v(cal_done)=v(half) rise=1 from=12u
 meas tran first_before avg iout from=$&first_before_from to=$&first_fall
 meas tran second_before avg iout from=$&second_before_from to=$&second_fall
 meas tran first_high max iout from=$&first_from to=$&first_to

@@ -242,7 +242,7 @@ A review of the signed-off circuit found that 50 mV of ripple near the clock fre
      - The dip's code hold could not fail. The SAR ran behind d_cosim, whose bridges take the parameter vdd and not the supply node, so no dip reached the code. cal_done also stays high through a dip, while iout falls and then overshoots to about twice its value, against a pin table that called iout valid whenever cal_done is high.
      - major
      - The dip bench runs the SAR as its synthesised netlist of sky130_fd_sc_hd transistor cells (generated from the RTL at build time), powered from the dipping supply, with rst_n and cal_req held high from the always-on domain. The overshoot came from the start-up's pull-down, which held the gate line down after the supply returned until node A caught up. At L=20 it no longer overshoots the gate line (design notes, Supply dips). The pin table makes iout valid 20 us after the supply is back above 1.7 V.
-     - dip_recovery_1v0 and dip_recovery_0v6 at every corner (SAR through d_cosim), and the dip bench with the SAR as cells (dip_code_held, its code against the cal bench's, and its own recovery rows) at the corners listed in signoff/jacur.toml. make dip runs both at the seven corners.
+     - dip_recovery_1v0 and dip_recovery_0v6 at every corner (SAR through d_cosim), and the dip bench with the SAR as cells (dip_code_held, dip_code_vs_cal and its own recovery rows) at ss_cold and ff_hot, where CI can afford its 8 CPU minutes a run. make dip runs both at the seven corners.
    * - P5
      - Ripple was missing from the error and headroom budgets. At 10 kHz neither window averages, and the troughs of 50 mV on 1.7 V reach 1.65 V.
      - major

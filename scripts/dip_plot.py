@@ -12,6 +12,7 @@ RECORD = "dip_run.txt"
 TABLE = "dip_table.md"
 RAW = "jacur_dip.raw"
 FIGURES = ("code", "lock_us", "recovery_1v0_pct", "recovery_0v6_pct", "overshoot_1v0_pct", "overshoot_0v6_pct")
+LOGS = {"dip": "dip_cells.log"}  # the dip bench's script runs the cells deck under this log; decks print in run.log
 BEFORE = ("first_before", "second_before")  # the deck's mean output over the 5 us before each dip
 DIPS = ("1.0 V", "0.6 V")
 RECOVERY_LIMIT = 1.0  # dip_recovery_1v0 and dip_recovery_0v6, %
@@ -30,13 +31,17 @@ class Result:
 
 # THE RUN
 
+def log_name(bench):
+    return LOGS.get(bench, "run.log")
+
+
 def collect(run, benches, corners):
     """Every bench at every corner, each with its figures; a missing folder, raw file or figure fails."""
     results = []
     for bench in benches:
         for corner, folder in plots.pick_corners(run, bench, corners):
             plots.need_file(folder / RAW, f"waveforms of the {bench} bench")
-            figures = {name: plots.figure(folder / "run.log", name) for name in FIGURES}
+            figures = {name: plots.figure(folder / log_name(bench), name) for name in FIGURES}
             results.append(Result(bench, corner, folder, figures))
     return results
 
@@ -191,7 +196,7 @@ def plot(shown, bench, out, footnote):
 def column(result, note):
     waves = read_dip(result.folder / RAW)
     dip_times = dips(result.folder / RAW, waves["time_us"], waves["vdd"])
-    befores = [plots.figure(result.folder / "run.log", name) * 1e6 for name in BEFORE]
+    befores = [plots.figure(result.folder / log_name(result.bench), name) * 1e6 for name in BEFORE]
     figures = result.figures
     title = (f"{result.corner}{note}, code {figures['code']:.0f}\nrecovery {figures['recovery_1v0_pct']:+.3f} % "
              f"after 1.0 V, {figures['recovery_0v6_pct']:+.3f} % after 0.6 V")

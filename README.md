@@ -100,7 +100,7 @@ Designer runs:
 | `make logic` | lint, d_cosim deck, deck of the SAR as the kit's transistor cells (about 8 CPU minutes), self-checking bench and reset test of the SAR |
 | `make ripple` | the calibration under 50 mV of supply ripple at 16 frequencies from 10.3 kHz to 2.93 MHz, start phases of 0 and 90 degrees, at tt, ss_cold, fs_cold and ff_hot, in build/ripple/run, then its table (ripple_table.md in the run) and doc/plot_ripple.png (128 runs, 16 minutes at RIPPLE_JOBS=7 on this machine) |
 | `make dip` | both dip benches (dip_recovery with the SAR through d_cosim, dip with the SAR as the kit's transistor cells) at the seven sign-off corners in build/dip/run: a calibration, then 20 us supply dips to 1.0 V and 0.6 V; then their table (dip_table.md in the run) and doc/plot_dip.png at tt and the corner of the largest recovery error |
-| `make crossings` | cal, stb, startup, offset, tc and psrr at eight crossings beyond the sign-off corners, eight fixed-seed samples where a bench has mismatch, in build/crossings (12 minutes on 8 cores) |
+| `make crossings` | cal, stb, startup, offset, tc, psrr and dip_recovery at eight crossings beyond the sign-off corners, eight fixed-seed samples where a bench has mismatch, in build/crossings (12 minutes on 8 cores) |
 
 CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs picks fs_cold) with its resistor and capacitor corner. TEMP must lie in -40 to 125 C and VDD in 1.7 to 1.95 V. `make layout` draws the core (both cores, their op-amps and start-ups, and the a:b summing mirror) with a Magic script that places the kit's own device generators. `make drc`, `make lvs` and `make pex` check it through signoff (KLayout and Magic DRC, netgen LVS, Magic extraction), and `make layout-png` redraws the picture below. `make model` and `make plots` put matplotlib from PyPI, pinned in scripts/plot-requirements.txt, into build/venv; scripts/datasheet.toml adds the noise bench (an estimate from small-signal .noise) to the sign-off configuration, and CI does not run it. The PSRR bench (an estimate from .ac) is part of the sign-off configuration, because its rejection weighted by the decision window is a row. `build/venv/bin/python3 scripts/plots.py FOLDER --only tc --doc DIR --command 'signoff sim ...'` draws from a run made by hand, such as one bench at one corner.
 
