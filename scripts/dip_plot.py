@@ -214,14 +214,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run = Path(args.run)
-        if not run.is_dir():
-            raise plots.PlotError(f"{run}: no such run folder (make dip)")
-        if (run / RECORD).is_file():
-            record = plots.read_record(run / RECORD)
-        elif args.command:
-            record = {"command": args.command, "commit": plots.tree_commit()}
-        else:
-            raise plots.PlotError(f"{run / RECORD}: missing; for a run not made by make dip, give --command 'signoff sim ...'")
+        record = plots.run_record(run, RECORD, args.command, "dip")
         corners = [corner for corner in args.corners.split(",") if corner]
         if plots.TYPICAL not in corners:
             raise plots.PlotError(f"--corners {args.corners!r}: the plot needs {plots.TYPICAL}")

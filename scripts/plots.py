@@ -54,6 +54,17 @@ def read_record(path):
     return record
 
 
+def run_record(run, record, command, target):
+    """The command and commit of a run folder: its record, or the command given with the tree's commit."""
+    if not run.is_dir():
+        raise PlotError(f"{run}: no such run folder (make {target})")
+    if (run / record).is_file():
+        return read_record(run / record)
+    if command:
+        return {"command": command, "commit": tree_commit()}
+    raise PlotError(f"{run / record}: missing; for a run not made by make {target}, give --command 'signoff sim ...'")
+
+
 def corner_folders(run, bench):
     """Each corner's folder of a bench in the run, by corner name."""
     folder = Path(run) / "spec" / bench

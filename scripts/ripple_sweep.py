@@ -204,14 +204,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         run = Path(args.run)
-        if not run.is_dir():
-            raise plots.PlotError(f"{run}: no such run folder (make ripple)")
-        if (run / RECORD).is_file():
-            record = plots.read_record(run / RECORD)
-        elif args.command:
-            record = {"command": args.command, "commit": plots.tree_commit()}
-        else:
-            raise plots.PlotError(f"{run / RECORD}: missing; for a run not made by make ripple, give --command 'signoff sim ...'")
+        record = plots.run_record(run, RECORD, args.command, "ripple")
         corners = [corner for corner in args.corners.split(",") if corner]
         if not corners:
             raise plots.PlotError("--corners: none given")
