@@ -7,8 +7,8 @@ xanalog vdd vss iref iout cmp sar_eq sar_cal sar_trim5 sar_trim4 sar_trim3 sar_t
 
 * SAR LOGIC
 * Powered from the chip's own supply, so that a dip reaches its flops. The clock pins take clk directly and
-* need edges of a few ns: on 20 ns edges the bare flops stalled, and a clkbuf_16 in front of them
-* switched twice on a falling edge.
+* need edges of a few ns: on 20 ns edges the bare flops stalled, and with a clkbuf_16 in front of them
+* state flops still moved on a falling edge.
 xsar vdd vss clk rst_n cal_req cmp cal_sat cal_done sar_eq sar_cal sar_trim5 sar_trim4 sar_trim3 sar_trim2
 + sar_trim1 sar_trim0 jacur_sar_cells
 .ends jacur_cells

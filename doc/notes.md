@@ -456,14 +456,14 @@ The pull-down is now L=20 (W=1). It sinks about 6 uA at 1.7 V of gate, so vgp mo
 
 Peaks in this table are taken from the end of the dip onwards, edge included, and the 20 us point from the end of the rise (scratch probe deck at 94f53f4 and at 8faeb72). The dip benches read the overshoot only from the moment the supply is back above 1.7 V.
 
-What is left is slow by design. The core loops cross unity gain near 35 kHz, a settling time constant of 3 to 4 us, and vgo adds its own 3 us. At ff_hot, ff_highrc and fs_hot the cores keep running through a 1.0 V dip, and the overshoot is vgo lagging the 1 us supply edge by about 9 mV, +16% as the supply passes 1.7 V, which decays with vgo's time constant. A faster vgo needs a larger share of the output current in its diode or a buffered gate line, and both move the trim's calibration. Neither was needed for the 1% limit.
+What is left is slow by design. The core loops cross unity gain near 35 kHz, a settling time constant of 3 to 4 us, and vgo adds its own 3 us. At ff_hot, ff_highrc and fs_hot the cores keep running through a 1.0 V dip, and the overshoot is vgo lagging the 1 us supply edge by about 9 mV (ff_hot), +15.6 to +18.3% as the supply passes 1.7 V in the dip benches, which decays with vgo's time constant. A faster vgo needs a larger share of the output current in its diode or a buffered gate line, and both move the trim's calibration. Neither was needed for the 1% limit.
 
 ### The dip benches
 
 benches/dip_recovery.sp calibrates the whole circuit with the SAR through d_cosim and then dips the supply to 1.0 V at 140 us and to 0.6 V at 190 us, each for 20 us with 1 us edges. It reads the output 20 to 25 us after the supply is back above 1.7 V, against its mean over the 5 us before each dip, and it takes about 30 s a run. The cells deck (benches/dip.sp) runs the same supply, rig and measures (benches/dip_rig.spice and dip_measures.spice) on jacur_cells, whose SAR is the cell netlist described under SAR on transistor cells, on the dipping supply, and it prints how many of the readings after the dips found the code or cal_done changed. In both, rst_n and cal_req stay high and the clock stops low after the pulse that locks the code, as in sleep. Three things were needed before the cells locked the cal bench's code:
 
-- The clock pins need fast edges. With the rig's 20 ns edges the bare flops stalled, as in the logic deck, and a clkbuf_16 put in front of them switched twice on a falling edge, so that rising-edge state flops moved at 37.5 us, the first bit was decided 10 us early and the search locked 32 at 117.5 us (scratch run at tt). The dip bench sets the rig's clock_edge to 1 ns.
-- The cal bench's logic cannot run beside the cells. With the d_cosim SAR watching the same clock and comparator, a cell flop changed state while its clock was steady, at the moment the d_cosim input bridge switched. So the dip bench is a short script (benches/dip_pair.py) that runs dip_recovery's deck, whose d_cosim SAR is the cal bench's logic on the same rig, and then the cells deck in a separate ngspice run, and prints the difference of their codes.
+- The clock pins need fast edges. With the rig's 20 ns edges the bare flops stalled, as in the logic deck. With a clkbuf_16 in front of them, rising-edge state flops still moved on the falling edge at 37.5 us, the first bit was decided 10 us early and the search locked 32 at 117.5 us (scratch run at tt, cause not traced further). The cells deck sets the rig's clock_edge to 1 ns, and the flops take clk directly.
+- The cal bench's logic cannot run beside the cells. With the d_cosim SAR watching the same clock and comparator, a cell flop changed state while its clock was steady, within a nanosecond of the moment when the clock crossed the d_cosim input bridge's threshold. Without the d_cosim SAR the same deck held that flop (scratch runs at tt). So the dip bench is a short script (benches/dip_pair.py) that runs dip_recovery's deck, whose d_cosim SAR is the cal bench's logic on the same rig, and then the cells deck in a separate ngspice run, and prints the difference of their codes.
 - chgtol=1e-15. At tt, 1e-15 and 1e-16 gave the same code and lock time, recovery figures within 0.001% and overshoots within 0.007% (scratch runs), in 7.4 and 12 minutes.
 
 ## Bench run time
