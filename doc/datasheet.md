@@ -74,6 +74,7 @@ Unless noted, each figure gives the least, the typical (tt) and the greatest val
 - model: the real-number model, from the run of `make model` at commit 5025122, except the two rows against the transistors, which come from the sign-off run
 - estimate: a small-signal analysis (.noise or .ac), from the run of `make plots` named below or, for the supply rejection, from the psrr bench of the sign-off run, core extracted
 - RTL: the SAR's RTL, or its netlist from the stock flow
+- extracted (dip): as extracted, with the SAR as its synthesised netlist of the kit's transistor cells, from the run of `make dip` at commit 08b8112 (`signoff sim signoff/jacur.toml dip dip_recovery` at the seven corners, 675 s on 8 cores)
 
 | Corner | Process | vdd | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -100,6 +101,11 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 | Shift of the output under supply ripple | 50 mV at 43 and 141 kHz, start phases of 0 and 90 deg, calibrated under ripple, then the ripple stopped, seven corners | -0.003 | -0.002 | +0.000 | % | extracted |
 | Shift of the output under supply ripple | 50 mV at 43 and then 141 kHz switched on after a quiet calibration, seven corners | -0.002 | -0.002 | -0.000 | % | extracted |
 | Calibrated output error after calibration under ripple | 50 mV at 43 and 141 kHz, start phases of 0 and 90 deg, read on a quiet supply, seven corners | -0.20 | +0.10 | +0.62 | % | extracted |
+| Output after a supply dip to 1.0 V | 20 us with 1 us edges, worst point 20 to 25 us after vdd is back above 1.7 V, against the output before the dip, SAR as the kit's transistor cells, seven corners | -0.011 | +0.003 | +0.009 | % | extracted (dip) |
+| Output after a supply dip to 0.6 V | as above | -0.063 | +0.046 | +0.390 | % | extracted (dip) |
+| Overshoot after a supply dip to 1.0 V | peak in the 20 us after vdd is back above 1.7 V, seven corners | +0.03 | +0.03 | +18.4 | % | extracted (dip) |
+| Overshoot after a supply dip to 0.6 V | as above | -0.07 | +0.17 | +1.39 | % | extracted (dip) |
+| Code through supply dips | SAR as the kit's transistor cells on the dipping supply, rst_n and cal_req high, seven corners | | | | | extracted (dip): locks the cal bench's code and holds it and cal_done at every corner |
 | Supply rejection through the decision window | largest product with the one-period window's response, 10 kHz to 3 MHz, share of the output at code 32, seven corners | -27.5 | -26.1 | -24.5 | dB | estimate |
 | Output change per volt of supply | at 10 kHz, share of the output at code 32, seven corners | -35.2 | -34.1 | -32.4 | dB | estimate |
 | Output change per volt of supply | at 100 kHz, share of the output at code 32, seven corners | -23.9 | -21.6 | -19.4 | dB | estimate |
@@ -153,6 +159,10 @@ Output noise current density at each corner with the code held at 32. This is an
 ![Supply rejection of the output current](plot_psrr.png)
 
 Output current change per volt of supply at each corner, as a share of the output's own current (0 dB is the whole output per volt), with the code held at 32 and the output steered to its load. This is an estimate from a small-signal .ac analysis of the core and the trim array: it leaves out the comparator and the SAR, and it cannot show a shift of the output's mean under large ripple, which the ripple benches measure. A decision of the search integrates the output against the reference for one clock period, so ripple reaches the code through this rejection times the window's response, sin(pi f T)/(pi f T) with T = 10 us. The legend gives the largest product from 10 kHz to 3 MHz, which the row psrr_decision holds at -24 dB or less. It peaks at 36 to 45 kHz. At 1 MHz, where the window nulls the ripple, most of what is left comes through the trim array's junctions to its n-well.
+
+![Output through supply dips](plot_dip.png)
+
+Output current and supply through a dip to 1.0 V and then to 0.6 V, each for 20 us with 1 us edges, after the calibration, at tt and at ff_highrc, where the output is furthest from its value 20 us after the 0.6 V dip (whole circuit with the SAR as the kit's transistor cells on the dipping supply, core extracted). The shaded bands are ±1% of the output before each dip, from 20 us after the supply is back above 1.7 V. At ff_highrc the cores keep running at 1.0 V, and the output's gate line lags the rising supply, so the output overshoots by 17% and settles over about 10 us. After 0.6 V both cores restart from zero. From `make dip` at commit 08b8112, whose table is in the design notes.
 
 ![Calibration under supply ripple](plot_ripple.png)
 

@@ -466,6 +466,27 @@ benches/dip_recovery.sp calibrates the whole circuit with the SAR through d_cosi
 - The cal bench's logic cannot run beside the cells. With the d_cosim SAR watching the same clock and comparator, a cell flop changed state while its clock was steady, within a nanosecond of the moment when the clock crossed the d_cosim input bridge's threshold. Without the d_cosim SAR the same deck held that flop (scratch runs at tt). So the dip bench is a short script (benches/dip_pair.py) that runs dip_recovery's deck, whose d_cosim SAR is the cal bench's logic on the same rig, and then the cells deck in a separate ngspice run, and prints the difference of their codes.
 - chgtol=1e-15. At tt, 1e-15 and 1e-16 gave the same code and lock time, recovery figures within 0.001% and overshoots within 0.007% (scratch runs), in 7.4 and 12 minutes.
 
+`make dip` at commit 08b8112 ran both benches at the seven corners (675 s on 8 cores). The cells locked the cal bench's code and held it and cal_done through both dips at every corner, and every recovery figure lies within 0.39% of the output before the dip, against the 1% limit.
+
+| Corner | Bench | Code | Lock (us) | Recovery 1.0 V (%) | Recovery 0.6 V (%) | Overshoot 1.0 V (%) | Overshoot 0.6 V (%) |
+|---|---|---|---|---|---|---|---|
+| tt | dip | 30 | 132.5 | +0.003 | +0.046 | +0.03 | +0.17 |
+| tt | dip_recovery | 30 | 132.5 | +0.002 | +0.045 | +0.01 | +0.16 |
+| ss_cold | dip | 49 | 132.5 | +0.009 | -0.063 | +8.75 | -0.07 |
+| ss_cold | dip_recovery | 49 | 132.5 | +0.008 | -0.072 | +8.61 | -0.08 |
+| ff_hot | dip | 13 | 132.5 | -0.011 | +0.088 | +15.59 | +1.10 |
+| ff_hot | dip_recovery | 13 | 132.5 | -0.011 | +0.089 | +15.59 | +1.02 |
+| ss_lowrc | dip | 11 | 132.5 | +0.000 | -0.004 | +2.42 | -0.00 |
+| ss_lowrc | dip_recovery | 11 | 132.5 | +0.000 | -0.003 | +2.30 | -0.00 |
+| ff_highrc | dip | 51 | 132.5 | -0.007 | +0.390 | +17.24 | +0.79 |
+| ff_highrc | dip_recovery | 51 | 132.5 | -0.007 | +0.368 | +15.86 | +0.74 |
+| fs_cold | dip | 26 | 132.5 | +0.001 | -0.007 | +6.58 | -0.01 |
+| fs_cold | dip_recovery | 26 | 132.5 | +0.001 | -0.008 | +6.50 | -0.01 |
+| fs_hot | dip | 27 | 132.5 | +0.002 | +0.163 | +18.35 | +1.39 |
+| fs_hot | dip_recovery | 27 | 132.5 | +0.002 | +0.165 | +18.31 | +1.29 |
+
+Recovery is the output's worst point 20 to 25 us after the supply is back above 1.7 V, against its mean over the 5 us before the dip, and overshoot is its peak in the 20 us before that window. At the eight crossings of `make crossings` (`signoff sim scripts/crossings.toml dip_recovery startup --samples 5` at 48caee4, 48 dip runs with the nominal ones) the worst recovery was +0.34% after 0.6 V and -0.12% after 1.0 V, both at sf_hot sample 4 (nominal sf_hot: +0.30% and -0.11%), and the start-up rows held (at least 99.986%).
+
 ## Bench run time
 
 Most of the time of the tc, line, model and trim_legs benches goes into operating points of the rig. Newton failed at nearly every point, both from the previous point of a sweep and from the junction guesses (33 of the 34 points of the tc sweep at tt), so each point ran two failed attempts of 50 and 100 iterations before dynamic gmin stepping. Gmin stepping clears the node voltages and device states before it starts, so a point that needed it gives the same solution with or without the failed attempts. We made these cuts, and none of them changes a condition, a sample or a row:
