@@ -41,7 +41,7 @@ rsense iout load 1k
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 * uic: the chip starts unpowered, with every node at 0 V
-.tran 50n 300u uic
+.tran 50n 300u 0 250n uic
 
 .control
 run

@@ -27,7 +27,7 @@ xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 * Only the gate lines are set: the extracted core is flat, so hierarchical inner nodes do not exist.
 .nodeset v(vgp1)={0.8*running} v(vgp2)={0.8*running}
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
-.tran 10n 40u uic
+.tran 10n 40u 0 250n uic
 
 .control
 * FAST RAMP

@@ -518,6 +518,8 @@ The calibration decks and the model bench's trip transients gave ngspice no maxi
 
 The cal, model and ripple times were taken at tt with the old and the new deck running side by side, so that both saw the same load. cal and model were timed through `signoff sim`, the ripple decks with ngspice alone on the run's deck (ripple_cal at 43 kHz, mean of both phases). cal_mismatch gives the mean of its 80 runs, before and after, each at `-j 3`. The saving in CI is about 1160 s of CPU, or 19 minutes. The mean times of the seven-corner runs at `-j 3`, which shared the machine with other work, show less for the model bench (139 to 131 s), so its saving is the least certain figure here. Every code and lock time came out equal in `signoff sim signoff/jacur.toml cal ripple_lock model --corner tt,ss_cold,ff_hot,ss_lowrc,ff_highrc,fs_cold,fs_hot --samples 0`, in `signoff sim signoff/jacur.toml cal_mismatch --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16` and in the ripple_cal rows at tt and fs_cold. The figures of the cal, cal_mismatch and model benches were equal to the last printed digit. The ripple shifts moved by 0.003% of the output at most (ripple_lock at ss_lowrc, -0.0011 to +0.0018%), against a limit of 0.5%, and the ripple_cal error at fs_cold moved from 0.52375 to 0.5238%.
 
+The start-up bench's fast ramp (40 us at a 10 ns print step) and the settle bench (300 us at 50 ns) got the same 250 ns maximum step. Over the 42 runs of `signoff sim signoff/jacur.toml startup settle` at the seven corners with their mismatch samples, the CPU time fell from 12.1 to 5.5 minutes, every start-up figure moved by at most 0.0032 points (99.9255 to 99.9223% at ss_cold sample 5, against at least 90%), and msb_settle at ss_cold went from 0.00034 to 0.00028% (against at most 0.1%).
+
 ## SAR on transistor cells
 
 The d_cosim SAR takes its logic levels from bridge parameters, so it cannot see its own supply move. For decks where that supply matters, `make build/spice/jacur_sar_cells.spice` synthesises rtl/jacur_sar.sv with Yosys (flow/sar_cells.ys) on the tt 25 C 1.80 V liberty of sky130_fd_sc_hd, without the probe, lpflow and clkinvlp cells that the stock flow also leaves out. scripts/sar_cells.py then writes the subcircuit jacur_sar_cells from Yosys's JSON netlist. Each cell's pins follow the kit's own .subckt line in sky130_fd_sc_hd.spice, with VPWR and VPB on vdd and VGND and VNB on vss. The script stops with a message on a cell that the kit's SPICE lacks, an unconnected pin or port, an undriven net, a constant or a garbled netlist (tests/benches/test_sar_cells.py).
