@@ -22,21 +22,21 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit a06a4ed, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the three planted faults caught; make test took 18 minutes on 8 cores). A run at ea817f7 in a working copy, which the datasheet cites, gave the same table. Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. Every row is met except the untrimmed stretch row, which gates nothing.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 1af1e69, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the three planted faults caught; make test took 17 minutes on 8 cores). The datasheet's other figures come from a run at ea817f7, before the start-up's pull-down was lengthened; the cal bench's codes and lock time are the same in both, and its errors differ by at most 0.0033%. Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. The cells dip rows run the SAR as its synthesised netlist of the kit's transistor cells, at ss_cold and ff_hot only. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
 | Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.10355 | % | tt | 0.10355 | 0.10355 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.62485 | % | ff_hot | -0.2861 | 0.62485 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.622 | % | ff_hot | -0.2861 | 0.622 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.32422 | % | ss_cold sample 17 | -0.32422 | -0.082031 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 37.341 | ppm/C | ss_lowrc | 18.962 | 37.341 | met on the schematic |
-| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.2429 | %/V | ff_highrc | 0.1792 | 0.2429 | met on the schematic |
-| Phase margin of the first core's op-amp loop | at least 50 | 72.982 | deg | ss_lowrc | 72.982 | 75.651 | met on the schematic |
-| Phase margin of the second core's op-amp loop | at least 50 | 73.276 | deg | fs_cold | 73.276 | 76.158 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.999 | % | ss_cold sample 1 | 99.999 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.996 | % | ss_cold sample 5 | 99.996 | 100 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 37.323 | ppm/C | ss_lowrc | 19.062 | 37.323 | met on the schematic |
+| Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.2414 | %/V | ff_highrc | 0.1781 | 0.2414 | met on the schematic |
+| Phase margin of the first core's op-amp loop | at least 50 | 72.98 | deg | ss_lowrc | 72.98 | 75.65 | met on the schematic |
+| Phase margin of the second core's op-amp loop | at least 50 | 73.273 | deg | fs_cold | 73.273 | 76.15 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.998 | % | ss_cold sample 4 | 99.998 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.919 | % | ss_cold sample 3 | 99.919 | 100 | met on the schematic |
 | Supply current with the comparator and logic off, output delivered | at most 23 | 15.995 | uA | tt | 15.995 | 15.995 | met on the schematic |
 | Calibrated current of the model against the transistors | at least -1, at most 1 | -0.0015 | % | ss_cold | -0.0015 | -0.0009 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -45,30 +45,36 @@ The datasheet (doc/datasheet.md) gives the characteristics, the typical curves a
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2995.6 | ns | tt | 2995.6 | 2995.6 | met |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0983 | ns | tt | 0.0983 | 0.0983 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 18.962 | ppm/C | tt | 18.962 | 18.962 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.361 | % | ss_lowrc | -13.011 | 19.361 | missed on the schematic (stretch) |
-| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 67.026 | ppm/C | fs_hot, 3sigma of 16 samples | -6.62 | 67.026 | met on the schematic |
-| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.38 |  | ff_hot, 3sigma of 16 samples | 10.38 | 52.274 | met on the schematic |
-| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 10.951 |  | ff_hot, 3sigma of 16 samples | 10.951 | 51.944 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0177 | % | ff_hot, 3sigma of 16 samples | -0.64612 | 1.0177 | met on the schematic |
+| Box-method tempco at the typical corner after extraction | at most 60 | 19.062 | ppm/C | tt | 19.062 | 19.062 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.361 | % | ss_lowrc | -13.014 | 19.361 | missed on the schematic (stretch) |
+| Readings after the two dips at which the code or cal_done differs from the lock, SAR as the kit's transistor cells on the dipping supply | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| Code locked by the SAR as the kit's transistor cells, less the code that the cal bench's logic locks on the same rig | at least 0, at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | -0.010833 | % | ff_hot | -0.010833 | 0.0089302 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | 0.088004 | % | ff_hot | -0.062811 | 0.088004 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 68.806 | ppm/C | fs_hot, 3sigma of 16 samples | 0.65375 | 68.806 | met on the schematic |
+| Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.7612 |  | ff_hot, 3sigma of 16 samples | 9.7612 | 52.815 | met on the schematic |
+| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.978 |  | ss_cold, 3sigma of 16 samples | 9.7198 | 53.978 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0807 | % | ff_hot, 3sigma of 16 samples | -0.75974 | 1.0807 | met on the schematic |
 | Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0078 | LSB | ss_cold | -0 | 0.0078 | met on the schematic |
 | Worst step of the trim against its mean step, from the leg operating points alone | at least -0.5, at most 0.5 | 0.0078 | LSB | ss_cold | -0 | 0.0078 | met on the schematic |
-| Output of the model against the transistors at the locked code and one code either side, -40 to 125 C, between the fit's temperatures, worst point | at least -0.5, at most 0.5 | 0.0638 | % | ss_cold | -0.0522 | 0.0638 | met on the schematic |
-| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 5.7935e-05 | % | ff_highrc | 0 | 5.7935e-05 | met on the schematic |
-| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 100 | % | fs_cold sample 3 | 100 | 100 | met on the schematic |
-| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 100 | % | fs_cold sample 5 | 100 | 100 | met on the schematic |
-| Supply rejection that the decision sees, largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 2.0 uA/V (.ac estimate) | at most -24 | -24.5 | dB | ss_cold | -27.498 | -24.5 | met on the schematic |
-| Locked output's mean under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, against its quiet mean, after a calibration under that ripple from start phases of 0 and 90 deg | at least -0.5, at most 0.5 | -0.0027439 | % | ss_cold ripple_hz=141e3 ripple_phase=0 | -0.0027439 | 0.00010009 | met on the schematic |
-| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, from start phases of 0 and 90 deg | at least -2, at most 2 | 0.62485 | % | ff_hot ripple_hz=43e3 ripple_phase=0 | -0.2003 | 0.62485 | met on the schematic |
-| Locked output's mean under 50 mV of supply ripple at 43 and then 141 kHz, not locked to the clock, switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | -0.0022949 | % | ss_cold ripple_hz=43e3 ripple_second_hz=141e3 | -0.0022949 | -0.00024845 | met on the schematic |
+| Output of the model against the transistors at the locked code and one code either side, -40 to 125 C, between the fit's temperatures, worst point | at least -0.5, at most 0.5 | 0.0639 | % | ss_cold | -0.0524 | 0.0639 | met on the schematic |
+| Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.00028426 | % | ss_cold | 0 | 0.00028426 | met on the schematic |
+| First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 99.999 | % | fs_cold sample 3 | 99.999 | 100 | met on the schematic |
+| Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 99.997 | % | fs_cold sample 3 | 99.997 | 100 | met on the schematic |
+| Supply rejection that the decision sees, largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 2.0 uA/V (.ac estimate) | at most -24 | -24.485 | dB | ss_cold | -27.483 | -24.485 | met on the schematic |
+| Locked output's mean under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, against its quiet mean, after a calibration under that ripple from start phases of 0 and 90 deg | at least -0.5, at most 0.5 | 0.003203 | % | ss_lowrc ripple_hz=141e3 ripple_phase=90 | -0.0021453 | 0.003203 | met on the schematic |
+| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, from start phases of 0 and 90 deg | at least -2, at most 2 | 0.622 | % | ff_hot ripple_hz=43e3 ripple_phase=0 | -0.2036 | 0.622 | met on the schematic |
+| Locked output's mean under 50 mV of supply ripple at 43 and then 141 kHz, not locked to the clock, switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | 0.0018017 | % | ss_lowrc ripple_hz=43e3 ripple_second_hz=141e3 | -0.0011988 | 0.0018017 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, against its value before the dip, worst point | at least -1, at most 1 | -0.011429 | % | ff_hot | -0.011429 | 0.0081819 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, against its value before the dip, worst point | at least -1, at most 1 | 0.36781 | % | ff_highrc | -0.071891 | 0.36781 | met on the schematic |
 
-The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The psrr row holds the output's supply rejection weighted by the comparator's one-period decision window, and the three ripple rows put 50 mV on the supply at 43 and 141 kHz, where that product peaks, not locked to the clock and from two start phases (design notes, Supply rejection and the decision window). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.
+The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The psrr row holds the output's supply rejection weighted by the comparator's one-period decision window, and the three ripple rows put 50 mV on the supply at 43 and 141 kHz, where that product peaks, not locked to the clock and from two start phases (design notes, Supply rejection and the decision window). The dip rows calibrate and then dip the supply to 1.0 V and to 0.6 V for 20 us each: dip_recovery at every corner with the SAR through d_cosim, and the dip bench with the SAR as the kit's transistor cells on the dipping supply at ss_cold and ff_hot, whose code must equal the one that the cal bench's logic locks and must survive both dips (design notes, Supply dips; `make dip` runs both at all seven corners). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
 ![jacur_core layout](doc/jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 157,230 um² (414.1 x 379.2 um), from `signoff run signoff/jacur_core.toml` at commit afb6f97, which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the fixed a:b summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. Its area is 157,990 um² (416.1 x 379.2 um), from `signoff run signoff/jacur_core.toml` at commit 1af1e69 (in .ci/run), which also gives zero DRC errors in KLayout and Magic and an LVS match. That is twice the plan's 0.07 mm², and signoff/pending lists it. The trim array, the comparator and the SAR stay schematic.
 
 - Each weak-inversion pair is a 5 x 5 array with the single diode in the centre, its eight copies around it and dummies outside.
 - Each core's two VGS resistors alternate segment by segment, with R_ptat beside them and a dummy segment at each end. The eight 25 x 25 um MIM units sit over the resistors.

@@ -7,7 +7,7 @@ jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. 
 - 1.7 to 1.95 V supply, 16.0 uA of supply current in sleep at the typical corner
 - calibration holds under 50 mV of supply ripple at the 16 frequencies from 10 kHz to 3 MHz that were run, within one code of a quiet calibration
 - lock within 133 us of the start of the supply ramp, on a 100 kHz clock
-- drawn core of 414.1 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
+- drawn core of 416.1 x 379.2 um (both cores, op-amps, start-ups and the summing mirror)
 
 The figures above are those of the characteristics table, which names its runs.
 
@@ -128,7 +128,7 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 | Model against transistors over temperature | at the locked code and one code either side, -40 to 125 C between the fit's temperatures, worst point, seven corners | -0.052 | +0.048 | +0.064 | % | model |
 | Setup slack of the SAR | stock flow, slow and fast libraries, 5% derate, both clock edges | 2996 | | | ns | RTL |
 | Hold slack of the SAR | stock flow, slow and fast libraries, 5% derate | 0.098 | | | ns | RTL |
-| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit afb6f97 | | 0.157 | | mm² | layout |
+| Area of the drawn core | `signoff run signoff/jacur_core.toml` at commit 1af1e69 | | 0.158 | | mm² | layout |
 
 The typical column is the tt corner. The two rows of the model against the transistors come from the model bench of the same sign-off run, which compares the model with the whole circuit's own calibration and with the transistors' sweep at the locked code. The tempco under mismatch is wider at the fs corners because fs has a nominal slope of its own, about -23 ppm/C, on which each part's slope adds (design notes, Op-amp bias and loop gain). The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The ripple is a 50 mV sine (100 mV peak to peak) on the supply at the two frequencies where the supply rejection through the decision window peaks, and its rows compare the locked output's mean over whole periods with and without it at the same code. Under ripple at fs_cold the calibration locks one code above a quiet one (27 against 26), and at ff_highrc with a start phase of 90 degrees 52 against 51, which the error rows include.
 
@@ -192,4 +192,4 @@ The figures come from `make model` at commit 5025122, with uncommitted edits to 
 
 ![Drawn core](jacur_core_layout.png)
 
-The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 414.1 x 379 um (0.157 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
+The drawn core (`jacur_core`) holds both cores, their op-amps and start-ups, and the summing mirror, placed from the kit's own device generators by layout/jacur_core.tcl. The trim array, the comparator and the SAR stay schematic. Its area is 416.1 x 379 um (0.158 mm²), twice the 0.07 mm² of the area budget in the jacur architecture (section Budgets). The resistor bodies take about 0.041 mm² with their spacing, and the columns that rise to one wiring channel set the rest. `signoff run signoff/jacur_core.toml` gives zero DRC errors in KLayout and Magic and an LVS match.
