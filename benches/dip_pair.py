@@ -4,6 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import trim_sweep  # noqa: E402
+
 INCLUDE = re.compile(r"^\.include\s+\$root/(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 FROM_NETLIST = ("build/spice/jacur_core.spice",)  # extracted, in signoff's netlist
@@ -63,15 +66,9 @@ def figures(text, where):
 # RUNS
 
 def simulate(folder, name, text, header, netlist, kit):
-    deck = folder / f"{name}.sp"
-    deck.write_text(f"* jacur {name}\n.include {header}\n.include {netlist}\n.include {kit}\n{text}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                          timeout=TIMEOUT)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise RuntimeError(f"ngspice exited {done.returncode} in {name}; see {folder / (name + '.log')}")
-    return figures(log, folder / f"{name}.log")
+    trim_sweep.simulate(folder, name, text, header, netlist, f".include {kit}", timeout=TIMEOUT)
+    log = folder / f"{name}.log"
+    return figures(log.read_text(), log)
 
 
 def main():

@@ -96,10 +96,10 @@ def rig_text(root):
     return (root / "benches/trim_rig.spice").read_text().replace("$ROOT", str(root))
 
 
-def simulate(folder, name, body, header, netlist, rig):
+def simulate(folder, name, body, header, netlist, rig, timeout=600):
     deck = folder / f"{name}.sp"
     deck.write_text(f"* jacur {name}\n.include {header}\n.include {netlist}\n{rig}\n{body}\n.end\n")
-    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=timeout)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0 or ERROR.search(log):
