@@ -4,11 +4,13 @@ module jacur_sar (
     input  logic       rst_n,
     input  logic       cal_req,
     input  logic       cmp,
+    input  logic       act,      // range request, asynchronous and static
     output logic [5:0] trim,
     output logic       cal,
     output logic       eq,
     output logic       cal_done,
-    output logic       cal_sat
+    output logic       cal_sat,
+    output logic       act_eff   // range in use
 );
 
   localparam logic [5:0] MID_CODE = 6'b100000;
@@ -63,6 +65,12 @@ module jacur_sar (
   assign eq       = eq_r ^ eq_f;
   assign cal_done = done_r ^ done_f;
   assign cal_sat  = sat_r ^ sat_f;
+
+  // RANGE
+  // A range request is held off while cal is high and takes effect as cal falls at cal_done. With
+  // the clock stopped, in reset and during the ramp cal is low, so the range follows act. Keep this
+  // a single gate after the glitch-free cal.
+  assign act_eff = act & ~cal;
 
   // cmp high means the output exceeds the reference
   assign decided = trim & ~(bit_sel & {6{cmp}});
