@@ -66,12 +66,6 @@ module jacur_sar (
   assign cal_done = done_r ^ done_f;
   assign cal_sat  = sat_r ^ sat_f;
 
-  // RANGE
-  // A range request is held off while cal is high and takes effect as cal falls at cal_done. With
-  // the clock stopped, in reset and during the ramp cal is low, so the range follows act. Keep this
-  // a single gate after the glitch-free cal.
-  assign act_eff = act & ~cal;
-
   // cmp high means the output exceeds the reference
   assign decided = trim & ~(bit_sel & {6{cmp}});
 
@@ -178,5 +172,11 @@ module jacur_sar (
       sat_f     <= sat_nx ^ sat_r;
     end
   end
+
+  // RANGE
+  // A range request is held off while cal is high and takes effect as cal falls at cal_done. With
+  // the clock stopped, in reset and during the ramp cal is low, so the range follows act. Keep this
+  // a single gate after the glitch-free cal.
+  assign act_eff = act & ~cal;
 
 endmodule
