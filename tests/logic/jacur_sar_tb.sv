@@ -10,20 +10,22 @@ module jacur_sar_tb;
   localparam real ROOM_C = 27.0;
 
   // The clock is driven edge by edge, so a stopped clock is simply no edges.
-  logic clk, rst_n, cal_req, cmp;
+  logic clk, rst_n, cal_req, cmp, act;
   logic [5:0] trim;
-  logic cal, eq, cal_done, cal_sat;
+  logic cal, eq, cal_done, cal_sat, act_eff;
 
   jacur_sar dut (
       .clk(clk),
       .rst_n(rst_n),
       .cal_req(cal_req),
       .cmp(cmp),
+      .act(act),
       .trim(trim),
       .cal(cal),
       .eq(eq),
       .cal_done(cal_done),
-      .cal_sat(cal_sat)
+      .cal_sat(cal_sat),
+      .act_eff(act_eff)
   );
 
   // ANALOG PATH
@@ -195,6 +197,42 @@ module jacur_sar_tb;
   real done_at = -1.0;
   always @(posedge cal_done) done_at = $realtime;
 
+  // RANGE MONITOR
+  // act_eff is act gated by cal with no clock in the path. It is checked a picosecond after every
+  // change of act, cal or act_eff, and after every clock edge. Before the first reset cal is X in
+  // Icarus, and the check then only asks for the same X.
+  localparam real TGATE = 0.001;
+
+  task automatic check_range(input string when);
+    check(act_eff === (act & ~cal), $sformatf("act_eff %b with act %b and cal %b, %s", act_eff, act,
+                                              cal, when));
+  endtask
+
+  always @(act) #(TGATE) check_range("after act moved");
+  always @(cal) #(TGATE) check_range("after cal moved");
+  always @(act_eff) #(TGATE) check_range("after act_eff moved");
+
+  // RANGE REQUESTS
+  // act moves at random times, 0.2 to 30 us apart, from a seed of its own so that the random cases
+  // keep their numbers. It starts after the power-on reset, which drives act itself, and rise()
+  // flips it on the edge itself where flip_act is set.
+  int unsigned act_seed = 32'h2468_ace1;
+  bit act_free = 1'b0;
+  bit flip_act = 1'b0;
+  int searches = 0;
+
+  function automatic real act_wait();  // ns, to the picosecond
+    act_seed = act_seed * 32'd1664525 + 32'd1013904223;
+    return 200.0 + real'((act_seed >> 8) % 32'd29_800_000) / 1000.0;
+  endfunction
+
+  initial begin : act_random
+    forever begin
+      #(act_wait());
+      if (act_free) act = ~act;
+    end
+  end
+
   // CLOCK
   // One rising and one falling edge per call, with edge counting.
   int  edges = 0;  // rising edges since the bench last cleared it
@@ -203,15 +241,21 @@ module jacur_sar_tb;
   task automatic rise();
     #(THALF - TLOOK);
     clk = 1'b1;
+    if (flip_act) begin
+      act = ~act;
+      flip_act = 1'b0;
+    end
     edges++;
     if (edges <= 15) edge_at[edges] = $realtime;
     #(TLOOK);
+    check_range("after a rising edge");
   endtask
 
   task automatic fall();
     #(THALF - TLOOK);
     clk = 1'b0;
     #(TLOOK);
+    check_range("after a falling edge");
   endtask
 
   // the next edge, whichever it is; true for a rising edge
@@ -259,6 +303,7 @@ module jacur_sar_tb;
     fall();
     if (drop_req_at == 1) cal_req = 1'b0;
     // e2, e3: cal high, the old code kept, cal_done and cal_sat cleared
+    flip_act = 1'b1;  // on e2, as cal rises
     for (int e = 2; e <= 3; e++) begin
       rise();
       check(cal === 1'b1 && cal_done === 1'b0 && cal_sat === 1'b0 && eq === 1'b0 &&
@@ -280,6 +325,9 @@ module jacur_sar_tb;
       check(trim === trial, $sformatf("%s: trial code %0d", at, trial));
       check(eq === 1'b1 && cal === 1'b1 && cal_done === 1'b0,
             $sformatf("%s: eq and cal high in the trial", at));
+      // a range request in the middle of the search is held off
+      if (b == 2) act = 1'b1;
+      check(act_eff === 1'b0, $sformatf("%s: act_eff held low in the search", at));
       if (rising && drop_req_at == edges) cal_req = 1'b0;
       step(rising);
       check(eq === 1'b0 && cal === 1'b1 && trim === trial, $sformatf("bit %0d: eq low on the next edge", b));
@@ -291,8 +339,11 @@ module jacur_sar_tb;
       // the model's decision, as the SAR must take it on the next edge
       code = (icmp_at(int'(trial)) > trip_of(iref)) ? code : trial;
     end
-    // e13: lock
+    // e13: lock, in every other search with act flipped on the edge itself
+    searches++;
+    flip_act = searches[0];
     rise();
+    check(act_eff === act, "e13: act_eff follows act as cal falls");
     ok = (trim === code);
     check(ok, $sformatf("e13: locked %0d, SAR model %0d", trim, code));
     check(int'(trim) == exp_code, $sformatf("locked %0d, largest code not above the trip %0d",
@@ -316,11 +367,16 @@ module jacur_sar_tb;
     #(TLOOK);
     check(trim === 6'b100000 && cal === 1'b0 && eq === 1'b0 && cal_done === 1'b0 &&
           cal_sat === 1'b0, "reset values at once");
+    check(act_eff === act, "act_eff follows act in reset");
     rise();
+    act = ~act;
     fall();
     rise();
     fall();
-    #(THALF / 2);
+    #(THALF / 4);
+    act = ~act;
+    #(THALF / 4);
+    check(act_eff === act, "act_eff follows act just before the reset release");
     rst_n = 1'b1;
     idle_clocks(3, 6'b100000, 1'b0, 1'b0, "idle after reset");
   endtask
@@ -359,6 +415,7 @@ module jacur_sar_tb;
     clk = 1'b0;
     rst_n = 1'b1;
     cal_req = 1'b0;
+    act = 1'b0;
     load_params();
     #1;
 
@@ -371,12 +428,18 @@ module jacur_sar_tb;
       check(rising, "comparator current rises with every code");
     end
 
-    // ---- power-on reset
+    // ---- power-on reset, with act moved during the ramp before it
     case_name = "power-on reset";
+    act = 1'b1;
+    #(THALF / 7);
+    act = 1'b0;
+    #(THALF / 11);
+    act = 1'b1;
     do_reset();
     code = 6'b100000;
     done = 1'b0;
     sat = 1'b0;
+    act_free = 1'b1;
 
     // ---- every code, once with the trip exactly at the code's current (27 C)
     //      and once between codes (temperatures across -40 to 125 C)
@@ -439,9 +502,12 @@ module jacur_sar_tb;
       aim(ROOM_C, 10 + 9 * i, 0.5);
       request($sformatf("second wake %0d, clock stopped between wakes", i), 0, code, done, sat);
       // stop the clock (low), hold, lower cal_req while stopped, hold
-      #(200000.0);
+      #(100000.0);
+      act = ~act;
+      #(100000.0);
       check(trim === code && cal_done === 1'b1 && cal === 1'b0 && eq === 1'b0,
             "code holds with the clock stopped");
+      check(act_eff === act, "act_eff follows act with the clock stopped");
       aim(-40.0 + 33.0 * i, 60 - 7 * i, 0.25);  // another temperature too
       cal_req = 1'b0;
       #(300000.0);
