@@ -51,6 +51,8 @@ bench_mutant level_start 'assign start = req_s1 & ~req_s2;' 'assign start = req_
 bench_mutant sat_63 "(decided == 6'b111111)" "(decided == 6'b111110)"
 bench_mutant reset_code "      trim_r    <= MID_CODE;" "      trim_r    <= 6'b000000;"
 bench_mutant done_late "          done_nx    = 1'b1;" "          done_nx    = cal_done;"
+bench_mutant act_ungated 'assign act_eff = act & ~cal;' 'assign act_eff = act;'
+bench_mutant act_gated_by_eq 'assign act_eff = act & ~cal;' 'assign act_eff = act & ~eq;'
 
 # 3. the reset test catches a register left out of reset
 if mutant no_sat_reset "      sat_r     <= 1'b0;
