@@ -7,7 +7,7 @@ mkdir -p build/logic
 log=build/logic/sar_cosim.log
 ngspice -b tests/logic/sar_cosim.sp >"$log" 2>&1
 rc=$?
-grep -E '^(code|lock_us) = |^sar_cosim: |^FAIL' "$log"
+grep -E '^(code|lock_us|act_lock_us) = |^sar_cosim: |^FAIL' "$log"
 [ $rc -eq 0 ] || { echo "run_cosim: ngspice exited $rc (log: $log)"; exit 1; }
 grep -qx 'code = 37' "$log" || { echo "run_cosim: no line 'code = 37'"; exit 1; }
 grep -qE '^lock_us = [0-9.]+$' "$log" || { echo "run_cosim: no lock_us line"; exit 1; }

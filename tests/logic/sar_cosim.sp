@@ -6,6 +6,8 @@
 *
 * The comparator is a stand-in: cmp = 1 (output current above the reference)
 * when the code on trim[5:0] exceeds THRESH, so the SAR must lock THRESH.
+* act is raised in reset, lowered, raised again in the middle of the search
+* and lowered after the lock: act_eff follows it except while cal is high.
 *
 * Hazards met while building this deck:
 * - The path in simulation="..." is taken from the folder ngspice runs in
@@ -33,22 +35,25 @@
 Vclk   clk_s   0 PULSE(0 {VDD} 2.5u 20n 20n 4.98u 10u)
 Vrst   rst_s   0 PWL(0 0 10u 0 10.02u {VDD})
 Vreq   req_s   0 PWL(0 0 12u 0 12.02u {VDD})
+Vact   act_s   0 PWL(0 0 4u 0 4.02u {VDD} 7u {VDD} 7.02u 0 60u 0 60.02u {VDD} 150u {VDD} 150.02u 0)
 Rclk   clk_s   clk     1k
 Rrst   rst_s   rst_n   1k
 Rreq   req_s   cal_req 1k
+Ract   act_s   act     1k
 Cclk   clk     0 5f
 Crst   rst_n   0 5f
 Creq   cal_req 0 5f
+Cact   act     0 5f
 
 * ---- SAR logic: lines for other decks ----------------------------------
-* in  = {clk, rst_n, cal_req, cmp}                             (MSB first)
-* out = {cal_sat, cal_done, eq, cal, trim5 .. trim0}           (MSB first)
-asar_in  [clk rst_n cal_req cmp] [clk_d rst_n_d cal_req_d cmp_d] jacur_sar_adc
-asar     [clk_d rst_n_d cal_req_d cmp_d]
-+        [cal_sat_d cal_done_d eq_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
+* in  = {clk, rst_n, cal_req, cmp, act}                        (MSB first)
+* out = {cal_sat, cal_done, eq, cal, trim5 .. trim0, act_eff}  (MSB first)
+asar_in  [clk rst_n cal_req cmp act] [clk_d rst_n_d cal_req_d cmp_d act_d] jacur_sar_adc
+asar     [clk_d rst_n_d cal_req_d cmp_d act_d]
++        [cal_sat_d cal_done_d eq_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d act_eff_d]
 +        jacur_sar_dc
-asar_out [cal_sat_d cal_done_d eq_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+        [cal_sat cal_done eq cal trim5 trim4 trim3 trim2 trim1 trim0] jacur_sar_dac
+asar_out [cal_sat_d cal_done_d eq_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d act_eff_d]
++        [cal_sat cal_done eq cal trim5 trim4 trim3 trim2 trim1 trim0 act_eff] jacur_sar_dac
 .model jacur_sar_dc  d_cosim simulation="build/cosim/jacur_sar.so"
 .model jacur_sar_adc adc_bridge in_low=0.6 in_high=1.2
 .model jacur_sar_dac dac_bridge out_low=0 out_high=1.8 out_undef=0.9
@@ -78,10 +83,17 @@ meas tran cal_dn   when v(cal)=0.9 fall=1
 meas tran code_end find v(code) at=165u
 meas tran sat_end  find v(cal_sat) at=165u
 meas tran eq_max   max v(eq) from=135u to=165u
+meas tran act_up   when v(act_eff)=0.9 rise=1
+meas tran act_dn   when v(act_eff)=0.9 fall=1
+meas tran act_held max v(act_eff) from=61u to=132u
+meas tran act_lock when v(act_eff)=0.9 rise=2
+meas tran act_off  when v(act_eff)=0.9 fall=2
 let code = floor(code_end + 0.5)
 let lock_us = lock_s*1e6
+let act_lock_us = act_lock*1e6
 echo "code = $&code"
 echo "lock_us = $&lock_us"
+echo "act_lock_us = $&act_lock_us"
 * cal_req rises before e1 = 12.5 us: cal at e2 = 22.5 us, MSB trial at
 * e4 = 42.5 us, then a trial every 15 us on alternate edges, bit 0 set on the
 * falling edge at 117.5 us, lock at e13 = 132.5 us
@@ -120,6 +132,28 @@ if eq_max > 0.1
 end
 if sat_end > 0.1
   echo "FAIL: cal_sat high at code 37"
+  let bad = bad + 1
+end
+* act_eff follows act in reset, is held low from act's rise at 60 us until
+* cal falls at the lock, then follows act's fall at 150 us
+if abs(act_up*1e6 - 4.01) > 0.1
+  echo "FAIL: act_eff rose at $&act_up, not 4 us in reset"
+  let bad = bad + 1
+end
+if abs(act_dn*1e6 - 7.01) > 0.1
+  echo "FAIL: act_eff fell at $&act_dn, not 7 us in reset"
+  let bad = bad + 1
+end
+if act_held > 0.1
+  echo "FAIL: act_eff high during the search"
+  let bad = bad + 1
+end
+if abs(act_lock - lock_s) > 0.1e-6
+  echo "FAIL: act_eff rose at $&act_lock, not with cal_done"
+  let bad = bad + 1
+end
+if abs(act_off*1e6 - 150.01) > 0.1
+  echo "FAIL: act_eff fell at $&act_off, not 150 us"
   let bad = bad + 1
 end
 if bad > 0
