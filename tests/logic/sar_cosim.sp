@@ -83,6 +83,12 @@ meas tran cal_dn   when v(cal)=0.9 fall=1
 meas tran code_end find v(code) at=165u
 meas tran sat_end  find v(cal_sat) at=165u
 meas tran eq_max   max v(eq) from=135u to=165u
+* a failed meas leaves its vector alone, so these start at values that fail
+let act_up = -1
+let act_dn = -1
+let act_held = 9
+let act_lock = -1
+let act_off = -1
 meas tran act_up   when v(act_eff)=0.9 rise=1
 meas tran act_dn   when v(act_eff)=0.9 fall=1
 meas tran act_held max v(act_eff) from=61u to=132u
