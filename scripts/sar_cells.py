@@ -7,8 +7,8 @@ from pathlib import Path
 
 SUBCKT = "jacur_sar_cells"
 TOP = "jacur_sar"
-PORTS = ["vdd", "vss", "clk", "rst_n", "cal_req", "cmp", "cal_sat", "cal_done", "eq", "cal",
-         "trim5", "trim4", "trim3", "trim2", "trim1", "trim0"]
+PORTS = ["vdd", "vss", "clk", "rst_n", "cal_req", "cmp", "act", "cal_sat", "cal_done", "eq", "cal",
+         "trim5", "trim4", "trim3", "trim2", "trim1", "trim0", "act_eff"]
 SUPPLY = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 
 

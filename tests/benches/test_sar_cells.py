@@ -20,11 +20,13 @@ X0 Q D VGND VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
 .ends
 """
 
-PORT_BITS = {"clk": 2, "rst_n": 3, "cal_req": 4, "cmp": 5, "cal_sat": 6, "cal_done": 7, "eq": 8, "cal": 9}
+PORT_BITS = {"clk": 2, "rst_n": 3, "cal_req": 4, "cmp": 5, "act": 16,
+             "cal_sat": 6, "cal_done": 7, "eq": 8, "cal": 9, "act_eff": 17}
+INPUTS = {"clk", "rst_n", "cal_req", "cmp", "act"}
 
 
 def netlist(cells=None):
-    ports = {name: {"direction": "input" if bit <= 5 else "output", "bits": [bit]}
+    ports = {name: {"direction": "input" if name in INPUTS else "output", "bits": [bit]}
              for name, bit in PORT_BITS.items()}
     ports["trim"] = {"direction": "output", "bits": [10, 11, 12, 13, 14, 15]}
     if cells is None:
@@ -39,6 +41,8 @@ def netlist(cells=None):
         for index, bit in enumerate([7, 8, 9, 10, 11, 12, 13, 14, 15]):
             cells[f"buf{index}"] = {"type": "fake__inv_1", "port_directions": {"A": "input", "Y": "output"},
                                     "connections": {"A": [4], "Y": [bit]}}
+        cells["range"] = {"type": "fake__inv_1", "port_directions": {"A": "input", "Y": "output"},
+                          "connections": {"A": [16], "Y": [17]}}
     return {"modules": {"jacur_sar": {"ports": ports, "cells": cells,
                                       "netnames": {"state": {"hide_name": 0, "bits": [20]}}}}}
 
@@ -53,14 +57,15 @@ class KitCells(unittest.TestCase):
 class Translate(unittest.TestCase):
     def test_known_answer(self):
         lines, count, transistors = sar_cells.translate(netlist(), sar_cells.kit_cells(KIT))
-        self.assertEqual(lines[0], ".subckt jacur_sar_cells vdd vss clk rst_n cal_req cmp cal_sat cal_done eq cal "
-                                   "trim5 trim4 trim3 trim2 trim1 trim0")
+        self.assertEqual(lines[0], ".subckt jacur_sar_cells vdd vss clk rst_n cal_req cmp act cal_sat cal_done eq cal "
+                                   "trim5 trim4 trim3 trim2 trim1 trim0 act_eff")
         self.assertIn("x0 cmp vss vss vdd vdd n_state fake__inv_1", lines)
         self.assertIn("x1 n_state clk vdd vss vss vdd cal_sat rst_n fake__dff_1", lines)
         self.assertIn("x4 cal_req vss vss vdd vdd cal fake__inv_1", lines)
         self.assertIn("x10 cal_req vss vss vdd vdd trim5 fake__inv_1", lines)
+        self.assertIn("x11 act vss vss vdd vdd act_eff fake__inv_1", lines)
         self.assertEqual(lines[-1], ".ends jacur_sar_cells")
-        self.assertEqual((count, transistors), (11, 21))
+        self.assertEqual((count, transistors), (12, 23))
 
     def test_cell_missing_from_kit(self):
         design = netlist()
@@ -96,6 +101,14 @@ class Translate(unittest.TestCase):
         design = netlist()
         del design["modules"]["jacur_sar"]["ports"]["eq"]
         with self.assertRaisesRegex(sar_cells.NetlistError, "lacks the ports eq"):
+            sar_cells.translate(design, sar_cells.kit_cells(KIT))
+
+    def test_missing_range_ports(self):
+        design = netlist()
+        del design["modules"]["jacur_sar"]["ports"]["act"]
+        del design["modules"]["jacur_sar"]["ports"]["act_eff"]
+        del design["modules"]["jacur_sar"]["cells"]["range"]
+        with self.assertRaisesRegex(sar_cells.NetlistError, "lacks the ports act, act_eff"):
             sar_cells.translate(design, sar_cells.kit_cells(KIT))
 
 
