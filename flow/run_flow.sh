@@ -6,7 +6,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 rm -rf "$work"
 mkdir -p "$work"
-jobs=$(nproc 2>/dev/null || echo 2)
+jobs=${NUM_CORES:-$(nproc 2>/dev/null || echo 2)}
 echo "run_flow: stock flow in $work (log: $work/flow.log)"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   PROJECT_ROOT="$root" NUM_CORES="$jobs" finish >"$work/flow.log" 2>&1
