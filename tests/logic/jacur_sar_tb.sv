@@ -325,9 +325,9 @@ module jacur_sar_tb;
       check(trim === trial, $sformatf("%s: trial code %0d", at, trial));
       check(eq === 1'b1 && cal === 1'b1 && cal_done === 1'b0,
             $sformatf("%s: eq and cal high in the trial", at));
+      check(act_eff === 1'b0, $sformatf("%s: act_eff held low in the search", at));
       // a range request in the middle of the search is held off
       if (b == 2) act = 1'b1;
-      check(act_eff === 1'b0, $sformatf("%s: act_eff held low in the search", at));
       if (rising && drop_req_at == edges) cal_req = 1'b0;
       step(rising);
       check(eq === 1'b0 && cal === 1'b1 && trim === trial, $sformatf("bit %0d: eq low on the next edge", b));
@@ -428,7 +428,7 @@ module jacur_sar_tb;
       check(rising, "comparator current rises with every code");
     end
 
-    // ---- power-on reset, with act moved during the ramp before it
+    // ---- power-on reset, with act moved before it
     case_name = "power-on reset";
     act = 1'b1;
     #(THALF / 7);
