@@ -1,7 +1,7 @@
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
 
-CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_trim jacur_icomp jacur_core
+CELLS := jacur_opamp jacur_startup jacur_core_dn jacur_core_up jacur_sum jacur_trim jacur_icomp jacur_range jacur_core
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 

@@ -7,7 +7,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 
 .include $ROOT/benches/cal_rig.spice
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
 

@@ -9,6 +9,16 @@ vreq req_src 0 pwl(0 0 12u 0 12.02u {vdd})
 rclk clk_src clk 1k
 rrst rst_src rst_n 1k
 rreq req_src cal_req 1k
+
+* RANGE
+* act starts at act_level (0 sleep, 1 active), rises at act_rise and falls at act_fall; the defaults lie
+* beyond every run's end
+.param act_level = 0
+.param act_rise = 1
+.param act_fall = 2
+vact act_src 0 pwl(0 {act_level*vdd} {act_rise} {act_level*vdd} {act_rise + 1n} {vdd} {act_fall} {vdd}
++ {act_fall + 1n} 0)
+ract act_src act 1k
 ehalf half 0 vdd 0 0.5
 
 * REFERENCE

@@ -9,7 +9,7 @@
 * the cells' clock pins need fast edges
 .param clock_edge = 1n
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur_cells
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur_cells
 
 .include $ROOT/benches/cal_readout.spice
 

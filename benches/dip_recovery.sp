@@ -6,7 +6,7 @@
 * runs the same dips with the SAR as transistor cells.
 .include $ROOT/benches/dip_rig.spice
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
 

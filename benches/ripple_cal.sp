@@ -42,7 +42,7 @@ vstop vdd vdd_ripple sin(0 {-stop_sign*ripple_amplitude} {ripple_hz} {stop_time}
 
 .include $ROOT/benches/cal_rig.spice
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
 

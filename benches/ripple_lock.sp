@@ -47,7 +47,7 @@ vsecond vdd vdd_stop sin(0 {ripple_amplitude} {ripple_second_hz} {second_start})
 
 .include $ROOT/benches/cal_rig.spice
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
 

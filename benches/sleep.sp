@@ -8,6 +8,7 @@ vsupply vdd 0 pwl(0 0 10u {vdd})
 rclk 0 clk 1k
 rrst 0 rst_n 1k
 rreq 0 cal_req 1k
+ract 0 act 1k
 
 * REFERENCE
 * the PMIC reference sleeps: only its source impedance is left on the pin
@@ -19,7 +20,7 @@ cref iref 0 1p
 rsense iout load 1k
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
-xdut vdd 0 iref iout clk rst_n cal_req cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
+xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 * uic: the chip starts unpowered, with every node at 0 V
 .tran 0.1u 200u uic
