@@ -11,10 +11,16 @@ xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 tr
 
 .include $ROOT/benches/cal_readout.spice
 
+* RANGE CHANGES
+* After the lock and the sleep range's reading, act rises and later falls. Each edge of the act source is a
+* breakpoint, so the step is cut to a few ns through the steering edges.
+.param act_rise = 150u
+.param act_fall = 175u
+
 * uic: the chip starts unpowered, with every node at 0 V; solving that point instead stalled some ff_hot samples
 * The step is capped at 250 ns, not at the 50 ns print step: it halves the time points and gives the same codes,
 * lock times and errors at the seven corners and under mismatch.
-.tran 50n 150u 0 250n uic
+.tran 50n 200u 0 250n uic
 
 .control
 run
@@ -29,11 +35,21 @@ let error_pct = (iout_end - 2u)/2u*100
 let saturated = sat gt vdd_end/2
 print lock_us error_pct code saturated
 
+* ACTIVE RANGE
+* the final value of each range is the mean of the last 5 us before the next edge; benches/range_edges.py
+* judges each change's settling from the waveforms below
+meas tran active_end avg iout from=170u to=175u
+meas tran sleep_end avg iout from=195u to=200u
+let active_ua = active_end*1e6
+let active_error_pct = (active_end - 20u)/20u*100
+let ratio = active_end/iout_end
+print active_ua active_error_pct ratio
+
 * WAVEFORMS
 * for make sim and make plots: supply, code bits, cal_done, comparator output and output current, in a binary ngspice
 * raw file in the run's folder (gaw FILE, or xschem raw_read FILE tran); nothing here is printed as a figure
 settype current iout
 set filetype=binary
-write jacur_cal.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) iout
+write jacur_cal.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) v(act) iout
 .endc
 .end

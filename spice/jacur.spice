@@ -35,7 +35,7 @@ xinv_eqb eqb vss vss vdd vdd eq sky130_fd_sc_hd__inv_1
 
 * OUTPUT RANGE
 * after the devices above, so that their mismatch draws keep their seeds
-xrange vdd vss itrim iout act actb vgo jacur_range
+xrange vdd vss itrim iout act actb vgo calb jacur_range
 xinv_acta sar_act_eff vss vss vdd vdd actb sky130_fd_sc_hd__inv_1
 xinv_actb actb vss vss vdd vdd act sky130_fd_sc_hd__inv_1
 .ends jacur_analog

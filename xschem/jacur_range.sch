@@ -13,6 +13,7 @@ C {devices/iopin.sym} -600 -1110 0 0 {name=p103 lab=iout}
 C {devices/ipin.sym} -600 -1080 0 0 {name=p104 lab=act}
 C {devices/ipin.sym} -600 -1050 0 0 {name=p105 lab=actb}
 C {devices/ipin.sym} -600 -1020 0 0 {name=p106 lab=vgo}
+C {devices/ipin.sym} -600 -990 0 0 {name=p107 lab=calb}
 T {SLOW GATE EDGES} 0 -1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1150 0 0 {name=Msp_act
 W=0.42
@@ -134,7 +135,7 @@ C {devices/lab_pin.sym} 2120 -1030 0 1 {name=p29 lab=iin}
 C {devices/lab_pin.sym} 2120 -970 0 1 {name=p30 lab=ni}
 C {devices/lab_pin.sym} 2080 -1000 0 0 {name=p31 lab=actbd}
 C {devices/lab_pin.sym} 2120 -1000 0 1 {name=p32 lab=vdd}
-T {KEEP-ALIVE} 2800 -1300 0 0 0.4 0.4 {}
+T {KEEP-ALIVE AND PRE-CHARGE} 2800 -1300 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -1150 0 0 {name=Mkeep0
 W=2
 L=20
@@ -218,25 +219,57 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2820 -430 0 1 {name=p53 lab=k5}
-C {devices/lab_pin.sym} 2820 -370 0 1 {name=p54 lab=kd}
+C {devices/lab_pin.sym} 2820 -370 0 1 {name=p54 lab=ni}
 C {devices/lab_pin.sym} 2780 -400 0 0 {name=p55 lab=vgo}
 C {devices/lab_pin.sym} 2820 -400 0 1 {name=p56 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 3500 -1150 0 0 {name=Mkeep_sw
-W=0.42
-L=1
+C {devices/capa.sym} 4200 -1150 0 0 {name=Ckeep0
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 4200 -1180 0 1 {name=p57 lab=k1}
+C {devices/lab_pin.sym} 4200 -1120 0 1 {name=p58 lab=vdd}
+T {wire and well estimate, to vdd} 4240 -1160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4450 -1150 0 0 {name=Ckeep1
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 4450 -1180 0 1 {name=p59 lab=k2}
+C {devices/lab_pin.sym} 4450 -1120 0 1 {name=p60 lab=vdd}
+C {devices/capa.sym} 4700 -1150 0 0 {name=Ckeep2
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 4700 -1180 0 1 {name=p61 lab=k3}
+C {devices/lab_pin.sym} 4700 -1120 0 1 {name=p62 lab=vdd}
+C {devices/capa.sym} 4950 -1150 0 0 {name=Ckeep3
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 4950 -1180 0 1 {name=p63 lab=k4}
+C {devices/lab_pin.sym} 4950 -1120 0 1 {name=p64 lab=vdd}
+C {devices/capa.sym} 5200 -1150 0 0 {name=Ckeep4
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 5200 -1180 0 1 {name=p65 lab=k5}
+C {devices/lab_pin.sym} 5200 -1120 0 1 {name=p66 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 -1150 0 0 {name=Mprecharge
+W=1
+L=20
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 -1180 0 1 {name=p57 lab=kd}
-C {devices/lab_pin.sym} 3520 -1120 0 1 {name=p58 lab=ni}
-C {devices/lab_pin.sym} 3480 -1150 0 0 {name=p59 lab=actd}
-C {devices/lab_pin.sym} 3520 -1150 0 1 {name=p60 lab=vdd}
-T {off in the active range, where the keep-
-alive would add to the mirrored current} 3610 -1130 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3520 -1180 0 1 {name=p67 lab=vdd}
+C {devices/lab_pin.sym} 3520 -1120 0 1 {name=p68 lab=ni}
+C {devices/lab_pin.sym} 3480 -1150 0 0 {name=p69 lab=calb}
+C {devices/lab_pin.sym} 3520 -1150 0 1 {name=p70 lab=vdd}
+T {about 1 uA while cal is high, gate on calb
+and not on the trim's gate line, so that
+cal_done leaves the trim undisturbed} 3610 -1130 0 0 0.2 0.2 {}
 T {NMOS MIRROR 1:2} 0 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -450 0 0 {name=Mnd_c
 W=40
@@ -248,10 +281,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -480 0 1 {name=p61 lab=ni}
-C {devices/lab_pin.sym} 20 -420 0 1 {name=p62 lab=nd1}
-C {devices/lab_pin.sym} -20 -450 0 0 {name=p63 lab=ni}
-C {devices/lab_pin.sym} 20 -450 0 1 {name=p64 lab=vss}
+C {devices/lab_pin.sym} 20 -480 0 1 {name=p71 lab=ni}
+C {devices/lab_pin.sym} 20 -420 0 1 {name=p72 lab=nd1}
+C {devices/lab_pin.sym} -20 -450 0 0 {name=p73 lab=ni}
+C {devices/lab_pin.sym} 20 -450 0 1 {name=p74 lab=vss}
 T {low-VT cascode on the shared gate, its lower
 VT leaves the units 0.21 V or more of VDS} 110 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mnd_a
@@ -264,10 +297,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -330 0 1 {name=p65 lab=nd1}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=p66 lab=nd2}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=p67 lab=ni}
-C {devices/lab_pin.sym} 20 -300 0 1 {name=p68 lab=vss}
+C {devices/lab_pin.sym} 20 -330 0 1 {name=p75 lab=nd1}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=p76 lab=nd2}
+C {devices/lab_pin.sym} -20 -300 0 0 {name=p77 lab=ni}
+C {devices/lab_pin.sym} 20 -300 0 1 {name=p78 lab=vss}
 T {unit of two W=24 L=20 in series, 960 um2 for
 the ratio's mismatch, weak to moderate
 inversion for headroom} 110 -280 0 0 0.2 0.2 {}
@@ -281,10 +314,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -180 0 1 {name=p69 lab=nd2}
-C {devices/lab_pin.sym} 20 -120 0 1 {name=p70 lab=vss}
-C {devices/lab_pin.sym} -20 -150 0 0 {name=p71 lab=ni}
-C {devices/lab_pin.sym} 20 -150 0 1 {name=p72 lab=vss}
+C {devices/lab_pin.sym} 20 -180 0 1 {name=p79 lab=nd2}
+C {devices/lab_pin.sym} 20 -120 0 1 {name=p80 lab=vss}
+C {devices/lab_pin.sym} -20 -150 0 0 {name=p81 lab=ni}
+C {devices/lab_pin.sym} 20 -150 0 1 {name=p82 lab=vss}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -450 0 0 {name=Mno_c
 W=40
 L=1
@@ -295,10 +328,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -480 0 1 {name=p73 lab=pg}
-C {devices/lab_pin.sym} 720 -420 0 1 {name=p74 lab=no1}
-C {devices/lab_pin.sym} 680 -450 0 0 {name=p75 lab=ni}
-C {devices/lab_pin.sym} 720 -450 0 1 {name=p76 lab=vss}
+C {devices/lab_pin.sym} 720 -480 0 1 {name=p83 lab=pg}
+C {devices/lab_pin.sym} 720 -420 0 1 {name=p84 lab=no1}
+C {devices/lab_pin.sym} 680 -450 0 0 {name=p85 lab=ni}
+C {devices/lab_pin.sym} 720 -450 0 1 {name=p86 lab=vss}
 T {two units, same as the diode side} 810 -430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -300 0 0 {name=Mno_a
 W=24
@@ -310,10 +343,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -330 0 1 {name=p77 lab=no1}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=p78 lab=no2}
-C {devices/lab_pin.sym} 680 -300 0 0 {name=p79 lab=ni}
-C {devices/lab_pin.sym} 720 -300 0 1 {name=p80 lab=vss}
+C {devices/lab_pin.sym} 720 -330 0 1 {name=p87 lab=no1}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=p88 lab=no2}
+C {devices/lab_pin.sym} 680 -300 0 0 {name=p89 lab=ni}
+C {devices/lab_pin.sym} 720 -300 0 1 {name=p90 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -150 0 0 {name=Mno_b
 W=24
 L=20
@@ -324,10 +357,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 -180 0 1 {name=p81 lab=no2}
-C {devices/lab_pin.sym} 720 -120 0 1 {name=p82 lab=vss}
-C {devices/lab_pin.sym} 680 -150 0 0 {name=p83 lab=ni}
-C {devices/lab_pin.sym} 720 -150 0 1 {name=p84 lab=vss}
+C {devices/lab_pin.sym} 720 -180 0 1 {name=p91 lab=no2}
+C {devices/lab_pin.sym} 720 -120 0 1 {name=p92 lab=vss}
+C {devices/lab_pin.sym} 680 -150 0 0 {name=p93 lab=ni}
+C {devices/lab_pin.sym} 720 -150 0 1 {name=p94 lab=vss}
 T {CASCODE BIAS} 1400 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=Mnb_a
 W=4.8
@@ -339,10 +372,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -330 0 1 {name=p85 lab=pb}
-C {devices/lab_pin.sym} 1420 -270 0 1 {name=p86 lab=nb2}
-C {devices/lab_pin.sym} 1380 -300 0 0 {name=p87 lab=ni}
-C {devices/lab_pin.sym} 1420 -300 0 1 {name=p88 lab=vss}
+C {devices/lab_pin.sym} 1420 -330 0 1 {name=p95 lab=pb}
+C {devices/lab_pin.sym} 1420 -270 0 1 {name=p96 lab=nb2}
+C {devices/lab_pin.sym} 1380 -300 0 0 {name=p97 lab=ni}
+C {devices/lab_pin.sym} 1420 -300 0 1 {name=p98 lab=vss}
 T {a fifth of an NMOS unit, 0.4 uA} 1510 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=Mnb_b
 W=4.8
@@ -354,10 +387,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -180 0 1 {name=p89 lab=nb2}
-C {devices/lab_pin.sym} 1420 -120 0 1 {name=p90 lab=vss}
-C {devices/lab_pin.sym} 1380 -150 0 0 {name=p91 lab=ni}
-C {devices/lab_pin.sym} 1420 -150 0 1 {name=p92 lab=vss}
+C {devices/lab_pin.sym} 1420 -180 0 1 {name=p99 lab=nb2}
+C {devices/lab_pin.sym} 1420 -120 0 1 {name=p100 lab=vss}
+C {devices/lab_pin.sym} 1380 -150 0 0 {name=p101 lab=ni}
+C {devices/lab_pin.sym} 1420 -150 0 1 {name=p102 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -450 0 0 {name=Mpb_a
 W=3
 L=20
@@ -368,10 +401,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 -480 0 1 {name=p93 lab=vdd}
-C {devices/lab_pin.sym} 1420 -420 0 1 {name=p94 lab=pb1}
-C {devices/lab_pin.sym} 1380 -450 0 0 {name=p95 lab=pb}
-C {devices/lab_pin.sym} 1420 -450 0 1 {name=p96 lab=vdd}
+C {devices/lab_pin.sym} 1420 -480 0 1 {name=p103 lab=vdd}
+C {devices/lab_pin.sym} 1420 -420 0 1 {name=p104 lab=pb1}
+C {devices/lab_pin.sym} 1380 -450 0 0 {name=p105 lab=pb}
+C {devices/lab_pin.sym} 1420 -450 0 1 {name=p106 lab=vdd}
 T {two W=3 L=20 in series, wide enough that its
 VT matches the cascode's and the diode side
 conducts in sleep} 1510 -430 0 0 0.2 0.2 {}
@@ -385,10 +418,23 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -480 0 1 {name=p97 lab=pb1}
-C {devices/lab_pin.sym} 2120 -420 0 1 {name=p98 lab=pb}
-C {devices/lab_pin.sym} 2080 -450 0 0 {name=p99 lab=pb}
-C {devices/lab_pin.sym} 2120 -450 0 1 {name=p100 lab=vdd}
+C {devices/lab_pin.sym} 2120 -480 0 1 {name=p107 lab=pb1}
+C {devices/lab_pin.sym} 2120 -420 0 1 {name=p108 lab=pb}
+C {devices/lab_pin.sym} 2080 -450 0 0 {name=p109 lab=pb}
+C {devices/lab_pin.sym} 2120 -450 0 1 {name=p110 lab=vdd}
+C {devices/capa.sym} 2100 -150 0 0 {name=Cpb
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 2100 -180 0 1 {name=p111 lab=pb1}
+C {devices/lab_pin.sym} 2100 -120 0 1 {name=p112 lab=vdd}
+T {wire and well estimate, to vdd} 2140 -160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 3500 -150 0 0 {name=Cpbo
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 3500 -180 0 1 {name=p113 lab=pbo1}
+C {devices/lab_pin.sym} 3500 -120 0 1 {name=p114 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=Mnbo_a
 W=4.8
 L=20
@@ -399,10 +445,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -330 0 1 {name=p101 lab=pbo}
-C {devices/lab_pin.sym} 2820 -270 0 1 {name=p102 lab=nbo2}
-C {devices/lab_pin.sym} 2780 -300 0 0 {name=p103 lab=ni}
-C {devices/lab_pin.sym} 2820 -300 0 1 {name=p104 lab=vss}
+C {devices/lab_pin.sym} 2820 -330 0 1 {name=p115 lab=pbo}
+C {devices/lab_pin.sym} 2820 -270 0 1 {name=p116 lab=nbo2}
+C {devices/lab_pin.sym} 2780 -300 0 0 {name=p117 lab=ni}
+C {devices/lab_pin.sym} 2820 -300 0 1 {name=p118 lab=vss}
 T {the output cascodes have their own bias, so
 that cutting them leaves the diode side
 undisturbed} 2910 -280 0 0 0.2 0.2 {}
@@ -416,10 +462,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -180 0 1 {name=p105 lab=nbo2}
-C {devices/lab_pin.sym} 2820 -120 0 1 {name=p106 lab=vss}
-C {devices/lab_pin.sym} 2780 -150 0 0 {name=p107 lab=ni}
-C {devices/lab_pin.sym} 2820 -150 0 1 {name=p108 lab=vss}
+C {devices/lab_pin.sym} 2820 -180 0 1 {name=p119 lab=nbo2}
+C {devices/lab_pin.sym} 2820 -120 0 1 {name=p120 lab=vss}
+C {devices/lab_pin.sym} 2780 -150 0 0 {name=p121 lab=ni}
+C {devices/lab_pin.sym} 2820 -150 0 1 {name=p122 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 -450 0 0 {name=Mpbo_a
 W=3
 L=20
@@ -430,10 +476,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2820 -480 0 1 {name=p109 lab=vdd}
-C {devices/lab_pin.sym} 2820 -420 0 1 {name=p110 lab=pbo1}
-C {devices/lab_pin.sym} 2780 -450 0 0 {name=p111 lab=pbo}
-C {devices/lab_pin.sym} 2820 -450 0 1 {name=p112 lab=vdd}
+C {devices/lab_pin.sym} 2820 -480 0 1 {name=p123 lab=vdd}
+C {devices/lab_pin.sym} 2820 -420 0 1 {name=p124 lab=pbo1}
+C {devices/lab_pin.sym} 2780 -450 0 0 {name=p125 lab=pbo}
+C {devices/lab_pin.sym} 2820 -450 0 1 {name=p126 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 -450 0 0 {name=Mpbo_b
 W=3
 L=20
@@ -444,10 +490,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 3520 -480 0 1 {name=p113 lab=pbo1}
-C {devices/lab_pin.sym} 3520 -420 0 1 {name=p114 lab=pbo}
-C {devices/lab_pin.sym} 3480 -450 0 0 {name=p115 lab=pbo}
-C {devices/lab_pin.sym} 3520 -450 0 1 {name=p116 lab=vdd}
+C {devices/lab_pin.sym} 3520 -480 0 1 {name=p127 lab=pbo1}
+C {devices/lab_pin.sym} 3520 -420 0 1 {name=p128 lab=pbo}
+C {devices/lab_pin.sym} 3480 -450 0 0 {name=p129 lab=pbo}
+C {devices/lab_pin.sym} 3520 -450 0 1 {name=p130 lab=vdd}
 T {PMOS MIRROR 1:5} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 150 0 0 {name=Mpd
 W=100
@@ -459,10 +505,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 120 0 1 {name=p117 lab=vdd}
-C {devices/lab_pin.sym} 20 180 0 1 {name=p118 lab=pd1}
-C {devices/lab_pin.sym} -20 150 0 0 {name=p119 lab=pg}
-C {devices/lab_pin.sym} 20 150 0 1 {name=p120 lab=vdd}
+C {devices/lab_pin.sym} 20 120 0 1 {name=p131 lab=vdd}
+C {devices/lab_pin.sym} 20 180 0 1 {name=p132 lab=pd1}
+C {devices/lab_pin.sym} -20 150 0 0 {name=p133 lab=pg}
+C {devices/lab_pin.sym} 20 150 0 1 {name=p134 lab=vdd}
 T {W=100 L=16, 1600 um2 a unit for the ratio's
 mismatch, VSG 1.27 V at ss cold leaves the
 NMOS side 0.43 V} 110 170 0 0 0.2 0.2 {}
@@ -476,10 +522,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 270 0 1 {name=p121 lab=pd1}
-C {devices/lab_pin.sym} 20 330 0 1 {name=p122 lab=pg}
-C {devices/lab_pin.sym} -20 300 0 0 {name=p123 lab=pb}
-C {devices/lab_pin.sym} 20 300 0 1 {name=p124 lab=vdd}
+C {devices/lab_pin.sym} 20 270 0 1 {name=p135 lab=pd1}
+C {devices/lab_pin.sym} 20 330 0 1 {name=p136 lab=pg}
+C {devices/lab_pin.sym} -20 300 0 0 {name=p137 lab=pb}
+C {devices/lab_pin.sym} 20 300 0 1 {name=p138 lab=vdd}
 T {diode taken at the cascode's drain, so the
 units see the same VSD on both sides} 110 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 150 0 0 {name=Mpo
@@ -492,10 +538,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 120 0 1 {name=p125 lab=vdd}
-C {devices/lab_pin.sym} 720 180 0 1 {name=p126 lab=po1}
-C {devices/lab_pin.sym} 680 150 0 0 {name=p127 lab=pg}
-C {devices/lab_pin.sym} 720 150 0 1 {name=p128 lab=vdd}
+C {devices/lab_pin.sym} 720 120 0 1 {name=p139 lab=vdd}
+C {devices/lab_pin.sym} 720 180 0 1 {name=p140 lab=po1}
+C {devices/lab_pin.sym} 680 150 0 0 {name=p141 lab=pg}
+C {devices/lab_pin.sym} 720 150 0 1 {name=p142 lab=vdd}
 T {five units} 810 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 300 0 0 {name=Mpo_c
 W=10
@@ -507,15 +553,31 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 720 270 0 1 {name=p129 lab=po1}
-C {devices/lab_pin.sym} 720 330 0 1 {name=p130 lab=iout}
-C {devices/lab_pin.sym} 680 300 0 0 {name=p131 lab=pcg}
-C {devices/lab_pin.sym} 720 300 0 1 {name=p132 lab=vdd}
+C {devices/lab_pin.sym} 720 270 0 1 {name=p143 lab=po1}
+C {devices/lab_pin.sym} 720 330 0 1 {name=p144 lab=iout}
+C {devices/lab_pin.sym} 680 300 0 0 {name=p145 lab=pcg}
+C {devices/lab_pin.sym} 720 300 0 1 {name=p146 lab=vdd}
 T {regular VT so that it cuts the output with
 its gate at vdd: low-VT cascodes leaked 25
 nA at ff hot; small so that its gate's swing
 couples little into iout} 810 320 0 0 0.2 0.2 {}
 T {OUTPUT CUT} 1400 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 300 0 0 {name=Mhold
+W=1
+L=0.5
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 270 0 1 {name=p147 lab=pd1}
+C {devices/lab_pin.sym} 2120 330 0 1 {name=p148 lab=po1}
+C {devices/lab_pin.sym} 2080 300 0 0 {name=p149 lab=actd}
+C {devices/lab_pin.sym} 2120 300 0 1 {name=p150 lab=vdd}
+T {off in the active range, where both ends sit
+at the same VSD} 2210 320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 150 0 0 {name=Mcut_n
 W=0.42
 L=0.5
@@ -526,10 +588,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 120 0 1 {name=p133 lab=pcg}
-C {devices/lab_pin.sym} 1420 180 0 1 {name=p134 lab=pbo}
-C {devices/lab_pin.sym} 1380 150 0 0 {name=p135 lab=actd}
-C {devices/lab_pin.sym} 1420 150 0 1 {name=p136 lab=vss}
+C {devices/lab_pin.sym} 1420 120 0 1 {name=p151 lab=pcg}
+C {devices/lab_pin.sym} 1420 180 0 1 {name=p152 lab=pbo}
+C {devices/lab_pin.sym} 1380 150 0 0 {name=p153 lab=actd}
+C {devices/lab_pin.sym} 1420 150 0 1 {name=p154 lab=vss}
 T {output cascodes' gate to their bias} 1510 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 300 0 0 {name=Mcut_p
 W=0.42
@@ -541,10 +603,10 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1420 270 0 1 {name=p137 lab=pbo}
-C {devices/lab_pin.sym} 1420 330 0 1 {name=p138 lab=pcg}
-C {devices/lab_pin.sym} 1380 300 0 0 {name=p139 lab=actbd}
-C {devices/lab_pin.sym} 1420 300 0 1 {name=p140 lab=vdd}
+C {devices/lab_pin.sym} 1420 270 0 1 {name=p155 lab=pbo}
+C {devices/lab_pin.sym} 1420 330 0 1 {name=p156 lab=pcg}
+C {devices/lab_pin.sym} 1380 300 0 0 {name=p157 lab=actbd}
+C {devices/lab_pin.sym} 1420 300 0 1 {name=p158 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 150 0 0 {name=Mcut
 W=0.42
 L=0.5
@@ -555,8 +617,8 @@ nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 120 0 1 {name=p141 lab=vdd}
-C {devices/lab_pin.sym} 2120 180 0 1 {name=p142 lab=pcg}
-C {devices/lab_pin.sym} 2080 150 0 0 {name=p143 lab=actd}
-C {devices/lab_pin.sym} 2120 150 0 1 {name=p144 lab=vdd}
+C {devices/lab_pin.sym} 2120 120 0 1 {name=p159 lab=vdd}
+C {devices/lab_pin.sym} 2120 180 0 1 {name=p160 lab=pcg}
+C {devices/lab_pin.sym} 2080 150 0 0 {name=p161 lab=actd}
+C {devices/lab_pin.sym} 2120 150 0 1 {name=p162 lab=vdd}
 T {or to vdd in sleep} 2210 170 0 0 0.2 0.2 {}

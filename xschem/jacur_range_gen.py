@@ -5,7 +5,7 @@ import textwrap
 
 OUT = pathlib.Path(__file__).resolve().parent
 
-PORTS = ["vdd", "vss", "iin", "iout", "act", "actb", "vgo"]
+PORTS = ["vdd", "vss", "iin", "iout", "act", "actb", "vgo", "calb"]
 
 N_W, N_L = 24, 20          # NMOS mirror unit, two in series
 NC_W, NC_L = 40, 1         # its low-VT cascode
@@ -50,6 +50,14 @@ def mos(name, x, y, d, g, s, w, l, reason, model, mult=1):
         text(x + 110, y + 20, reason)
 
 
+def cap(name, x, y, net, value, note):
+    lines.append(f"C {{devices/capa.sym}} {x} {y} 0 0 {{name={name}\nm=1\nvalue={value}\n}}")
+    label(x, y - 30, net)
+    label(x, y + 30, "vdd")
+    if note:
+        text(x + 40, y - 10, note)
+
+
 def section(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.4 0.4 {{}}")
 
@@ -77,16 +85,24 @@ mos("Mact_n", 2100, -1150, "ni", "actd", "iin", 1, 0.5,
     "active switch into the NMOS diode", "nfet_01v8")
 mos("Mact_p", 2100, -1000, "ni", "actbd", "iin", 1, 0.5, "", "pfet_01v8")
 
-# KEEP-ALIVE
-# six trim units in series on the trim's gate line give about 2.5 nA, which holds both mirrors' gates within
-# a few hundred millivolts of their working point while the cell draws under 10 nA
-section(2800, -1300, "KEEP-ALIVE")
-stack = ["vdd", "k1", "k2", "k3", "k4", "k5", "kd"]
+# KEEP-ALIVE AND PRE-CHARGE
+# Six trim units in series on the trim's gate line give about 2.5 nA, which holds both mirrors' gates near
+# their working point in sleep while the cell draws under 10 nA. It stays on in the active range: switching
+# it coupled its gates' charge into the trim's gate line and moved the sleep output by 0.5%. It adds 0.13% to
+# the ratio. The keep-alive alone would take milliseconds to charge the mirrors' 16 pF and 54 pF of gate from
+# power-up, so about 1 uA pre-charges them while a calibration runs.
+section(2800, -1300, "KEEP-ALIVE AND PRE-CHARGE")
+stack = ["vdd", "k1", "k2", "k3", "k4", "k5", "ni"]
 for i in range(6):
     mos(f"Mkeep{i}", 2800, -1150 + 150 * i, stack[i + 1], "vgo", stack[i], 2, 20,
         "six trim units in series, about 2.5 nA from the trim's own gate line" if i == 0 else "", "pfet_01v8")
-mos("Mkeep_sw", 3500, -1150, "ni", "actd", "kd", 0.42, 1,
-    "off in the active range, where the keep-alive would add to the mirrored current", "pfet_01v8")
+# Each inner node of a long PMOS stack carries an estimate of its well and wire to vdd. Without them the
+# 125 C transients stopped in the first nanoseconds of the supply ramp.
+for i, node in enumerate(["k1", "k2", "k3", "k4", "k5"]):
+    cap(f"Ckeep{i}", 4200 + 250 * i, -1150, node, "5f", "wire and well estimate, to vdd" if i == 0 else "")
+mos("Mprecharge", 3500, -1150, "ni", "calb", "vdd", 1, 20,
+    "about 1 uA while cal is high, gate on calb and not on the trim's gate line, so that cal_done leaves the trim undisturbed",
+    "pfet_01v8")
 
 # NMOS MIRROR
 section(0, -600, "NMOS MIRROR 1:2")
@@ -111,6 +127,8 @@ mos("Mpb_a", 1400, -600 + 150, "pb1", "pb", "vdd", 3, 20,
     "two W=3 L=20 in series, wide enough that its VT matches the cascode's and the diode side conducts in sleep",
     "pfet_01v8")
 mos("Mpb_b", 2100, -450, "pb", "pb", "pb1", 3, 20, "", "pfet_01v8")
+cap("Cpb", 2100, -150, "pb1", "5f", "wire and well estimate, to vdd")
+cap("Cpbo", 3500, -150, "pbo1", "5f", "")
 mos("Mnbo_a", 2800, -300, "pbo", "ni", "nbo2", 4.8, N_L,
     "the output cascodes have their own bias, so that cutting them leaves the diode side undisturbed", "nfet_01v8")
 mos("Mnbo_b", 2800, -150, "nbo2", "ni", "vss", 4.8, N_L, "", "nfet_01v8")
@@ -130,7 +148,12 @@ mos("Mpo_c", 700, 300, "iout", "pcg", "po1", PC_W, PC_L,
     "small so that its gate's swing couples little into iout", "pfet_01v8", K2)
 
 # OUTPUT CUT
+# In sleep the output units' drains are tied to the diode unit's drain, which sits at their active VSD, so the
+# cascodes open without emptying 0.3 pF charged to vdd into iout: without it the output rose to 5 uA 2 us after
+# act and fell back to 3.9 uA.
 section(1400, 0, "OUTPUT CUT")
+mos("Mhold", 2100, 300, "po1", "actd", "pd1", 1, 0.5,
+    "off in the active range, where both ends sit at the same VSD", "pfet_01v8")
 mos("Mcut_n", 1400, 150, "pcg", "actd", "pbo", 0.42, 0.5, "output cascodes' gate to their bias", "nfet_01v8")
 mos("Mcut_p", 1400, 300, "pcg", "actbd", "pbo", 0.42, 0.5, "", "pfet_01v8")
 mos("Mcut", 2100, 150, "pcg", "actd", "vdd", 0.42, 0.5, "or to vdd in sleep", "pfet_01v8")
@@ -142,7 +165,7 @@ with open(f"{OUT}/jacur_range.sch", "w") as f:
 sym = ["v {xschem version=3.4.5 file_version=1.2", "}", "G {}",
        'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
        "V {}", "S {}", "E {}"]
-left = ["iin", "act", "actb", "vgo"]
+left = ["iin", "act", "actb", "vgo", "calb"]
 height = 20 * (len(left) + 1)
 sym.append(f"P 4 5 -120 -20 120 -20 120 {height} -120 {height} -120 -20 {{}}")
 pos = {"vdd": (0, -40, "top"), "vss": (0, height + 20, "bottom"), "iout": (140, 40, "right")}
