@@ -1,5 +1,5 @@
 * jacur analog path with a static trim code, for the trim searches
-.param code=32 calmode=1
+.param code=32 calmode=1 act=0
 vsupply vdd 0 {vdd}
 
 * REFERENCE
@@ -40,6 +40,12 @@ rbitb1 bitb1_v trimb1 1k
 rbitb0 bitb0_v trimb0 1k
 rcal cal_v cal 1k
 rcalb calb_v calb 1k
+* act is a source as well, so that a sweep can follow the sleep range's in the same session
+vactmode actmode_v 0 {act}
+bact act_v 0 v = v(actmode_v)*v(vdd)
+bactb actb_v 0 v = (1 - v(actmode_v))*v(vdd)
+ract act_v act 1k
+ractb actb_v actb 1k
 * eq is low at operating points. A transient raises it from there and releases it at teq, as the SAR
 * does in a trial; the model bench's timed trip reads cmp half a clock later.
 .param teq=5u
@@ -52,7 +58,7 @@ xcore vdd 0 vgp1 vgp1 vgp2 vgp2 ia ib isum vgo vco jacur_core
 vsense_a ia isum 0
 vsense_b ib isum 0
 xtrim vdd 0 vgo vco trim5 trim4 trim3 trim2 trim1 trim0 trimb5 trimb4 trimb3 trimb2 trimb1 trimb0
-+ cal calb iout icmp_trim jacur_trim
++ cal calb itrim icmp_trim jacur_trim
 vsense_cmp icmp_trim icmp 0
 * test current into the comparator, zero but in the model's trip search
 itest 0 icmp 0
@@ -62,6 +68,10 @@ xcmp_load cmp 0 0 vdd vdd cmp_next sky130_fd_sc_hd__inv_1
 * LOAD
 vload iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+* OUTPUT RANGE
+* after every other device, so that their mismatch draws keep their seeds
+xrange vdd 0 itrim iout act actb vgo calb jacur_range
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
 
