@@ -10,6 +10,7 @@ TEMPERATURES = (-40, 125)
 SUPPLIES = (1.7, 1.95)
 TRIAL = re.compile(r"^trial (\d+) (\S+)$", re.M)
 OUTPUT = re.compile(r"^output (\d+) (\S+)$", re.M)
+ACTIVE = re.compile(r"^active (\d+) (\S+)$", re.M)
 ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector", re.I | re.M)
 
 
@@ -120,6 +121,23 @@ foreach bit {' '.join(map(str, BITS))}
 end"""
 
 
+def read_active(text, code):
+    """The active range's output at the locked code that the sweep lines echo."""
+    found = [(int(tried), float(current)) for tried, current in ACTIVE.findall(text)]
+    if len(found) != 1 or found[0][0] != code:
+        raise ValueError(f"expected one active output at code {code}, read {found}")
+    return found[0][1]
+
+
+def sweep_lines(sweep, active_output=False):
+    """The sweep in the sleep range, then in the active range at the same code, each written to its own file.
+    With active_output, the active range's output at the corner's own condition is echoed before its sweep."""
+    lines = [sweep, "wrdata sweep.txt i(vload)", "alter vactmode dc = 1"]
+    if active_output:
+        lines += ["op", 'echo "active $&code $&i(vload)"']
+    return "\n".join(lines + [sweep, "wrdata sweep_active.txt i(vload)"])
+
+
 def search_body(vdd, sweep=""):
     """The SAR's six trials at operating points, the output at code 32 and at the locked code, then any sweep
     lines at the locked code with cal low, all in one session."""
@@ -160,21 +178,32 @@ def main(mode):
     else:
         raise SystemExit(f"trim_sweep: unknown mode {mode!r}, use tc or line")
 
-    code, outputs = search(folder, header, netlist, rig_text(root), vdd, f"{sweep}\nwrdata sweep.txt i(vload)")
+    code, outputs = search(folder, header, netlist, rig_text(root), vdd, sweep_lines(sweep, mode == "line"))
     print(f"code = {code}")
     print(f"locked_error_pct = {(outputs[code] / REFERENCE - 1) * 100:.4f}")
     print(f"untrimmed_pct = {(outputs[32] / REFERENCE - 1) * 100:.4f}")
 
     if mode == "tc":
-        temperatures, currents = read_columns(folder / "sweep.txt", (high - low) // 5 + 1)
+        points = (high - low) // 5 + 1
+        temperatures, currents = read_columns(folder / "sweep.txt", points)
+        active_temperatures, active = read_columns(folder / "sweep_active.txt", points)
         print(f"tc_ppm = {box_tempco_ppm(temperatures, currents):.3f}")
-        write_curve(folder / "tc_curve.csv", f"output current at the locked code {code}, {vdd:g} V, corner {corner}",
-                    ("temp_c", "iout_a"), temperatures, currents)
+        print(f"tc_active_ppm = {box_tempco_ppm(active_temperatures, active):.3f}")
+        about = f"at the locked code {code}, {vdd:g} V, corner {corner}"
+        write_curve(folder / "tc_curve.csv", f"output current {about}", ("temp_c", "iout_a"), temperatures, currents)
+        write_curve(folder / "tc_active_curve.csv", f"output current in the active range {about}",
+                    ("temp_c", "iout_a"), active_temperatures, active)
     else:
-        supplies, currents = read_columns(folder / "sweep.txt", round((high - low) / 0.05) + 1)
+        points = round((high - low) / 0.05) + 1
+        supplies, currents = read_columns(folder / "sweep.txt", points)
+        active_supplies, active = read_columns(folder / "sweep_active.txt", points)
+        nominal = read_active((folder / "search.log").read_text(), code)
         print(f"reg_pct_per_v = {line_regulation_pct_per_volt(supplies, currents, outputs[code]):.4f}")
-        write_curve(folder / "line_curve.csv", f"output current at the locked code {code}, "
-                    f"{os.environ.get('SIGNOFF_TEMP', '?')} C, corner {corner}", ("vdd_v", "iout_a"), supplies, currents)
+        print(f"reg_active_pct_per_v = {line_regulation_pct_per_volt(active_supplies, active, nominal):.4f}")
+        about = f"at the locked code {code}, {os.environ.get('SIGNOFF_TEMP', '?')} C, corner {corner}"
+        write_curve(folder / "line_curve.csv", f"output current {about}", ("vdd_v", "iout_a"), supplies, currents)
+        write_curve(folder / "line_active_curve.csv", f"output current in the active range {about}",
+                    ("vdd_v", "iout_a"), active_supplies, active)
 
 
 if __name__ == "__main__":

@@ -161,5 +161,61 @@ class SearchBody(unittest.TestCase):
         self.assertIn(".option noopiter", rig)
 
 
+class RangeCell(unittest.TestCase):
+    root = Path(__file__).resolve().parents[2]
+
+    def instance(self, text, name):
+        found = [line.split() for line in text.splitlines() if line.split()[:1] == [name]]
+        self.assertEqual(len(found), 1, name)
+        return found[0]
+
+    def test_the_rig_places_the_range_cell_as_the_top_level_does(self):
+        rig = (self.root / "benches/trim_rig.spice").read_text()
+        top = (self.root / "spice/jacur.spice").read_text()
+        ours, theirs = self.instance(rig, "xrange"), self.instance(top, "xrange")
+        self.assertEqual(ours, ["0" if node == "vss" else node for node in theirs])
+        self.assertIn("+ cal calb itrim icmp_trim jacur_trim", rig)
+        self.assertIn("vload iout load 0", rig)
+        # last of the devices, so that the others keep their mismatch draws
+        self.assertLess(rig.index("\nxload "), rig.index("\nxrange "))
+
+    def test_act_is_a_source_that_starts_low(self):
+        rig = (self.root / "benches/trim_rig.spice").read_text()
+        self.assertIn(".param code=32 calmode=1 act=0\n", rig)
+        self.assertIn("vactmode actmode_v 0 {act}", rig)
+        self.assertIn("ract act_v act 1k", rig)
+        self.assertIn("ractb actb_v actb 1k", rig)
+
+
+class SweepLines(unittest.TestCase):
+    def test_sleep_then_active_in_one_session(self):
+        lines = trim_sweep.sweep_lines("dc temp -40 125 5").splitlines()
+        self.assertEqual(lines, ["dc temp -40 125 5", "wrdata sweep.txt i(vload)", "alter vactmode dc = 1",
+                                 "dc temp -40 125 5", "wrdata sweep_active.txt i(vload)"])
+
+    def test_the_active_output_before_its_sweep(self):
+        lines = trim_sweep.sweep_lines("dc vsupply 1.7 1.95 0.05", active_output=True).splitlines()
+        self.assertEqual(lines[2:5], ["alter vactmode dc = 1", "op", 'echo "active $&code $&i(vload)"'])
+        self.assertEqual(lines[5:], ["dc vsupply 1.7 1.95 0.05", "wrdata sweep_active.txt i(vload)"])
+
+    def test_inside_the_search(self):
+        body = trim_sweep.search_body(1.8, trim_sweep.sweep_lines("dc temp -40 125 5"))
+        self.assertLess(body.index("alter vcode dc = $&code"), body.index("alter vactmode dc = 1"))
+        self.assertEqual(body.count("dc temp -40 125 5"), 2)
+        self.assertNotIn("reset", body)
+
+
+class ReadActive(unittest.TestCase):
+    def test_known_line(self):
+        text = "trial 1 0\noutput 29 1.99e-06\nactive 29 1.99912E-05\n"
+        self.assertAlmostEqual(trim_sweep.read_active(text, 29), 1.99912e-5, places=15)
+
+    def test_missing_repeated_or_other_code_fails(self):
+        for text in ("output 29 1.99e-06\n", "active 29 2e-05\nactive 29 2e-05\n", "active 30 2e-05\n",
+                     "active 29 twenty\n"):
+            with self.assertRaises(ValueError):
+                trim_sweep.read_active(text, 29)
+
+
 if __name__ == "__main__":
     unittest.main()
