@@ -21,13 +21,19 @@ TC_SWEEP = (-40, 125, 5)  # C, as jacur_model_run.sv steps it
 FIT_SWEEP = (-37.5, 122.5, 10)  # C
 WEIGHTS = ("g_base", "g_leg0", "g_leg1", "g_leg2", "g_leg3", "g_leg4", "g_leg5", "g_half", "path")
 DRIFTS = ("g_base", "g_legs", "g_half", "path")  # the binary legs share one drift
+RANGE_CODE = 63  # code of the range ratio's drift sweep, beside the output's own sweep there
 PARAMETERS = ("t0_c", "ia0", "ia1", "ia2", "ia3", "ib0", "ib1", "ib2", "ib3", *WEIGHTS, "ref_loss",
-              "cmp_offset") + tuple(f"{name}_t{power}" for name in DRIFTS for power in (1, 2, 3))
+              "cmp_offset") + tuple(f"{name}_t{power}" for name in DRIFTS for power in (1, 2, 3)) + (
+              "ratio", "ratio_t1", "ratio_t2", "ratio_t3")
+ACTIVE_REFERENCE = 10 * trim_sweep.REFERENCE  # the cal deck's target in the active range, A
 TRIP = re.compile(r"^trip (\S+) (\S+) (\S+)$", re.M)
 RESULT = re.compile(r"^result set=0 code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
 CALIBRATED = re.compile(r"^calibrated set=0 iout=(\S+)$", re.M)
-SWEPT = re.compile(r"^sweep set=0 temp=(\S+) iout=(\S+)$", re.M)
-CAL_FIGURE = re.compile(r"^(lock_us|error_pct|code|saturated) = (\S+)$", re.M)
+ACTIVE = re.compile(r"^active set=0 iout=(\S+)$", re.M)
+SWEPT = {"sleep": re.compile(r"^sweep set=0 temp=(\S+) iout=(\S+)$", re.M),
+         "active": re.compile(r"^active_sweep set=0 temp=(\S+) iout=(\S+)$", re.M)}
+CAL_FIGURES = ("lock_us", "error_pct", "code", "saturated", "active_ua")
+CAL_FIGURE = re.compile(rf"^({'|'.join(CAL_FIGURES)}) = (\S+)$", re.M)
 INCLUDE = re.compile(r"^\.include\s+\$root/(\S+)$", re.I)
 # written into the model bench's cal deck
 CAL_INLINED = ("spice/jacur.spice", "benches/cal_rig.spice", "benches/cal_readout.spice")
@@ -239,18 +245,20 @@ def parameter_text(values):
 
 
 def read_model_run(text):
-    """Locked code, lock time and calibrated output of a one-set model run."""
-    result, calibrated = RESULT.search(text), CALIBRATED.search(text)
-    if not result or not calibrated or "sets = 1" not in text:
+    """Locked code, lock time, and the output in the sleep and the active range at that code, of a one-set
+    model run."""
+    result, calibrated, active = RESULT.search(text), CALIBRATED.search(text), ACTIVE.search(text)
+    if not result or not calibrated or not active or "sets = 1" not in text:
         raise ValueError("the model run printed no result for one set")
-    return int(result.group(1)), float(result.group(3)), float(calibrated.group(1))
+    return int(result.group(1)), float(result.group(3)), float(calibrated.group(1)), float(active.group(1))
 
 
-def read_model_sweep(text):
-    """The output of a one-set model run over TC_SWEEP, {temperature: current}."""
-    rows = [(round(float(t), 3), float(i)) for t, i in SWEPT.findall(text)]
+def read_model_sweep(text, kind="sleep"):
+    """The output of a one-set model run over TC_SWEEP in the sleep or the active range, {temperature: current}."""
+    rows = [(round(float(t), 3), float(i)) for t, i in SWEPT[kind].findall(text)]
     if [t for t, _ in rows] != sweep_points(TC_SWEEP):
-        raise ValueError(f"the model sweep printed {len(rows)} temperatures, expected {TC_SWEEP[0]} to {TC_SWEEP[1]} C")
+        raise ValueError(f"the model's {kind} sweep printed {len(rows)} temperatures, "
+                         f"expected {TC_SWEEP[0]} to {TC_SWEEP[1]} C")
     return dict(rows)
 
 
@@ -264,19 +272,23 @@ def read_transistor_sweep(path):
 
 
 def read_cal(text):
-    """Code, lock time, calibrated output (A) and saturation of the cal deck's printout."""
+    """Code, lock time, calibrated output (A), saturation and the active range's output after the lock (A) of
+    the cal deck's printout."""
     found = {}
     for name, value in CAL_FIGURE.findall(text):
         if name in found:
             raise ValueError(f"the cal deck printed {name} twice")
         found[name] = float(value)
-    missing = [name for name in ("lock_us", "error_pct", "code", "saturated") if name not in found]
+    missing = [name for name in CAL_FIGURES if name not in found]
     if missing:
         raise ValueError(f"the cal deck printed no {', '.join(missing)}")
     code = found["code"]
     if code != int(code) or not 0 <= code <= 63:
         raise ValueError(f"the cal deck locked no code: {code}")
-    return int(code), found["lock_us"], REFERENCE * (1 + found["error_pct"] / 100), bool(found["saturated"])
+    if found["active_ua"] <= 0:
+        raise ValueError(f"the cal deck's active output is not positive: {found['active_ua']} uA")
+    return (int(code), found["lock_us"], REFERENCE * (1 + found["error_pct"] / 100), bool(found["saturated"]),
+            found["active_ua"] * 1e-6)
 
 
 # SIMULATION
@@ -393,6 +405,31 @@ foreach step -1 0 1
     end
   end
 end
+
+* ACTIVE RANGE
+* the ratio at the search's code, the output near it over temperature, and the ratio's drift at RANGE_CODE,
+* where the output's own sweep on the fit's grid gives the sleep range
+alter vcode dc = $&code
+op
+wrdata range_sleep i(vload)
+alter vactmode dc = 1
+op
+wrdata range_active i(vload)
+foreach step -1 0 1
+  let near = code + $step
+  if near >= 0
+    if near <= 63
+      alter vcode dc = $&near
+      dc temp {tc_first} {tc_last} {tc_every}
+      wrdata active_sweep_$&near i(vload)
+    end
+  end
+end
+alter vcode dc = {RANGE_CODE}
+op
+wrdata range_active_{RANGE_CODE} i(vload)
+dc temp {first} {last} {every}
+wrdata drift_active_{RANGE_CODE} i(vload)
 .endc"""
 
 
@@ -443,6 +480,27 @@ def read_blocks(folder):
     # the cores' copies do not depend on the code or on cal, and are read from the output's sweep at code 0
     cores = sweeps["out", 0][2:]
     return legs, outputs, temperatures, over_temperature, cores
+
+
+def range_ratio(sleep, active):
+    """Active against sleep output at one code."""
+    if sleep <= 0 or active <= 0:
+        raise ValueError("an output of the range cell is not positive")
+    return active / sleep
+
+
+def read_range(folder, temperatures):
+    """The range ratio at the search's code at t0, at RANGE_CODE at t0, and at RANGE_CODE over the fit's
+    temperatures, against the output's own sweep there."""
+    (sleep,), (active,) = read_point(folder / "range_sleep", 1), read_point(folder / "range_active", 1)
+    (active_end,) = read_point(folder / f"range_active_{RANGE_CODE}", 1)
+    (sleep_end, _, _) = read_point(folder / f"out_{RANGE_CODE}", 3)
+    swept, currents = trim_sweep.read_table(folder / f"drift_active_{RANGE_CODE}", 1)
+    sleep_swept = trim_sweep.read_table(folder / f"drift_out_{RANGE_CODE}", 3)
+    if [round(t, 3) for t in swept] != temperatures or [round(t, 3) for t in sleep_swept[0]] != temperatures:
+        raise ValueError(f"the range sweep at code {RANGE_CODE} is not on the weights' temperatures")
+    series = [range_ratio(s, a) for s, a in zip(sleep_swept[1], currents)]
+    return range_ratio(sleep, active), range_ratio(sleep_end, active_end), series
 
 
 def simulate_model(folder, root, temp, plusargs=(), timeout=120, log="model.log"):
@@ -504,14 +562,19 @@ def main():
     (ia1, ia2, ia3), residual_a = cubic_expansion(fit_temperatures, core_a, temp, ia0)
     (ib1, ib2, ib3), residual_b = cubic_expansion(fit_temperatures, core_b, temp, ib0)
 
+    # The ratio depends on the code through the keep-alive's fixed current (10.0108 at code 30 and 10.0075 at
+    # code 63, tt), so it is taken at the search's code. Its drift is taken at RANGE_CODE and applied to it.
+    ratio, ratio_end, ratio_series = read_range(folder, fit_temperatures)
+    ratio_drift, ratio_residual = cubic_expansion(fit_temperatures, ratio_series, temp, ratio_end)
+
     currents, levels, pins = read_trip(log)
     test, (pin,) = trip_point(currents, levels, vdd / 2, pins)
     loss = pin / REF_SHUNT / REFERENCE
     offset = comparator_offset(ia0 + ib0, at_t0, code, test, loss)
 
     values = dict(t0_c=temp, ia0=ia0, ia1=ia1, ia2=ia2, ia3=ia3, ib0=ib0, ib1=ib1, ib2=ib2, ib3=ib3,
-                  ref_loss=loss, cmp_offset=offset, **at_t0)
-    for name, coefficients in drift.items():
+                  ref_loss=loss, cmp_offset=offset, ratio=ratio, **at_t0)
+    for name, coefficients in (*drift.items(), ("ratio", ratio_drift)):
         values.update({f"{name}_t{power}": c for power, c in zip((1, 2, 3), coefficients)})
     (folder / "model_params.txt").write_text(parameter_text(values))
 
@@ -521,7 +584,7 @@ def main():
     whole = not MISMATCH.search(Path(header).read_text())
     if whole:
         trim_sweep.simulate(folder, "cal", cal_body(root), header, netlist, "")
-        cal_code, cal_lock_us, cal_current, _ = read_cal((folder / "cal.log").read_text())
+        cal_code, cal_lock_us, cal_current, _, cal_active = read_cal((folder / "cal.log").read_text())
     else:
         print("mismatch sample: the whole circuit draws another part, so error_pct is left out")
 
@@ -529,31 +592,43 @@ def main():
     # The model's sweeps hold the search's code and its neighbours, as the tc bench holds its code, whatever
     # code the model locked.
     codes = nearby_codes(code)
-    transistors, model = {}, {}
+    transistors, model = {"sleep": {}, "active": {}}, {"sleep": {}, "active": {}}
     for near in codes:
-        transistors[near] = read_transistor_sweep(folder / f"sweep_{near}")
+        transistors["sleep"][near] = read_transistor_sweep(folder / f"sweep_{near}")
+        transistors["active"][near] = read_transistor_sweep(folder / f"active_sweep_{near}")
         text = simulate_model(folder, root, temp, ("+sweep", f"+sweep_code={near}"), log=f"model_{near}.log")
-        model[near] = read_model_sweep(text)
+        for kind in model:
+            model[kind][near] = read_model_sweep(text, kind)
         if near == code:
-            model_code, lock_us, model_current = read_model_run(text)
+            model_code, lock_us, model_current, model_active = read_model_run(text)
     compared = compared_temperatures(sweep_points(TC_SWEEP), fit_temperatures)
+    tc_errors = {kind: tc_error_pct(model[kind], transistors[kind], compared) for kind in model}
+    tc_locked = [tc_error_pct({code: model[kind][code]}, {code: transistors[kind][code]}, compared) for kind in model]
 
     print(f"code = {model_code}")
     print(f"search_code = {code}")
     print(f"lock_us = {lock_us:.3f}")
     print(f"calibrated_ua = {model_current * 1e6:.5f}")
+    print(f"active_ua = {model_active * 1e6:.4f}")
+    print(f"ratio = {ratio:.5f}")
     if whole:
+        errors = [(model_current / cal_current - 1) * 100, (model_active / cal_active - 1) * 100]
         print(f"transistor_code = {cal_code}")
         print(f"transistor_lock_us = {cal_lock_us:.3f}")
         print(f"transistor_ua = {cal_current * 1e6:.5f}")
-        print(f"error_pct = {(model_current / cal_current - 1) * 100:.4f}")
-    print(f"tc_error_pct = {tc_error_pct(model, transistors, compared):.4f}")
-    print(f"tc_error_locked_pct = {tc_error_pct({code: model[code]}, {code: transistors[code]}, compared):.4f}")
+        print(f"transistor_active_ua = {cal_active * 1e6:.4f}")
+        print(f"error_pct = {signed_worst(errors):.4f}")
+        print(f"error_sleep_pct = {errors[0]:.4f}")
+        print(f"error_active_pct = {errors[1]:.4f}")
+    print(f"tc_error_pct = {signed_worst(list(tc_errors.values())):.4f}")
+    print(f"tc_error_active_pct = {tc_errors['active']:.4f}")
+    print(f"tc_error_locked_pct = {signed_worst(tc_locked):.4f}")
     print(f"dnl_lsb = {dnl_lsb(at_t0['g_base'], [at_t0[f'g_leg{k}'] for k in range(6)]):.4f}")
     print(f"offset_pct = {offset / REFERENCE * 100:.4f}")
     print(f"ref_loss_pct = {loss * 100:.4f}")
     print(f"fit_residual_pct = {max(residual_a, residual_b):.4f}")
     print(f"weight_residual_pct = {weight_residual:.4f}")
+    print(f"ratio_residual_pct = {ratio_residual:.4f}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-// Real-number model of jacur: both cores, the a:b sum, the trim array and the comparator, around the SAR RTL.
+// Real-number model of jacur: both cores, the a:b sum, the trim array, the comparator and the output range,
+// around the SAR RTL.
 `timescale 1ns / 1ps
 
 // ANALOG PATH
@@ -9,9 +10,10 @@ module jacur_analog (
     input  real        iref,     // reference source's current
     input  logic [5:0] trim,
     input  logic       cal,
+    input  logic       act,      // active range, from act_eff
     output real        isum,     // a.Iref1 + b.Iref2 into the output diode
     output real        icmp,     // trim output into the comparator, cal high
-    output real        iout,     // trim output to the load, cal low
+    output real        iout,     // range cell's output to the load, cal low
     output logic       cmp
 );
 
@@ -21,6 +23,7 @@ module jacur_analog (
   // CORNER PARAMETERS
   // The trim's weights at t0 are w0, in the order base, legs 0 to 5, half unit, output path. Each drifts
   // as (1 + d1 dT + d2 dT^2 + d3 dT^3), with drifts in the order base, every binary leg, half unit, path.
+  // The active range multiplies the sleep range's output by the range ratio, which drifts likewise.
   localparam int WEIGHTS = 9;
   localparam int DRIFTS = 4;
   real t0_c;                      // temperature of the expansions
@@ -30,6 +33,7 @@ module jacur_analog (
   real d1[0:DRIFTS-1], d2[0:DRIFTS-1], d3[0:DRIFTS-1];
   real ref_loss;                  // share of iref lost in the source's own impedance at the trip
   real cmp_offset;                // comparator input offset of a timed decision, A
+  real r0, r1, r2, r3;            // active against sleep output = r0 (1 + r1 dT + r2 dT^2 + r3 dT^3)
 
   // EQUATIONS
   real  dt, ia, ib, units, trip;
@@ -37,6 +41,7 @@ module jacur_analog (
   real  g_leg[0:5];               // binary legs
   real  g_half;                   // half unit, on with cal low
   real  path;                     // output path against the comparator path
+  real  ratio;                    // range ratio at temp_c
   logic decision;
 
   function automatic real drift(input real c1, input real c2, input real c3, input real d);
@@ -53,11 +58,12 @@ module jacur_analog (
     for (int k = 0; k < 6; k++) g_leg[k] = w0[k+1] * drift(d1[1], d2[1], d3[1], dt);
     g_half = w0[7] * drift(d1[2], d2[2], d3[2], dt);
     path = w0[8] * drift(d1[3], d2[3], d3[3], dt);
+    ratio = r0 * drift(r1, r2, r3, dt);
 
     units = g_base;
     for (int k = 0; k < 6; k++) if (trim[k]) units = units + g_leg[k];
     icmp = cal ? isum * units : 0.0;
-    iout = cal ? 0.0 : isum * path * (units + g_half);
+    iout = cal ? 0.0 : isum * path * (units + g_half) * (act ? ratio : 1.0);
 
     trip = iref * (1.0 - ref_loss) + cmp_offset;
     decision = cal && icmp > trip;
@@ -100,6 +106,10 @@ module jacur_analog (
       d2[k] = field(fd, {drifts[k], "_t2"});
       d3[k] = field(fd, {drifts[k], "_t3"});
     end
+    r0 = field(fd, "ratio");
+    r1 = field(fd, "ratio_t1");
+    r2 = field(fd, "ratio_t2");
+    r3 = field(fd, "ratio_t3");
   endtask
 
 endmodule
@@ -112,13 +122,14 @@ module jacur_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       cal_req,
+    input  logic       act,
     output real        iout,
     output logic [5:0] trim,
     output logic       cal_done,
     output logic       cal_sat
 );
 
-  logic cal, eq, cmp;
+  logic cal, eq, cmp, act_eff;
   real  isum, icmp;
 
   jacur_analog analog (
@@ -126,6 +137,7 @@ module jacur_model (
       .iref  (iref),
       .trim  (trim),
       .cal   (cal),
+      .act   (act_eff),
       .isum  (isum),
       .icmp  (icmp),
       .iout  (iout),
@@ -137,11 +149,13 @@ module jacur_model (
       .rst_n   (rst_n),
       .cal_req (cal_req),
       .cmp     (cmp),
+      .act     (act),
       .trim    (trim),
       .cal     (cal),
       .eq      (eq),
       .cal_done(cal_done),
-      .cal_sat (cal_sat)
+      .cal_sat (cal_sat),
+      .act_eff (act_eff)
   );
 
 endmodule

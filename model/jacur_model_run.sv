@@ -1,4 +1,4 @@
-// Wakes the model once for each parameter set of a file and prints the locked code and the output.
+// Wakes the model once for each parameter set of a file and prints the locked code and the output in both ranges.
 `timescale 1ns / 1ps
 
 module jacur_model_run;
@@ -7,7 +7,7 @@ module jacur_model_run;
   localparam int MAX_CLOCKS = 40;  // a wake that has not locked by then fails
 
   real temp_c, iref, cal_temp, lock_start;
-  logic clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0;
+  logic clk = 1'b0, rst_n = 1'b0, cal_req = 1'b0, act = 1'b0;
   real iout;
   logic [5:0] trim;
   logic cal_done, cal_sat;
@@ -18,6 +18,7 @@ module jacur_model_run;
       .clk     (clk),
       .rst_n   (rst_n),
       .cal_req (cal_req),
+      .act     (act),
       .iout    (iout),
       .trim    (trim),
       .cal_done(cal_done),
@@ -68,6 +69,11 @@ module jacur_model_run;
       // cal falls with cal_done, so iout carries the locked code and the half unit here.
       #(THALF);
       $display("calibrated set=%0d iout=%.9e", sets, iout);
+      act = 1'b1;
+      #(THALF);
+      $display("active set=%0d iout=%.9e", sets, iout);
+      act = 1'b0;
+      #(THALF);
       // +sweep_code=N sweeps at code N in place of the locked one, for a comparison at the transistors' code.
       if (sweep) begin
         if (hold_code) force dut.trim = sweep_code[5:0];
@@ -76,6 +82,13 @@ module jacur_model_run;
           #(1);
           $display("sweep set=%0d temp=%0d iout=%.9e", sets, t, iout);
         end
+        act = 1'b1;
+        for (int t = -40; t <= 125; t += 5) begin
+          temp_c = t;
+          #(1);
+          $display("active_sweep set=%0d temp=%0d iout=%.9e", sets, t, iout);
+        end
+        act = 1'b0;
         release dut.trim;
       end
       cal_req = 1'b0;

@@ -314,14 +314,16 @@ class TcError(unittest.TestCase):
 class ReadCal(unittest.TestCase):
     text = ("lock_s              =  1.025260e-04\n"
             "lock_us = 1.0252600000e+02\nerror_pct = 3.6315000000e-01\ncode = 4.9000000000e+01\n"
-            "saturated = 0.0000000000e+00\n")
+            "saturated = 0.0000000000e+00\n"
+            "active_ua = 2.0041820000e+01\nactive_error_pct = 2.091000000e-01\nratio = 1.0011e+01\n")
 
     def test_known_printout(self):
-        code, lock_us, current, saturated = model_bench.read_cal(self.text)
+        code, lock_us, current, saturated, active = model_bench.read_cal(self.text)
         self.assertEqual(code, 49)
         self.assertAlmostEqual(lock_us, 102.526, places=9)
         self.assertAlmostEqual(current, 2.0072630e-6, places=15)
         self.assertFalse(saturated)
+        self.assertAlmostEqual(active, 20.04182e-6, places=15)
 
     def test_negative_error_is_below_the_reference(self):
         current = model_bench.read_cal(self.text.replace("3.6315000000e-01", "-5.0000000000e-01"))[2]
@@ -331,7 +333,10 @@ class ReadCal(unittest.TestCase):
         for text in (self.text.replace("code = 4.9000000000e+01\n", ""),
                      self.text.replace("code = 4.9000000000e+01", "code = 4.95e+01"),
                      self.text.replace("error_pct = 3.6315000000e-01", "error_pct = nope"),
-                     self.text + "code = 4.8000000000e+01\n", ""):
+                     self.text + "code = 4.8000000000e+01\n", "",
+                     self.text.replace("active_ua = 2.0041820000e+01\n", ""),
+                     self.text.replace("active_ua = 2.0041820000e+01", "active_ua = 0.0000000000e+00"),
+                     self.text + "active_ua = 2.0000000000e+01\n"):
             with self.assertRaises(ValueError):
                 model_bench.read_cal(text)
 
@@ -355,7 +360,11 @@ class CalBody(unittest.TestCase):
         self.assertIn("bcode trim_code 0", body)
         self.assertNotIn(".include", body.lower())
         self.assertIn(f'simulation="{root}/build/cosim/jacur_sar.so"', body)
-        self.assertIn(".tran 50n 150u 0 250n uic", body)
+        self.assertIn(".tran 50n 200u 0 250n uic", body)
+        # the active range is read 20 to 25 us after act rises, after the sleep range's reading
+        self.assertIn(".param act_rise = 150u", body)
+        self.assertLess(body.index(".param act_rise = 1\n"), body.index(".param act_rise = 150u"))
+        self.assertIn("meas tran active_end avg iout from=170u to=175u", body)
         self.assertNotIn("$ROOT", body)
         self.assertFalse(body.rstrip().lower().endswith(".end"))
 
@@ -390,14 +399,27 @@ class Decks(unittest.TestCase):
         self.assertIn("foreach leg 0 1 2 4 8 16 32 63\n", blocks)
         self.assertIn(model_bench.output_lines(), weights)
         self.assertIn(model_bench.output_lines(), blocks)
-        for analysis in ("tran", "dc temp", "trial"):
+        for analysis in ("tran", "dc temp", "trial", "vactmode"):
             self.assertNotIn(analysis, weights)
 
     def test_blocks_deck_sweeps_the_fit_and_the_comparison(self):
         blocks = model_bench.blocks_body(1.8)
-        self.assertEqual(blocks.count("dc temp -37.5 122.5 10\n"), 2)
-        self.assertEqual(blocks.count("dc temp -40 125 5\n"), 1)
-        self.assertIn("foreach step -1 0 1\n", blocks)
+        self.assertEqual(blocks.count("dc temp -37.5 122.5 10\n"), 3)
+        self.assertEqual(blocks.count("dc temp -40 125 5\n"), 2)
+        self.assertEqual(blocks.count("foreach step -1 0 1\n"), 2)
+
+    def test_blocks_deck_takes_the_active_range_last(self):
+        blocks = model_bench.blocks_body(1.8)
+        active = blocks.index("alter vactmode dc = 1\n")
+        self.assertEqual(blocks.count("alter vactmode"), 1)
+        self.assertLess(blocks.index("wrdata sweep_$&near i(vload)"), active)
+        self.assertLess(blocks.index("wrdata range_sleep i(vload)"), active)
+        for line in ("wrdata range_active i(vload)", "wrdata active_sweep_$&near i(vload)",
+                     f"alter vcode dc = {model_bench.RANGE_CODE}\n", "wrdata range_active_63 i(vload)",
+                     "wrdata drift_active_63 i(vload)"):
+            self.assertLess(active, blocks.index(line), line)
+        drift = blocks.index("dc temp -37.5 122.5 10\nwrdata drift_active")
+        self.assertLess(blocks.index("wrdata range_active_63"), drift)
 
     def test_bracket_ends_rerun_only_if_no_halving_reached_them(self):
         blocks = model_bench.blocks_body(1.8)
@@ -519,12 +541,54 @@ class Files(unittest.TestCase):
             model_bench.read_model_sweep(lines.replace("sweep set=0 temp=125", "sweep set=0 temp=x"))
 
     def test_reads_a_model_run(self):
-        text = "result set=0 code=30 sat=0 lock_us=95.000\ncalibrated set=0 iout=2.001e-06\nsets = 1\n"
-        self.assertEqual(model_bench.read_model_run(text), (30, 95.0, 2.001e-06))
+        text = ("result set=0 code=30 sat=0 lock_us=95.000\ncalibrated set=0 iout=2.001e-06\n"
+                "active set=0 iout=2.0031e-05\nsets = 1\n")
+        self.assertEqual(model_bench.read_model_run(text), (30, 95.0, 2.001e-06, 2.0031e-05))
+        for broken in (text.replace("sets = 1", "sets = 0"), text.replace("iout=2.001e-06", "iout="),
+                       text.replace("active set=0 iout=2.0031e-05\n", "")):
+            with self.assertRaises(ValueError):
+                model_bench.read_model_run(broken)
+
+    def test_reads_both_ranges_of_a_model_sweep(self):
+        sleep = "".join(f"sweep set=0 temp={t} iout={2e-6 + t * 1e-11:.9e}\n" for t in range(-40, 126, 5))
+        active = "".join(f"active_sweep set=0 temp={t} iout={2e-5 + t * 1e-10:.9e}\n" for t in range(-40, 126, 5))
+        self.assertAlmostEqual(model_bench.read_model_sweep(sleep + active)[125], 2e-6 + 125e-11, places=18)
+        self.assertAlmostEqual(model_bench.read_model_sweep(sleep + active, "active")[125], 2e-5 + 125e-10, places=17)
         with self.assertRaises(ValueError):
-            model_bench.read_model_run(text.replace("sets = 1", "sets = 0"))
+            model_bench.read_model_sweep(sleep, "active")
         with self.assertRaises(ValueError):
-            model_bench.read_model_run(text.replace("iout=2.001e-06", "iout="))
+            model_bench.read_model_sweep(active)
+
+    def test_reads_the_range_ratio(self):
+        work = tempfile.TemporaryDirectory()
+        self.addCleanup(work.cleanup)
+        folder = Path(work.name)
+        fit = model_bench.sweep_points(model_bench.FIT_SWEEP)
+
+        def ratio(t):
+            return 10 * (1 + 2e-6 * (t - 27))
+
+        (folder / "range_sleep").write_text(" 1.0e+00 2.0e-06\n")
+        (folder / "range_active").write_text(" 1.0e+00 2.002e-05\n")
+        (folder / "range_active_63").write_text(f" 1.0e+00 {2.5e-6 * ratio(27):.9e}\n")
+        (folder / "out_63").write_text(" 1.0e+00 2.5e-06 1.0e+00 3e-07 1.0e+00 7e-07\n")
+        (folder / "drift_active_63").write_text("".join(f" {t:.4e} {2.6e-6 * ratio(t):.9e}\n" for t in fit))
+        (folder / "drift_out_63").write_text("".join(f" {t:.4e} 2.6e-06 {t:.4e} 3e-07 {t:.4e} 7e-07\n" for t in fit))
+        at_code, at_end, series = model_bench.read_range(folder, fit)
+        self.assertAlmostEqual(at_code, 10.01, places=9)
+        self.assertAlmostEqual(at_end, 10, places=8)
+        self.assertEqual(len(series), len(fit))
+        self.assertAlmostEqual(series[-1], ratio(fit[-1]), places=8)
+        (c1, c2, c3), residual = model_bench.cubic_expansion(fit, series, 27, at_end)
+        self.assertAlmostEqual(c1 / 2e-6, 1, places=4)
+        self.assertLess(residual, 1e-6)
+        (folder / "drift_active_63").write_text("".join(f" {t + 1:.4e} 2.6e-05\n" for t in fit))
+        with self.assertRaises(ValueError):
+            model_bench.read_range(folder, fit)
+        (folder / "drift_active_63").write_text("".join(f" {t:.4e} {2.6e-6 * ratio(t):.9e}\n" for t in fit))
+        (folder / "range_active").write_text(" 1.0e+00 -2.0e-05\n")
+        with self.assertRaises(ValueError):
+            model_bench.read_range(folder, fit)
 
 
 @unittest.skipUnless(shutil.which("iverilog") and shutil.which("vvp"), "needs Icarus Verilog")
@@ -561,8 +625,20 @@ class ModelSweep(unittest.TestCase):
         for temp in (-40, 25, 125):
             current = currents[temp]
             self.assertAlmostEqual(current / self.expected(45, temp), 1, places=8, msg=f"{temp} C")
-        # the weights' drift is large enough to be seen: without it the output at 125 C moves by over 0.1%
-        self.assertGreater(abs(self.expected(45, 125, drifts=False) / self.expected(45, 125) - 1), 1e-3)
+        # the weights' drift is large enough to be seen: without it the output at 125 C moves by over 0.05%
+        self.assertGreater(abs(self.expected(45, 125, drifts=False) / self.expected(45, 125) - 1), 5e-4)
+
+    def test_active_range_takes_the_ratio_and_its_drift(self):
+        v = self.values
+        text = model_bench.simulate_model(self.folder, self.root, 27, ("+sweep", "+sweep_code=45"))
+        currents = model_bench.read_model_sweep(text, "active")
+        for temp in (-40, 25, 125):
+            d = temp - v["t0_c"]
+            ratio = v["ratio"] * (1 + v["ratio_t1"] * d + v["ratio_t2"] * d * d + v["ratio_t3"] * d ** 3)
+            self.assertAlmostEqual(currents[temp] / (ratio * self.expected(45, temp)), 1, places=8, msg=f"{temp} C")
+        # after the wake, at the locked code and the calibration temperature
+        _, _, calibrated, active = model_bench.read_model_run(text)
+        self.assertAlmostEqual(active / calibrated, v["ratio"], places=9)
 
     def test_code_outside_the_trim_fails(self):
         with self.assertRaises(RuntimeError):

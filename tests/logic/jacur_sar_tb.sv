@@ -38,6 +38,7 @@ module jacur_sar_tb;
       .iref  (iref),
       .trim  (trim),
       .cal   (cal),
+      .act   (1'b0),
       .isum  (isum),
       .icmp  (icmp),
       .iout  (iout),
