@@ -14,10 +14,13 @@ SAMPLES = 16  # fixed-seed block simulations a corner
 DRAWS = 1000  # model parts a corner
 SEED = 7
 REFERENCE = model_bench.REFERENCE
+ACTIVE_REFERENCE = model_bench.ACTIVE_REFERENCE
 SWEEP = (-40, 125, 5)  # C, as jacur_model_run.sv steps it
 RESULT = re.compile(r"^result set=(\d+) code=(\d+) sat=([01]) lock_us=(\S+)$", re.M)
 CALIBRATED = re.compile(r"^calibrated set=(\d+) iout=(\S+)$", re.M)
 SWEPT = re.compile(r"^sweep set=(\d+) temp=(-?\d+) iout=(\S+)$", re.M)
+ACTIVE = re.compile(r"^active set=(\d+) iout=(\S+)$", re.M)
+ACTIVE_SWEPT = re.compile(r"^active_sweep set=(\d+) temp=(-?\d+) iout=(\S+)$", re.M)
 PNG_LIMIT = 100_000  # bytes
 
 
@@ -69,21 +72,28 @@ def draw_parts(nominal, samples, count, seed):
 # MODEL RUNS
 
 def read_runs(text, count):
-    """Code, saturation flag and output over the sweep of every set of a model run with +sweep."""
+    """Code, saturation flag, and the output at calibration and over the sweep in both ranges, of every set of a
+    model run with +sweep."""
     results = {int(s): (int(c), int(f)) for s, c, f, _ in RESULT.findall(text)}
     calibrated = {int(s): float(i) for s, i in CALIBRATED.findall(text)}
-    swept = {}
-    for s, t, i in SWEPT.findall(text):
-        swept.setdefault(int(s), []).append((int(t), float(i)))
+    active = {int(s): float(i) for s, i in ACTIVE.findall(text)}
+    swept = {"sweep": {}, "active_sweep": {}}
+    for name, pattern in (("sweep", SWEPT), ("active_sweep", ACTIVE_SWEPT)):
+        for s, t, i in pattern.findall(text):
+            swept[name].setdefault(int(s), []).append((int(t), float(i)))
     temperatures = list(range(SWEEP[0], SWEEP[1] + 1, SWEEP[2]))
-    if f"sets = {count}" not in text or set(results) != set(range(count)) or set(calibrated) != set(range(count)):
+    sets = set(range(count))
+    if f"sets = {count}" not in text or not set(results) == set(calibrated) == set(active) == sets:
         raise ValueError(f"the model run printed results for {len(results)} of {count} sets")
     parts = []
     for s in range(count):
-        rows = swept.get(s, [])
-        if [t for t, _ in rows] != temperatures:
-            raise ValueError(f"set {s}: the sweep printed {len(rows)} of {len(temperatures)} temperatures")
-        parts.append(dict(code=results[s][0], sat=results[s][1], calibrated=calibrated[s], sweep=rows))
+        part = dict(code=results[s][0], sat=results[s][1], calibrated=calibrated[s], active=active[s])
+        for name, rows in swept.items():
+            rows = rows.get(s, [])
+            if [t for t, _ in rows] != temperatures:
+                raise ValueError(f"set {s}: the {name} printed {len(rows)} of {len(temperatures)} temperatures")
+            part[name] = rows
+        parts.append(part)
     return parts
 
 
@@ -120,37 +130,56 @@ def text_bars(labels, counts, width=50):
     return [f"{label:>10} {count:6d} {'#' * round(count * width / top)}" for label, count in zip(labels, counts)]
 
 
-def error_pct(current):
-    return (current / REFERENCE - 1) * 100
+def error_pct(current, reference=REFERENCE):
+    return (current / reference - 1) * 100
 
 
 # REPORT
 
+def range_errors(parts, active=False):
+    """Each part's error at calibration, every part's error at every swept temperature, and each part's worst
+    |error| over the sweep, in % of 2.0 uA (sleep) or 20 uA (active)."""
+    if active:
+        reference, at, swept = ACTIVE_REFERENCE, "active", "active_sweep"
+    else:
+        reference, at, swept = REFERENCE, "calibrated", "sweep"
+    at_cal = [error_pct(p[at], reference) for p in parts]
+    over_t = [error_pct(i, reference) for p in parts for _, i in p[swept]]
+    worst = [max(abs(error_pct(i, reference)) for _, i in p[swept]) for p in parts]
+    return at_cal, over_t, worst
+
+
+def error_bars(over_t):
+    low = math.floor(min(over_t) * 4) / 4
+    bins = math.floor((max(over_t) - low) * 4) + 1
+    return text_bars([f"{low + k / 4:+.2f}" for k in range(bins)], histogram(over_t, low, 0.25, bins))
+
+
 def corner_report(corner, parts, transistor_parts):
     codes = [p["code"] for p in parts]
-    at_cal = [error_pct(p["calibrated"]) for p in parts]
-    over_t = [error_pct(i) for p in parts for _, i in p["sweep"]]
-    worst = [max(abs(error_pct(i)) for _, i in p["sweep"]) for p in parts]
+    sleep, active = range_errors(parts), range_errors(parts, active=True)
     lines = [f"CORNER {corner}: {len(parts)} model parts"]
     lines.append(f"  {sum(p['sat'] for p in parts)} parts saturated the trim (cal_sat)")
     lines.append(f"  the {len(transistor_parts)} block-simulation samples' own sets lock codes "
                  + " ".join(str(p["code"]) for p in transistor_parts))
-    for name, values in (("locked code", codes), ("error at calibration, %", at_cal),
-                         ("error over -40 to 125 C, %", over_t)):
+    rows = [("locked code", codes)]
+    for name, (at_cal, over_t, _) in (("", sleep), ("active ", active)):
+        rows += [(f"{name}error at calibration, %", at_cal), (f"{name}error over -40 to 125 C, %", over_t)]
+    for name, values in rows:
         mean, sigma, low, high = summary(values)
         lines.append(f"  {name}: mean {mean:.3f}, sigma {sigma:.3f}, mean-3s {mean - 3 * sigma:.3f}, "
                      f"mean+3s {mean + 3 * sigma:.3f}, range {low:.3f} to {high:.3f}")
-    mean, sigma, low, high = summary(worst)
-    lines.append(f"  worst |error| of each part over -40 to 125 C, %: mean {mean:.3f}, sigma {sigma:.3f}, "
-                 f"mean+3s {mean + 3 * sigma:.3f}, range {low:.3f} to {high:.3f}")
+    for name, (_, _, worst) in (("", sleep), ("active ", active)):
+        mean, sigma, low, high = summary(worst)
+        lines.append(f"  worst |{name}error| of each part over -40 to 125 C, %: mean {mean:.3f}, sigma {sigma:.3f}, "
+                     f"mean+3s {mean + 3 * sigma:.3f}, range {low:.3f} to {high:.3f}")
     first, last = min(codes), max(codes)
     lines.append("  locked code")
     lines += ["  " + row for row in text_bars(range(first, last + 1), histogram(codes, first, 1, last - first + 1))]
-    low = math.floor(min(over_t) * 4) / 4
-    bins = math.floor((max(over_t) - low) * 4) + 1
-    lines.append("  error over -40 to 125 C, %, every part at every 5 C")
-    lines += ["  " + row for row in text_bars([f"{low + k / 4:+.2f}" for k in range(bins)],
-                                              histogram(over_t, low, 0.25, bins))]
+    lines.append("  error over -40 to 125 C against 2.0 uA, %, every part at every 5 C")
+    lines += ["  " + row for row in error_bars(sleep[1])]
+    lines.append("  active error over -40 to 125 C against 20 uA, %, every part at every 5 C")
+    lines += ["  " + row for row in error_bars(active[1])]
     return lines
 
 
@@ -172,16 +201,19 @@ def plot(results, out, caption):
     figure.savefig(out / "model_codes.png", dpi=90)
     pyplot.close(figure)
 
-    figure, axis = pyplot.subplots(figsize=(8, 2.8))
-    for corner, parts in results.items():
-        axis.hist([error_pct(i) for p in parts for _, i in p["sweep"]], bins=60, histtype="step", label=corner)
-    axis.set_xlabel("output error against 2.0 uA at -40 to 125 C, calibrated at the corner's temperature, %",
-                    fontsize=8)
-    axis.set_ylabel("parts x temperatures", fontsize=8)
-    axis.tick_params(labelsize=7)
-    axis.legend(fontsize=7)
-    figure.text(0.01, 0.01, caption, fontsize=6)
-    figure.tight_layout(rect=(0, 0.1, 1, 1))
+    figure, axes = pyplot.subplots(1, 2, figsize=(8, 3.0), sharey=True)
+    for axis, active, label in ((axes[0], False, "sleep range, against 2.0 uA"),
+                                (axes[1], True, "active range, against 20 uA")):
+        for corner, parts in results.items():
+            axis.hist(range_errors(parts, active)[1], bins=60, histtype="step", label=corner)
+        axis.set_title(label, fontsize=8)
+        axis.set_xlabel("output error at -40 to 125 C, %", fontsize=8)
+        axis.tick_params(labelsize=7)
+    axes[0].set_ylabel("parts x temperatures", fontsize=8)
+    axes[1].legend(fontsize=7)
+    figure.text(0.01, 0.01, caption + "\ncalibrated at the corner's temperature in the sleep range; the active "
+                "range takes the locked code", fontsize=6)
+    figure.tight_layout(rect=(0, 0.13, 1, 1))
     figure.savefig(out / "model_error.png", dpi=90)
     pyplot.close(figure)
 

@@ -15,15 +15,19 @@ def parameters(**changes):
     return values
 
 
-def run_text(count, codes=None, drop_temperature=None):
+def run_text(count, codes=None, drop_temperature=None, drop_active=False):
     lines = []
     for s in range(count):
         code = codes[s] if codes else 30
         lines.append(f"result set={s} code={code} sat=0 lock_us=105.000")
         lines.append(f"calibrated set={s} iout=2.01e-06")
+        if not drop_active:
+            lines.append(f"active set={s} iout=2.0301e-05")
         for t in range(-40, 126, 5):
             if t != drop_temperature:
                 lines.append(f"sweep set={s} temp={t} iout={2e-6 * (1 + 1e-5 * t):.9e}")
+        for t in range(-40, 126, 5):
+            lines.append(f"active_sweep set={s} temp={t} iout={2e-5 * (1 + 2e-5 * t):.9e}")
     lines.append(f"sets = {count}")
     return "\n".join(lines) + "\n"
 
@@ -91,6 +95,9 @@ class ReadRuns(unittest.TestCase):
         self.assertEqual(len(parts[1]["sweep"]), 34)
         self.assertEqual(parts[0]["sweep"][0][0], -40)
         self.assertAlmostEqual(parts[0]["calibrated"], 2.01e-6)
+        self.assertAlmostEqual(parts[1]["active"], 2.0301e-5)
+        self.assertEqual(len(parts[1]["active_sweep"]), 34)
+        self.assertAlmostEqual(parts[1]["active_sweep"][-1][1], 2e-5 * (1 + 2e-5 * 125))
 
     def test_missing_set_fails(self):
         with self.assertRaises(ValueError):
@@ -99,6 +106,35 @@ class ReadRuns(unittest.TestCase):
     def test_missing_temperature_fails(self):
         with self.assertRaises(ValueError):
             model_histograms.read_runs(run_text(2, drop_temperature=60), 2)
+
+    def test_missing_active_range_fails(self):
+        with self.assertRaises(ValueError):
+            model_histograms.read_runs(run_text(2, drop_active=True), 2)
+        lines = run_text(2).splitlines()
+        text = "\n".join(line for line in lines if not line.startswith("active_sweep set=1 temp=125"))
+        with self.assertRaises(ValueError):
+            model_histograms.read_runs(text + "\n", 2)
+
+
+class RangeErrors(unittest.TestCase):
+    def test_each_range_against_its_own_reference(self):
+        parts = model_histograms.read_runs(run_text(2), 2)
+        at_cal, over_t, worst = model_histograms.range_errors(parts)
+        self.assertAlmostEqual(at_cal[0], 0.5)
+        self.assertEqual(len(over_t), 68)
+        self.assertAlmostEqual(worst[1], 125e-3)
+        at_cal, over_t, worst = model_histograms.range_errors(parts, active=True)
+        self.assertAlmostEqual(at_cal[1], 1.505)
+        self.assertAlmostEqual(min(over_t), -80e-3)
+        self.assertAlmostEqual(worst[0], 250e-3)
+
+    def test_report_gives_both_ranges(self):
+        parts = model_histograms.read_runs(run_text(3, codes=[29, 30, 31]), 3)
+        report = "\n".join(model_histograms.corner_report("tt", parts, parts[:2]))
+        self.assertIn("  error at calibration, %: mean 0.500", report)
+        self.assertIn("  active error at calibration, %: mean 1.505", report)
+        self.assertIn("worst |active error| of each part over -40 to 125 C", report)
+        self.assertIn("active error over -40 to 125 C against 20 uA, %, every part at every 5 C", report)
 
 
 class Statistics(unittest.TestCase):
