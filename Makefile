@@ -175,7 +175,8 @@ drc: netlists layout
 
 # MODEL
 # The model bench at each sign-off corner with 16 fixed-seed mismatch samples, then the real-number model
-# over parts drawn with the samples' spread: code and error histograms, printed and as PNGs in doc/.
+# over parts drawn with the samples' spread: code histograms and both ranges' error histograms, printed and as
+# PNGs in doc/ (model_codes.png, and model_error.png with a panel a range).
 MODEL_CORNERS := tt,ss_cold,ff_hot,fs_cold,fs_hot
 MODEL_RUN := signoff sim signoff/jacur.toml model --corner $(MODEL_CORNERS) --samples 16 -j 8 --out build/model/run
 

@@ -188,14 +188,14 @@ def plot(results, out, caption):
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
-    figure, axes = pyplot.subplots(1, len(results), figsize=(8, 2.6), sharey=True)
-    for axis, (corner, parts) in zip(axes, results.items()):
+    figure, axes = pyplot.subplots(1, len(results), figsize=(8, 2.6), sharey=True, squeeze=False)
+    for axis, (corner, parts) in zip(axes[0], results.items()):
         codes = [p["code"] for p in parts]
         axis.hist(codes, bins=range(min(codes), max(codes) + 2), align="left", color="tab:blue")
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("locked code", fontsize=8)
         axis.tick_params(labelsize=7)
-    axes[0].set_ylabel("parts", fontsize=8)
+    axes[0][0].set_ylabel("parts", fontsize=8)
     figure.text(0.01, 0.01, caption, fontsize=6)
     figure.tight_layout(rect=(0, 0.1, 1, 1))
     figure.savefig(out / "model_codes.png", dpi=90)
