@@ -83,3 +83,9 @@ xrange vdd 0 itrim iout act actb vgo calb jacur_range
 * 33 of the 34 points of the tc sweep (tt), so noopiter goes to gmin stepping directly. Gmin stepping starts
 * from zero either way, so the points that failed before give the same solution.
 .option noopiter
+
+* With the range cell in the rig every operating point took about twice the iterations of gmin stepping, mostly
+* on the keep-alive stack, which carries a few nA through six devices in series. A limit of 20 iterations (50 by
+* default) for the attempt from the previous sweep point and for each gmin step took the tc bench from 45 to 35 s
+* at tt, and every printed figure stayed the same at the seven corners and over 16 samples at tt and ss_cold.
+.option itl2=20

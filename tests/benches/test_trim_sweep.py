@@ -159,6 +159,7 @@ class SearchBody(unittest.TestCase):
         rig = (Path(__file__).resolve().parents[2] / "benches/trim_rig.spice").read_text()
         self.assertIn("vcalmode calmode_v 0 {calmode}", rig)
         self.assertIn(".option noopiter", rig)
+        self.assertIn(".option itl2=20", rig)
 
 
 class RangeCell(unittest.TestCase):
