@@ -638,7 +638,7 @@ class ModelSweep(unittest.TestCase):
             self.assertAlmostEqual(currents[temp] / (ratio * self.expected(45, temp)), 1, places=8, msg=f"{temp} C")
         # after the wake, at the locked code and the calibration temperature
         _, _, calibrated, active = model_bench.read_model_run(text)
-        self.assertAlmostEqual(active / calibrated, v["ratio"], places=9)
+        self.assertAlmostEqual(active / calibrated / v["ratio"], 1, places=8)
 
     def test_code_outside_the_trim_fails(self):
         with self.assertRaises(RuntimeError):
