@@ -22,6 +22,11 @@
 .param quiet_from = {stop_time + 20u}
 .param end_time = {quiet_from + window}
 
+* ACTIVE RANGE
+* act rises at the end of the quiet window, and the active output is read on the quiet supply 20 us later
+.param active_from = {end_time + 20u}
+.param active_to = {active_from + 10u}
+
 * The largest step keeps at least 40 points a ripple period: at 1 MHz, 20 points read the mean shift 5%
 * larger. Below 100 kHz it is the cal bench's 250 ns.
 .param step = {min(50n, period/40)}
@@ -31,6 +36,8 @@
 .csparam ripple_to = stop_time
 .csparam quiet_from = quiet_from
 .csparam quiet_to = end_time
+.csparam active_from = active_from
+.csparam active_to = active_to
 .csparam write_waveforms = waveforms
 
 * SUPPLY
@@ -42,11 +49,13 @@ vstop vdd vdd_ripple sin(0 {-stop_sign*ripple_amplitude} {ripple_hz} {stop_time}
 
 .include $ROOT/benches/cal_rig.spice
 
+.param act_rise = {end_time}
+
 xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
 
-.tran {step} {end_time} 0 {max_step} uic
+.tran {step} {active_to} 0 {max_step} uic
 
 .control
 run
@@ -56,7 +65,7 @@ let iout = (v(iout) - v(load))/1k
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
 let ripple_bits_at = ripple_to - 1u
 let quiet_bits_at = quiet_to - 1u
-foreach name lock_s ripple_mean quiet_mean code_ripple code
+foreach name lock_s ripple_mean quiet_mean code_ripple code active_mean
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
@@ -64,6 +73,7 @@ meas tran ripple_mean avg iout from=$&ripple_from to=$&ripple_to
 meas tran quiet_mean avg iout from=$&quiet_from to=$&quiet_to
 meas tran code_ripple find v(trim_code) at=$&ripple_bits_at
 meas tran code find v(trim_code) at=$&quiet_bits_at
+meas tran active_mean avg iout from=$&active_from to=$&active_to
 
 * WAVEFORMS
 * make sim sets waveforms = 1: the cal bench's vectors, with the rippled supply in v(vdd)
@@ -76,7 +86,7 @@ end
 * FIGURES
 * They are printed only when every measure holds and the code is the same in both windows.
 let ok = 1
-foreach name lock_s ripple_mean quiet_mean code_ripple code
+foreach name lock_s ripple_mean quiet_mean code_ripple code active_mean
   if $name = 1e30
     echo "ripple_cal: measure $name failed"
     let ok = 0
@@ -96,6 +106,7 @@ end
 let lock_us = lock_s*1e6
 let shift_pct = (ripple_mean - quiet_mean)/quiet_mean*100
 let error_pct = (quiet_mean - 2u)/2u*100
-print lock_us code shift_pct error_pct
+let active_error_pct = (active_mean - 20u)/20u*100
+print lock_us code shift_pct error_pct active_error_pct
 .endc
 .end

@@ -14,7 +14,10 @@
 * Each ripple window starts 20 us after its ripple, when the loops have settled, and holds whole periods,
 * at least one and at least 40 us. The first ripple stops at its first zero crossing after its window,
 * and the second starts there.
-.param first_start = 144u
+.param act_level = 0
+.param settle_active = {20u*act_level}
+.param quiet_from = {134u + settle_active}
+.param first_start = {144u + settle_active}
 .param first_periods = {max(1, ceil(40u*ripple_hz - 1e-6))}
 .param first_from = {first_start + 20u}
 .param first_to = {first_from + first_periods/ripple_hz}
@@ -30,6 +33,9 @@
 .param step = {min(50n, 1/(40*max(ripple_hz, ripple_second_hz)))}
 .param max_step = {min(250n, 1/(40*max(ripple_hz, ripple_second_hz)))}
 
+.csparam quiet_from = quiet_from
+.csparam quiet_to = first_start
+.csparam nominal = {2u*(1 + 9*act_level)}
 .csparam first_hz = ripple_hz
 .csparam first_from = first_from
 .csparam first_to = first_to
@@ -60,14 +66,14 @@ let iout = (v(iout) - v(load))/1k
 * MEASURES
 * A failed measure leaves its vector as it was, so each starts at a mark that a result cannot take.
 * The code is read 1 us before the end of each window.
-let quiet_bits_at = 143u
+let quiet_bits_at = quiet_to - 1u
 let first_bits_at = first_to - 1u
 let second_bits_at = second_to - 1u
 foreach name lock_s quiet_mean first_mean second_mean code code_first code_second
   let $name = 1e30
 end
 meas tran lock_s when v(cal_done)=v(half) rise=1
-meas tran quiet_mean avg iout from=134u to=144u
+meas tran quiet_mean avg iout from=$&quiet_from to=$&quiet_to
 meas tran first_mean avg iout from=$&first_from to=$&first_to
 meas tran second_mean avg iout from=$&second_from to=$&second_to
 meas tran code find v(trim_code) at=$&quiet_bits_at
@@ -94,12 +100,12 @@ if code_second ne code
   echo "ripple_lock: the code moved from $&code to $&code_second under the second ripple"
   quit 1
 end
-if lock_s gt 134u
+if lock_s gt quiet_from
   echo "ripple_lock: no lock before the quiet window"
   quit 1
 end
 let lock_us = lock_s*1e6
-let error_pct = (quiet_mean - 2u)/2u*100
+let error_pct = (quiet_mean - nominal)/nominal*100
 print lock_us code error_pct
 
 * Both shifts print as shift_pct, so that one row judges both; the line above each names its frequency.
