@@ -12,16 +12,28 @@ vripple vdd vdd_dc dc 0 ac 1
 * both loops closed as in the top level
 xcore vdd 0 vgp1 vgp1 vgp2 vgp2 isum isum isum vgo vco jacur_core
 
-* TRIM ARRAY AND LOAD
-* as in benches/noise.sp: mid code (32), output steered to its load
+* TRIM ARRAY, RANGE CELL AND LOAD
+* as in benches/noise.sp: mid code (32), output steered to its load, here through the range cell as in the
+* top level. vsense reads the trim's own output, which is the current that a decision sees; vsense_out reads
+* the cell's output in the 10x range.
 rcode5 vdd code5 1k
 rcode0 0 code0 1k
 rcal 0 cal 1k
 rcalb vdd calb 1k
 xtrim vdd 0 vgo vco code5 code0 code0 code0 code0 code0 code0 code5 code5 code5 code5 code5
-+ cal calb iout icmp jacur_trim
-vsense iout load 0
++ cal calb itrim icmp jacur_trim
+vsense itrim iin 0
+xrange vdd 0 iin iout act actb vgo jacur_range
+vsense_out iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+
+* RANGE
+* act and actb follow the supply as the kit inverters' outputs do; vact is altered for the 10x range
+vact act_level 0 0
+bact act_v 0 v = v(act_level)*v(vdd)
+bactb actb_v 0 v = (1 - v(act_level))*v(vdd)
+ract act_v act 1k
+ractb actb_v actb 1k
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
@@ -31,6 +43,7 @@ xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=
 * over T = 10 us: |H(f)| = |sin(pi f T)/(pi f T)|
 .control
 let window = 10e-6
+let output_active = 0
 
 * OUTPUT AT MID CODE
 * Every path that moves the output scales with the trim units in use, so the rejection is taken as a
@@ -75,5 +88,30 @@ while k < points
   echo "$&f,$&p" >> psrr_curve.csv
   let k = k + 1
 end
+
+* 10X RANGE
+* The same weighted figure against the 10x output (20 uA/V against 2.0 uA/V), with the plain points.
+* act_eff is low while cal is high, so no decision is made in this range; the window only weights the
+* output's own rejection alike in both ranges.
+alter vact dc = 1
+op
+let output_active = i(vsense_out)
+let output_active_ua = output_active*1e6
+print output_active_ua
+
+ac dec 200 10k 3meg
+let frequency_hz = real(frequency)
+let angle = pi*frequency_hz*window
+let window_gain = abs(sin(angle)/angle)
+let weighted_db = db(abs(i(vsense_out))*window_gain/output_active)
+let psrr_weighted_active_db = vecmax(weighted_db)
+let peak = vecmax(weighted_db) eq weighted_db
+let psrr_peak_active_khz = vecmax(peak*frequency_hz)/1e3
+let psrr_db = db(i(vsense_out)/output_active)
+meas ac psrr_active_10khz_db find psrr_db at=10k
+meas ac psrr_active_100khz_db find psrr_db at=100k
+meas ac psrr_active_1mhz_db find psrr_db at=1meg
+print psrr_weighted_active_db psrr_peak_active_khz
+print psrr_active_10khz_db psrr_active_100khz_db psrr_active_1mhz_db
 .endc
 .end
