@@ -1,4 +1,4 @@
-* jacur output current against supply: small-signal .ac of the core and the trim array at mid code
+* jacur output current against supply: small-signal .ac of the core, the trim array and the range cell at mid code
 * An estimate only: the code is held and the output taken at its operating point, so the clocked
 * comparator and SAR are left out, and nothing that rectifies the supply shows here.
 .include $ROOT/build/spice/jacur_core.spice
@@ -26,6 +26,7 @@ vsense itrim iin 0
 xrange vdd 0 iin iout act actb vgo jacur_range
 vsense_out iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
+xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 * RANGE
 * act and actb follow the supply as the kit inverters' outputs do; vact is altered for the 10x range
@@ -34,7 +35,6 @@ bact act_v 0 v = v(act_level)*v(vdd)
 bactb actb_v 0 v = (1 - v(act_level))*v(vdd)
 ract act_v act 1k
 ractb actb_v actb 1k
-xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 
 .nodeset v(vgp1)=0.8 v(vgp2)=0.8
 
