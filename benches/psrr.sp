@@ -23,7 +23,7 @@ rcalb vdd calb 1k
 xtrim vdd 0 vgo vco code5 code0 code0 code0 code0 code0 code0 code5 code5 code5 code5 code5
 + cal calb itrim icmp jacur_trim
 vsense itrim iin 0
-xrange vdd 0 iin iout act actb vgo jacur_range
+xrange vdd 0 iin iout act actb vgo calb jacur_range
 vsense_out iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1
 xload_cmp icmp icmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 m=1

@@ -24,7 +24,9 @@ ractb actb_v actb 1k
 * at the top of the compliance range
 vforce iout 0 {vdd - 0.5}
 
-xrange vdd_cell 0 iin iout act actb vgo jacur_range
+* cal low: the pre-charge is off
+rcalb vdd calb 1k
+xrange vdd_cell 0 iin iout act actb vgo calb jacur_range
 
 .control
 let least = 0

@@ -363,11 +363,11 @@ C {devices/lab_pin.sym} 680 -150 0 0 {name=p93 lab=ni}
 C {devices/lab_pin.sym} 720 -150 0 1 {name=p94 lab=vss}
 T {CASCODE BIAS} 1400 -600 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -300 0 0 {name=Mnb_a
-W=4.8
+W=2.4
 L=20
 nf=1
 mult=1
-ad=1.392 as=1.392 pd=10.18 ps=10.18
+ad=0.696 as=0.696 pd=5.38 ps=5.38
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -376,13 +376,13 @@ C {devices/lab_pin.sym} 1420 -330 0 1 {name=p95 lab=pb}
 C {devices/lab_pin.sym} 1420 -270 0 1 {name=p96 lab=nb2}
 C {devices/lab_pin.sym} 1380 -300 0 0 {name=p97 lab=ni}
 C {devices/lab_pin.sym} 1420 -300 0 1 {name=p98 lab=vss}
-T {a fifth of an NMOS unit, 0.4 uA} 1510 -280 0 0 0.2 0.2 {}
+T {a tenth of an NMOS unit, 0.2 uA} 1510 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -150 0 0 {name=Mnb_b
-W=4.8
+W=2.4
 L=20
 nf=1
 mult=1
-ad=1.392 as=1.392 pd=10.18 ps=10.18
+ad=0.696 as=0.696 pd=5.38 ps=5.38
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -436,11 +436,11 @@ value=5f
 C {devices/lab_pin.sym} 3500 -180 0 1 {name=p113 lab=pbo1}
 C {devices/lab_pin.sym} 3500 -120 0 1 {name=p114 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -300 0 0 {name=Mnbo_a
-W=4.8
+W=2.4
 L=20
 nf=1
 mult=1
-ad=1.392 as=1.392 pd=10.18 ps=10.18
+ad=0.696 as=0.696 pd=5.38 ps=5.38
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -453,11 +453,11 @@ T {the output cascodes have their own bias, so
 that cutting them leaves the diode side
 undisturbed} 2910 -280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 -150 0 0 {name=Mnbo_b
-W=4.8
+W=2.4
 L=20
 nf=1
 mult=1
-ad=1.392 as=1.392 pd=10.18 ps=10.18
+ad=0.696 as=0.696 pd=5.38 ps=5.38
 nrd=0 nrs=0 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X

@@ -118,20 +118,22 @@ mos("Mno_a", 700, -300, "no1", "ni", "no2", N_W, N_L, "", "nfet_01v8", K1)
 mos("Mno_b", 700, -150, "no2", "ni", "vss", N_W, N_L, "", "nfet_01v8", K1)
 
 # CASCODE BIAS
-# a fifth of an NMOS unit into a long PMOS diode puts each PMOS cascode's gate so that the PMOS units keep
-# 0.24 to 0.35 V of VSD over corners and temperature
+# A tenth of an NMOS unit into a long PMOS diode puts each PMOS cascode's gate so that the PMOS units keep
+# their VSD over corners and temperature. The bias NMOS is kept narrow because its drain follows the supply and
+# its gate-drain capacitance carried ripple into the NMOS gate line: at W=4.8 the active range's decision-weighted
+# rejection was -22.9 dB at ss_cold.
 section(1400, -600, "CASCODE BIAS")
-mos("Mnb_a", 1400, -300, "pb", "ni", "nb2", 4.8, N_L, "a fifth of an NMOS unit, 0.4 uA", "nfet_01v8")
-mos("Mnb_b", 1400, -150, "nb2", "ni", "vss", 4.8, N_L, "", "nfet_01v8")
+mos("Mnb_a", 1400, -300, "pb", "ni", "nb2", 2.4, N_L, "a tenth of an NMOS unit, 0.2 uA", "nfet_01v8")
+mos("Mnb_b", 1400, -150, "nb2", "ni", "vss", 2.4, N_L, "", "nfet_01v8")
 mos("Mpb_a", 1400, -600 + 150, "pb1", "pb", "vdd", 3, 20,
     "two W=3 L=20 in series, wide enough that its VT matches the cascode's and the diode side conducts in sleep",
     "pfet_01v8")
 mos("Mpb_b", 2100, -450, "pb", "pb", "pb1", 3, 20, "", "pfet_01v8")
 cap("Cpb", 2100, -150, "pb1", "5f", "wire and well estimate, to vdd")
 cap("Cpbo", 3500, -150, "pbo1", "5f", "")
-mos("Mnbo_a", 2800, -300, "pbo", "ni", "nbo2", 4.8, N_L,
+mos("Mnbo_a", 2800, -300, "pbo", "ni", "nbo2", 2.4, N_L,
     "the output cascodes have their own bias, so that cutting them leaves the diode side undisturbed", "nfet_01v8")
-mos("Mnbo_b", 2800, -150, "nbo2", "ni", "vss", 4.8, N_L, "", "nfet_01v8")
+mos("Mnbo_b", 2800, -150, "nbo2", "ni", "vss", 2.4, N_L, "", "nfet_01v8")
 mos("Mpbo_a", 2800, -450, "pbo1", "pbo", "vdd", 3, 20, "", "pfet_01v8")
 mos("Mpbo_b", 3500, -450, "pbo", "pbo", "pbo1", 3, 20, "", "pfet_01v8")
 
