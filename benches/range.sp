@@ -95,5 +95,10 @@ op
 let range_sleep_na = -i(vcell)*1e9
 let output_sleep_ua = i(vforce)*1e6
 print range_sleep_na output_sleep_ua
+
+* RATIO
+* both readings at the same 2.0 uA input and the same output voltage
+let ratio_error_pct = (output_active_ua/output_sleep_ua/10 - 1)*100
+print ratio_error_pct
 .endc
 .end
