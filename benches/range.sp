@@ -64,6 +64,7 @@ let headroom_mv = least*1e3
 let output_active_ua = i(vforce)*1e6
 echo "headroom limited by $limiting"
 print headroom_mv output_active_ua
+set active_reading = "$&output_active_ua"
 
 * HEADROOM AT THE RIPPLE'S TROUGH
 * the supply 50 mV lower (1.65 V at ss_cold) with the load still at the top of the compliance range
@@ -98,7 +99,7 @@ print range_sleep_na output_sleep_ua
 
 * RATIO
 * both readings at the same 2.0 uA input and the same output voltage
-let ratio_error_pct = (output_active_ua/output_sleep_ua/10 - 1)*100
+let ratio_error_pct = ($active_reading/output_sleep_ua/10 - 1)*100
 print ratio_error_pct
 .endc
 .end
