@@ -3,10 +3,13 @@
 .include $ROOT/build/spice/jacur_core.spice
 
 * SUPPLY AND CONTROLS
-* rst_n and cal_req stay low and the clock never runs, so the code holds at its power-up value
+* cal_req stays low and the clock never runs, so the code holds at its power-up value. d_cosim starts the
+* SAR's flops at zero and applies the asynchronous reset only on a falling edge of rst_n, so rst_n is pulsed
+* once after the ramp to give the power-up code (32) that the silicon's reset holds.
 vsupply vdd 0 pwl(0 0 10u {vdd})
+vrst rst_v 0 pwl(0 0 20u 0 20.1u {vdd} 21u {vdd} 21.1u 0)
 rclk 0 clk 1k
-rrst 0 rst_n 1k
+rrst rst_v rst_n 1k
 rreq 0 cal_req 1k
 ract 0 act 1k
 
