@@ -6,6 +6,12 @@
 * runs the same dips with the SAR as transistor cells.
 .include $ROOT/benches/dip_rig.spice
 
+* ACTIVE RANGE
+* act_level = 1 holds act high from the start; the dips then come 20 us later, after the active output is valid
+.param act_level = 0
+.param first_fall = {140u + 20u*act_level}
+.param second_fall = {190u + 20u*act_level}
+
 xdut vdd 0 iref iout clk rst_n cal_req act cal_done cal_sat trim5 trim4 trim3 trim2 trim1 trim0 jacur
 
 .include $ROOT/benches/cal_readout.spice
