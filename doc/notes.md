@@ -552,3 +552,27 @@ We dipped the cells' supply (VPWR and VPB) after the lock while clk, rst_n and c
 No corner lost state. At 0.6 V every flop output stayed within 0.03% of the dipped supply's rails, and with the clock held high no edge reached the flops while the supply was low. eq and cal stayed below 3 mV through both dips. The currents are averaged over time with the clock stopped, so they are the cells' leakage. The CPU time is that of a whole 210 us run, with two runs at once (sf ran alone).
 
 Not run: dips with the clock running, dips below 0.6 V or shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch.
+
+## Active range
+
+The active range gives ten times the trimmed output from the code that the sleep range locked. jacur_range sits between the trim array's output (itrim) and iout. With act_eff low a transmission gate passes itrim to iout. With act_eff high itrim goes into a cascoded NMOS mirror of ratio 2, whose output feeds the diode of a cascoded PMOS mirror of ratio 5, so 20 uA leave iout and the cell draws 4 uA more in its PMOS diode. We kept the planned topology: a single PMOS turnaround is the only way to source a multiple of a sourced current, and k1 = 2 keeps the supply current inside 45 uA (41.2 uA at tt with 20.3 uA delivered at code 32, active_supply bench).
+
+### Sizes
+
+- Headroom binds the PMOS diode. At ss, 1.7 V and -40 C a pfet_01v8 unit of W=100 L=16 needs 1.27 V of VSG at 4 uA (gm/ID near 15, scratch operating points), which leaves 0.43 V for the NMOS output stack. The NMOS units are two W=24 L=20 devices in series under a low-VT W=40 L=1 cascode on the same gate, so the units keep 0.19 V or more of VDS without a bias of their own, as in the comparator's mirror.
+- Mismatch sets the areas: 1600 um² for each PMOS unit and 960 um² for each NMOS unit (pair). With the kit's 5.86 and 3.36 mV·um and gm/ID near 15, that is about 0.24% and 0.2% of ratio sigma, 0.3% together. The cal_mismatch bench measured a ratio sigma of 0.22% at tt (16 samples, 9.977 to 10.059).
+- The PMOS cascodes are regular-VT devices biased from their own branches (a tenth of an NMOS unit into two W=3 L=20 PMOS in series). The diode is taken at its cascode's drain, so the diode unit and the output units see the same VSD and the ratio holds within 0.12% over corners and over the compliance range (range bench, compliance bench).
+- The steering gates come from two inverters inside the cell with long devices (PMOS L=10, NMOS L=16), edges of 8 to 25 ns (scratch, tt, ss_cold and ff_hot).
+
+### Failures and fixes
+
+Each of these came from scratch decks of the cell alone (ideal 2.0 uA input) or from probe copies of the cal deck's run (extracted core), at the corners named.
+
+- **Low-VT cascodes on the PMOS side.** The first cut used pfet_01v8_lvt cascodes on the shared gate line (a self-cascode, as on the NMOS side). Cut at their gates, they still passed 25 nA into iout in sleep at ff, 1.95 V and 125 C, +1.3% on the sleep output. A regular-VT cascode at VSG = 0 passes femtoamperes, so the output cascodes became regular-VT with a bias branch of their own.
+- **Diode and output units at different VSD.** With the self-cascode on the diode side only, the ratio moved by up to 1.6% over corners (sf, 125 C), through the units' drain-induced shift. Taking the diode at the cascode's drain evened the VSD, and the ratio came within 0.12%.
+- **Bias diodes with the kit's narrow-width VT.** A W=0.42 bias diode has a lower VT than the W=10 cascode, so in sleep the diode-side cascode was cut off and the NMOS side pulled the PMOS gate line to 0.05 V (ss_cold). At act the output overshot by 250%. Bias diodes of W=3 L=20 (two in series) have the cascode's VT and conduct the keep-alive.
+- **Charge sharing on the output cascodes' gate.** With one bias for both cascode rows, connecting the output cascodes' gate (at vdd in sleep) to it lifted the diode-side cascode's gate to 1.56 V, the PMOS diode stopped, and the output overshot by 36% at ss_cold. The output cascodes now have their own bias branch.
+- **Keep-alive too weak after power-up.** The keep-alive (six trim units in series on vgo, about 2.5 nA) holds the mirrors once they are charged, but it would take milliseconds to charge their 16 pF and 54 pF of gate from 0 V. In the cal deck at tt the mirrors were still cold at 150 us, and the output took 10 us to start and reached its final value 22 us after act. A pre-charge of about 1 uA (pfet W=1 L=20, gate on calb) runs while cal is high, and the output now starts within 1.5 us of act (tt).
+- **Keep-alive switched with act.** A switch that turned the keep-alive off in the active range moved the stack's channel charge onto vgo at each change, and the trim's output (which rides on vgo) moved by +0.5% for 20 us after act fell. The keep-alive stays on. It adds 0.13% to the ratio, which the model takes with the ratio.
+- **The output units' drains charged to vdd.** In sleep the cut cascodes let the output units' drains rise to vdd. When the cascodes opened, about 0.1 pC left through iout, the output rose to 4.9 uA 2 us after act and fell back to 3.9 uA (tt). In sleep the output units' drains are now tied to the diode unit's drain (Mhold), which sits at their active VSD.
+- **Stalled transients at 125 C.** With the long PMOS stacks in the cell, the cal deck stopped at 0.07 ns of the supply ramp at ff_hot, ff_highrc and fs_hot (timestep too small). Removing either the keep-alive stack or the bias diodes cleared it, and so did 5 fF from each inner node of those stacks to vdd, the estimate of their well and wire, as on the trim's legs. They are in the schematic.
