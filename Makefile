@@ -14,6 +14,7 @@ VDD ?=
 RIPPLE_MV ?=
 RIPPLE_HZ ?=
 RIPPLE_PHASE ?=
+ACT ?= 0
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -32,11 +33,15 @@ build/spice/jacur_core.spice: $(filter-out xschem/jacur_core.sch,$(wildcard xsch
 # CORNER picks the sign-off corner of that process, with its resistor and capacitor corner.
 # RIPPLE_MV (amplitude), RIPPLE_HZ and RIPPLE_PHASE (degrees at t = 0, default 0) run the calibration under
 # supply ripple (ripple_cal bench) in place of the cal bench.
+# ACT=1 holds act high from the start of the ramp (cal_act bench): the search still runs in the sleep range,
+# and the output leaves in the active range at cal_done.
 # The bench writes its waveforms into its run folder; they are copied to build/sim even when a row is missed.
 SIM_RUN := build/sim/run
 sim: all
 	@options=$$(python3 scripts/conditions.py '$(CORNER)' '$(TEMP)' '$(VDD)' '$(RIPPLE_MV)' '$(RIPPLE_HZ)' '$(RIPPLE_PHASE)') || exit 1; \
-	if [ -n '$(RIPPLE_MV)' ]; then bench=ripple_cal; else bench=cal; fi; \
+	case '$(ACT)' in 0|1) ;; *) echo "make: ACT=$(ACT): use 0 or 1"; exit 1;; esac; \
+	if [ '$(ACT)' = 1 ] && [ -n '$(RIPPLE_MV)' ]; then echo "make: ACT=1 runs the cal_act bench, which has no ripple"; exit 1; fi; \
+	if [ -n '$(RIPPLE_MV)' ]; then bench=ripple_cal; elif [ '$(ACT)' = 1 ]; then bench=cal_act; else bench=cal; fi; \
 	raw=jacur_$$bench.raw; \
 	rm -f build/sim/$$raw; \
 	signoff sim signoff/jacur.toml $$bench $$options --out $(SIM_RUN); status=$$?; \

@@ -32,5 +32,11 @@ meas tran active_end avg iout from=$&read_from to=$&read_to
 let active_ua = active_end*1e6
 let active_error_pct = (active_end - 20u)/20u*100
 print lock_us code active_ua active_error_pct
+
+* WAVEFORMS
+* for make sim ACT=1, as in the cal deck, with act
+settype current iout
+set filetype=binary
+write jacur_cal_act.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) v(act) iout
 .endc
 .end
