@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rawfile  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PLOTS = ("tc", "line", "startup", "loops", "noise", "psrr")
+PLOTS = ("tc", "line", "startup", "loops", "noise", "psrr", "range")
 TYPICAL = "tt"  # the start-up and the loops are drawn at the typical corner alone
 ORDER = ("tt", "ss_cold", "ff_hot", "ss_lowrc", "ff_highrc", "fs_cold", "fs_hot")
 RECORD = "plots_run.txt"
@@ -351,8 +351,30 @@ def plot_psrr(run, corners, out, note):
                 "legend gives the largest product with the one-period decision window's response from 10 kHz to 3 MHz.")
 
 
+def plot_range(run, corners, out, note):
+    """The output through the cal bench's range change both ways (act rises at 150 us and falls at 175 us)."""
+    fig, axes = new_figure(rows=2, height=6.0, sharex=False)
+    drawn = []
+    for corner, folder in pick_corners(run, "cal", corners):
+        waves = read_waveforms(folder / "jacur_cal.raw")
+        for ax, (start, stop) in zip(axes, ((148.0, 172.0), (173.0, 185.0))):
+            points = [(t, i) for t, i in zip(waves["time_us"], waves["iout_ua"]) if start <= t <= stop]
+            ax.plot([t for t, _ in points], [i for _, i in points], linewidth=1, label=corner)
+        drawn.append(corner)
+    if not drawn:
+        raise PlotError(f"{run}: no cal runs")
+    axes[0].axvline(150.0, color="0.6", linestyle=":", linewidth=1)
+    axes[0].set(ylabel="iout (uA)", title="Output through a range change: act rises at 150 us, falls at 175 us")
+    axes[1].axvline(175.0, color="0.6", linestyle=":", linewidth=1)
+    axes[1].set(ylabel="iout (uA)", xlabel="Time (us)")
+    for ax in axes:
+        ax.grid(True, alpha=0.3)
+    axes[0].legend(fontsize=7, ncol=2)
+    return save(fig, out, note(drawn))
+
+
 DRAW = {"tc": plot_tc, "line": plot_line, "startup": plot_startup, "loops": plot_loops, "noise": plot_noise,
-        "psrr": plot_psrr}
+        "psrr": plot_psrr, "range": plot_range}
 
 
 def main(argv=None):

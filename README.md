@@ -101,7 +101,7 @@ Designer runs:
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
 | `make model` | the model bench at tt, ss_cold, ff_hot, fs_cold and fs_hot with 16 fixed-seed mismatch samples, then 1000 model parts a corner: code and error histograms, printed and drawn in doc/model_codes.png and doc/model_error.png (33 minutes on 8 cores) |
-| `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at the seven sign-off corners in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png and plot_psrr.png drawn from it, each footnoted with its run's command, corners and commit |
+| `make plots` | the datasheet's benches (tc, line, stb, cal, noise, psrr) at the seven sign-off corners in one run in build/plots/run, then doc/plot_tc.png, plot_line.png, plot_startup.png, plot_loops.png, plot_noise.png, plot_psrr.png and plot_range.png drawn from it, each footnoted with its run's command, corners and commit |
 | `make plots-draw` | the plots again from the last run, without simulating |
 | `make logic` | lint, d_cosim deck, deck of the SAR as the kit's transistor cells (about 8 CPU minutes), self-checking bench and reset test of the SAR |
 | `make ripple` | the calibration under 50 mV of supply ripple at 16 frequencies from 10.3 kHz to 2.93 MHz, start phases of 0 and 90 degrees, at tt, ss_cold, fs_cold and ff_hot, in build/ripple/run, then its table (ripple_table.md in the run) and doc/plot_ripple.png (128 runs, 16 minutes at RIPPLE_JOBS=7 on this machine) |
