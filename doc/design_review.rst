@@ -248,3 +248,38 @@ A review of the signed-off circuit found that 50 mV of ripple near the clock fre
      - major
      - The error budget has a ripple term of 0.33%, from which the -24 dB limit comes. The new devices keep their headroom at 1.65 V: at ss_lowrc, ss_cold and fs_cold the shield has 0.30 V or more across it and the copy's cascodes 0.09 V or more, 4.4 VT at -40 C (scratch operating points of the extracted core).
      - psrr_decision, the ripple rows at the four corners that run at 1.7 V, and the cal bench at 1.65 V at ss_cold, ss_lowrc, fs_cold and ff_highrc (design notes).
+
+Review of the active range
+--------------------------
+
+The plan's section on the active range was reviewed against the specification, the signed-off circuit and the kit's model files before the range cell was drawn. The cases that set the cell's budgets are below. A3 concerns the drawn macro, which comes later, and A4 is in the review of the signed-off circuit above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - A1
+     - The multiplier cannot meet headroom, ratio and settling at once. At ss, 1.7 V and -40 C the PMOS turnaround fits only near gm/ID 15, where a 0.3% ratio needs about 12,000 um² of gate, which a 4 uA diode slews through 1.15 V in about 15 us.
+     - blocker
+     - Both mirrors run near gm/ID 15 (PMOS units W=100 L=16 at VSG 1.27 V, NMOS units two W=24 L=20 in series). The NMOS side has a low-VT cascode on its own gate and the PMOS side regular-VT cascodes biased by two branches of their own, and the diode is taken at its cascode's drain. In sleep a keep-alive of about 2.5 nA holds both gate lines, a pre-charge of about 1 uA brings them up while a calibration runs, the output is cut at the output cascodes' gate, and the output units' drains are held at the diode's. The design notes (Active range) list the failures met on the way.
+     - range_settle_rise and range_settle_fall at every corner (cal bench), range_headroom at ss_cold (range bench, which prints the figure at every corner it runs), range_sleep_current and sleep_current at tt, supply_current_active at tt.
+   * - A2
+     - The sleep budget plus 0.2% of systematic ratio and 0.9% of ratio mismatch at 3 sigma exceeds ±2%.
+     - major
+     - The active range has its own limits: ±2% at the nominal corners, where the ratio's mismatch does not enter, and ±3% at mean ± 3 sigma of 16 samples. The cell's systematic ratio is held by range_ratio at ±0.2%.
+     - active_error and cal_act_error at every corner, active_error_mismatch at tt, ss_cold and ff_hot (16 samples), range_ratio at every corner, and the model's active error.
+   * - A5
+     - The range-change row would fail on the steering switch's injection, the 1.7 fC that the sleep switch injects at lock.
+     - major
+     - The steering gates are driven inside the cell by long-channel inverters, with edges of 8 to 25 ns. Overshoot is counted from the output's first crossing of its final value, and a reversal is current into the output pin after the first 100 ns of an act edge.
+     - range_overshoot_rise, range_overshoot_fall, range_reversal_rise and range_reversal_fall at every corner (cal bench, benches/range_edges.py).
+   * - A6
+     - cal_done announced the active output before the range change had settled.
+     - minor
+     - The active output is valid 20 us after cal_done rises with act high or after act changes (pin table). cal_act reads its error there, and act raised during a search takes effect at cal_done.
+     - cal_act_lock and cal_act_error at every corner, cal_act_search_lock and cal_act_search_error at tt, and the logic bench's act_eff checks.
