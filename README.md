@@ -1,14 +1,14 @@
 # jacur
 
-jacur is a 2.0 uA curvature-compensated current reference for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a summing mirror. A 6-bit PMOS trim on the output is set at every wake by a SAR that compares the output with the PMIC's reference current, and the code then holds while that reference sleeps. The supply is 1.7 to 1.95 V and the junction range is -40 to 125 C.
+jacur is a 2.0 uA curvature-compensated current reference for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a summing mirror. A 6-bit PMOS trim on the output is set at every wake by a SAR that compares the output with the PMIC's reference current, and the code then holds while that reference sleeps. The supply is 1.7 to 1.95 V and the junction range is -40 to 125 C. For the PMIC's active mode a range cell multiplies the trimmed output by ten while the pin act is high, giving 20.0 uA from the same code.
 
 ```
-            vgp1                                       trim[5:0], cal, eq
- +---------------------+  a.Iref1 (5 of 40 units)  +-------------------+
- | core_dn + opamp +   |------------>+---------+    | trim array (6 b)  |--> iout
- | startup (PTAT on    |      ia     |  sum    |vgo | base 96 units,    |
- | generic_po, VGS on  |             |  mirror |--->| binary 1..32,     |--> icmp --+
- | high_po)            |  b.Iref2    | (fixed  |vco | half unit in run  |           |
+            vgp1                                       trim[5:0], cal, eq           act_eff
+ +---------------------+  a.Iref1 (5 of 40 units)  +-------------------+     +-----------+
+ | core_dn + opamp +   |------------>+---------+    | trim array (6 b)  |---->| range     |--> iout
+ | startup (PTAT on    |      ia     |  sum    |vgo | base 96 units,    |     | x1 or x10 |  2 or 20 uA
+ | generic_po, VGS on  |             |  mirror |--->| binary 1..32,     |     +-----------+
+ | high_po)            |  b.Iref2    | (fixed  |vco | half unit in run  |--> icmp --+
  +---------------------+------------>|  a:b)   |    +-------------------+           v
  | core_up (roles      |      ib     +---------+       iref --> +-------------------+
  | swapped) + opamp +  |  (14 of 40 units)                      | current comparator|
@@ -16,8 +16,8 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
  +---------------------+                                        | chain             |
             vgp2                                                +---------+---------+
                                                                           | cmp
-                       clk, rst_n, cal_req --> [ SAR (SystemVerilog) ] <--+
-                                                trim[5:0], cal, eq, cal_done, cal_sat
+                  clk, rst_n, cal_req, act --> [ SAR (SystemVerilog) ] <--+
+                                     trim[5:0], cal, eq, cal_done, cal_sat, act_eff
 ```
 
 ## Results
@@ -95,8 +95,9 @@ Designer runs:
 
 | Command | Run |
 |---|---|
-| `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search; its waveforms in build/sim/jacur_cal.raw (gaw, or xschem raw_read) |
+| `make sim` | whole circuit at the typical corner: 10 us supply ramp, start-up, search, then act raised at 150 us and lowered at 175 us; its waveforms in build/sim/jacur_cal.raw (gaw, or xschem raw_read) |
 | `make sim CORNER=ss TEMP=-40 VDD=1.7` | the same at another process, temperature and supply |
+| `make sim ACT=1` | the same with act high from the start of the ramp (cal_act bench): the search runs in the sleep range and the output leaves at 20 uA from cal_done; its waveforms in build/sim/jacur_cal_act.raw, with act in v(act) |
 | `make sim CORNER=fs TEMP=-40 VDD=1.7 RIPPLE_MV=50 RIPPLE_HZ=43e3 RIPPLE_PHASE=90` | the calibration under supply ripple of that amplitude, frequency and start phase (ripple_cal bench), stopped after the lock; its waveforms in build/sim/jacur_ripple_cal.raw, with the rippled supply in v(vdd) |
 | `make tc CORNER=ff` | trim search, then the output over -40 to 125 C |
 | `make flow` | the SAR through the stock OpenROAD flow on sky130_fd_sc_hd |
@@ -115,7 +116,7 @@ CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs pic
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
-| iout | out | 2.0 uA sourced into the load, valid while cal_done is high, and from 20 us after the supply is back above 1.7 V after a dip below it |
+| iout | out | 2.0 uA (act low) or 20.0 uA (act high) sourced into the load, valid 20 us after cal_done rises or act changes, and from 20 us after the supply is back above 1.7 V after a dip below it |
 | iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low; driven from the always-on domain, so that it stays high through a supply dip |
@@ -123,6 +124,7 @@ CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs pic
 | cal_done | out | code locked, output steered to iout |
 | cal_sat | out | the search ended at code 0 or 63 |
 | trim[5:0] | out | locked code (trim5 to trim0) |
+| act | in | output range: low gives 2.0 uA (sleep), high 20.0 uA (active); static and asynchronous, obeyed with the clock stopped, and taken up at cal_done if it changes while a calibration runs |
 
 The PMIC raises cal_req once a wake, after rst_n, and must wait for cal_done to fall and rise again before it lets its reference sleep. The benches take the reference as a cascoded mirror output of 200 Mohm and 1 pF, and the calibrated error is against its 2.0 uA, so the 0.23% lost in that impedance at the pin voltage counts.
 
@@ -130,7 +132,7 @@ The PMIC raises cal_req once a wake, after rst_n, and must wait for cal_done to 
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells and jacur_core (the trim array is written by its script) |
+| xschem/ | leaf cells and jacur_core (the trim array and the range cell are written by their scripts) |
 | layout/ | Magic script of the drawn core and its plot script |
 | spice/ | top level jacur, its analog part jacur_analog, and jacur_cells with the SAR as the kit's transistor cells, hand-written |
 | rtl/ | SAR and its d_cosim wrapper |
