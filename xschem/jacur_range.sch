@@ -622,3 +622,10 @@ C {devices/lab_pin.sym} 2120 180 0 1 {name=p160 lab=pcg}
 C {devices/lab_pin.sym} 2080 150 0 0 {name=p161 lab=actd}
 C {devices/lab_pin.sym} 2120 150 0 1 {name=p162 lab=vdd}
 T {or to vdd in sleep} 2210 170 0 0 0.2 0.2 {}
+T {SUPPLY FEEDFORWARD} 1400 -800 0 0 0.4 0.4 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -150 0 0 {name=Cff W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 1050 -180 0 1 {name=p163 lab=no1}
+C {devices/lab_pin.sym} 1050 -120 0 1 {name=p164 lab=vdd}
+T {0.25 pF, the null of the cell's own supply
+current at ss cold and tt; 0.22 to 0.28 pF
+over the cap corners} 1090 -160 0 0 0.2 0.2 {}

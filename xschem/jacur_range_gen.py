@@ -58,6 +58,15 @@ def cap(name, x, y, net, value, note):
         text(x + 40, y - 10, note)
 
 
+def mim(name, x, y, top, bottom, side, note):
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} W={fmt(side)} L={fmt(side)} MF=1 "
+                 f"model=cap_mim_m3_1 spiceprefix=X}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+    if note:
+        text(x + 40, y - 10, note)
+
+
 def section(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.4 0.4 {{}}")
 
@@ -159,6 +168,16 @@ mos("Mhold", 2100, 300, "po1", "actd", "pd1", 1, 0.5,
 mos("Mcut_n", 1400, 150, "pcg", "actd", "pbo", 0.42, 0.5, "output cascodes' gate to their bias", "nfet_01v8")
 mos("Mcut_p", 1400, 300, "pcg", "actbd", "pbo", 0.42, 0.5, "", "pfet_01v8")
 mos("Mcut", 2100, 150, "pcg", "actd", "vdd", 0.42, 0.5, "or to vdd in sleep", "pfet_01v8")
+
+# SUPPLY FEEDFORWARD
+# The NMOS output's drain (pg) rides on the supply, so Mno_c's drain junctions draw a current from pg and its
+# gate-drain capacitance pushes one into ni, and both raise the output as the supply rises: at ss cold that
+# was 1.3% of the output per volt at 40 kHz, and it set the active range's decision-weighted rejection. A
+# capacitor from vdd into the cascodes' source takes back about as much current from pg. It is placed last so
+# that the devices above keep their mismatch draws.
+section(1400, -800, "SUPPLY FEEDFORWARD")
+mim("Cff", 1050, -150, "no1", "vdd", 11,
+    "0.25 pF, the null of the cell's own supply current at ss cold and tt; 0.22 to 0.28 pF over the cap corners")
 
 with open(f"{OUT}/jacur_range.sch", "w") as f:
     f.write("\n".join(lines) + "\n")
