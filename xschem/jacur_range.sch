@@ -629,3 +629,75 @@ C {devices/lab_pin.sym} 1050 -120 0 1 {name=p164 lab=vdd}
 T {0.25 pF, the null of the cell's own supply
 current at ss cold and tt; 0.22 to 0.28 pF
 over the cap corners} 1090 -160 0 0 0.2 0.2 {}
+T {OUTPUT BLEED} 2800 -100 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=Mbleed
+W=1
+L=20
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 120 0 1 {name=p165 lab=vdd}
+C {devices/lab_pin.sym} 2820 180 0 1 {name=p166 lab=bl}
+C {devices/lab_pin.sym} 2780 150 0 0 {name=p167 lab=vgo}
+C {devices/lab_pin.sym} 2820 150 0 1 {name=p168 lab=vdd}
+T {11 to 13 nA over corners at the locked code,
+which leaves 6 nA or more into the load
+while pcg falls} 2910 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 150 0 0 {name=Mbleed_on
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 120 0 1 {name=p169 lab=bl}
+C {devices/lab_pin.sym} 3520 180 0 1 {name=p170 lab=iout}
+C {devices/lab_pin.sym} 3480 150 0 0 {name=p171 lab=actbd}
+C {devices/lab_pin.sym} 3520 150 0 1 {name=p172 lab=vdd}
+T {on in the active range} 3610 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 300 0 0 {name=Mbleed_off
+W=0.42
+L=0.5
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 270 0 1 {name=p173 lab=vdd}
+C {devices/lab_pin.sym} 2820 330 0 1 {name=p174 lab=bl}
+C {devices/lab_pin.sym} 2780 300 0 0 {name=p175 lab=actd}
+C {devices/lab_pin.sym} 2820 300 0 1 {name=p176 lab=vdd}
+T {holds the bleed's drain at vdd in sleep} 2910 320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 300 0 0 {name=Mbleed_dummy
+W=1
+L=6
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0 nrs=0 sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3520 270 0 1 {name=p177 lab=act}
+C {devices/lab_pin.sym} 3520 330 0 1 {name=p178 lab=act}
+C {devices/lab_pin.sym} 3480 300 0 0 {name=p179 lab=vgo}
+C {devices/lab_pin.sym} 3520 300 0 1 {name=p180 lab=vdd}
+T {charge cancellation, tuned for the least
+sleep output step after act falls at seven
+corners} 3610 320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 4200 150 0 0 {name=Cbleed
+m=1
+value=5f
+}
+C {devices/lab_pin.sym} 4200 120 0 1 {name=p181 lab=bl}
+C {devices/lab_pin.sym} 4200 180 0 1 {name=p182 lab=vdd}
+T {wire and well estimate, to vdd} 4240 140 0 0 0.2 0.2 {}

@@ -179,6 +179,24 @@ section(1400, -800, "SUPPLY FEEDFORWARD")
 mim("Cff", 1050, -150, "no1", "vdd", 11,
     "0.25 pF, the null of the cell's own supply current at ss cold and tt; 0.22 to 0.28 pF over the cap corners")
 
+# OUTPUT BLEED
+# After act rises the output cascodes conduct only once the mirrors have slewed from their keep-alive point,
+# 2 to 3 us, and meanwhile pcg falls through their gate-drain capacitance and pulled up to 1.7 nA out of the load.
+# A bleed of about 12 nA from the trim's gate line keeps iout sourcing through that gap. It flows in the active
+# range only and adds 0.06% to the active output.
+# When the switch cuts the bleed, its channel charge lands on the trim's gate line, and that moved the sleep
+# output by 0.4% for 10 us after act fell. A dummy gate of 0.3 times its area, whose channel comes and goes with
+# act, returns the same charge, and Mbleed_off makes the bleed's charge leave on the same edge.
+section(2800, -100, "OUTPUT BLEED")
+mos("Mbleed", 2800, 150, "bl", "vgo", "vdd", 1, 20,
+    "11 to 13 nA over corners at the locked code, which leaves 6 nA or more into the load while pcg falls",
+    "pfet_01v8")
+mos("Mbleed_on", 3500, 150, "iout", "actbd", "bl", 0.42, 0.5, "on in the active range", "pfet_01v8")
+mos("Mbleed_off", 2800, 300, "bl", "actd", "vdd", 0.42, 0.5, "holds the bleed's drain at vdd in sleep", "pfet_01v8")
+mos("Mbleed_dummy", 3500, 300, "act", "vgo", "act", 1, 6,
+    "charge cancellation, tuned for the least sleep output step after act falls at seven corners", "pfet_01v8")
+cap("Cbleed", 4200, 150, "bl", "5f", "wire and well estimate, to vdd")
+
 with open(f"{OUT}/jacur_range.sch", "w") as f:
     f.write("\n".join(lines) + "\n")
 
