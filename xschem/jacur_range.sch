@@ -626,9 +626,9 @@ T {SUPPLY FEEDFORWARD} 1400 -800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1050 -150 0 0 {name=Cff W=11 L=11 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 1050 -180 0 1 {name=p163 lab=no1}
 C {devices/lab_pin.sym} 1050 -120 0 1 {name=p164 lab=vdd}
-T {0.25 pF, the null of the cell's own supply
-current at ss cold and tt; 0.22 to 0.28 pF
-over the cap corners} 1090 -160 0 0 0.2 0.2 {}
+T {0.25 pF, 0.22 to 0.28 pF over the cap
+corners; cuts the cell's own share at 40 kHz
+by 3 to 13 dB over corners} 1090 -160 0 0 0.2 0.2 {}
 T {OUTPUT BLEED} 2800 -100 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2800 150 0 0 {name=Mbleed
 W=1

@@ -171,17 +171,17 @@ mos("Mcut", 2100, 150, "pcg", "actd", "vdd", 0.42, 0.5, "or to vdd in sleep", "p
 
 # SUPPLY FEEDFORWARD
 # The NMOS output's drain (pg) rides on the supply, so Mno_c's drain junctions draw a current from pg and its
-# gate-drain capacitance pushes one into ni, and both raise the output as the supply rises: at ss cold that
-# was 1.3% of the output per volt at 40 kHz, and it set the active range's decision-weighted rejection. A
-# capacitor from vdd into the cascodes' source takes back about as much current from pg. It is placed last so
-# that the devices above keep their mismatch draws.
+# gate-drain capacitance pushes one into ni, and both raise the output as the supply rises: at ss cold that was
+# 1.7% of the output per volt at 40 kHz, and it set the active range's decision-weighted rejection. A capacitor
+# from vdd into the cascodes' source supplies part of the units' current, so the cascodes draw that much less
+# from pg. It is placed last so that the devices above keep their mismatch draws.
 section(1400, -800, "SUPPLY FEEDFORWARD")
 mim("Cff", 1050, -150, "no1", "vdd", 11,
-    "0.25 pF, the null of the cell's own supply current at ss cold and tt; 0.22 to 0.28 pF over the cap corners")
+    "0.25 pF, 0.22 to 0.28 pF over the cap corners; cuts the cell's own share at 40 kHz by 3 to 13 dB over corners")
 
 # OUTPUT BLEED
 # After act rises the output cascodes conduct only once the mirrors have slewed from their keep-alive point,
-# 2 to 3 us, and meanwhile pcg falls through their gate-drain capacitance and pulled up to 1.7 nA out of the load.
+# 2 to 3 us, and meanwhile pcg's fall, through their gate-drain capacitance, pulled up to 1.7 nA out of the load.
 # A bleed of about 12 nA from the trim's gate line keeps iout sourcing through that gap. It flows in the active
 # range only and adds 0.06% to the active output.
 # When the switch cuts the bleed, its channel charge lands on the trim's gate line, and that moved the sleep
