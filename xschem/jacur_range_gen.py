@@ -58,6 +58,15 @@ def cap(name, x, y, net, value, note):
         text(x + 40, y - 10, note)
 
 
+def mim(name, x, y, top, bottom, side, note):
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} W={fmt(side)} L={fmt(side)} MF=1 "
+                 f"model=cap_mim_m3_1 spiceprefix=X}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+    if note:
+        text(x + 40, y - 10, note)
+
+
 def section(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.4 0.4 {{}}")
 
@@ -159,6 +168,34 @@ mos("Mhold", 2100, 300, "po1", "actd", "pd1", 1, 0.5,
 mos("Mcut_n", 1400, 150, "pcg", "actd", "pbo", 0.42, 0.5, "output cascodes' gate to their bias", "nfet_01v8")
 mos("Mcut_p", 1400, 300, "pcg", "actbd", "pbo", 0.42, 0.5, "", "pfet_01v8")
 mos("Mcut", 2100, 150, "pcg", "actd", "vdd", 0.42, 0.5, "or to vdd in sleep", "pfet_01v8")
+
+# SUPPLY FEEDFORWARD
+# The NMOS output's drain (pg) rides on the supply, so Mno_c's drain junctions draw a current from pg and its
+# gate-drain capacitance pushes one into ni, and both raise the output as the supply rises: at ss cold that was
+# 1.7% of the output per volt at 40 kHz, and it set the active range's decision-weighted rejection. A capacitor
+# from vdd into the cascodes' source supplies part of the units' current, so the cascodes draw that much less
+# from pg. It is placed last so that the devices above keep their mismatch draws.
+section(1400, -800, "SUPPLY FEEDFORWARD")
+mim("Cff", 1050, -150, "no1", "vdd", 11,
+    "0.25 pF, 0.22 to 0.28 pF over the cap corners; cuts the cell's own share at 40 kHz by 3 to 13 dB over corners")
+
+# OUTPUT BLEED
+# After act rises the output cascodes conduct only once the mirrors have slewed from their keep-alive point,
+# 2 to 3 us, and meanwhile pcg's fall, through their gate-drain capacitance, pulled up to 1.7 nA out of the load.
+# A bleed of about 12 nA from the trim's gate line keeps iout sourcing through that gap. It flows in the active
+# range only and adds 0.06% to the active output.
+# When the switch cuts the bleed, its channel charge lands on the trim's gate line, and that moved the sleep
+# output by 0.4% for 10 us after act fell. A dummy gate of 0.3 times its area, whose channel comes and goes with
+# act, returns the same charge, and Mbleed_off makes the bleed's charge leave on the same edge.
+section(2800, -100, "OUTPUT BLEED")
+mos("Mbleed", 2800, 150, "bl", "vgo", "vdd", 1, 20,
+    "11 to 13 nA over corners at the locked code, which leaves 6 nA or more into the load while pcg falls",
+    "pfet_01v8")
+mos("Mbleed_on", 3500, 150, "iout", "actbd", "bl", 0.42, 0.5, "on in the active range", "pfet_01v8")
+mos("Mbleed_off", 2800, 300, "bl", "actd", "vdd", 0.42, 0.5, "holds the bleed's drain at vdd in sleep", "pfet_01v8")
+mos("Mbleed_dummy", 3500, 300, "act", "vgo", "act", 1, 6,
+    "charge cancellation, tuned for the least sleep output step after act falls at seven corners", "pfet_01v8")
+cap("Cbleed", 4200, 150, "bl", "5f", "wire and well estimate, to vdd")
 
 with open(f"{OUT}/jacur_range.sch", "w") as f:
     f.write("\n".join(lines) + "\n")
