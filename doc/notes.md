@@ -576,3 +576,5 @@ Each of these came from scratch decks of the cell alone (ideal 2.0 uA input) or 
 - **Keep-alive switched with act.** A switch that turned the keep-alive off in the active range moved the stack's channel charge onto vgo at each change, and the trim's output (which rides on vgo) moved by +0.5% for 20 us after act fell. The keep-alive stays on. It adds 0.13% to the ratio, which the model takes with the ratio.
 - **The output units' drains charged to vdd.** In sleep the cut cascodes let the output units' drains rise to vdd. When the cascodes opened, about 0.1 pC left through iout, the output rose to 4.9 uA 2 us after act and fell back to 3.9 uA (tt). In sleep the output units' drains are now tied to the diode unit's drain (Mhold), which sits at their active VSD.
 - **Stalled transients at 125 C.** With the long PMOS stacks in the cell, the cal deck stopped at 0.07 ns of the supply ramp at ff_hot, ff_highrc and fs_hot (timestep too small). Removing either the keep-alive stack or the bias diodes cleared it, and so did 5 fF from each inner node of those stacks to vdd, the estimate of their well and wire, as on the trim's legs. They are in the schematic.
+- **Supply rejection in the active range.** With the cell after the trim, the decision-weighted rejection of the 10x output against 20 uA/V was -23.27 dB at ss_cold (psrr bench), 1.3 dB worse than the sleep range's. The cell's own share was all VSG ripple on the PMOS gate line (about 1 mV/V at 40 kHz into 0.29 mS of output units), and zero-volt probes on every terminal at ni showed 12.5 nA/V injected, almost all through capacitors that follow the supply: the NMOS output cascodes' Cgd to pg (54%), the NMOS output units' Cgd (16%), the bias sinks (14%) and the active switch's gate (12%). Halving the bias sinks and resizing the NMOS cascodes moved ss_cold by 0.1 dB at most. A 0.25 pF MIM capacitor from vdd into the NMOS output cascodes' source supplies the same capacitive current that their drain draws from pg, so that pg no longer carries it. The figure is now -24.81 dB at ss_cold and within 0.3 dB of the sleep range's at every corner (`signoff sim signoff/jacur.toml psrr` at the seven corners). 0.2 and 0.3 pF gave -24.35 and -24.91 dB; the next larger capacitor would also cancel part of the trim's own ripple, which is not its purpose.
+- **Current into the output pin after act rises.** For about 2.5 us after act rises the sleep switch is open and the output cascodes do not yet conduct, because their gate falls from its charge-shared 1.46 V to their bias as the PMOS gate line slews. That fall coupled through the cascodes' Cgd and pulled up to 2 nA out of the load (0.011% of 20 uA at ss_cold). A capacitor from actbd to the cascodes' gate (150 to 400 fF) still left 0.001 to 0.009%. A 12 nA bleed from the trim's gate line into iout in the active range (pfet W=1 L=20 on vgo, switched by actbd) keeps the output sourcing through that time, at +0.06% on the active output and the ratio. Switched alone, its channel charge landed on vgo and dipped the sleep output by 0.26 to 0.38% for 10 us after act fell. A dummy gate on vgo (W=1 L=6, source and drain on act) returns that charge at the same edge, and the residual is +0.003%. The least current into the load after the first 100 ns is now 6 nA (ss_cold) to 15 nA (ff_hot).
