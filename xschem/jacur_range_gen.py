@@ -58,6 +58,15 @@ def cap(name, x, y, net, value, note):
         text(x + 40, y - 10, note)
 
 
+def mim(name, x, y, top, bottom, side, note):
+    lines.append(f"C {{sky130_fd_pr/cap_mim_m3_1.sym}} {x} {y} 0 0 {{name={name} W={fmt(side)} L={fmt(side)} MF=1 "
+                 f"model=cap_mim_m3_1 spiceprefix=X}}")
+    label(x, y - 30, top)
+    label(x, y + 30, bottom)
+    if note:
+        text(x + 40, y - 10, note)
+
+
 def section(x, y, s):
     lines.append(f"T {{{s}}} {x} {y} 0 0 0.4 0.4 {{}}")
 
@@ -118,20 +127,22 @@ mos("Mno_a", 700, -300, "no1", "ni", "no2", N_W, N_L, "", "nfet_01v8", K1)
 mos("Mno_b", 700, -150, "no2", "ni", "vss", N_W, N_L, "", "nfet_01v8", K1)
 
 # CASCODE BIAS
-# a fifth of an NMOS unit into a long PMOS diode puts each PMOS cascode's gate so that the PMOS units keep
-# 0.24 to 0.35 V of VSD over corners and temperature
+# A tenth of an NMOS unit into a long PMOS diode puts each PMOS cascode's gate so that the PMOS units keep
+# their VSD over corners and temperature. The bias NMOS is kept narrow because its drain follows the supply and
+# its gate-drain capacitance carried ripple into the NMOS gate line: at W=4.8 the active range's decision-weighted
+# rejection was -22.9 dB at ss_cold.
 section(1400, -600, "CASCODE BIAS")
-mos("Mnb_a", 1400, -300, "pb", "ni", "nb2", 4.8, N_L, "a fifth of an NMOS unit, 0.4 uA", "nfet_01v8")
-mos("Mnb_b", 1400, -150, "nb2", "ni", "vss", 4.8, N_L, "", "nfet_01v8")
+mos("Mnb_a", 1400, -300, "pb", "ni", "nb2", 2.4, N_L, "a tenth of an NMOS unit, 0.2 uA", "nfet_01v8")
+mos("Mnb_b", 1400, -150, "nb2", "ni", "vss", 2.4, N_L, "", "nfet_01v8")
 mos("Mpb_a", 1400, -600 + 150, "pb1", "pb", "vdd", 3, 20,
     "two W=3 L=20 in series, wide enough that its VT matches the cascode's and the diode side conducts in sleep",
     "pfet_01v8")
 mos("Mpb_b", 2100, -450, "pb", "pb", "pb1", 3, 20, "", "pfet_01v8")
 cap("Cpb", 2100, -150, "pb1", "5f", "wire and well estimate, to vdd")
 cap("Cpbo", 3500, -150, "pbo1", "5f", "")
-mos("Mnbo_a", 2800, -300, "pbo", "ni", "nbo2", 4.8, N_L,
+mos("Mnbo_a", 2800, -300, "pbo", "ni", "nbo2", 2.4, N_L,
     "the output cascodes have their own bias, so that cutting them leaves the diode side undisturbed", "nfet_01v8")
-mos("Mnbo_b", 2800, -150, "nbo2", "ni", "vss", 4.8, N_L, "", "nfet_01v8")
+mos("Mnbo_b", 2800, -150, "nbo2", "ni", "vss", 2.4, N_L, "", "nfet_01v8")
 mos("Mpbo_a", 2800, -450, "pbo1", "pbo", "vdd", 3, 20, "", "pfet_01v8")
 mos("Mpbo_b", 3500, -450, "pbo", "pbo", "pbo1", 3, 20, "", "pfet_01v8")
 
@@ -157,6 +168,34 @@ mos("Mhold", 2100, 300, "po1", "actd", "pd1", 1, 0.5,
 mos("Mcut_n", 1400, 150, "pcg", "actd", "pbo", 0.42, 0.5, "output cascodes' gate to their bias", "nfet_01v8")
 mos("Mcut_p", 1400, 300, "pcg", "actbd", "pbo", 0.42, 0.5, "", "pfet_01v8")
 mos("Mcut", 2100, 150, "pcg", "actd", "vdd", 0.42, 0.5, "or to vdd in sleep", "pfet_01v8")
+
+# SUPPLY FEEDFORWARD
+# The NMOS output's drain (pg) rides on the supply, so Mno_c's drain junctions draw a current from pg and its
+# gate-drain capacitance pushes one into ni, and both raise the output as the supply rises: at ss cold that was
+# 1.7% of the output per volt at 40 kHz, and it set the active range's decision-weighted rejection. A capacitor
+# from vdd into the cascodes' source supplies part of the units' current, so the cascodes draw that much less
+# from pg. It is placed last so that the devices above keep their mismatch draws.
+section(1400, -800, "SUPPLY FEEDFORWARD")
+mim("Cff", 1050, -150, "no1", "vdd", 11,
+    "0.25 pF, 0.22 to 0.28 pF over the cap corners; cuts the cell's own share at 40 kHz by 3 to 13 dB over corners")
+
+# OUTPUT BLEED
+# After act rises the output cascodes conduct only once the mirrors have slewed from their keep-alive point,
+# 2 to 3 us, and meanwhile pcg's fall, through their gate-drain capacitance, pulled up to 1.7 nA out of the load.
+# A bleed of about 12 nA from the trim's gate line keeps iout sourcing through that gap. It flows in the active
+# range only and adds 0.06% to the active output.
+# When the switch cuts the bleed, its channel charge lands on the trim's gate line, and that moved the sleep
+# output by 0.4% for 10 us after act fell. A dummy gate of 0.3 times its area, whose channel comes and goes with
+# act, returns the same charge, and Mbleed_off makes the bleed's charge leave on the same edge.
+section(2800, -100, "OUTPUT BLEED")
+mos("Mbleed", 2800, 150, "bl", "vgo", "vdd", 1, 20,
+    "11 to 13 nA over corners at the locked code, which leaves 6 nA or more into the load while pcg falls",
+    "pfet_01v8")
+mos("Mbleed_on", 3500, 150, "iout", "actbd", "bl", 0.42, 0.5, "on in the active range", "pfet_01v8")
+mos("Mbleed_off", 2800, 300, "bl", "actd", "vdd", 0.42, 0.5, "holds the bleed's drain at vdd in sleep", "pfet_01v8")
+mos("Mbleed_dummy", 3500, 300, "act", "vgo", "act", 1, 6,
+    "charge cancellation, tuned for the least sleep output step after act falls at seven corners", "pfet_01v8")
+cap("Cbleed", 4200, 150, "bl", "5f", "wire and well estimate, to vdd")
 
 with open(f"{OUT}/jacur_range.sch", "w") as f:
     f.write("\n".join(lines) + "\n")
