@@ -578,3 +578,13 @@ Each of these came from scratch decks of the cell alone (ideal 2.0 uA input) or 
 - **Stalled transients at 125 C.** With the long PMOS stacks in the cell, the cal deck stopped at 0.07 ns of the supply ramp at ff_hot, ff_highrc and fs_hot (timestep too small). Removing either the keep-alive stack or the bias diodes cleared it, and so did 5 fF from each inner node of those stacks to vdd, the estimate of their well and wire, as on the trim's legs. They are in the schematic.
 - **Supply rejection in the active range.** With the cell after the trim, the decision-weighted rejection of the 10x output against 20 uA/V was -23.27 dB at ss_cold (psrr bench), 1.3 dB worse than the sleep range's. The cell's own share was all VSG ripple on the PMOS gate line (about 1 mV/V at 40 kHz into 0.29 mS of output units), and zero-volt probes on every terminal at ni showed 12.5 nA/V injected, almost all through capacitors that follow the supply: the NMOS output cascodes' Cgd to pg (54%), the NMOS output units' Cgd (16%), the bias sinks (14%) and the active switch's gate (12%). Halving the bias sinks and resizing the NMOS cascodes moved ss_cold by 0.1 dB at most. A 0.25 pF MIM capacitor from vdd into the NMOS output cascodes' source supplies the same capacitive current that their drain draws from pg, so that pg no longer carries it. The figure is now -24.81 dB at ss_cold and within 0.3 dB of the sleep range's at every corner (`signoff sim signoff/jacur.toml psrr` at the seven corners). 0.2 and 0.3 pF gave -24.35 and -24.91 dB; the next larger capacitor would also cancel part of the trim's own ripple, which is not its purpose.
 - **Current into the output pin after act rises.** For about 2.5 us after act rises the sleep switch is open and the output cascodes do not yet conduct, because their gate falls from its charge-shared 1.46 V to their bias as the PMOS gate line slews. That fall coupled through the cascodes' Cgd and pulled up to 2 nA out of the load (0.011% of 20 uA at ss_cold). A capacitor from actbd to the cascodes' gate (150 to 400 fF) still left 0.001 to 0.009%. A 12 nA bleed from the trim's gate line into iout in the active range (pfet W=1 L=20 on vgo, switched by actbd) keeps the output sourcing through that time, at +0.06% on the active output and the ratio. Switched alone, its channel charge landed on vgo and dipped the sleep output by 0.26 to 0.38% for 10 us after act fell. A dummy gate on vgo (W=1 L=6, source and drain on act) returns that charge at the same edge, and the residual is +0.003%. The least current into the load after the first 100 ns is now 6 nA (ss_cold) to 15 nA (ff_hot).
+
+### The active range in the rig benches
+
+The trim rig (tc, line, trim_legs and model benches) has the range cell after the trim, as the top level does, with act from a source so that one ngspice session sweeps the sleep range and then the active range at the locked code. In the sleep range the cell moved some figures by more than the solver's noise (`signoff sim signoff/jacur.toml tc --corner tt` before and after):
+
+- At 125 C about 0.38 nA more reaches iout (tt), most likely the junction leakage of the p+ drains that the cell adds on iout (the output cascodes and the sleep switch's PMOS). It lowers the tempco at tt from 19.06 to 17.90 ppm/C and moves the locked error at ff_hot from 0.621 to 0.641%. At 27 C codes and errors are unchanged within 0.0005%.
+- The sleep switch drops 12 to 15 mV from -40 to 125 C, which moves the output by about -3.5 ppm, because the trim's output impedance is high.
+- The model's half-unit drift absorbs the leakage, so its weight residual went from 0.039 to 0.29%. No row uses it, and the model's agreement over temperature is unchanged (0.048% at tt).
+
+The cell's keep-alive stack slows gmin stepping at every operating point of the rig: the tc bench at tt went from 13,026 to 19,887 Newton iterations with the sleep sweep alone, and the active sweep adds about 9,700. `.option itl2=20` in the rig takes the tc bench from 40,599 to 29,547 iterations and the model bench by about a quarter, and printed the same figures in all 34 tc runs at tt and ss_cold with their samples and in the tc, line, trim_legs and model benches at the other corners that were run (swept points within 5e-9 of their value). A tc run now takes 32 to 58 s of CPU at tt against 15 to 19 s before, and a model run 198 to 221 s against 122 to 131 s (single runs, with other work on the machine).
