@@ -1,6 +1,6 @@
 # jacur: 2.0 uA calibrated current reference, SKY130
 
-jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC. Two first-order cores with opposite curvature are added by a fixed a:b summing mirror, so that their curvatures cancel over -40 to 125 C. A 6-bit PMOS trim on the output is set at every wake by a SAR, which compares the output with the PMIC's main reference current. The code then holds with the clock stopped while that reference sleeps.
+jacur sources a 2.0 uA reference current for the sleep domain of a SKY130 PMIC, and 20.0 uA from the same calibration while its pin act is high, for the PMIC's active mode. Two first-order cores with opposite curvature are added by a fixed a:b summing mirror, so that their curvatures cancel over -40 to 125 C. A 6-bit PMOS trim on the output is set at every wake by a SAR, which compares the output with the PMIC's main reference current. The code then holds with the clock stopped while that reference sleeps.
 
 - 2.0 uA sourced, within ±2% of the reference source at the calibration temperature at every corner
 - tempco 19 to 37 ppm/C over -40 to 125 C at the locked code (box method, core extracted)
@@ -31,7 +31,7 @@ The figures above are those of the characteristics table, which names its runs.
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
-| iout | out | 2.0 uA sourced into the load, valid while cal_done is high, and from 20 us after the supply is back above 1.7 V after a dip below it |
+| iout | out | 2.0 uA (act low) or 20.0 uA (act high) sourced into the load, valid 20 us after cal_done rises or act changes, and from 20 us after the supply is back above 1.7 V after a dip below it |
 | iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock |
 | rst_n | in | asynchronous reset, active low; driven from the always-on domain, so that it stays high through a supply dip |
@@ -39,12 +39,15 @@ The figures above are those of the characteristics table, which names its runs.
 | cal_done | out | code locked, output steered to iout |
 | cal_sat | out | the search ended at code 0 or 63 |
 | trim[5:0] | out | locked code |
+| act | in | output range: low gives 2.0 uA (sleep), high 20.0 uA (active); static and asynchronous, obeyed with the clock stopped; a change during a calibration takes effect at cal_done |
 
 ## Operation
 
 Each core forces its single weak-inversion diode and its eight-fold diode under R_ptat to the same voltage with its own op-amp, so its branch current is a PTAT term plus a VGS term. The first core (core_dn) takes the PTAT term on res_generic_po and the VGS term on res_high_po, the second (core_up) the other way round. Their slopes are each nulled near the middle of the range and their curvatures have opposite signs, so the summing mirror adds 5/40 of the first and 14/40 of the second. Both cores have a start-up that holds the gate line low until the single diode carries 30% of its nominal current.
 
 The sum drives a cascoded output diode, which the trim array copies. The NMOS copy of the sum reaches the diode through a small common-gate shield, so that only that device's edge, and not the copy's wide cascodes, faces the diode's gate line: a capacitance to ground there turns supply ripple into output current, because the diode runs at 0.93 uA. The array holds a base leg of 96 units, binary legs of 1 to 32 units and a half-unit leg. The half unit is steered to a dump while cal is high and to the output afterwards, which centres the quantisation error of the search on zero. One unit carries about 15.8 nA, 0.79% of the output, and the code range covers 1.53 to 2.53 uA at the typical corner (model parameters of the tt run of `make model`).
+
+The trimmed output reaches iout through the range cell. With act low a transmission gate passes it on. With act high it enters a cascoded NMOS mirror of ratio 2, whose output feeds a cascoded PMOS mirror of ratio 5, so 20 uA leave iout from the code that the sleep range locked, with no calibration of its own. The SAR passes act on as act_eff = act and not cal, so the range never changes while the comparator uses the output. In sleep a keep-alive of about 2.5 nA holds both mirrors near their working point, a pre-charge of about 1 uA brings them up while a calibration runs, and the output is cut at the output cascodes' gate. The steering gates are driven with edges of 8 to 25 ns inside the cell, so the switches' charge stays small against 2 uA.
 
 During calibration the output is steered to the comparator node icmp, where a 1:1 NMOS mirror of iref sinks the reference. An inverter chain with an equalising switch across its first stage decides which current is larger. The comparator is powered down while cal is low.
 
