@@ -22,53 +22,79 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 1af1e69, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the three planted faults caught; make test took 17 minutes on 8 cores). The datasheet's other figures come from a run at ea817f7, before the start-up's pull-down was lengthened; the cal bench's codes and lock time are the same in both, and its errors differ by at most 0.0033%. Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. The cells dip rows run the SAR as its synthesised netlist of the kit's transistor cells, at ss_cold and ff_hot only. Every row is met except the untrimmed stretch row, which gates nothing.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 6faa0d1, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the four planted faults caught; make test took 1719 s, 28.7 minutes, on 8 cores). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the range cell, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. The cells dip rows run the SAR as its synthesised netlist of the kit's transistor cells, at ss_cold and ff_hot only. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Code locked, from the start of the supply ramp (typical corner) | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.10355 | % | tt | 0.10355 | 0.10355 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature (typical corner) | at least -2, at most 2 | 0.1034 | % | tt | 0.1034 | 0.1034 | met on the schematic |
 | Code locked, from the start of the supply ramp | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.622 | % | ff_hot | -0.2861 | 0.622 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, at the calibration temperature | at least -2, at most 2 | 0.64135 | % | ff_hot | -0.28635 | 0.64135 | met on the schematic |
 | Comparator input offset as a share of 2.0 uA, under mismatch | at least -0.5, at most 0.5 | -0.32422 | % | ss_cold sample 17 | -0.32422 | -0.082031 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 37.323 | ppm/C | ss_lowrc | 19.062 | 37.323 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C | at most 200 | 37.487 | ppm/C | ss_lowrc | 17.903 | 37.487 | met on the schematic |
 | Output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.2414 | %/V | ff_highrc | 0.1781 | 0.2414 | met on the schematic |
 | Phase margin of the first core's op-amp loop | at least 50 | 72.98 | deg | ss_lowrc | 72.98 | 75.65 | met on the schematic |
 | Phase margin of the second core's op-amp loop | at least 50 | 73.273 | deg | fs_cold | 73.273 | 76.15 | met on the schematic |
 | First core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.998 | % | ss_cold sample 4 | 99.998 | 100 | met on the schematic |
 | Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch | at least 90 | 99.919 | % | ss_cold sample 3 | 99.919 | 100 | met on the schematic |
-| Supply current with the comparator and logic off, output delivered | at most 23 | 15.995 | uA | tt | 15.995 | 15.995 | met on the schematic |
-| Calibrated current of the model against the transistors | at least -1, at most 1 | -0.0015 | % | ss_cold | -0.0015 | -0.0009 | met on the schematic |
+| Supply current with the comparator and logic off, output delivered | at most 23 | 15.999 | uA | tt | 15.999 | 15.999 | met on the schematic |
+| Calibrated current of the model against the transistors | at least -1, at most 1 | 0.0031 | % | ss_lowrc | -0.0014 | 0.0031 | met on the schematic |
 | Failed checks of the self-checking logic bench | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Checks made by the self-checking logic bench | at least 100 | 12935 |  | tt | 12935 | 12935 | met |
+| Checks made by the self-checking logic bench | at least 100 | 31981 |  | tt | 31981 | 31981 | met |
 | Unknown output bits after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Violations left after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2995.6 | ns | tt | 2995.6 | 2995.6 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.0983 | ns | tt | 0.0983 | 0.0983 | met |
-| Box-method tempco at the typical corner after extraction | at most 60 | 19.062 | ppm/C | tt | 19.062 | 19.062 | met on the schematic (stretch) |
-| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.361 | % | ss_lowrc | -13.014 | 19.361 | missed on the schematic (stretch) |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 2995.7 | ns | tt | 2995.7 | 2995.7 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.09 | ns | tt | 0.09 | 0.09 | met |
+| Box-method tempco at the typical corner after extraction | at most 60 | 17.903 | ppm/C | tt | 17.903 | 17.903 | met on the schematic (stretch) |
+| Untrimmed output at the mid code against 2.0 uA | at least -10, at most 10 | 19.361 | % | ss_lowrc | -12.995 | 19.361 | missed on the schematic (stretch) |
 | Readings after the two dips at which the code or cal_done differs from the lock, SAR as the kit's transistor cells on the dipping supply | at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
 | Code locked by the SAR as the kit's transistor cells, less the code that the cal bench's logic locks on the same rig | at least 0, at most 0 | 0 |  | ss_cold | 0 | 0 | met on the schematic |
-| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | -0.010833 | % | ff_hot | -0.010833 | 0.0089302 | met on the schematic |
-| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | 0.088004 | % | ff_hot | -0.062811 | 0.088004 | met on the schematic |
-| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 68.806 | ppm/C | fs_hot, 3sigma of 16 samples | 0.65375 | 68.806 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | -0.10602 | % | ss_cold | -0.10602 | -0.013265 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, SAR as the kit's transistor cells, worst point | at least -1, at most 1 | -0.3044 | % | ss_cold | -0.3044 | -0.062898 | met on the schematic |
+| Box-method tempco at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 67.616 | ppm/C | fs_hot, 3sigma of 16 samples | -0.22789 | 67.616 | met on the schematic |
 | Code locked by the trim search, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 9.7612 |  | ff_hot, 3sigma of 16 samples | 9.7612 | 52.815 | met on the schematic |
-| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.978 |  | ss_cold, 3sigma of 16 samples | 9.7198 | 53.978 | met on the schematic |
-| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.0807 | % | ff_hot, 3sigma of 16 samples | -0.75974 | 1.0807 | met on the schematic |
+| Code locked by the whole circuit, with fixed-seed mismatch, inside the trim range | at least 1, at most 62 | 53.738 |  | ss_cold, 3sigma of 16 samples | 9.7198 | 53.738 | met on the schematic |
+| Calibrated output against the reference source's 2.0 uA, with fixed-seed mismatch | at least -2, at most 2 | 1.2661 | % | tt, 3sigma of 16 samples | -0.87247 | 1.2661 | met on the schematic |
 | Worst step of the trim against its mean step, from the measured leg weights | at least -0.5, at most 0.5 | 0.0078 | LSB | ss_cold | -0 | 0.0078 | met on the schematic |
 | Worst step of the trim against its mean step, from the leg operating points alone | at least -0.5, at most 0.5 | 0.0078 | LSB | ss_cold | -0 | 0.0078 | met on the schematic |
-| Output of the model against the transistors at the locked code and one code either side, -40 to 125 C, between the fit's temperatures, worst point | at least -0.5, at most 0.5 | 0.0639 | % | ss_cold | -0.0524 | 0.0639 | met on the schematic |
+| Output of the model against the transistors at the locked code and one code either side, -40 to 125 C, between the fit's temperatures, worst point | at least -0.5, at most 0.5 | 0.0609 | % | ss_cold | -0.0536 | 0.0609 | met on the schematic |
 | Current into the comparator at the MSB sample (code 32) against its settled value, power-up from 0 V | at most 0.1 | 0.00028426 | % | ss_cold | 0 | 0.00028426 | met on the schematic |
 | First core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 99.999 | % | fs_cold sample 3 | 99.999 | 100 | met on the schematic |
 | Second core's current after the worst start-up ramp, as a share of its operating point, under mismatch, at the crossings | at least 90 | 99.997 | % | fs_cold sample 3 | 99.997 | 100 | met on the schematic |
-| Supply rejection that the decision sees, largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 2.0 uA/V (.ac estimate) | at most -24 | -24.485 | dB | ss_cold | -27.483 | -24.485 | met on the schematic |
-| Locked output's mean under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, against its quiet mean, after a calibration under that ripple from start phases of 0 and 90 deg | at least -0.5, at most 0.5 | 0.003203 | % | ss_lowrc ripple_hz=141e3 ripple_phase=90 | -0.0021453 | 0.003203 | met on the schematic |
-| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, from start phases of 0 and 90 deg | at least -2, at most 2 | 0.622 | % | ff_hot ripple_hz=43e3 ripple_phase=0 | -0.2036 | 0.622 | met on the schematic |
-| Locked output's mean under 50 mV of supply ripple at 43 and then 141 kHz, not locked to the clock, switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | 0.0018017 | % | ss_lowrc ripple_hz=43e3 ripple_second_hz=141e3 | -0.0011988 | 0.0018017 | met on the schematic |
-| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, against its value before the dip, worst point | at least -1, at most 1 | -0.011429 | % | ff_hot | -0.011429 | 0.0081819 | met on the schematic |
-| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, against its value before the dip, worst point | at least -1, at most 1 | 0.36781 | % | ff_highrc | -0.071891 | 0.36781 | met on the schematic |
+| Supply rejection that the decision sees, largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 2.0 uA/V (.ac estimate) | at most -24 | -24.529 | dB | ss_cold | -27.542 | -24.529 | met on the schematic |
+| Locked output's mean under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, against its quiet mean, after a calibration under that ripple from start phases of 0 and 90 deg | at least -0.5, at most 0.5 | -0.0034923 | % | ss_cold ripple_hz=141e3 ripple_phase=0 | -0.0034923 | 0.0018017 | met on the schematic |
+| Output on a quiet supply against the reference source's 2.0 uA, after a calibration under 50 mV of supply ripple at 43 or 141 kHz, not locked to the clock, from start phases of 0 and 90 deg | at least -2, at most 2 | 0.6412 | % | ff_hot ripple_hz=43e3 ripple_phase=0 | -0.1844 | 0.6412 | met on the schematic |
+| Locked output's mean under 50 mV of supply ripple at 43 and then 141 kHz, not locked to the clock, switched on after a quiet calibration, against its quiet mean | at least -0.5, at most 0.5 | -0.001755 | % | fs_cold ripple_hz=43e3 ripple_second_hz=141e3 | -0.001755 | -0.00025024 | met on the schematic |
+| Active output on a quiet supply against 10 x 2.0 uA, after a calibration under 50 mV of supply ripple at 43 or 141 kHz, from start phases of 0 and 90 deg | at least -2, at most 2 | 0.8684 | % | ff_hot ripple_hz=43e3 ripple_phase=0 | -0.0513 | 0.8684 | met on the schematic |
+| Active output's mean under 50 mV of supply ripple at 43 and then 141 kHz, switched on after a quiet calibration with act high, against its quiet mean | at least -0.5, at most 0.5 | -0.0018538 | % | fs_cold act_level=1 ripple_hz=43e3 ripple_second_hz=141e3 | -0.0018538 | 0.0012506 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, against its value before the dip, worst point | at least -1, at most 1 | -0.10721 | % | ss_cold | -0.10721 | 0.0070959 | met on the schematic |
+| Output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, against its value before the dip, worst point | at least -1, at most 1 | -0.31953 | % | ss_cold | -0.31953 | 0.13545 | met on the schematic |
+| Active output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 1.0 V, against its value before the dip, worst point | at least -1, at most 1 | -0.14793 | % | ss_cold act_level=1 | -0.14793 | 0.016706 | met on the schematic |
+| Active output 20 to 25 us after the supply is back above 1.7 V from a 20 us dip to 0.6 V, against its value before the dip, worst point | at least -1, at most 1 | -0.86511 | % | ss_cold act_level=1 | -0.86511 | 0.15323 | met on the schematic |
+| Active output 20 to 25 us after act rises, against 10 x 2.0 uA, at the code locked in the sleep range | at least -2, at most 2 | 0.8684 | % | ff_hot | -0.2073 | 0.8684 | met on the schematic |
+| Worst deviation of the output from its final value from 20 us after act rises | at most 1 | 4e-05 | % | ff_highrc | 1e-05 | 4e-05 | met on the schematic |
+| Worst deviation of the output from its final value from 20 us after act falls | at most 1 | 2e-05 | % | tt | 1e-05 | 2e-05 | met on the schematic |
+| Overshoot after act rises, counted from the output's first crossing of its final value | at most 10 | 2e-05 | % | ff_hot | 1e-05 | 2e-05 | met on the schematic |
+| Undershoot after act falls, counted from the output's first crossing of its final value | at most 10 | 0.06972 | % | fs_cold | 2e-05 | 0.06972 | met on the schematic |
+| Largest current into the output pin after act rises, outside the first 100 ns, against the final value | at most 0 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Largest current into the output pin after act falls, outside the first 100 ns, against the final value | at most 0 | 0 | % | tt | 0 | 0 | met on the schematic |
+| Active output against 10 x 2.0 uA at the code locked in the sleep range, with fixed-seed mismatch | at least -3, at most 3 | 1.599 | % | ff_hot, 3sigma of 16 samples | -0.96477 | 1.599 | met on the schematic |
+| Lock time with act high from the start of the supply ramp | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
+| Active output 20 to 25 us after cal_done with act high from the start, against 10 x 2.0 uA | at least -2, at most 2 | 0.86845 | % | ff_hot | -0.20725 | 0.86845 | met on the schematic |
+| Lock time with act raised at 60 us, during the search | at most 150 | 132.53 | us | tt | 132.53 | 132.53 | met on the schematic |
+| Active output 20 to 25 us after cal_done with act raised at 60 us, during the search, against 10 x 2.0 uA | at least -2, at most 2 | 0.2474 | % | tt | 0.2474 | 0.2474 | met on the schematic |
+| Output current from 0.2 V to vdd - 0.5 V on iout against its value at 0.6 V, 1x range (act low), 1.7 V supply, worst point | at least -0.5, at most 0.5 | -0.013101 | % | ff_hot vdd=1.7 | -0.013101 | -0.0020444 | met on the schematic |
+| Output current from 0.2 V to vdd - 0.5 V on iout against its value at 0.6 V, 10x range (act high), 1.7 V supply, worst point | at least -0.5, at most 0.5 | 0.17454 | % | ss_cold vdd=1.7 | -0.089743 | 0.17454 | met on the schematic |
+| Ratio of the range cell's active to sleep output at the top of the compliance range, against 10, 2.0 uA in | at least -0.2, at most 0.2 | 0.16223 | % | fs_hot | -0.032336 | 0.16223 | met on the schematic |
+| Least \|VDS\| - \|VDSAT\| of the range cell's mirror units, cascodes and bias branches, 10x range, iout at vdd - 0.5 V; of two equal devices in series on one gate the drain-side one stands for the pair | at least 50 | 57.934 | mV | ss_cold | 57.934 | 57.934 | met on the schematic |
+| Range cell's own supply current in the 1x range (act low), 27 C | at most 10 | 9.5906 | nA | tt | 9.5906 | 9.5906 | met on the schematic |
+| Supply current in the 10x range (act high) with the comparator and logic off, output delivered | at most 45 | 40.793 | uA | tt | 40.793 | 40.793 | met on the schematic |
+| Supply rejection of the 10x range (act high), largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 20 uA/V, the decision window's weight (.ac estimate) | at most -24 | -24.806 | dB | ss_cold | -27.931 | -24.806 | met on the schematic |
+| Box-method tempco of the active output at the locked code, -40 to 125 C | at most 200 | 45.174 | ppm/C | ss_lowrc | 17.863 | 45.174 | met on the schematic |
+| Box-method tempco of the active output at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 60.595 | ppm/C | fs_hot, 3sigma of 16 samples | 1.8322 | 60.595 | met on the schematic |
+| Active output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.5711 | %/V | ss_cold | 0.3394 | 0.5711 | met on the schematic |
 
-The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The psrr row holds the output's supply rejection weighted by the comparator's one-period decision window, and the three ripple rows put 50 mV on the supply at 43 and 141 kHz, where that product peaks, not locked to the clock and from two start phases (design notes, Supply rejection and the decision window). The dip rows calibrate and then dip the supply to 1.0 V and to 0.6 V for 20 us each: dip_recovery at every corner with the SAR through d_cosim, and the dip bench with the SAR as the kit's transistor cells on the dipping supply at ss_cold and ff_hot, whose code must equal the one that the cal bench's logic locks and must survive both dips (design notes, Supply dips; `make dip` runs both at all seven corners). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.
+The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The psrr row holds the output's supply rejection weighted by the comparator's one-period decision window, and the three ripple rows put 50 mV on the supply at 43 and 141 kHz, where that product peaks, not locked to the clock and from two start phases (design notes, Supply rejection and the decision window). The active-range rows take the sleep range's code: the cal deck raises act at 150 us and lowers it at 175 us and judges both changes (benches/range_edges.py), cal_act holds act high from the start of the ramp, and the tc, line, ripple, dip, compliance and psrr benches read the 10x output as well. The range bench holds the cell alone (headroom, ratio and its own sleep current). The dip rows calibrate and then dip the supply to 1.0 V and to 0.6 V for 20 us each: dip_recovery at every corner with the SAR through d_cosim, and the dip bench with the SAR as the kit's transistor cells on the dipping supply at ss_cold and ff_hot, whose code must equal the one that the cal bench's logic locks and must survive both dips (design notes, Supply dips; `make dip` runs both at all seven corners). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.
 
 ## Layout
 
