@@ -135,6 +135,35 @@ Rows marked 3 sigma come from 16 fixed-seed mismatch samples at tt, ss_cold, ff_
 
 The typical column is the tt corner. The two rows of the model against the transistors come from the model bench of the same sign-off run, which compares the model with the whole circuit's own calibration and with the transistors' sweep at the locked code. The tempco under mismatch is wider at the fs corners because fs has a nominal slope of its own, about -23 ppm/C, on which each part's slope adds (design notes, Op-amp bias and loop gain). The untrimmed output misses the specification's stretch row of ±10% at four corners. Both cores scale with the same two poly sheets, so the resistor corners move the output together, and the trim range (-19.5% to +33%) absorbs it. The ripple is a 50 mV sine (100 mV peak to peak) on the supply at the two frequencies where the supply rejection through the decision window peaks, and its rows compare the locked output's mean over whole periods with and without it at the same code. Under ripple at fs_cold the calibration locks one code above a quiet one (27 against 26), and at ff_highrc with a start phase of 90 degrees 52 against 51, which the error rows include.
 
+### Active range
+
+The active range takes the code that the sleep range locked and multiplies the trimmed output by ten. These figures come from `signoff run signoff/jacur.toml` at commit 6faa0d1, run by .ci/run in a fresh clone (SIGNOFF PASS), with the drawn core as extracted and the trim array, the range cell, the comparator and the kit inverters as schematics. Each gives the least, the typical (tt) and the greatest value over the seven corners above, unless noted.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|---|
+| Active output current | 20 to 25 us after act rises, seven corners | 19.959 | 20.049 | 20.174 | uA | extracted |
+| Active output error against 10 x 2.0 uA | as above | -0.21 | +0.25 | +0.87 | % | extracted |
+| Active output error against 10 x 2.0 uA | 3 sigma, mismatch, at tt, ss_cold and ff_hot | -0.96 | | +1.60 | % | extracted |
+| Active output error with act high from the start | 20 to 25 us after cal_done, seven corners | -0.21 | +0.25 | +0.87 | % | extracted |
+| Ratio of the range cell alone | 2.0 uA in, iout at vdd - 0.5 V, against 10, seven corners | -0.03 | +0.10 | +0.16 | % | schematic |
+| Range change, either way | deviation from the final value from 20 us after the act edge, seven corners | | | 0.00004 | % | extracted |
+| Overshoot or undershoot of a range change | from the first crossing of the final value, seven corners | | | 0.07 | % | extracted |
+| Current into the output pin during a range change | after the first 100 ns of an act edge, seven corners | | 0 | | | extracted |
+| Tempco, box method, active output | -40 to 125 C at the locked code, seven corners | 17.9 | 17.9 | 45.2 | ppm/C | extracted |
+| Tempco, box method, active output | 3 sigma, mismatch, at tt, ss_cold, ff_hot, fs_cold and fs_hot | | | 60.6 | ppm/C | extracted |
+| Line regulation, active output | 1.7 to 1.95 V at the locked code, seven corners | +0.34 | +0.43 | +0.57 | %/V | extracted |
+| Output compliance, sleep range | iout from 0.2 V to vdd - 0.5 V against its value at 0.6 V, 1.7 V supply, seven corners | -0.013 | -0.004 | -0.002 | % | extracted |
+| Output compliance, active range | as above | -0.090 | -0.070 | +0.175 | % | extracted |
+| Supply rejection through the decision window, active output | as in the sleep row, against 20 uA/V, seven corners | -27.9 | -26.5 | -24.8 | dB | estimate |
+| Shift of the active output under supply ripple | 50 mV at 43 and then 141 kHz after a quiet calibration, seven corners | -0.002 | | +0.001 | % | extracted |
+| Active output after a supply dip to 1.0 V | act high, worst point 20 to 25 us after vdd is back above 1.7 V, SAR through d_cosim, seven corners | -0.15 | | +0.02 | % | extracted |
+| Active output after a supply dip to 0.6 V | as above | -0.87 | | +0.15 | % | extracted |
+| Supply current, active | tt, 20.4 uA delivered at code 32, comparator and logic off | | 40.8 | | uA | extracted |
+| Range cell's own supply current, sleep | tt, 27 C | | 9.6 | | nA | schematic |
+| Headroom of the range cell | least \|VDS\| - \|VDSAT\| at ss_cold, 1.7 V, iout at 1.2 V (at 1.65 V: 57.4 mV) | 57.9 | | | mV | schematic |
+
+The active output is valid 20 us after cal_done rises with act high, or after act changes. The range cell adds its keep-alive (about 2.5 nA) and, in the active range, a 12 nA bleed that keeps the output sourcing while the mirrors slew; both are inside the ratio above. The model's ratio at tt is 10.015 (model bench of the same run). The range cell's rows marked schematic come from the cell alone, fed by an ideal 2.0 uA source and one trim unit for its gate line (range bench).
+
 ## Typical characteristics
 
 Each plot names its run and commit in its footnote. They come from one run of `make plots` at commit b61fc93 (`signoff sim scripts/datasheet.toml tc line stb cal noise psrr` at the seven corners, without mismatch, 103 s on 8 cores).
@@ -146,6 +175,10 @@ Output current against temperature at the locked code, at each corner (core extr
 ![Output current against supply](plot_line.png)
 
 Output current against supply at the locked code, at each corner (core extracted).
+
+![Output through a range change](plot_range.png)
+
+Output current through a range change at each corner: act rises at 150 us, after the lock and the sleep reading, and falls at 175 us (cal bench at commit 749e392, `signoff sim scripts/datasheet.toml cal` at the seven corners, core extracted, range cell schematic). The output leaves 2.0 uA within the first 100 ns, passes 1 uA 2.9 to 3.2 us after the edge as the NMOS and PMOS gate lines take their working point, and stays within 0.1% of its final value from 9.4 to 11.7 us after the edge. After act falls it is within 1% of 2.0 uA in 0.1 us.
 
 ![Supply ramp, start-up and search](plot_startup.png)
 
