@@ -222,7 +222,7 @@ Locked code and calibrated output error of 1000 model parts a corner (model). Th
 | fs_cold | 26.5, 23.4 to 29.7 | -0.03%, -0.93 to +0.87% | 1.14% |
 | fs_hot | 27.2, 24.8 to 29.7 | +0.60%, -0.29 to +1.50% | 1.72% |
 
-The figures come from `make model` at commit 5025122, with uncommitted edits to this datasheet only (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 33 minutes on 8 cores). The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
+The figures come from `make model` at commit 5025122, with uncommitted edits to this datasheet only (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 33 minutes on 8 cores). The model now also holds act and the range ratio with its drift over temperature, and its bench compares both ranges with the whole circuit (model_agreement, worst of the two, 0.0031% at ss_lowrc in the sign-off run at 6faa0d1, the model's ratio 10.015 at tt). `make model` draws the active range's error beside the sleep range's in model_error.png, but it has not been run since the range was added (about 50 minutes on 8 cores with the slower model bench), so the histograms and the table above are those of the sleep range alone at commit 5025122. The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
 
 ## Layout
 
