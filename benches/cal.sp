@@ -46,8 +46,8 @@ let ratio = active_end/iout_end
 print active_ua active_error_pct ratio
 
 * WAVEFORMS
-* for make sim and make plots: supply, code bits, cal_done, comparator output and output current, in a binary ngspice
-* raw file in the run's folder (gaw FILE, or xschem raw_read FILE tran); nothing here is printed as a figure
+* for make sim, make plots and benches/range_edges.py: supply, code bits, cal_done, comparator output, act and
+* output current, in a binary ngspice raw file in the run's folder (gaw FILE, or xschem raw_read FILE tran)
 settype current iout
 set filetype=binary
 write jacur_cal.raw v(vdd) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(cal_done) v(xdut.cmp) v(act) iout
