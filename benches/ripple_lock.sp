@@ -11,6 +11,7 @@
 
 * WINDOWS
 * The quiet window is the clock period before the first ripple starts at 144 us (the lock is at 132.5 us).
+* With act high from the start (act_level = 1) both come 20 us later, once the active output is valid.
 * Each ripple window starts 20 us after its ripple, when the loops have settled, and holds whole periods,
 * at least one and at least 40 us. The first ripple stops at its first zero crossing after its window,
 * and the second starts there.
