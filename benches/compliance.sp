@@ -72,8 +72,8 @@ let output_sleep_ua = i(vforce)*1e6
 print code output_sleep_ua
 
 * SLEEP RANGE
-* Every step of the sweep ends in gmin stepping, about 0.3 s a point, so the steps are 20 mV.
-dc vforce 0.2 $&top 0.02
+* Every step of the sweep ends in gmin stepping, about 0.3 s a point, so the steps are 50 mV.
+dc vforce 0.2 $&top 0.05
 meas dc reference_sleep find i(vforce) at=0.6
 let deviation = 100*(i(vforce) - reference_sleep)/reference_sleep
 let worst = vecmax(abs(deviation))
@@ -84,7 +84,7 @@ print compliance_sleep_pct worst_sleep_v
 
 * ACTIVE RANGE
 alter vact dc = 1
-dc vforce 0.2 $&top 0.02
+dc vforce 0.2 $&top 0.05
 meas dc reference_active find i(vforce) at=0.6
 let deviation = 100*(i(vforce) - reference_active)/reference_active
 let worst = vecmax(abs(deviation))

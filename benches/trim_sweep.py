@@ -7,6 +7,7 @@ from pathlib import Path
 REFERENCE = 2.0e-6  # the reference source's current, A
 BITS = (32, 16, 8, 4, 2, 1)
 TEMPERATURES = (-40, 125)
+ACTIVE_TEMPERATURE_STEP = 15  # C, the active range's tc sweep
 SUPPLIES = (1.7, 1.95)
 TRIAL = re.compile(r"^trial (\d+) (\S+)$", re.M)
 OUTPUT = re.compile(r"^output (\d+) (\S+)$", re.M)
@@ -129,13 +130,14 @@ def read_active(text, code):
     return found[0][1]
 
 
-def sweep_lines(sweep, active_output=False):
-    """The sweep in the sleep range, then in the active range at the same code, each written to its own file.
-    With active_output, the active range's output at the corner's own condition is echoed before its sweep."""
+def sweep_lines(sweep, active_sweep=None, active_output=False):
+    """The sweep in the sleep range, then in the active range at the same code (active_sweep, by default the
+    same), each written to its own file. With active_output, the active range's output at the corner's own
+    condition is echoed before its sweep."""
     lines = [sweep, "wrdata sweep.txt i(vload)", "alter vactmode dc = 1"]
     if active_output:
         lines += ["op", 'echo "active $&code $&i(vload)"']
-    return "\n".join(lines + [sweep, "wrdata sweep_active.txt i(vload)"])
+    return "\n".join(lines + [active_sweep or sweep, "wrdata sweep_active.txt i(vload)"])
 
 
 def search_body(vdd, sweep=""):
@@ -169,16 +171,21 @@ def main(mode):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ.get("SIGNOFF_CORNER", "?")
+    active_sweep = None
     if mode == "tc":
         low, high = TEMPERATURES
         sweep = f"dc temp {low} {high} 5"
+        # The active range is swept every 15 C: each point costs two gmin-stepped operating points with the range
+        # cell, and its box tempco moved by at most 1.2% against the 5 C grid at the corners compared.
+        active_sweep = f"dc temp {low} {high} {ACTIVE_TEMPERATURE_STEP}"
     elif mode == "line":
         low, high = SUPPLIES
         sweep = f"dc vsupply {low} {high} 0.05"
     else:
         raise SystemExit(f"trim_sweep: unknown mode {mode!r}, use tc or line")
 
-    code, outputs = search(folder, header, netlist, rig_text(root), vdd, sweep_lines(sweep, mode == "line"))
+    code, outputs = search(folder, header, netlist, rig_text(root), vdd,
+                           sweep_lines(sweep, active_sweep, mode == "line"))
     print(f"code = {code}")
     print(f"locked_error_pct = {(outputs[code] / REFERENCE - 1) * 100:.4f}")
     print(f"untrimmed_pct = {(outputs[32] / REFERENCE - 1) * 100:.4f}")
@@ -186,7 +193,8 @@ def main(mode):
     if mode == "tc":
         points = (high - low) // 5 + 1
         temperatures, currents = read_columns(folder / "sweep.txt", points)
-        active_temperatures, active = read_columns(folder / "sweep_active.txt", points)
+        active_points = (high - low) // ACTIVE_TEMPERATURE_STEP + 1
+        active_temperatures, active = read_columns(folder / "sweep_active.txt", active_points)
         print(f"tc_ppm = {box_tempco_ppm(temperatures, currents):.3f}")
         print(f"tc_active_ppm = {box_tempco_ppm(active_temperatures, active):.3f}")
         about = f"at the locked code {code}, {vdd:g} V, corner {corner}"

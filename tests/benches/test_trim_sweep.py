@@ -194,6 +194,11 @@ class SweepLines(unittest.TestCase):
         self.assertEqual(lines, ["dc temp -40 125 5", "wrdata sweep.txt i(vload)", "alter vactmode dc = 1",
                                  "dc temp -40 125 5", "wrdata sweep_active.txt i(vload)"])
 
+    def test_a_coarser_active_sweep(self):
+        lines = trim_sweep.sweep_lines("dc temp -40 125 5", "dc temp -40 125 15").splitlines()
+        self.assertEqual(lines[0], "dc temp -40 125 5")
+        self.assertEqual(lines[3:], ["dc temp -40 125 15", "wrdata sweep_active.txt i(vload)"])
+
     def test_the_active_output_before_its_sweep(self):
         lines = trim_sweep.sweep_lines("dc vsupply 1.7 1.95 0.05", active_output=True).splitlines()
         self.assertEqual(lines[2:5], ["alter vactmode dc = 1", "op", 'echo "active $&code $&i(vload)"'])
