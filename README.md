@@ -22,7 +22,7 @@ jacur is a 2.0 uA curvature-compensated current reference for the sleep domain o
 
 ## Results
 
-The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 6faa0d1, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the four planted faults caught; make test took 1719 s, 28.7 minutes, on 8 cores). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the range cell, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. The cells dip rows run the SAR as its synthesised netlist of the kit's transistor cells, at ss_cold and ff_hot only. Every row is met except the untrimmed stretch row, which gates nothing.
+The datasheet (doc/datasheet.md) gives the characteristics, the typical curves and the model's histograms. The table below is the specification table of `signoff run signoff/jacur.toml` at commit 5731a12, run by .ci/run in a fresh clone with an empty HOME on this machine (spec/table.md of the run, SIGNOFF PASS, the four planted faults caught; make test took 1390 s, 23.2 minutes, on 8 cores). Every transistor figure comes from the drawn core as extracted (`jacur_core`, both cores, their op-amps and start-ups, and the summing mirror) together with the schematics of the trim array, the range cell, the comparator and the kit inverters, which stay schematic. signoff writes "met on the schematic" for every such row because part of the circuit is schematic. The logic rows come from the RTL and the stock flow. The cells dip rows run the SAR as its synthesised netlist of the kit's transistor cells, at ss_cold and ff_hot only. Every row is met except the untrimmed stretch row, which gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -90,8 +90,8 @@ The datasheet (doc/datasheet.md) gives the characteristics, the typical curves a
 | Range cell's own supply current in the 1x range (act low), 27 C | at most 10 | 9.5906 | nA | tt | 9.5906 | 9.5906 | met on the schematic |
 | Supply current in the 10x range (act high) with the comparator and logic off, output delivered | at most 45 | 40.793 | uA | tt | 40.793 | 40.793 | met on the schematic |
 | Supply rejection of the 10x range (act high), largest \|Y\|.\|H\| from 10 kHz to 3 MHz against 20 uA/V, the decision window's weight (.ac estimate) | at most -24 | -24.806 | dB | ss_cold | -27.931 | -24.806 | met on the schematic |
-| Box-method tempco of the active output at the locked code, -40 to 125 C | at most 200 | 45.174 | ppm/C | ss_lowrc | 17.863 | 45.174 | met on the schematic |
-| Box-method tempco of the active output at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 60.595 | ppm/C | fs_hot, 3sigma of 16 samples | 1.8322 | 60.595 | met on the schematic |
+| Box-method tempco of the active output at the locked code, -40 to 125 C | at most 200 | 44.963 | ppm/C | ss_lowrc | 17.865 | 44.963 | met on the schematic |
+| Box-method tempco of the active output at the locked code, -40 to 125 C, with fixed-seed mismatch | at most 200 | 60.608 | ppm/C | fs_hot, 3sigma of 16 samples | 1.485 | 60.608 | met on the schematic |
 | Active output change per volt of supply at the locked code, 1.7 to 1.95 V | at least -1, at most 1 | 0.5711 | %/V | ss_cold | 0.3394 | 0.5711 | met on the schematic |
 
 The rows run at seven corners: tt, ss_cold and ff_hot from the specification, ss_lowrc and ff_highrc (the crossings of passives against transistors: ss at 1.7 V and -40 C with low resistors and capacitors, ff at 1.7 V and 125 C with high ones), and fs_cold and fs_hot (fs at 1.7 V and -40 C, and at 1.95 V and 125 C, typical passives). Rows with "3sigma of 16 samples" are judged on the mean and 3 sigma of 16 fixed-seed mismatch samples at tt, ss_cold, ff_hot, fs_cold and fs_hot, and the table gives mean - 3 sigma and mean + 3 sigma. The model rows compare the real-number model with the whole circuit's own calibration and with the transistors' temperature sweep. The psrr row holds the output's supply rejection weighted by the comparator's one-period decision window, and the three ripple rows put 50 mV on the supply at 43 and 141 kHz, where that product peaks, not locked to the clock and from two start phases (design notes, Supply rejection and the decision window). The active-range rows take the sleep range's code: the cal deck raises act at 150 us and lowers it at 175 us and judges both changes (benches/range_edges.py), cal_act holds act high from the start of the ramp, and the tc, line, ripple, dip, compliance and psrr benches read the 10x output as well. The range bench holds the cell alone (headroom, ratio and its own sleep current). The dip rows calibrate and then dip the supply to 1.0 V and to 0.6 V for 20 us each: dip_recovery at every corner with the SAR through d_cosim, and the dip bench with the SAR as the kit's transistor cells on the dipping supply at ss_cold and ff_hot, whose code must equal the one that the cal bench's logic locks and must survive both dips (design notes, Supply dips; `make dip` runs both at all seven corners). `make crossings` runs the shortest benches at eight more crossings outside CI, and the design notes give its figures. The open items are listed in `signoff/pending`, which CI prints.

@@ -589,4 +589,4 @@ The trim rig (tc, line, trim_legs and model benches) has the range cell after th
 
 The cell's keep-alive stack slows gmin stepping at every operating point of the rig: the tc bench at tt went from 13,026 to 19,887 Newton iterations with the sleep sweep alone, and the active sweep adds about 9,700. `.option itl2=20` in the rig takes the tc bench from 40,599 to 29,547 iterations and the model bench by about a quarter, and printed the same figures in all 34 tc runs at tt and ss_cold with their samples and in the tc, line, trim_legs and model benches at the other corners that were run (swept points within 5e-9 of their value). A tc run now takes 32 to 58 s of CPU at tt against 15 to 19 s before, and a model run 198 to 221 s against 122 to 131 s (single runs, with other work on the machine).
 
-The first sign-off run with the active range (.ci/run at 6faa0d1) took 1719 s of make test, against 1087 s before, with 12,300 CPU s in the specification stage (tc 87 runs at 45 s, model 7 at 272 s, cal_mismatch 80 at 23 s, dip 2 at 536 s, ripple_cal 28 at 27 s, compliance 7 at 69 s, ripple_lock 14 at 34 s, dip_recovery 14 at 30 s). Two cuts followed. The tc bench sweeps the active range every 15 C instead of every 5 C, which moved tempco_active by 0.002 ppm/C at tt, 0.21 ppm/C at ss_lowrc (45.17 to 44.96) and 0.06 ppm/C at ss_cold (`signoff sim signoff/jacur.toml tc compliance --corner tt,ss_lowrc,ss_cold`). The compliance bench steps iout by 50 mV instead of 20 mV; its worst points lie at the ends of the sweep, and both figures came out equal at those three corners. A tc run took 31 to 33 s and a compliance run 13 to 41 s there, with six runs sharing the machine.
+The first sign-off run with the active range (.ci/run at 6faa0d1) took 1719 s of make test, against 1087 s before, with 12,300 CPU s in the specification stage (tc 87 runs at 45 s, model 7 at 272 s, cal_mismatch 80 at 23 s, dip 2 at 536 s, ripple_cal 28 at 27 s, compliance 7 at 69 s, ripple_lock 14 at 34 s, dip_recovery 14 at 30 s). Two cuts followed. The tc bench sweeps the active range every 15 C instead of every 5 C, which moved tempco_active by 0.002 ppm/C at tt, 0.21 ppm/C at ss_lowrc (45.17 to 44.96) and 0.06 ppm/C at ss_cold (`signoff sim signoff/jacur.toml tc compliance --corner tt,ss_lowrc,ss_cold`). The compliance bench steps iout by 50 mV instead of 20 mV; its worst points lie at the ends of the sweep, and both figures came out equal at those three corners. A tc run took 31 to 33 s and a compliance run 13 to 41 s there, with six runs sharing the machine. .ci/run in a fresh clone at 5731a12 then took 1390 s of make test (specification stage 1273 s, against 1585 s at 6faa0d1).
