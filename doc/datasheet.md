@@ -137,7 +137,7 @@ The typical column is the tt corner. The two rows of the model against the trans
 
 ### Active range
 
-The active range takes the code that the sleep range locked and multiplies the trimmed output by ten. These figures come from `signoff run signoff/jacur.toml` at commit 6faa0d1, run by .ci/run in a fresh clone (SIGNOFF PASS), with the drawn core as extracted and the trim array, the range cell, the comparator and the kit inverters as schematics. Each gives the least, the typical (tt) and the greatest value over the seven corners above, unless noted.
+The active range takes the code that the sleep range locked and multiplies the trimmed output by ten. These figures come from `signoff run signoff/jacur.toml` at commit 5731a12, run by .ci/run in a fresh clone (SIGNOFF PASS), with the drawn core as extracted and the trim array, the range cell, the comparator and the kit inverters as schematics. Each gives the least, the typical (tt) and the greatest value over the seven corners above, unless noted.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -149,7 +149,7 @@ The active range takes the code that the sleep range locked and multiplies the t
 | Range change, either way | deviation from the final value from 20 us after the act edge, seven corners | | | 0.00004 | % | extracted |
 | Overshoot or undershoot of a range change | from the first crossing of the final value, seven corners | | | 0.07 | % | extracted |
 | Current into the output pin during a range change | after the first 100 ns of an act edge, seven corners | | 0 | | | extracted |
-| Tempco, box method, active output | -40 to 125 C at the locked code, seven corners | 17.9 | 17.9 | 45.2 | ppm/C | extracted |
+| Tempco, box method, active output | -40 to 125 C at the locked code, 15 C steps, seven corners | 17.9 | 17.9 | 45.0 | ppm/C | extracted |
 | Tempco, box method, active output | 3 sigma, mismatch, at tt, ss_cold, ff_hot, fs_cold and fs_hot | | | 60.6 | ppm/C | extracted |
 | Line regulation, active output | 1.7 to 1.95 V at the locked code, seven corners | +0.34 | +0.43 | +0.57 | %/V | extracted |
 | Output compliance, sleep range | iout from 0.2 V to vdd - 0.5 V against its value at 0.6 V, 1.7 V supply, seven corners | -0.013 | -0.004 | -0.002 | % | extracted |
@@ -222,7 +222,7 @@ Locked code and calibrated output error of 1000 model parts a corner (model). Th
 | fs_cold | 26.5, 23.4 to 29.7 | -0.03%, -0.93 to +0.87% | 1.14% |
 | fs_hot | 27.2, 24.8 to 29.7 | +0.60%, -0.29 to +1.50% | 1.72% |
 
-The figures come from `make model` at commit 5025122, with uncommitted edits to this datasheet only (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 33 minutes on 8 cores). The model now also holds act and the range ratio with its drift over temperature, and its bench compares both ranges with the whole circuit (model_agreement, worst of the two, 0.0031% at ss_lowrc in the sign-off run at 6faa0d1, the model's ratio 10.015 at tt). `make model` draws the active range's error beside the sleep range's in model_error.png, but it has not been run since the range was added (about 50 minutes on 8 cores with the slower model bench), so the histograms and the table above are those of the sleep range alone at commit 5025122. The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
+The figures come from `make model` at commit 5025122, with uncommitted edits to this datasheet only (`signoff sim signoff/jacur.toml model --corner tt,ss_cold,ff_hot,fs_cold,fs_hot --samples 16 -j 8`, then scripts/model_histograms.py, which prints them with the histograms; 33 minutes on 8 cores). The model now also holds act and the range ratio with its drift over temperature, and its bench compares both ranges with the whole circuit (model_agreement, worst of the two, 0.0031% at ss_lowrc in the sign-off run at 5731a12, the model's ratio 10.015 at tt). `make model` draws the active range's error beside the sleep range's in model_error.png, but it has not been run since the range was added (about 50 minutes on 8 cores with the slower model bench), so the histograms and the table above are those of the sleep range alone at commit 5025122. The error over temperature is that of a part calibrated at the corner's own temperature and then swept, so it holds the part's tempco over the whole range, which no row of the specification bounds. It is widest at fs_hot, where a part calibrated at 125 C carries the fs corner's nominal slope of about -23 ppm/C and the output path's 0.3% fall above 95 C to the cold end. The trim's weights fall by about 0.3% between 95 and 125 C (scratch sweeps at tt and ff_highrc), which the model holds as a cubic drift of each weight.
 
 ## Layout
 
