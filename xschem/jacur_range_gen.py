@@ -130,9 +130,9 @@ mos("Mno_b", 700, -150, "no2", "ni", "vss", N_W, N_L, "", "nfet_01v8", K1)
 
 # CASCODE BIAS
 # A tenth of an NMOS unit into a long PMOS diode puts each PMOS cascode's gate so that the PMOS units keep
-# their VSD over corners and temperature. The bias NMOS is kept narrow because its drain follows the supply and
-# its gate-drain capacitance carried ripple into the NMOS gate line: at W=4.8 the active range's decision-weighted
-# rejection was -22.9 dB at ss_cold.
+# their VSD over corners and temperature. At a fifth (W=4.8) the output cascodes lost their saturation at the
+# hot corners by about 1 mV, and the sinks' drains, which follow the supply, put more ripple on the NMOS gate
+# line (-22.9 against -23.3 dB of decision-weighted rejection at ss_cold, before the feedforward capacitor).
 section(1400, -600, "CASCODE BIAS")
 mos("Mnb_a", 1400, -300, "pb", "ni", "nb2", 2.4, N_L, "a tenth of an NMOS unit, 0.2 uA", "nfet_01v8")
 mos("Mnb_b", 1400, -150, "nb2", "ni", "vss", 2.4, N_L, "", "nfet_01v8")
