@@ -487,6 +487,19 @@ benches/dip_recovery.sp calibrates the whole circuit with the SAR through d_cosi
 
 Recovery is the output's worst point 20 to 25 us after the supply is back above 1.7 V, against its mean over the 5 us before the dip, and overshoot is its peak in the 20 us before that window. At the eight crossings of `make crossings` (`signoff sim scripts/crossings.toml dip_recovery startup --samples 5` at 48caee4, 48 dip runs with the nominal ones) the worst recovery was +0.34% after 0.6 V and -0.12% after 1.0 V, both at sf_hot sample 4 (nominal sf_hot: +0.30% and -0.11%), and the start-up rows held (at least 99.986%).
 
+### Dips below 0.6 V
+
+The pin table makes iout valid 20 us after the supply is back above 1.7 V only after a dip that stays at or above 0.6 V, the depth that the dip rows run. `signoff sim signoff/jacur.toml dip_recovery --corner tt` and `--corner ss_cold`, each with `--at first_low=0.3 --at second_low=0 --at end_time=340u`, at c9eac10 (extracted core, SAR through d_cosim, whose code cannot move, both ranges) dipped the supply to 0.3 V and then to 0 V, each for 20 us with 1 us edges, 28 us apart. The table reads the output against its mean over the 5 us before the first dip, so the 0 V columns include what was left of the 0.3 V dip.
+
+| Corner | act | 0.3 V: worst point 20 to 25 us after the return (%) | 0 V: worst point 20 to 25 us after the return (%) | 0 V: below 10 nA until (us after the return) | 0 V: within 1% from (us after the return) |
+|---|---|---|---|---|---|
+| tt | low | -0.78 | -17.2 | 15.9 | 26.0 |
+| tt | high | -12.4 | -99.9 | 25.2 | 31.1 |
+| ss_cold | low | -3.57 | -99.98 | 21.3 | 30.7 |
+| ss_cold | high | -99.98 | -99.98 | 31.0 | 36.1 |
+
+The 1% limit of the dip rows is missed in every cell but the sleep range at tt after 0.3 V. The times were read from the runs' waveforms with a scratch script. The cores stop at 0.6 V already (above), so what a deeper dip discharges further is in the mirrors and gate lines; we did not trace it. A dip that goes below 0.6 V is therefore a power-up for the PMIC: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were not run below 0.6 V: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
+
 ## Bench run time
 
 Most of the time of the tc, line, model and trim_legs benches goes into operating points of the rig. Newton failed at nearly every point, both from the previous point of a sweep and from the junction guesses (33 of the 34 points of the tc sweep at tt), so each point ran two failed attempts of 50 and 100 iterations before dynamic gmin stepping. Gmin stepping clears the node voltages and device states before it starts, so a point that needed it gives the same solution with or without the failed attempts. We made these cuts, and none of them changes a condition, a sample or a row:
@@ -534,8 +547,10 @@ tests/logic/sar_cells.sp (`make sar-cells-deck`, part of `make logic`) runs the 
 
 Two hazards were met while building the deck:
 
-- **Clock edges.** With the 20 ns clock edges of sar_cosim.sp (and chgtol=1e-16) the state flops missed SETTLE1 at 22.5 us, and the search stalled. The deck's clock source has 1 ns edges, which pass through the same 1 kohm and 5 fF. OpenSTA on the same netlist (scratch, tt liberty, ideal clock) gives hold slacks of at least 0.37 ns, and still 0.45 ns with a 3 ns clock transition, so the slow edge lies well outside what the liberty describes. A deck that drives this netlist must give its clock pin edges of a few ns at most, or place a kit clock buffer in front of it.
+- **Clock edges.** With the 20 ns clock edges of sar_cosim.sp (and chgtol=1e-16) the state flops missed SETTLE1 at 22.5 us, and the search stalled. The deck's clock source has 1 ns edges, which pass through the same 1 kohm and 5 fF. OpenSTA on the same netlist (scratch, tt liberty, ideal clock) gives hold slacks of at least 0.37 ns, and still 0.45 ns with a 3 ns clock transition, so the slow edge lies well outside what the liberty describes. A deck that drives this netlist gives its clock pin edges of 1 ns; a clkbuf_16 in front of the flops did not serve (Supply dips, The dip benches).
 - **Time step.** With ngspice's default chgtol of 1e-14 C, larger than the charge on a cell's node, the step control took nanosecond steps through the clock edges. The THRESH = 12 run then lost a falling-edge flop's state at 47.5 us and locked 16. The deck sets chgtol=1e-16. 1e-15 gave the same codes and lock times in two thirds of the time.
+
+On the whole circuit a stall leaves iout without current. Scratch copies of the dip bench's cells deck at tt (extracted core, circuit of c9eac10) with the clock's edges at 20 ns and at 5 ns, through the rig's 1 kohm: at 20 ns cal rose at 17.5 us, on a falling edge, eq was high from 22.5 to 27.5 us, the code stopped at 48 at 32.5 us, and cal stayed high to the first dip at 140 us. iout carried less than 0.05 nA from 40 to 140 us, and cal_done did not rise in the run's 240 us. At 5 ns the cells locked 30 at 132.503 us, as at 1 ns. Only tt was run at these edges. The pin table asks for edges of 1 ns, the edge that the cells decks use.
 
 ### Supply dips with the code locked
 
@@ -551,7 +566,7 @@ We dipped the cells' supply (VPWR and VPB) after the lock while clk, rst_n and c
 
 No corner lost state. At 0.6 V every flop output stayed within 0.03% of the dipped supply's rails, and with the clock held high no edge reached the flops while the supply was low. eq and cal stayed below 3 mV through both dips. The currents are averaged over time with the clock stopped, so they are the cells' leakage. The CPU time is that of a whole 210 us run, with two runs at once (sf ran alone).
 
-Not run: dips with the clock running, dips below 0.6 V or shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch.
+Not run: dips with the clock running, dips shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch. Dips below 0.6 V were not run on the cells; on the whole circuit they fail the pin table's 20 us promise (Supply dips, Dips below 0.6 V).
 
 ## Active range
 
