@@ -498,7 +498,7 @@ The pin table makes iout valid 20 us after the supply is back above 1.7 V only a
 | ss_cold | low | -3.57 | -99.98 | 21.3 | 30.7 |
 | ss_cold | high | -99.98 | -99.98 | 31.0 | 36.1 |
 
-The 1% limit of the dip rows is missed in every cell but the sleep range at tt after 0.3 V. The times were read from the runs' waveforms with a scratch script. The cores stop at 0.6 V already (above), so what a deeper dip discharges further is in the mirrors and gate lines; we did not trace it. A dip that goes below 0.6 V is therefore a power-up for the PMIC: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were not run below 0.6 V: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
+The 1% limit of the dip rows is missed in every cell but the sleep range at tt after 0.3 V. The times were read from the runs' waveforms with a scratch script. The cores stop at 0.6 V already (above), so what a deeper dip discharges further is in the mirrors and gate lines; we did not trace it. Only tt and ss_cold and these two depths were run: not the other five sign-off corners, depths between 0.3 and 0.6 V, dips that start from a settled output at 0 V, nor mismatch. A dip that goes below 0.6 V is therefore a power-up for the PMIC: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were not run below 0.6 V: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
 
 ## Bench run time
 
@@ -550,7 +550,7 @@ Two hazards were met while building the deck:
 - **Clock edges.** With the 20 ns clock edges of sar_cosim.sp (and chgtol=1e-16) the state flops missed SETTLE1 at 22.5 us, and the search stalled. The deck's clock source has 1 ns edges, which pass through the same 1 kohm and 5 fF. OpenSTA on the same netlist (scratch, tt liberty, ideal clock) gives hold slacks of at least 0.37 ns, and still 0.45 ns with a 3 ns clock transition, so the slow edge lies well outside what the liberty describes. A deck that drives this netlist gives its clock pin edges of 1 ns; a clkbuf_16 in front of the flops did not serve (Supply dips, The dip benches).
 - **Time step.** With ngspice's default chgtol of 1e-14 C, larger than the charge on a cell's node, the step control took nanosecond steps through the clock edges. The THRESH = 12 run then lost a falling-edge flop's state at 47.5 us and locked 16. The deck sets chgtol=1e-16. 1e-15 gave the same codes and lock times in two thirds of the time.
 
-On the whole circuit a stall leaves iout without current. Scratch copies of the dip bench's cells deck at tt (extracted core, circuit of c9eac10) with the clock's edges at 20 ns and at 5 ns, through the rig's 1 kohm: at 20 ns cal rose at 17.5 us, on a falling edge, eq was high from 22.5 to 27.5 us, the code stopped at 48 at 32.5 us, and cal stayed high to the first dip at 140 us. iout carried less than 0.05 nA from 40 to 140 us, and cal_done did not rise in the run's 240 us. At 5 ns the cells locked 30 at 132.503 us, as at 1 ns. Only tt was run at these edges. The pin table asks for edges of 1 ns, the edge that the cells decks use.
+On the whole circuit a stall leaves iout without current. Scratch copies of the dip bench's cells deck at tt (extracted core, circuit of c9eac10) with the clock's edges at 20 ns and at 5 ns, through the rig's 1 kohm: at 20 ns cal rose at 17.5 us, on a falling edge, eq was high from 22.5 to 27.5 us, the code stopped at 48 at 32.5 us, and cal stayed high to the first dip at 140 us. iout carried less than 0.05 nA from 40 to 140 us, and cal_done did not rise in the run's 240 us. The rig's clock, as in the dip bench, gives 14 pulses, the last edge at 137.5 us, 5 us after the lock that 1 ns edges give. At 5 ns the cells locked 30 at 132.503 us, as at 1 ns. Only tt was run at these edges. The pin table asks for edges of 1 ns, the edge that the cells decks use.
 
 ### Supply dips with the code locked
 
