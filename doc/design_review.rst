@@ -249,10 +249,10 @@ A review of the signed-off circuit found that 50 mV of ripple near the clock fre
      - The error budget has a ripple term of 0.33%, from which the -24 dB limit comes. The new devices keep their headroom at 1.65 V: at ss_lowrc, ss_cold and fs_cold the shield has 0.30 V or more across it and the copy's cascodes 0.09 V or more, 4.4 VT at -40 C (scratch operating points of the extracted core).
      - psrr_decision, the ripple rows at the four corners that run at 1.7 V, and the cal bench at 1.65 V at ss_cold, ss_lowrc, fs_cold and ff_highrc (design notes).
    * - P6
-     - Dip depth and clk edges were unbounded; 0.3 V dips, 20 ns edges fail.
+     - Unbounded dips and clk edges: 0.3 V or 500 us dips, 20 ns edges fail.
      - major
-     - Dips promised to 0.6 V; deeper are power-ups; 1 ns clk edges.
-     - No row; design notes, Dips below 0.6 V; SAR on transistor cells.
+     - Dips bounded to 0.6 V, 20 us, else power-up; 1 ns edges.
+     - No row; design notes: Deep and long dips, SAR on transistor cells.
 
 Review of the active range
 --------------------------

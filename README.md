@@ -142,10 +142,10 @@ CORNER is tt, ss, ff or fs and picks the sign-off corner of that process (fs pic
 | Pin | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.7 to 1.95 V |
-| iout | out | 2.0 uA (act low) or 20.0 uA (act high) sourced into the load, valid 20 us after cal_done rises or act changes, and from 20 us after the supply is back above 1.7 V after a dip below it that stays at or above 0.6 V. A deeper dip can fail this: a dip to 0 V failed it at tt and ss_cold, and one to 0.3 V at ss_cold and, with act high, at tt (design notes, Dips below 0.6 V), so the PMIC treats such a dip as a power-up |
+| iout | out | 2.0 uA (act low) or 20.0 uA (act high) sourced into the load, valid 20 us after cal_done rises or act changes, and from 20 us after the supply is back above 1.7 V after a dip below it that stays at or above 0.6 V and lasts at most 20 us at its low level, with 1 us edges, as the dip rows run. A deeper or longer dip can fail this: a dip to 0 V failed it at tt and ss_cold, one to 0.3 V at ss_cold and, with act high, at tt, a dip to 0.6 V for 100 us with act high at ss_cold, and one to 0.6 V for 500 us with act high at tt and in both ranges at ss_cold (design notes, Deep and long dips), so the PMIC treats such a dip as a power-up |
 | iref | in | PMIC reference, 2.0 uA sourced into the pin during calibration; the pin sits at 0.87 to 0.96 V (scratch runs of the comparator, schematic) |
 | clk | in | 100 kHz calibration clock with edges of 1 ns at the pin, as the SAR was run on the kit's transistor cells. Its flops of both edges take clk with no buffer, and slower edges can stall the search: with 20 ns edges at tt cal stayed high, so iout carried less than 0.1 nA and cal_done did not rise in the run's 240 us (design notes, SAR on transistor cells) |
-| rst_n | in | asynchronous reset, active low; driven from the always-on domain, so that it stays high through a supply dip that stays at or above 0.6 V. After a deeper dip the PMIC pulls it low and, once the supply is back, releases it and raises cal_req again, as at power-up |
+| rst_n | in | asynchronous reset, active low; driven from the always-on domain, so that it stays high through a supply dip that stays at or above 0.6 V and lasts at most 20 us at its low level. After a deeper or longer dip the PMIC pulls it low and, once the supply is back, releases it and raises cal_req again, as at power-up |
 | cal_req | in | a rising edge starts one calibration; driven from the always-on domain and held high after it |
 | cal_done | out | code locked, output steered to iout |
 | cal_sat | out | the search ended at code 0 or 63 |

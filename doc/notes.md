@@ -487,9 +487,11 @@ benches/dip_recovery.sp calibrates the whole circuit with the SAR through d_cosi
 
 Recovery is the output's worst point 20 to 25 us after the supply is back above 1.7 V, against its mean over the 5 us before the dip, and overshoot is its peak in the 20 us before that window. At the eight crossings of `make crossings` (`signoff sim scripts/crossings.toml dip_recovery startup --samples 5` at 48caee4, 48 dip runs with the nominal ones) the worst recovery was +0.34% after 0.6 V and -0.12% after 1.0 V, both at sf_hot sample 4 (nominal sf_hot: +0.30% and -0.11%), and the start-up rows held (at least 99.986%).
 
-### Dips below 0.6 V
+### Deep and long dips
 
-The pin table makes iout valid 20 us after the supply is back above 1.7 V only after a dip that stays at or above 0.6 V, the depth that the dip rows run. `signoff sim signoff/jacur.toml dip_recovery --corner tt` and `--corner ss_cold`, each with `--at first_low=0.3 --at second_low=0 --at end_time=340u`, at c9eac10 (extracted core, SAR through d_cosim, whose code cannot move, both ranges) dipped the supply to 0.3 V and then to 0 V, each for 20 us with 1 us edges, 28 us apart. The table reads the output against its mean over the 5 us before the first dip, so the 0 V columns include what was left of the 0.3 V dip.
+The pin table makes iout valid 20 us after the supply is back above 1.7 V only after a dip that stays at or above 0.6 V and lasts at most 20 us at its low level, with 1 us edges, the depth and length that the dip rows run.
+
+Deeper dips: `signoff sim signoff/jacur.toml dip_recovery --corner tt` and `--corner ss_cold`, each with `--at first_low=0.3 --at second_low=0 --at end_time=340u`, at c9eac10 (extracted core, SAR through d_cosim, whose code cannot move, both ranges) dipped the supply to 0.3 V and then to 0 V, each for 20 us with 1 us edges, 28 us apart. The table reads the output against its mean over the 5 us before the first dip, so the 0 V columns include what was left of the 0.3 V dip.
 
 | Corner | act | 0.3 V: worst point 20 to 25 us after the return (%) | 0 V: worst point 20 to 25 us after the return (%) | 0 V: below 10 nA until (us after the return) | 0 V: within 1% from (us after the return) |
 |---|---|---|---|---|---|
@@ -498,7 +500,20 @@ The pin table makes iout valid 20 us after the supply is back above 1.7 V only a
 | ss_cold | low | -3.57 | -99.98 | 21.3 | 30.7 |
 | ss_cold | high | -99.98 | -99.98 | 31.0 | 36.1 |
 
-The 1% limit of the dip rows is missed in every cell but the sleep range at tt after 0.3 V. The times were read from the runs' waveforms with a scratch script. The cores stop at 0.6 V already (above), so what a deeper dip discharges further is in the mirrors and gate lines; we did not trace it. Only tt and ss_cold and these two depths were run: not the other five sign-off corners, depths between 0.3 and 0.6 V, dips that start from a settled output at 0 V, nor mismatch. A dip that goes below 0.6 V is therefore a power-up for the PMIC: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were not run below 0.6 V: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
+The 1% limit of the dip rows is missed in every cell but the sleep range at tt after 0.3 V. The times were read from the runs' waveforms with a scratch script. The cores stop at 0.6 V already (above), so what a deeper dip discharges further is in the mirrors and gate lines; we did not trace it. Only tt and ss_cold and these two depths were run: not the other five sign-off corners, depths between 0.3 and 0.6 V, dips that start from a settled output at 0 V, nor mismatch.
+
+Longer dips: a scratch copy of benches/dip_rig.spice held the second dip at 0.6 V for 100 us or 500 us in place of 20 us, with the same 1 us edges and the same reading, the worst point 20 to 25 us after the supply is back above 1.7 V against the mean over the 5 us before that dip. It ran as `signoff sim signoff/jacur.toml dip_recovery --corner tt` and `--corner ss_cold`, each with `--at act_level=0` and with `--at act_level=1`, at d4aff57 (circuit of c9eac10, extracted core, SAR through d_cosim). The 20 us column is the same copy at 20 us, which gave the sign-off table's figures at ss_cold.
+
+| Corner | act | 20 us at 0.6 V (%) | 100 us at 0.6 V (%) | 500 us at 0.6 V (%) |
+|---|---|---|---|---|
+| tt | low | -0.14 | -0.36 | -0.49 |
+| tt | high | -0.25 | -0.95 | -2.79 |
+| ss_cold | low | -0.32 | -0.69 | -1.07 |
+| ss_cold | high | -0.87 | -5.06 | -17.7 |
+
+The 1% limit of the dip rows is missed after 100 us with act high at ss_cold, and after 500 us with act high at tt and in both ranges at ss_cold. With act high at tt the 100 us dip left -0.95%, inside the limit by 0.05%. The code and cal_done held in every run. The cores stop at 0.6 V (above), and the output's shortfall after the return grows with the time that the supply stays there; we did not trace where in the output path it comes from. Only tt and ss_cold, these three lengths and the depth of 0.6 V were run: not the other five sign-off corners, long dips to other depths, nor mismatch.
+
+A dip that goes below 0.6 V or stays at its low level for longer than 20 us is therefore a power-up for the PMIC, as both kinds failed the promise above: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were run neither below 0.6 V nor in dips longer than 20 us: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
 
 ## Bench run time
 
@@ -566,7 +581,7 @@ We dipped the cells' supply (VPWR and VPB) after the lock while clk, rst_n and c
 
 No corner lost state. At 0.6 V every flop output stayed within 0.03% of the dipped supply's rails, and with the clock held high no edge reached the flops while the supply was low. eq and cal stayed below 3 mV through both dips. The currents are averaged over time with the clock stopped, so they are the cells' leakage. The CPU time is that of a whole 210 us run, with two runs at once (sf ran alone).
 
-Not run: dips with the clock running, dips shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch. Dips below 0.6 V were not run on the cells; on the whole circuit they fail the pin table's 20 us promise (Supply dips, Dips below 0.6 V).
+Not run: dips with the clock running, dips shorter than 1 us, dips during a search, the sign-off corners with their resistor corners, and mismatch. Dips below 0.6 V and dips longer than 20 us were not run on the cells; on the whole circuit both failed the pin table's promise (Supply dips, Deep and long dips).
 
 ## Active range
 
