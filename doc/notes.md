@@ -511,7 +511,7 @@ Longer dips: a scratch copy of benches/dip_rig.spice held the second dip at 0.6 
 | ss_cold | low | -0.32 | -0.69 | -1.07 |
 | ss_cold | high | -0.87 | -5.06 | -17.7 |
 
-The 1% limit of the dip rows is missed after 100 us with act high at ss_cold, and after 500 us with act high at tt and in both ranges at ss_cold. With act high at tt the 100 us dip left -0.95%, inside the limit by 0.05%. The code and cal_done held in every run. The cores stop at 0.6 V (above), and the output's shortfall after the return grows with the time that the supply stays there; we did not trace where in the output path it comes from. Only tt and ss_cold, these three lengths and the depth of 0.6 V were run: not the other five sign-off corners, long dips to other depths, nor mismatch.
+The 1% limit of the dip rows is missed after 100 us with act high at ss_cold, and after 500 us with act high at tt and in both ranges at ss_cold. With act high at tt the 100 us dip left -0.95%, inside the limit by 0.05%. The code and cal_done held in every run. The output's shortfall after the return grows with the time that the supply stays at 0.6 V, where the cores have stopped; we did not trace where in the output path it comes from. Only tt and ss_cold, these three lengths and the depth of 0.6 V were run: not the other five sign-off corners, long dips to other depths, nor mismatch.
 
 A dip that goes below 0.6 V or stays at its low level for longer than 20 us is therefore a power-up for the PMIC, as both kinds failed the promise above: rst_n low, then released and a new cal_req once the supply is back. That sequence also covers the SAR, whose cells were run neither below 0.6 V nor in dips longer than 20 us: rtl/jacur_sar.sv leaves its two unused state encodings only through a new cal_req or a reset, and flops that lost their contents could leave cal_done high over a wrong code.
 
